@@ -1,0 +1,125 @@
+# Gathers the results of every analysis of a cell and corner into the
+# results dict that the Liberty writer takes.
+
+namespace eval ::isotau::measure {}
+
+# Cell area from the kit's LEF, in square microns.
+proc ::isotau::measure::lef_area {cell} {
+    global env
+    set file [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    if {![file exists $file]} {
+        error "no LEF $file"
+    }
+    set channel [open $file r]
+    set inside 0
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {$inside && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> width height]} {
+            close $channel
+            return [expr {$width * $height}]
+        }
+    }
+    close $channel
+    error "$file: no SIZE for MACRO $cell"
+}
+
+proc ::isotau::measure::result_of {root corner cell analysis} {
+    read_result [file join $root build runs $corner $cell $analysis result.tcl]
+}
+
+# Delay and transition tables of one edge, on the refined grid.
+proc ::isotau::measure::edge_tables {result} {
+    lassign [refine [list [dict get $result delay] [dict get $result transition]]] rows columns
+    set index_1 [pick_index [dict get $result index_1] $rows]
+    set index_2 [pick_index [dict get $result index_2] $columns]
+    list \
+        [dict create index_1 $index_1 index_2 $index_2 values [pick [dict get $result delay] $rows $columns]] \
+        [dict create index_1 $index_1 index_2 $index_2 values [pick [dict get $result transition] $rows $columns]]
+}
+
+proc ::isotau::measure::assemble {root cell corner arcs} {
+    set results [dict create cell $cell area [lef_area $cell] corner $corner]
+
+    # POWER PINS
+    set pg {}
+    dict for {pin type} [dict get $arcs rails] {
+        dict set pg $pin [dict create pg_type $type]
+    }
+    dict set results pg_pins $pg
+    dict set results group [dict get $arcs group]
+
+    # SIGNAL PINS
+    set capacitances [result_of $root $corner $cell capacitance]
+    set pins {}
+    dict for {pin info} [dict get $arcs pins] {
+        set entry [dict create direction [dict get $info direction]]
+        lassign [dict get $info pg] power ground
+        dict set entry related_power_pin $power
+        dict set entry related_ground_pin $ground
+        if {[dict get $info direction] eq "input"} {
+            dict set entry clock [expr {[dict get $info role] eq "clock" ? "true" : "false"}]
+            if {![dict exists $capacitances $pin]} {
+                error "capacitance result of $cell has no pin $pin"
+            }
+            set entry [dict merge $entry [dict get $capacitances $pin]]
+        } else {
+            dict set entry function [dict get $info function]
+        }
+        dict set pins $pin $entry
+    }
+    dict set results pins $pins
+
+    # TIMING GROUPS
+    set timing {}
+    foreach arc [dict get $arcs arcs] {
+        set pin [dict get $arc pin]
+        set related [dict get $arc related_pin]
+        set type [dict get $arc timing_type]
+        set group [dict create pin $pin related_pin $related timing_type $type]
+        set tables {}
+        switch -glob -- $type {
+            rising_edge - falling_edge {
+                dict set group timing_sense [dict get $arc timing_sense]
+                foreach edge [dict keys [dict get $arc edges]] {
+                    lassign [edge_tables [result_of $root $corner $cell delay_${related}_${pin}_$edge]] delay transition
+                    dict set tables cell_$edge $delay
+                    dict set tables ${edge}_transition $transition
+                }
+            }
+            setup_* - hold_* {
+                set kind [lindex [split $type _] 0]
+                foreach direction {rise fall} {
+                    set result [result_of $root $corner $cell ${kind}_${related}_${pin}_$direction]
+                    dict set tables ${direction}_constraint [dict create index_1 [dict get $result index_1] \
+                        index_2 [dict get $result index_2] values [dict get $result values]]
+                }
+            }
+            min_pulse_width {
+                foreach level {high low} table {rise_constraint fall_constraint} {
+                    set result [result_of $root $corner $cell pulse_${pin}_$level]
+                    dict set tables $table [dict create index_1 [dict get $result index_1] \
+                        values [dict get $result values]]
+                }
+            }
+            default {
+                error "$cell: arc type $type is not built yet"
+            }
+        }
+        dict set group tables $tables
+        lappend timing $group
+    }
+    dict set results timing $timing
+
+    # LEAKAGE
+    set leakage [result_of $root $corner $cell leakage]
+    set total 0.0
+    foreach state $leakage {
+        set total [expr {$total + [dict get $state value]}]
+    }
+    dict set results leakage $leakage
+    dict set results cell_leakage_power [expr {$total / [llength $leakage]}]
+    return $results
+}

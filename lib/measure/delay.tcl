@@ -1,0 +1,211 @@
+# Clock-to-output delay and transition tables, one deck for each arc and
+# output edge. A two-point probe at the largest slew sizes the time windows.
+
+namespace eval ::isotau::measure {}
+
+proc ::isotau::measure::opposite {edge} {
+    dict get {rise fall fall rise} $edge
+}
+
+# Levels of every input except the related pin: while the old state is
+# stored (init) and during the measured edge (final).
+proc ::isotau::measure::edge_levels {ctx arc edge} {
+    set related [dict get $arc related_pin]
+    set info [dict get $arc edges $edge]
+    set state [dict get $info state]
+    set store [dict get $ctx arcs store $state]
+    set before [dict get $info before]
+    set levels {}
+    foreach pin [inputs $ctx] {
+        if {$pin eq $related} {
+            continue
+        }
+        foreach {name assignment} [list store $store before $before] {
+            if {![dict exists $assignment $pin]} {
+                error "arc [dict get $arc related_pin]->[dict get $arc pin] $edge: $name assignment sets no level for $pin"
+            }
+        }
+        dict set levels $pin [list [dict get $store $pin] [dict get $before $pin]]
+    }
+    return $levels
+}
+
+# Per-point timeline, in seconds, from the window of each point.
+proc ::isotau::measure::timeline {ctx slews windows settle} {
+    set span [dict get $ctx span]
+    set init_ramp [dict get $ctx init_ramp]
+    set start $init_ramp
+    set returns {}
+    set edges {}
+    set stops {}
+    set data {}
+    foreach slew $slews window $windows {
+        set return [expr {$start + $init_ramp + $window}]
+        set edge [expr {$return + $init_ramp + max($window, $settle)}]
+        lappend returns $return
+        lappend data [expr {$return + $init_ramp}]
+        lappend edges $edge
+        lappend stops [expr {$edge + $slew / $span + $window}]
+    }
+    dict create start $start returns $returns edges $edges stops $stops data $data
+}
+
+proc ::isotau::measure::delay_deck {ctx arc edge slews loads windows} {
+    set related [dict get $arc related_pin]
+    set output [dict get $arc pin]
+    set related_edge [dict get $arc edges $edge related]
+    set span [dict get $ctx span]
+    set slew_max [max_of $slews]
+    set times [timeline $ctx $slews $windows [expr {$slew_max / $span / 2.0}]]
+
+    # CLOCK LEVELS
+    if {$related_edge eq "rise"} {
+        set idle 0
+        set active [dict get $ctx vdd]
+    } else {
+        set idle [dict get $ctx vdd]
+        set active 0
+    }
+
+    # DATA AND SIDE INPUTS
+    set stimulus {}
+    set count 0
+    dict for {pin pair} [edge_levels $ctx $arc $edge] {
+        lassign $pair from to
+        lappend stimulus [step_pin $ctx $pin $from $to "changes\[k\]" [::isotau::deck::number [dict get $ctx init_ramp]] data$count]
+        incr count
+    }
+
+    set vectors [join [list \
+        [::isotau::deck::vector slews $slews] \
+        [::isotau::deck::vector loads $loads] \
+        [::isotau::deck::vector returns [dict get $times returns]] \
+        [::isotau::deck::vector edges [dict get $times edges]] \
+        [::isotau::deck::vector stops [dict get $times stops]] \
+        [::isotau::deck::vector changes [dict get $times data]]] \n]
+
+    set output_edge $edge
+    if {$edge eq "rise"} {
+        set slew_from [dict get $ctx slew_low_rise]
+        set slew_to [dict get $ctx slew_high_rise]
+    } else {
+        set slew_from [dict get $ctx slew_high_fall]
+        set slew_to [dict get $ctx slew_low_fall]
+    }
+    set values [deck_values $ctx]
+    dict set values ARC "$related->$output $edge"
+    dict set values OUTPUT [node $output]
+    dict set values RELATED_NODE [node $related]
+    dict set values RELATED_SOURCE [source_name $related]
+    dict set values RELATED_DIR $related_edge
+    dict set values OUTPUT_DIR $output_edge
+    dict set values CLOCK_IDLE [::isotau::deck::number $idle]
+    dict set values CLOCK_ACTIVE [::isotau::deck::number $active]
+    dict set values T_INIT [::isotau::deck::number [dict get $times start]]
+    dict set values INIT_RAMP [::isotau::deck::number [dict get $ctx init_ramp]]
+    dict set values SLEW_SPAN [::isotau::deck::number $span]
+    dict set values V_IN [::isotau::deck::number [dict get $ctx v_in_$related_edge]]
+    dict set values V_OUT [::isotau::deck::number [dict get $ctx v_out_$output_edge]]
+    dict set values V_SLEW_FROM [::isotau::deck::number $slew_from]
+    dict set values V_SLEW_TO [::isotau::deck::number $slew_to]
+    dict set values STEP [::isotau::deck::number [dict get $ctx step]]
+    dict set values RELTOL [dict get $ctx reltol]
+    dict set values VECTORS $vectors
+    dict set values STIMULUS [join $stimulus \n]
+    ::isotau::deck::fill [::isotau::deck::load delay] $values
+}
+
+# Runs one delay deck and returns {delay transition} lists in seconds, one
+# pair a point. An output that did not settle at the expected rail is an error.
+proc ::isotau::measure::delay_points {ctx arc edge slews loads windows folder} {
+    set text [delay_deck $ctx $arc $edge $slews $loads $windows]
+    set keys {}
+    for {set k 0} {$k < [llength $slews]} {incr k} {
+        lappend keys "point $k"
+    }
+    set results [::isotau::ngspice::run $folder $text -expect $keys]
+    set expected [expr {$edge eq "rise" ? [dict get $ctx vdd] : 0.0}]
+    set limit [expr {0.05 * [dict get $ctx vdd]}]
+    set delays {}
+    set transitions {}
+    foreach {key values} [records $results point] {
+        set k [lindex $key 1]
+        set settled [value $values settled $folder]
+        if {abs($settled - $expected) > $limit} {
+            error "$folder: point $k ([lindex $slews $k] s, [lindex $loads $k] F) ends at $settled V, not at $expected V"
+        }
+        dict set delays $k [value $values delay $folder]
+        dict set transitions $k [value $values transition $folder]
+    }
+    set delay_list {}
+    set transition_list {}
+    for {set k 0} {$k < [llength $slews]} {incr k} {
+        lappend delay_list [dict get $delays $k]
+        lappend transition_list [dict get $transitions $k]
+    }
+    list $delay_list $transition_list
+}
+
+# Window for each load, linear between the two probe loads with a margin.
+proc ::isotau::measure::windows_for {probe loads} {
+    lassign $probe low_load low_window high_load high_window
+    set windows {}
+    foreach load $loads {
+        set fraction [expr {($load - $low_load) / ($high_load - $low_load)}]
+        lappend windows [expr {$low_window + $fraction * ($high_window - $low_window)}]
+    }
+    return $windows
+}
+
+# TABLE OF ONE ARC AND EDGE
+# index_1 and index_2 are the shipped grid in library units. Returns a dict
+# with the dense measurement and the tables on the refined grid.
+proc ::isotau::measure::delay_table {ctx arc edge index_1 index_2 folder} {
+    set time [dict get $ctx time]
+    set cap [dict get $ctx capacitance]
+    set slews_lib [midpoints $index_1]
+    set loads_lib [midpoints $index_2]
+    set slew_max [expr {[max_of $index_1] * $time}]
+    dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / [dict get $ctx span]}]
+
+    # PROBE AT THE LARGEST SLEW
+    # The window covers delay plus three transitions, with half again as margin.
+    set probe_loads [list [expr {[lindex $index_2 0] * $cap}] [expr {[lindex $index_2 end] * $cap}]]
+    set probe_window [expr {8.0 * $slew_max}]
+    lassign [delay_points $ctx $arc $edge [list $slew_max $slew_max] $probe_loads \
+        [list $probe_window $probe_window] [file join $folder probe]] probe_delays probe_transitions
+    set probe {}
+    foreach load $probe_loads delay $probe_delays transition $probe_transitions {
+        lappend probe $load [expr {1.5 * ($delay + 3.0 * $transition)}]
+    }
+
+    # DENSE GRID
+    set slews {}
+    set loads {}
+    foreach slew $slews_lib {
+        foreach load $loads_lib {
+            lappend slews [expr {$slew * $time}]
+            lappend loads [expr {$load * $cap}]
+        }
+    }
+    lassign [delay_points $ctx $arc $edge $slews $loads [windows_for $probe $loads] \
+        [file join $folder dense]] delays transitions
+
+    # BACK TO LIBRARY UNITS, ROW PER SLEW
+    set delay_rows {}
+    set transition_rows {}
+    set k 0
+    foreach slew $slews_lib {
+        set delay_row {}
+        set transition_row {}
+        foreach load $loads_lib {
+            lappend delay_row [expr {[lindex $delays $k] / $time}]
+            lappend transition_row [expr {[lindex $transitions $k] / $time}]
+            incr k
+        }
+        lappend delay_rows $delay_row
+        lappend transition_rows $transition_row
+    }
+    dict create index_1 $slews_lib index_2 $loads_lib delay $delay_rows transition $transition_rows \
+        shipped_1 $index_1 shipped_2 $index_2
+}

@@ -1,0 +1,12 @@
+package require Tcl 8.6
+package require isotau::deck
+package require isotau::ngspice
+package require isotau::spice
+package provide isotau::measure 1.0
+
+namespace eval ::isotau::measure {}
+
+foreach part {bench delay refine constraint pulse capacitance leakage sensitise assemble} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+unset part

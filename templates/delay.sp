@@ -1,0 +1,58 @@
+* isotau delay: @CELL@ @ARC@ at @CORNER@
+@MODELS@
+.param vdd=@VDD@
+.include "@NETLIST@"
+
+* SUPPLIES
+@SUPPLIES@
+
+* CELL AND STIMULUS
+xdut @PORTS@ @CELL@
+@SOURCES@
+cload @OUTPUT@ 0 1f
+
+.option klu method=gear reltol=@RELTOL@
+.control
+set numdgt=16
+@VECTORS@
+
+* ONE POINT A PASS
+* An initialising edge stores the old state, the clock goes idle, then the
+* measured edge. Edge times stay vectors so that no time passes through text.
+let npoint = length(slews)
+let k = 0
+while k < npoint
+  let ramp = slews[k] / @SLEW_SPAN@
+  let clock = vector(14)
+  let clock[0] = 0
+  let clock[1] = @CLOCK_IDLE@
+  let clock[2] = @T_INIT@
+  let clock[3] = @CLOCK_IDLE@
+  let clock[4] = @T_INIT@ + @INIT_RAMP@
+  let clock[5] = @CLOCK_ACTIVE@
+  let clock[6] = returns[k]
+  let clock[7] = @CLOCK_ACTIVE@
+  let clock[8] = returns[k] + @INIT_RAMP@
+  let clock[9] = @CLOCK_IDLE@
+  let clock[10] = edges[k]
+  let clock[11] = @CLOCK_IDLE@
+  let clock[12] = edges[k] + ramp
+  let clock[13] = @CLOCK_ACTIVE@
+  alter @@RELATED_SOURCE@[pwl] = clock
+@STIMULUS@
+  let load = loads[k]
+  alter cload = load
+  let stop = stops[k]
+  let from = edges[k]
+  tran @STEP@ $&stop 0 @STEP@
+  meas tran delay trig v(@RELATED_NODE@) val=@V_IN@ @RELATED_DIR@=1 td=from targ v(@OUTPUT@) val=@V_OUT@ @OUTPUT_DIR@=1 td=from
+  meas tran transition trig v(@OUTPUT@) val=@V_SLEW_FROM@ @OUTPUT_DIR@=1 td=from targ v(@OUTPUT@) val=@V_SLEW_TO@ @OUTPUT_DIR@=1 td=from
+  let settled = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
+  echo RESULT point $&k
+  print delay transition settled
+  destroy all
+  let k = k + 1
+end
+quit
+.endc
+.end
