@@ -10,15 +10,22 @@ if {[llength $argv] > 0 && [file isdirectory [lindex $argv 0]]} {
     set argv [lrange $argv 1 end]
 }
 
-tcltest::configure -testdir $folder -tmpdir [file join $root build tmp tests] -singleproc 1
 file mkdir [file join $root build tmp tests]
+tcltest::configure -testdir $folder -tmpdir [file join $root build tmp tests] -singleproc 1
 tcltest::configure {*}$argv
 
-# FAIL ON ANY FAILED TEST
+# COUNTS
+# A test file that stops with an error counts as a failure, so does a folder
+# with no test in it.
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    set ::failed [expr {$numTests(Failed) > 0}]
+    set ::counts [list $numTests(Passed) $numTests(Skipped) $numTests(Failed)]
 }
-set ::failed 0
-tcltest::runAllTests
-exit $::failed
+set ::counts {0 0 0}
+set broken [tcltest::runAllTests]
+lassign $::counts passed skipped failed
+puts "$passed passed, $failed failed, $skipped skipped"
+if {$broken || $failed > 0 || $skipped > 0 || $passed == 0} {
+    exit 1
+}
+exit 0

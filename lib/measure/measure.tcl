@@ -7,6 +7,7 @@ package provide isotau::measure 1.0
 namespace eval ::isotau::measure {}
 
 foreach part {bench delay refine constraint pulse capacitance leakage sensitise assemble} {
-    source [file join [file dirname [info script]] $part.tcl]
+    set file [file join [file dirname [info script]] $part.tcl]
+    if {[file exists $file]} { source $file }
 }
 unset part

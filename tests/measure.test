@@ -1,0 +1,160 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require isotau::measure
+
+# UNITS
+test unit-1 {time unit in ns} -body {
+    ::isotau::measure::unit_scale 1ns time
+} -match regexp -result {^1e-0?9$}
+test unit-2 {capacitive load unit as a pair} -body {
+    ::isotau::measure::unit_scale {1.0000000000 pf} capacitance
+} -result 1e-12
+test unit-3 {garbled unit fails} -body {
+    ::isotau::measure::unit_scale 1parsec time
+} -returnCodes error -match glob -result {*not a time unit*}
+test unit-4 {wrong kind fails} -body {
+    ::isotau::measure::unit_scale 1nW time
+} -returnCodes error -match glob -result {*not a time unit*}
+
+# MIDPOINTS
+test midpoints-1 {every interval gains its arithmetic midpoint} -body {
+    ::isotau::measure::midpoints {0.01 0.5 1.5}
+} -result {0.01 0.255 0.5 1.0 1.5}
+
+# REFINEMENT
+# Dense 5 x 5 tables: rows and columns 0, 2, 4 are shipped points. A value of
+# 100 everywhere interpolates exactly; one midpoint moved just past or just
+# inside the 2.5% margin decides whether its interval is kept.
+proc flat {value} {
+    set table {}
+    for {set i 0} {$i < 5} {incr i} {
+        set row {}
+        for {set j 0} {$j < 5} {incr j} {
+            lappend row $value
+        }
+        lappend table $row
+    }
+    return $table
+}
+proc moved {table i j value} {
+    lset table $i $j $value
+    return $table
+}
+
+test refine-1 {flat table keeps the shipped grid} -body {
+    ::isotau::measure::refine [list [flat 100.0]]
+} -result {{0 2 4} {0 2 4}}
+test refine-2 {index_1 midpoint just past 2.5% is added} -body {
+    ::isotau::measure::refine [list [moved [flat 100.0] 3 0 102.6]]
+} -result {{0 2 3 4} {0 2 4}}
+test refine-3 {index_1 midpoint just inside 2.5% is not added} -body {
+    ::isotau::measure::refine [list [moved [flat 100.0] 3 0 102.4]]
+} -result {{0 2 4} {0 2 4}}
+test refine-4 {index_2 midpoint just past 2.5% is added} -body {
+    ::isotau::measure::refine [list [moved [flat 100.0] 4 1 97.4]]
+} -result {{0 2 4} {0 1 2 4}}
+test refine-5 {centre miss adds both axes} -body {
+    ::isotau::measure::refine [list [moved [flat 100.0] 1 3 103.0]]
+} -result {{0 1 2 4} {0 2 3 4}}
+test refine-6 {absolute floor of 1 ps holds for small values} -body {
+    # 0.0009 ns off on a 0.01 ns value is 9%, yet under the 0.001 ns floor
+    ::isotau::measure::refine [list [moved [flat 0.01] 1 0 0.0109]]
+} -result {{0 2 4} {0 2 4}}
+test refine-7 {a miss in the second table counts as well} -body {
+    ::isotau::measure::refine [list [flat 100.0] [moved [flat 100.0] 1 2 103.0]]
+} -result {{0 1 2 4} {0 2 4}}
+test refine-8 {a miss in the first table, the second flat} -body {
+    ::isotau::measure::refine [list [moved [flat 100.0] 1 2 103.0] [flat 100.0]]
+} -result {{0 1 2 4} {0 2 4}}
+test refine-9 {even dense size fails} -body {
+    ::isotau::measure::refine [list {{1 2} {3 4}}]
+} -returnCodes error -match glob -result {*not a shipped grid*}
+test refine-10 {ragged row fails} -body {
+    ::isotau::measure::refine [list {{1 2 3} {1 2} {1 2 3}}]
+} -returnCodes error -match glob -result {*ragged*}
+test refine-11 {linear in both axes with unequal corners needs no point} -body {
+    set table {}
+    foreach x {0 1 2 3 4} {
+        set row {}
+        foreach y {0 1 2 3 4} {
+            lappend row [expr {10.0 + 3.0 * $x + 7.0 * $y + 0.5 * $x * $y}]
+        }
+        lappend table $row
+    }
+    ::isotau::measure::refine [list $table]
+} -result {{0 2 4} {0 2 4}}
+test pick-1 {sub-table on kept rows and columns} -body {
+    ::isotau::measure::pick {{1 2 3} {4 5 6} {7 8 9}} {0 2} {1 2}
+} -result {{2 3} {8 9}}
+
+# WINDOWS
+test windows-1 {window is linear in load between the probes} -body {
+    ::isotau::measure::windows_for {1.0 10.0 3.0 30.0} {1.0 2.0 3.0}
+} -result {10.0 20.0 30.0}
+test windows-2 {probes in either order give the same windows} -body {
+    ::isotau::measure::windows_for {3.0 30.0 1.0 10.0} {1.0 2.0 3.0}
+} -result {10.0 20.0 30.0}
+
+# TIMELINE
+test timeline-1 {measured edge follows the window or the settling floor} -body {
+    set ctx [dict create span 0.6 init_ramp 1.0]
+    set times [::isotau::measure::timeline $ctx {6.0 6.0} {2.0 5.0} 3.0]
+    list [dict get $times returns] [dict get $times edges] [dict get $times stops]
+} -result {{4.0 7.0} {8.0 13.0} {20.0 28.0}}
+
+# MAXIMUM
+test max-1 {largest of unequal values in both orders} -body {
+    list [::isotau::measure::max_of {1.0 2.0}] [::isotau::measure::max_of {2.0 1.0}]
+} -result {2.0 2.0}
+test max-2 {empty list fails} -body {
+    ::isotau::measure::max_of {}
+} -returnCodes error -match glob -result {*empty*}
+
+# LEVELS
+test level-1 {logic level other than 0 or 1 fails} -body {
+    ::isotau::measure::level {vdd 1.8} X
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test edge-levels-1 {missing store level fails} -body {
+    set ctx [dict create arcs [dict create \
+        pins {CLK {direction input} D {direction input} Q {direction output}} \
+        store {0 {} 1 {D 1}}]]
+    set arc {pin Q related_pin CLK edges {rise {related rise before {D 1} state 0}}}
+    ::isotau::measure::edge_levels $ctx $arc rise
+} -returnCodes error -match glob -result {*store assignment sets no level for D*}
+test edge-levels-2 {init and final level of data} -body {
+    set ctx [dict create arcs [dict create \
+        pins {CLK {direction input} D {direction input} Q {direction output}} \
+        store {0 {D 0} 1 {D 1}}]]
+    set arc {pin Q related_pin CLK edges {rise {related rise before {D 1} state 0}}}
+    ::isotau::measure::edge_levels $ctx $arc rise
+} -result {D {0 1}}
+
+# WHEN STRINGS
+test when-1 {stored bit named by the output} -body {
+    set ctx [dict create arcs [dict create \
+        pins {CLK {direction input} D {direction input} Q {direction output function IQ}}]]
+    ::isotau::measure::when_text $ctx {CLK 1 D 0 IQ 1}
+} -result {CLK&!D&Q}
+test when-2 {inverted output} -body {
+    set ctx [dict create arcs [dict create \
+        pins {CLK {direction input} Q_N {direction output function IQ_N}}]]
+    ::isotau::measure::when_text $ctx {CLK 0 IQ 1}
+} -result {!CLK&!Q_N}
+
+# RESULT FILES
+test result-1 {written result reads back} -body {
+    set file [makeFile {} result.tcl]
+    ::isotau::measure::write_result $file {a 1 b {2 3}}
+    ::isotau::measure::read_result $file
+} -result {a 1 b {2 3}}
+test result-2 {garbled result fails} -body {
+    set file [makeFile "set result \{a 1" garbled.tcl]
+    ::isotau::measure::read_result $file
+} -returnCodes error -match glob -result {*does not hold a result*}
+test result-3 {missing result fails} -body {
+    ::isotau::measure::read_result /nonexistent/result.tcl
+} -returnCodes error -match glob -result {*no result file*}
+
+cleanupTests

@@ -1,0 +1,190 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[lsearch $auto_path [file join $root lib]] < 0} {
+    lappend auto_path [file join $root lib]
+}
+package require isotau::report
+
+set scratch [file join [temporaryDirectory] report]
+file delete -force $scratch
+file mkdir $scratch
+set fixture [file join $root tests cases reference_format.csv]
+
+# Rows of one table, each kit entry 100 ps and own entry off by the given percent
+proc rows {cell timing_type table errors {arc CLK-Q}} {
+    set rows {}
+    set index 0
+    foreach error $errors {
+        lappend rows [join [list $cell $arc $timing_type $table "0 $index" [expr {100 + $error}] 100] ,]
+        incr index
+    }
+    return $rows
+}
+
+proc csv {name rows {header cell,arc,timing_type,table,index,own_ps,kit_ps}} {
+    set path [file join $::scratch $name.csv]
+    set channel [open $path w]
+    puts $channel $header
+    foreach row $rows {
+        puts $channel $row
+    }
+    close $channel
+    return $path
+}
+
+proc cell_rows {cell rise fall} {
+    concat [rows $cell rising_edge cell_rise $rise] [rows $cell rising_edge cell_fall $fall]
+}
+
+# MEDIAN
+
+test report-median-1 {odd and even counts} -body {
+    list [isotau::report::median {3 1 2}] [isotau::report::median {8 2 6 4}] [isotau::report::median {5}]
+} -result {2 5.0 5}
+
+test report-median-2 {no values} -body {
+    isotau::report::median {}
+} -returnCodes error -result {report: median of no values}
+
+# SIGNOFF'S LAYOUT
+
+test report-fixture-1 {a file in signoff's layout with CRLF line ends} -body {
+    isotau::report::clock_to_q $fixture
+} -result {cell_x {rise {median 2.0 count 3} fall {median 4.5 count 2}}}
+
+test report-fixture-2 {the gate passes it and prints a line for each edge} -body {
+    isotau::report::gate $fixture 10
+    return
+} -output {pass cell_x rise clock to output median 2.00% of 3 entries (limit 10%)
+pass cell_x fall clock to output median 4.50% of 2 entries (limit 10%)
+}
+
+# ONLY CLOCK TO OUTPUT DELAYS COUNT
+
+# Clock to Q at 27 to 29% (rise) and 37 to 39% (fall), slews at 10 to 22%, so the median of all
+# 16 delay and slew entries is (22 + 27) / 2 = 24.5%
+set plain [concat \
+    [rows cell_a rising_edge cell_rise {27 28 28 29}] \
+    [rows cell_a rising_edge cell_fall {37 38 38 39}] \
+    [rows cell_a rising_edge rise_transition {10 15 20 22}] \
+    [rows cell_a rising_edge fall_transition {10 15 20 22}]]
+
+test report-dr3-1 {the pooled median of delays and slews is 24.5%} -body {
+    set errors {}
+    foreach row $plain {
+        lassign [split $row ,] cell arc type table index own kit
+        lappend errors [expr {100.0 * abs($own - $kit) / $kit}]
+    }
+    isotau::report::median $errors
+} -result 24.5
+
+test report-dr3-2 {clock to Q medians of 28% and 38% fail the gate at 10%} -body {
+    isotau::report::gate [csv plain $plain] 10
+} -returnCodes error -output {FAIL cell_a rise clock to output median 28.00% of 4 entries (limit 10%)
+FAIL cell_a fall clock to output median 38.00% of 4 entries (limit 10%)
+} -match glob -result {report: clock to output median above 10% in */plain.csv: cell_a fall 38.00%, cell_a rise 28.00%}
+
+test report-dr3-3 {and fail a 25% bound that the pooled median would pass} -body {
+    isotau::report::gate [csv plain $plain] 25
+} -returnCodes error -output * -match glob -result {report: clock to output median above 25% in */plain.csv: cell_a fall 38.00%, cell_a rise 28.00%}
+
+test report-filter-1 {constraints, slews and combinational arcs are left out} -body {
+    set rows [concat [cell_rows cell_a {1 2 3} {4 5 6}] \
+        [rows cell_a combinational cell_rise {50 50 50 50} D-Q] \
+        [rows cell_a setup_rising rise_constraint {50 50 50} CLK-D] \
+        [rows cell_a rising_edge rise_transition {50 50 50}]]
+    isotau::report::clock_to_q [csv filter $rows]
+} -result {cell_a {rise {median 2.0 count 3} fall {median 5.0 count 3}}}
+
+test report-filter-2 {falling_edge arcs count, and an own value below the kit counts by its size} -body {
+    set rows [concat [rows cell_l falling_edge cell_rise {-4 -6}] [rows cell_l falling_edge cell_fall {3}]]
+    isotau::report::clock_to_q [csv latch $rows]
+} -result {cell_l {rise {median 5.0 count 2} fall {median 3.0 count 1}}}
+
+# LIMIT
+
+test report-limit-1 {exactly at the limit passes} -body {
+    isotau::report::gate [csv at [cell_rows cell_a {9 10 11} {0 10 20}]] 10
+    return
+} -output * -match glob -result {}
+
+test report-limit-2 {just past the limit fails} -body {
+    isotau::report::gate [csv past [cell_rows cell_a {9 10.01 11} {0 10 20}]] 10
+} -returnCodes error -output * -match glob -result {report: clock to output median above 10% in */past.csv: cell_a rise 10.01%}
+
+test report-limit-3 {a limit that is not a number} -body {
+    isotau::report::gate $fixture ten
+} -returnCodes error -result {report: limit 'ten' is not a percentage}
+
+# WORST OF TWO CELLS
+
+set good [cell_rows cell_a {4 5 6} {4 5 6}]
+set bad [cell_rows cell_b {11 12 13} {1 2 3}]
+set worse [cell_rows cell_c {14 15 16} {1 2 3}]
+
+test report-worst-1 {the failing cell is named, listed second} -body {
+    isotau::report::gate [csv order_1 [concat $good $bad]] 10
+} -returnCodes error -output * -match glob -result {report: clock to output median above 10% in */order_1.csv: cell_b rise 12.00%}
+
+test report-worst-2 {the failing cell is named, listed first} -body {
+    isotau::report::gate [csv order_2 [concat $bad $good]] 10
+} -returnCodes error -output * -match glob -result {report: clock to output median above 10% in */order_2.csv: cell_b rise 12.00%}
+
+test report-worst-3 {two failing cells, worst first, in one order} -body {
+    isotau::report::gate [csv order_3 [concat $bad $worse]] 10
+} -returnCodes error -output * -match glob -result {report: * cell_c rise 15.00%, cell_b rise 12.00%}
+
+test report-worst-4 {two failing cells, worst first, in the other order} -body {
+    isotau::report::gate [csv order_4 [concat $worse $bad]] 10
+} -returnCodes error -output * -match glob -result {report: * cell_c rise 15.00%, cell_b rise 12.00%}
+
+# MISSING AND GARBLED INPUT
+
+test report-garbled-1 {own value that is not a number} -body {
+    set rows [cell_rows cell_a {1 2 3} {1 2 3}]
+    lset rows 1 [string map {,102, ,1o2,} [lindex $rows 1]]
+    isotau::report::gate [csv letter $rows] 10
+} -returnCodes error -match glob -result {report: */letter.csv line 3 own_ps '1o2' is not a number}
+
+test report-garbled-2 {row with a missing field} -body {
+    set rows [cell_rows cell_a {1 2 3} {1 2 3}]
+    lappend rows "cell_a,CLK-Q,rising_edge,cell_rise,0 9,101"
+    isotau::report::clock_to_q [csv short $rows]
+} -returnCodes error -match glob -result {report: */short.csv line 8 does not have the 7 columns of the header}
+
+test report-garbled-3 {empty row} -body {
+    set rows [cell_rows cell_a {1 2 3} {1 2 3}]
+    set rows [linsert $rows 1 ""]
+    isotau::report::clock_to_q [csv blank $rows]
+} -returnCodes error -match glob -result {report: */blank.csv line 3 is empty}
+
+test report-garbled-4 {kit delay of zero} -body {
+    set rows [cell_rows cell_a {1 2 3} {1 2 3}]
+    lappend rows "cell_a,CLK-Q,rising_edge,cell_fall,0 9,1,0"
+    isotau::report::clock_to_q [csv zero $rows]
+} -returnCodes error -match glob -result {report: */zero.csv line 8 kit delay 0 ps is not positive}
+
+test report-missing-1 {missing column} -body {
+    isotau::report::clock_to_q [csv nokit {a,CLK-Q,rising_edge,cell_rise,0 0,1} cell,arc,timing_type,table,index,own_ps]
+} -returnCodes error -match glob -result {report: */nokit.csv line 1 has column kit_ps 0 times, not once}
+
+test report-missing-2 {missing file} -body {
+    isotau::report::gate [file join $scratch none.csv] 10
+} -returnCodes error -match glob -result {report: cannot read */none.csv}
+
+test report-missing-3 {header without rows} -body {
+    isotau::report::clock_to_q [csv headonly {}]
+} -returnCodes error -match glob -result {report: */headonly.csv has no rows}
+
+test report-missing-4 {a cell with no clock to output delay entries} -body {
+    set rows [concat [cell_rows cell_a {1 2 3} {1 2 3}] [rows cell_d rising_edge rise_transition {1 2}]]
+    isotau::report::gate [csv nodelay $rows] 10
+} -returnCodes error -match glob -result {report: */nodelay.csv has no clock to output rise delay entries for cell_d}
+
+test report-missing-5 {a cell with one edge only} -body {
+    isotau::report::clock_to_q [csv oneedge [rows cell_a rising_edge cell_rise {1 2 3}]]
+} -returnCodes error -match glob -result {report: */oneedge.csv has no clock to output fall delay entries for cell_a}
+
+file delete -force $scratch
+cleanupTests
