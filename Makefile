@@ -12,7 +12,7 @@ REFERENCE := $(B)/signoff/hd/models/reference.$(CORNER).csv
 
 PACKAGES := $(wildcard lib/*.tcl lib/measure/*.tcl) $(wildcard templates/*.sp)
 
-.PHONY: netlist extract discover sensitise lib merge check test test-sim gate sample clean
+.PHONY: netlist extract discover sensitise lib merge check test test-sim gate sample summary clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -74,6 +74,11 @@ check: lib test-sim
 	status=0; signoff run $(CONFIG) || status=1; \
 	$(ISOTAU) gate $(REFERENCE) 10 || status=1; \
 	exit $$status
+
+# Summary of the last signoff run, for reports/; names the commit it ran on.
+summary:
+	$(ISOTAU) summary $(B)/signoff/hd/report.json $(REFERENCE) \
+	    "commit $$(git rev-parse --short HEAD), make check on $$(nproc) cores" reports/signoff_hd.md
 
 clean:
 	rm -rf $(B)

@@ -24,6 +24,10 @@ proc tcltest::cleanupTestsHook {} {
 set ::counts {0 0 0}
 set broken [tcltest::runAllTests]
 lassign $::counts passed skipped failed
+# a test file that stopped with an error counts once
+if {$broken && $failed == 0} {
+    set failed 1
+}
 puts "$passed passed, $failed failed, $skipped skipped"
 if {$broken || $failed > 0 || $skipped > 0 || $passed == 0} {
     exit 1

@@ -187,4 +187,37 @@ test report-missing-5 {a cell with one edge only} -body {
 } -returnCodes error -match glob -result {report: */oneedge.csv has no clock to output fall delay entries for cell_a}
 
 file delete -force $scratch
+# SIGNOFF SUMMARY
+
+test report-summary-1 {verdict, figures, checks and arcs items} -body {
+    set text [isotau::report::summary [file join $root tests cases signoff_report.json] $fixture "a test run"]
+    list [string match "*Verdict: SIGNOFF OPEN*" $text] \
+        [string match "*| kit_median_error_tt_025C_1v80_extracted_pct | 2.5 |*" $text] \
+        [string match "*| arcs | fail | 1 | 1 |*" $text] \
+        [string match "*| cell_x/tt/leakage/mean | fail | made-up / text |*" $text] \
+        [string match "*| cell_x | fall | 4.50 | 2 |*" $text]
+} -result {1 1 1 1 1}
+
+test report-summary-2 {a report without the arcs check fails} -body {
+    file mkdir $scratch
+    set file [file join $scratch no_arcs.json]
+    set channel [open $file w]
+    puts $channel {{"verdict": "PASS", "figures": {}, "checks": {"liberty": {"status": "pass", "items": []}}}}
+    close $channel
+    isotau::report::summary $file $fixture "a test run"
+} -returnCodes error -result "report: [file join $scratch no_arcs.json] has no arcs check"
+
+test report-summary-3 {a garbled report fails} -body {
+    file mkdir $scratch
+    set file [file join $scratch garbled.json]
+    set channel [open $file w]
+    puts $channel "\{\"verdict\": \"PASS\", \"figures\": "
+    close $channel
+    isotau::report::summary $file $fixture "a test run"
+} -returnCodes error -match glob -result {report: * is not JSON*}
+
+test report-summary-4 {a missing report fails} -body {
+    isotau::report::summary [file join $scratch none.json] $fixture "a test run"
+} -returnCodes error -match glob -result {report: cannot read *}
+
 cleanupTests

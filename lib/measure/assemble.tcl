@@ -40,8 +40,25 @@ proc ::isotau::measure::edge_tables {result} {
         [dict create index_1 $index_1 index_2 $index_2 values [pick [dict get $result transition] $rows $columns]]
 }
 
+# The range the tables cover: the largest input slew and output load of the
+# clock-to-output grid bound the pins.
+proc ::isotau::measure::table_range {timing} {
+    set slews {}
+    set loads {}
+    foreach group $timing {
+        dict for {name table} [dict get $group tables] {
+            if {[string match cell_* $name]} {
+                lappend slews {*}[dict get $table index_1]
+                lappend loads {*}[dict get $table index_2]
+            }
+        }
+    }
+    list [max_of $slews] [max_of $loads]
+}
+
 proc ::isotau::measure::assemble {root cell corner arcs} {
-    set results [dict create cell $cell area [lef_area $cell] corner $corner]
+    set results [dict create cell $cell area [lef_area $cell] corner $corner \
+        run "make lib CORNER=$corner, [::isotau::ngspice::version], build/extracted/$cell.spice from signoff extract"]
 
     # POWER PINS
     set pg {}
@@ -112,6 +129,15 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
         lappend timing $group
     }
     dict set results timing $timing
+    lassign [table_range $timing] slew_max load_max
+    dict for {pin entry} $pins {
+        if {[dict get $entry direction] eq "input"} {
+            dict set pins $pin max_transition $slew_max
+        } else {
+            dict set pins $pin max_capacitance $load_max
+        }
+    }
+    dict set results pins $pins
 
     # LEAKAGE
     set leakage [result_of $root $corner $cell leakage]

@@ -7,7 +7,6 @@ package provide isotau::measure 1.0
 namespace eval ::isotau::measure {}
 
 foreach part {bench delay refine constraint pulse capacitance leakage sensitise assemble} {
-    set file [file join [file dirname [info script]] $part.tcl]
-    if {[file exists $file]} { source $file }
+    source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

@@ -5,41 +5,89 @@ namespace eval ::isotau::measure {
     variable sensitise_pct 10.0
 }
 
-# Control lines for one edge of ARC: initialising edge, idle, measured edge.
-# Times are deck literals with 17 digits, so they reach the PWL exactly.
-proc ::isotau::measure::edge_case {ctx arc edge side slew window name} {
+# Control lines for one measured edge: the clock writes the old state, goes
+# idle, moves to its level of the case, the other inputs follow, and then the
+# related pin makes its edge. Times are deck literals with 17 digits.
+proc ::isotau::measure::edge_case {ctx arc info side slew window name} {
+    set clock [dict get $ctx arcs clock pin]
+    set active_level [expr {[dict get $ctx arcs clock active] eq "rise" ? 1 : 0}]
+    set idle_level [expr {1 - $active_level}]
     set related [dict get $arc related_pin]
-    set related_edge [dict get $arc edges $edge related]
+    set end_level [expr {[dict get $info related] eq "rise" ? 1 : 0}]
+    set store [dict get $ctx arcs store [dict get $info state]]
+    set before [dict merge [dict get $info before] $side]
     set ramp [expr {$slew / [dict get $ctx span]}]
     set init_ramp [dict get $ctx init_ramp]
+
+    # TIMELINE
     set start $init_ramp
     set return [expr {$start + $init_ramp + $window}]
-    set change [expr {$return + $init_ramp}]
-    set at [expr {$change + $init_ramp + $window}]
+    set clock_move [expr {$return + $init_ramp + $window}]
+    set input_move [expr {$clock_move + $init_ramp + $window}]
+    set at [expr {$input_move + $init_ramp + $window}]
     set stop [expr {$at + $ramp + $window}]
-    if {$related_edge eq "rise"} {
-        set idle 0
-        set active [dict get $ctx vdd]
-    } else {
-        set idle [dict get $ctx vdd]
-        set active 0
-    }
-    set times [list 0 $idle $start $idle [expr {$start + $init_ramp}] $active \
-        $return $active [expr {$return + $init_ramp}] $idle $at $idle [expr {$at + $ramp}] $active]
-    set lines [list [::isotau::deck::vector ${name}_clock $times] \
-        "alter @[source_name $related]\[pwl\] = ${name}_clock"]
-    set count 0
-    dict for {pin pair} [edge_levels $ctx $arc $edge] {
-        lassign $pair from to
-        if {[dict exists $side $pin]} {
-            set to [dict get $side $pin]
+
+    # CLOCK
+    set times [list 0 [level $ctx $idle_level] $start [level $ctx $idle_level] \
+        [expr {$start + $init_ramp}] [level $ctx $active_level] \
+        $return [level $ctx $active_level] [expr {$return + $init_ramp}] [level $ctx $idle_level]]
+    if {$related eq $clock} {
+        if {$end_level == $idle_level} {
+            error "[arc_name $arc]: the measured clock edge returns the clock to idle"
         }
-        lappend lines [string trimleft [step_pin $ctx $pin $from $to [::isotau::deck::number $change] \
-            [::isotau::deck::number $init_ramp] ${name}_in$count]]
+        lappend times $at [level $ctx $idle_level] [expr {$at + $ramp}] [level $ctx $end_level]
+    } elseif {[dict exists $before $clock]} {
+        set final [dict get $before $clock]
+        lappend times $clock_move [level $ctx $idle_level] [expr {$clock_move + $init_ramp}] [level $ctx $final]
+    }
+    set lines [list [::isotau::deck::vector ${name}_clock $times] \
+        "alter @[source_name $clock]\[pwl\] = ${name}_clock"]
+
+    # OTHER INPUTS
+    set count 0
+    foreach pin [inputs $ctx] {
+        if {$pin eq $clock} {
+            continue
+        }
+        if {![dict exists $store $pin]} {
+            error "[arc_name $arc]: store assignment sets no level for $pin"
+        }
+        set first [dict get $store $pin]
+        if {$pin eq $related} {
+            if {$first == $end_level} {
+                error "[arc_name $arc]: $pin already stands at the level of its edge while the state is written"
+            }
+            set times [list 0 [level $ctx $first] $at [level $ctx $first] [expr {$at + $ramp}] [level $ctx $end_level]]
+        } else {
+            if {![dict exists $before $pin]} {
+                error "[arc_name $arc]: the case sets no level for $pin"
+            }
+            set final [dict get $before $pin]
+            set times [list 0 [level $ctx $first] $input_move [level $ctx $first] \
+                [expr {$input_move + $init_ramp}] [level $ctx $final]]
+        }
+        lappend lines [::isotau::deck::vector ${name}_in$count $times] \
+            "alter @[source_name $pin]\[pwl\] = ${name}_in$count"
         incr count
     }
     lappend lines "tran [::isotau::deck::number [dict get $ctx step]] [::isotau::deck::number $stop]"
-    join $lines \n
+    list [join $lines \n] $at
+}
+
+proc ::isotau::measure::arc_name {arc} {
+    return "[dict get $arc related_pin]->[dict get $arc pin] [dict get $arc timing_type]"
+}
+
+# Each side state of an arc with the edges worked out for it.
+proc ::isotau::measure::arc_cases {arc} {
+    if {[dict exists $arc cases]} {
+        return [dict get $arc cases]
+    }
+    set cases {}
+    foreach side [dict get $arc sides] {
+        lappend cases [dict create side $side edges [dict get $arc edges]]
+    }
+    return $cases
 }
 
 proc ::isotau::measure::sensitise {ctx index_1 index_2 folder} {
@@ -47,27 +95,27 @@ proc ::isotau::measure::sensitise {ctx index_1 index_2 folder} {
     set time [dict get $ctx time]
     set slew [expr {[lindex $index_1 0] * $time}]
     dict set ctx init_ramp [expr {$slew / [dict get $ctx span]}]
-    set window [expr {4.0 * [max_of $index_1] * $time}]
+    set window [expr {[max_of $index_1] * $time}]
 
     set blocks {}
     set cases {}
     set outputs {}
     set n 0
     foreach arc [dict get $ctx arcs arcs] {
-        if {[dict get $arc timing_type] ni {rising_edge falling_edge}} {
+        if {[dict get $arc timing_type] ni {rising_edge falling_edge clear preset}} {
             continue
         }
         set output [dict get $arc pin]
         dict set outputs $output 1
-        foreach edge {rise fall} {
-            if {![dict exists $arc edges $edge]} {
-                continue
-            }
-            foreach side [dict get $arc sides] {
-                set block [list "* case $n: [dict get $arc related_pin]->$output $edge [list $side]"]
-                lappend block [edge_case $ctx $arc $edge $side $slew $window case$n]
-                lappend block "let level = v([node $output])\[length(v([node $output])) - 1\]" \
-                    "echo RESULT case $n" "print level" "destroy all"
+        foreach case [arc_cases $arc] {
+            set side [dict get $case side]
+            dict for {edge info} [dict get $case edges] {
+                set block [list "* case $n: [arc_name $arc] $edge [list $side]"]
+                lassign [edge_case $ctx $arc $info $side $slew $window case$n] lines at
+                lappend block $lines \
+                    "meas tran start find v([node $output]) at=[::isotau::deck::number $at]" \
+                    "let level = v([node $output])\[length(v([node $output])) - 1\]" \
+                    "echo RESULT case $n" "print start level" "destroy all"
                 lappend blocks [join $block \n]
                 lappend cases $n [list arc "[dict get $arc related_pin]->$output" edge $edge side $side \
                     output $output expected [expr {$edge eq "rise" ? [dict get $ctx vdd] : 0.0}]]
@@ -98,12 +146,14 @@ proc ::isotau::measure::sensitise {ctx index_1 index_2 folder} {
     set limit [expr {$sensitise_pct / 100.0 * [dict get $ctx vdd]}]
     foreach {key values} [records $results case] {
         set info [dict get $cases [lindex $key 1]]
+        set start [value $values start $folder]
         set level [value $values level $folder]
-        set miss [expr {abs($level - [dict get $info expected])}]
-        set line [format "%-12s %-4s %-20s %8.4f V (expected %.2f V)" [dict get $info arc] \
-            [dict get $info edge] [list [dict get $info side]] $level [dict get $info expected]]
+        set expected [dict get $info expected]
+        set old [expr {[dict get $ctx vdd] - $expected}]
+        set line [format "%-12s %-4s %-40s from %7.4f V to %7.4f V (expected %.2f V to %.2f V)" \
+            [dict get $info arc] [dict get $info edge] [list [dict get $info side]] $start $level $old $expected]
         lappend report $line
-        if {$miss > $limit} {
+        if {abs($level - $expected) > $limit || abs($start - $old) > $limit} {
             lappend failed $line
         }
     }

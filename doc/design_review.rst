@@ -1,0 +1,74 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, by three reviewers who hunted ordinary operation, limits and errors, and budgets. Every finding was accepted. The table below gives each finding with its failing case, the fix the project carries and the test or run that covers it. A row whose part is not built yet says so; it stands on signoff/pending under the project's own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A computed edge time reaches ``alter @vd[pwl] = [ ... ]`` as ``$&var`` text with 6 digits, so edges sit on a 10 fs grid and the metastability fit is refused.
+     - high
+     - Edges are control vectors (``deck::vector`` and ``alter @v[pwl] = vector``), results are printed with ``print`` after ``set numdgt=16`` and parsed by ``ngspice::run``, which rejects a value printed with fewer digits.
+     - tests/sim/dr1.test: an edge moved by 3e-17 s through this path moves the mid-ramp voltage by 5.4e-7 V within 10%; the ``$&`` text path loses it.
+   * - DR2
+     - Unseen metastability points across the whole sweep include points at the nominal delay, so every correct fit fails.
+     - high
+     - Fit range first, at least 5 unseen points strictly between fitted points, fits of fewer than 4 points refused.
+     - Not built yet (metastability, isotau:metastability on signoff/pending).
+   * - DR3
+     - Plain netlists give clock-to-Q medians of 28% and 38%, while the pooled median of 24.5% passes.
+     - high
+     - The library is characterised on the C-extracted view from ``signoff extract`` under ``parasitics = "c"``. ``make check`` computes the clock-to-Q median per cell, corner and edge from signoff's reference CSV and fails above 10%.
+     - tests/report.test: a case with clock-to-Q at 28% and 38% whose pooled median is 24.5% fails the gate; 10.01% fails, 10% passes. CI prints the medians of dfxtp_1 at tt.
+   * - DR4
+     - One active edge puts dlxtn_1's Q arc on GATE_N rising; dlclkp_2's GCLK falls with CLK.
+     - high
+     - Opening and closing edges per latch; gated clock outputs as combinational arcs with a statetable.
+     - Not built yet (isotau:cell:sky130_fd_sc_hd__dlxtn_1, isotau:cell:sky130_fd_sc_hd__dlclkp_2). Discovery keeps each latch's enable and phase so that these rules fit in.
+   * - DR5
+     - dlclkp_2's disable direction has no GCLK edge on the early side of the balance point.
+     - high
+     - The arc file names the side on which the output makes an edge; a sweep that never crosses is refused naming the side.
+     - Not built yet (isotau:metastability, isotau:cell:sky130_fd_sc_hd__dlclkp_2).
+   * - DR6
+     - sdfbbp_1's non_seq arcs between SET_B and RESET_B are missing, and typing arcs by the input's role mistypes RESET_B to Q_N.
+     - high
+     - Asynchronous pins enumerated together, clear_preset_var1 and _var2, arcs typed by the value forced on each output, non_seq by bisection on the release offset.
+     - Not built yet (isotau:cell:sky130_fd_sc_hd__sdfbbp_1).
+   * - DR7
+     - The planted netlist fault keeps the file's size, so a cache key of names and sizes serves stale results.
+     - high
+     - The key is the SHA-256 of the deck, the ngspice version and the content of every file ngspice reads, following ``.include`` and ``.lib`` to the bottom, with the run folder's .spiceinit.
+     - tests/ngspice.test: one digit of an included file changed at the same size misses, also two includes deep; unchanged it hits.
+   * - DR8
+     - A missed unseen point drops the cell to the pending list, and CI passes.
+     - high
+     - The project's accuracy gates exit non-zero and never write a pending row.
+     - The clock-to-Q gate fails ``make check`` and writes nothing (tests/report.test). The metastability gate is not built yet.
+   * - DR9
+     - Two cells at three corners do not fit 60 minutes of CI on 2 cores.
+     - high
+     - CI characterises at tt only; the 2-core wall time is measured with ``taskset -c 0,1``.
+     - reports/ci_times.md, measured on this commit's parent run (see that file).
+   * - DR10
+     - sdfbbp_1 costs about 2000 transients at one side state.
+     - medium
+     - Budgets in transients, side states screened at two grid corners, decks split under 5 minutes.
+     - Not built yet (isotau:cell:sky130_fd_sc_hd__sdfbbp_1, isotau:side_states).
+   * - DR11
+     - The clock-gated path needs dlclkp_2's Liberty, which CI does not build.
+     - medium
+     - CI times dfxtp_1 paths only; the clock-gated path runs in the release.
+     - Not built yet (isotau:timed_paths).
+   * - DR12
+     - A corner without a shipped Liberty has no header or grid, and a fixed 13 ns stop is too short at ss.
+     - medium
+     - Each corner file names its header source and sets ``unlike_kit`` with a reason; stop and window times follow the corner's grid and a probe at its largest slew.
+     - tests/corner.test: tt_025C_1v60 takes the header and grid of tt_025C_1v80 and is marked unlike the kit. The delay deck sizes every window from a two-point probe at the largest slew of the corner's grid. The ss point (5.0 ns, 0.346 pF) is not run yet, because the ss corner is not built.

@@ -1,0 +1,672 @@
+namespace eval ::isotau::measure {
+    variable degrade_pct 10.0         ;# violation_delay_degrade_pct as shipped
+    variable stop_width 1e-12         ;# bisection resolution, s
+    variable inside_pct 30.0          ;# how far inside a written value the check moves
+    variable final_pct 5.0            ;# output must end this close to its rail, % of supply
+    variable constraint_load 0.5e-15  ;# on every output, F
+
+    # Bracket ends are stretched by an odd factor so that no offset is a round
+    # time. ngspice 45 stops with "timestep too small" when a quiet stretch
+    # between two source corners is exactly an odd number of half maximum
+    # steps. Round brackets hit that at tt (a data edge 4.575 ns after a clock
+    # edge), and a shift of 1e-19 s clears it.
+    variable bracket_pad 1.0234567
+}
+
+# NEXT STATE FUNCTION
+# Liberty operators: ! and ' (not), ^, & or *, | or +, in rising order of binding.
+proc ::isotau::measure::logic {text levels} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!'&*|+^()]|\S} $text]
+    if {[llength $tokens] == 0} {
+        error "function '$text' is empty"
+    }
+    set position 0
+    set result [logic_or $tokens position $levels $text]
+    if {$position < [llength $tokens]} {
+        error "function '$text': unexpected '[lindex $tokens $position]'"
+    }
+    return $result
+}
+
+proc ::isotau::measure::logic_or {tokens position_name levels text} {
+    upvar 1 $position_name position
+    set result [logic_and $tokens position $levels $text]
+    while {[lindex $tokens $position] in {| +}} {
+        incr position
+        set result [expr {$result | [logic_and $tokens position $levels $text]}]
+    }
+    return $result
+}
+
+proc ::isotau::measure::logic_and {tokens position_name levels text} {
+    upvar 1 $position_name position
+    set result [logic_xor $tokens position $levels $text]
+    while {[lindex $tokens $position] in {& *}} {
+        incr position
+        set result [expr {$result & [logic_xor $tokens position $levels $text]}]
+    }
+    return $result
+}
+
+proc ::isotau::measure::logic_xor {tokens position_name levels text} {
+    upvar 1 $position_name position
+    set result [logic_not $tokens position $levels $text]
+    while {[lindex $tokens $position] eq "^"} {
+        incr position
+        set result [expr {$result ^ [logic_not $tokens position $levels $text]}]
+    }
+    return $result
+}
+
+proc ::isotau::measure::logic_not {tokens position_name levels text} {
+    upvar 1 $position_name position
+    set token [lindex $tokens $position]
+    if {$token eq "!"} {
+        incr position
+        return [expr {1 - [logic_not $tokens position $levels $text]}]
+    }
+    incr position
+    if {$token eq "("} {
+        set result [logic_or $tokens position $levels $text]
+        if {[lindex $tokens $position] ne ")"} {
+            error "function '$text': unclosed parenthesis"
+        }
+        incr position
+    } elseif {$token in {0 1}} {
+        set result $token
+    } elseif {[regexp {^[A-Za-z_]} $token]} {
+        if {![dict exists $levels $token]} {
+            error "function '$text' names $token, which has no level"
+        }
+        set result [dict get $levels $token]
+        if {$result ni {0 1}} {
+            error "function '$text': $token has level '$result'"
+        }
+    } else {
+        error "function '$text': unexpected '$token'"
+    }
+    while {[lindex $tokens $position] eq "'"} {
+        incr position
+        set result [expr {1 - $result}]
+    }
+    return $result
+}
+
+# ARC
+proc ::isotau::measure::arc_label {arc} {
+    return "[dict get $arc related_pin]->[dict get $arc pin] [dict get $arc timing_type]"
+}
+
+# {setup|hold rise|fall}: the kind and the clock edge the arc is timed to.
+proc ::isotau::measure::constraint_kind {arc} {
+    if {![regexp {^(setup|hold)_(rising|falling)$} [dict get $arc timing_type] -> kind edge]} {
+        error "arc [arc_label $arc] is not a setup or hold arc"
+    }
+    list $kind [dict get {rising rise falling fall} $edge]
+}
+
+proc ::isotau::measure::arc_side {arc} {
+    if {[dict exists $arc side]} {
+        return [dict get $arc side]
+    }
+    set sides [dict get $arc sides]
+    if {[llength $sides] != 1} {
+        error "arc [arc_label $arc] has [llength $sides] side states; name the one to run as the arc's side"
+    }
+    lindex $sides 0
+}
+
+# {PIN INVERTED}: the first output that shows the stored state.
+proc ::isotau::measure::stored_output {ctx} {
+    set names [dict get $ctx arcs group names]
+    foreach pin [outputs $ctx] {
+        set function [dict get $ctx arcs pins $pin function]
+        if {$function eq [lindex $names 0]} {
+            return [list $pin 0]
+        }
+        if {$function eq [lindex $names 1]} {
+            return [list $pin 1]
+        }
+    }
+    error "[dict get $ctx cell]: no output shows the stored state [lindex $names 0]"
+}
+
+# Levels of every input but the clock around one constrained data edge.
+# The pin moves from its first level to its second at the data edge. The
+# captured level is the one it must hold at the clock edge (the second for
+# setup, the first for hold). The old state is the one that the uncaptured
+# level keeps and the captured level changes.
+proc ::isotau::measure::constraint_levels {ctx arc direction} {
+    lassign [constraint_kind $arc] kind edge
+    set pin [dict get $arc pin]
+    set clock [dict get $arc related_pin]
+    set group [dict get $ctx arcs group]
+    if {[dict get $group type] ne "ff"} {
+        error "[dict get $ctx cell]: constraints of a [dict get $group type] group are not handled here"
+    }
+    if {$direction ni {rise fall}} {
+        error "data direction '$direction' is neither rise nor fall"
+    }
+    set second [expr {$direction eq "rise" ? 1 : 0}]
+    set first [expr {1 - $second}]
+    if {$kind eq "setup"} {
+        set captured $second
+    } else {
+        set captured $first
+    }
+    set kept [expr {1 - $captured}]
+    set side [arc_side $arc]
+    lassign [dict get $group names] state_name inverse_name
+
+    set found {}
+    foreach old {0 1} {
+        set init [dict get $ctx arcs store $old]
+        set phase {}
+        foreach input [inputs $ctx] {
+            if {$input eq $clock} {
+                continue
+            }
+            if {![dict exists $init $input]} {
+                error "arc [arc_label $arc]: the store assignment of state $old sets no level for $input"
+            }
+            dict set phase $input [dict get $init $input]
+        }
+        dict for {input level} $side {
+            if {![dict exists $phase $input]} {
+                error "arc [arc_label $arc]: side input $input is not a data input of the cell"
+            }
+            dict set phase $input $level
+        }
+        if {![dict exists $phase $pin]} {
+            error "arc [arc_label $arc]: constrained pin $pin is not a data input of the cell"
+        }
+        set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
+        dict set levels $pin $kept
+        set stays [logic [dict get $group next_state] $levels]
+        dict set levels $pin $captured
+        set changes [logic [dict get $group next_state] $levels]
+        if {$stays == $old && $changes != $old} {
+            dict set phase $pin $first
+            lappend found [dict create old $old new $changes init $init phase $phase]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "arc [arc_label $arc] $direction with side [list $side]: [llength $found] stored states suit the data edge, not one"
+    }
+    set levels [lindex $found 0]
+    lassign [stored_output $ctx] output inverted
+    dict set levels kind $kind
+    dict set levels edge $edge
+    dict set levels pin $pin
+    dict set levels clock $clock
+    dict set levels first $first
+    dict set levels second $second
+    dict set levels output $output
+    dict set levels expected [expr {[dict get $levels new] ^ $inverted}]
+    return $levels
+}
+
+# THRESHOLDS
+# Fraction of a ramp at which it crosses the input threshold of its edge.
+proc ::isotau::measure::crossing_fraction {ctx edge} {
+    set fraction [expr {[dict get $ctx v_in_$edge] / [dict get $ctx vdd]}]
+    expr {$edge eq "rise" ? $fraction : 1.0 - $fraction}
+}
+
+proc ::isotau::measure::final_level {ctx expected} {
+    variable final_pct
+    set vdd [dict get $ctx vdd]
+    expr {$expected ? $vdd * (1.0 - $final_pct / 100.0) : $vdd * $final_pct / 100.0}
+}
+
+proc ::isotau::measure::degrade_factor {} {
+    variable degrade_pct
+    expr {1.0 + $degrade_pct / 100.0}
+}
+
+# JUDGEMENT
+# A trial passes when the output ends at its new level and the delay has
+# pushed out by no more than the degrade limit over the reference.
+proc ::isotau::measure::passes {ctx expected final delay reference} {
+    set level [final_level $ctx $expected]
+    set right [expr {$expected ? $final > $level : $final < $level}]
+    if {!$right} {
+        return 0
+    }
+    expr {$delay <= [degrade_factor] * $reference}
+}
+
+# TIMELINE
+# Every point shares the initialising cycle. The bracket is the full ramps of
+# the largest clock and data slews, padded, on either side of the clock edge.
+# The clock edge of each point sits late enough that the data edge at either
+# end starts after the inputs have moved to their levels for the edge. The
+# window (half the largest ramp) gives the initialising edge and the measured
+# edge time to settle. The deck reports how both settled, so a short window
+# is an error and never a wrong value.
+proc ::isotau::measure::constraint_timeline {ctx clock_slews data_slews} {
+    variable bracket_pad
+    set span [dict get $ctx span]
+    set init_ramp [dict get $ctx init_ramp]
+    set clock_ramp [expr {[max_of $clock_slews] / $span}]
+    set data_ramp [expr {[max_of $data_slews] / $span}]
+    set far [expr {($clock_ramp + $data_ramp) * $bracket_pad}]
+    set window [expr {max($clock_ramp, $data_ramp) / 2.0}]
+    set start $init_ramp
+    set return [expr {$start + $init_ramp + $window}]
+    set phase [expr {$return + $init_ramp}]
+    set crosses {}
+    set stops {}
+    foreach clock $clock_slews data $data_slews {
+        set cross [expr {$phase + $init_ramp + $far + $data / $span}]
+        lappend crosses $cross
+        lappend stops [expr {$cross + $clock / $span + $window}]
+    }
+    dict create far $far near [expr {-$far}] window $window start $start \
+        return $return phase $phase crosses $crosses stops $stops
+}
+
+# Halvings that bring WIDTH down to the stop width.
+proc ::isotau::measure::halvings {width} {
+    variable stop_width
+    if {!($width > 0)} {
+        error "bisection bracket of width $width s is empty"
+    }
+    set count 0
+    while {$width > $stop_width} {
+        set width [expr {$width / 2.0}]
+        incr count
+    }
+    return $count
+}
+
+# Clock levels {idle active} for an active EDGE.
+proc ::isotau::measure::clock_levels {ctx edge} {
+    if {$edge eq "rise"} {
+        return [list 0 [dict get $ctx vdd]]
+    }
+    list [dict get $ctx vdd] 0
+}
+
+proc ::isotau::measure::output_loads {ctx} {
+    variable constraint_load
+    set lines {}
+    foreach pin [outputs $ctx] {
+        lappend lines "cload_[node $pin] [node $pin] 0 [::isotau::deck::number $constraint_load]"
+    }
+    join $lines \n
+}
+
+# A one-element vector is a scalar to ngspice and cannot be indexed, so a
+# lone value is written twice. The deck takes its length from NPOINT.
+proc ::isotau::measure::indexed_vector {name values} {
+    if {[llength $values] == 1} {
+        lappend values [lindex $values 0]
+    }
+    ::isotau::deck::vector $name $values
+}
+
+# {ends_on_pass ends_on_fail} vectors from a list of {on_pass on_fail}.
+proc ::isotau::measure::end_vectors {ends} {
+    set on_pass {}
+    set on_fail {}
+    foreach pair $ends {
+        lassign $pair pass fail
+        lappend on_pass $pass
+        lappend on_fail $fail
+    }
+    join [list [indexed_vector ends_on_pass $on_pass] [indexed_vector ends_on_fail $on_fail]] \n
+}
+
+# DECK
+# FIXED holds the fixed offsets of every point in turn, as many a point as
+# ENDS has entries. ENDS holds {on_pass on_fail} for each fixed trial, where
+# 1 ends the point after that trial.
+proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slews fixed ends halvings} {
+    set number ::isotau::deck::number
+    set levels [constraint_levels $ctx $arc $direction]
+    set times [constraint_timeline $ctx $clock_slews $data_slews]
+    set edge [dict get $levels edge]
+    set pin [dict get $levels pin]
+    set init_ramp [dict get $ctx init_ramp]
+    if {[llength $fixed] != [llength $ends] * [llength $clock_slews]} {
+        error "[llength $fixed] fixed offsets do not fill [llength $clock_slews] points of [llength $ends]"
+    }
+
+    # SIDE INPUTS
+    set sides {}
+    set count 0
+    dict for {input level} [dict get $levels phase] {
+        if {$input eq $pin} {
+            continue
+        }
+        lappend sides [step_pin $ctx $input [dict get $levels init $input] $level \
+            [$number [dict get $times phase]] [$number $init_ramp] side$count]
+        incr count
+    }
+    if {$count == 0} {
+        lappend sides "* none"
+    }
+
+    lassign [clock_levels $ctx $edge] idle active
+    set output_edge [expr {[dict get $levels expected] ? "rise" : "fall"}]
+    set values [deck_values $ctx]
+    dict set values ARC "[arc_label $arc] $direction"
+    dict set values LOADS [output_loads $ctx]
+    dict set values RELTOL [dict get $ctx reltol]
+    dict set values STEP [$number [dict get $ctx step]]
+    dict set values VECTORS [join [list \
+        [indexed_vector clock_slews $clock_slews] \
+        [indexed_vector data_slews $data_slews] \
+        [indexed_vector crosses [dict get $times crosses]] \
+        [indexed_vector stops [dict get $times stops]] \
+        [indexed_vector fixed $fixed] \
+        [end_vectors $ends]] \n]
+    dict set values SIDES [join $sides \n]
+    dict set values NPOINT [llength $clock_slews]
+    dict set values NFIXED [llength $ends]
+    dict set values HALVINGS $halvings
+    dict set values SLEW_SPAN [$number [dict get $ctx span]]
+    dict set values CLOCK_FRACTION [$number [crossing_fraction $ctx $edge]]
+    dict set values DATA_FRACTION [$number [crossing_fraction $ctx $direction]]
+    dict set values CLOCK_IDLE [$number $idle]
+    dict set values CLOCK_ACTIVE [$number $active]
+    dict set values CLOCK_SOURCE [source_name [dict get $levels clock]]
+    dict set values CLOCK_NODE [node [dict get $levels clock]]
+    dict set values CLOCK_DIR $edge
+    dict set values V_CLOCK [$number [dict get $ctx v_in_$edge]]
+    dict set values T_INIT [$number [dict get $times start]]
+    dict set values T_RETURN [$number [dict get $times return]]
+    dict set values T_PHASE [$number [dict get $times phase]]
+    dict set values INIT_RAMP [$number $init_ramp]
+    dict set values DATA_SOURCE [source_name $pin]
+    dict set values DATA_SIGN [expr {[dict get $levels kind] eq "setup" ? "-" : "+"}]
+    dict set values DATA_INIT [$number [level $ctx [dict get $levels init $pin]]]
+    dict set values DATA_FIRST [$number [level $ctx [dict get $levels first]]]
+    dict set values DATA_SECOND [$number [level $ctx [dict get $levels second]]]
+    dict set values OUTPUT [node [dict get $levels output]]
+    dict set values V_OUT [$number [dict get $ctx v_out_$output_edge]]
+    dict set values FINAL_SIGN [expr {[dict get $levels expected] ? 1 : -1}]
+    dict set values FINAL_LEVEL [$number [final_level $ctx [dict get $levels expected]]]
+    dict set values DEGRADE [$number [degrade_factor]]
+    ::isotau::deck::fill [::isotau::deck::load constraint] $values
+}
+
+# RESULTS
+# Trials of each point from the RESULT records, as a list over points of
+# lists over trials of {offset final delay settle before pass}.
+proc ::isotau::measure::point_trials {results npoint folder {names {offset final delay settle before pass}}} {
+    set found {}
+    foreach record $results {
+        set key [dict get $record key]
+        if {![regexp {^point ([0-9]+) trial ([0-9]+)$} $key -> point trial]} {
+            error "$folder: result key '$key' is not 'point K trial J'"
+        }
+        scan $point %d point
+        scan $trial %d trial
+        if {$point >= $npoint} {
+            error "$folder: result for point $point of $npoint"
+        }
+        if {[dict exists $found $point $trial]} {
+            error "$folder: two results for point $point trial $trial"
+        }
+        set entry {}
+        foreach name $names {
+            set number [value [dict get $record values] $name $folder]
+            if {![string is double -strict $number]} {
+                error "$folder: point $point trial $trial: $name '$number' is not a number"
+            }
+            dict set entry $name $number
+        }
+        dict set found $point $trial $entry
+    }
+    set points {}
+    for {set point 0} {$point < $npoint} {incr point} {
+        if {![dict exists $found $point]} {
+            error "$folder: no result for point $point"
+        }
+        set trials {}
+        set count [dict size [dict get $found $point]]
+        for {set trial 0} {$trial < $count} {incr trial} {
+            if {![dict exists $found $point $trial]} {
+                error "$folder: point $point has $count trials but no trial $trial"
+            }
+            lappend trials [dict get $found $point $trial]
+        }
+        lappend points $trials
+    }
+    return $points
+}
+
+# Judges every trial of a point against its first (the reference) and
+# returns the verdicts. The deck's own verdict must agree, and the output
+# must sit at its old level just before the measured edge in every trial.
+proc ::isotau::measure::verdicts {ctx trials expected where} {
+    if {[llength $trials] == 0} {
+        error "$where: no trials"
+    }
+    set old_level [final_level $ctx [expr {!$expected}]]
+    set reference [dict get [lindex $trials 0] delay]
+    set found {}
+    set index 0
+    foreach trial $trials {
+        set before [dict get $trial before]
+        if {$expected ? $before >= $old_level : $before <= $old_level} {
+            error "$where trial $index: the output is at $before V before the edge, not at its old level"
+        }
+        set verdict [passes $ctx $expected [dict get $trial final] [dict get $trial delay] $reference]
+        set deck [expr {[dict get $trial pass] > 0 ? 1 : 0}]
+        if {$verdict != $deck} {
+            error "$where trial $index: the deck judged $deck and the replay judges $verdict"
+        }
+        lappend found $verdict
+        incr index
+    }
+    if {![lindex $found 0]} {
+        error "$where: the reference run ends at [dict get [lindex $trials 0] final] V, not at the new level"
+    }
+    return $found
+}
+
+# BISECTION
+# Replays the bisection of one point: trial 0 is the far end (the reference,
+# must pass), trial 1 the near end (must fail unless NEAR_MAY_PASS), then
+# HALVINGS midpoints. Returns {value low reference near_passed transients}
+# in seconds, value being the least passing offset.
+proc ::isotau::measure::replay {ctx trials expected halvings near_may_pass where} {
+    set passed [verdicts $ctx $trials $expected $where]
+    set reference [dict get [lindex $trials 0] delay]
+    if {[llength $trials] < 2} {
+        error "$where: the run stopped after the reference"
+    }
+    set far [dict get [lindex $trials 0] offset]
+    set near [dict get [lindex $trials 1] offset]
+    if {[lindex $passed 1]} {
+        if {!$near_may_pass} {
+            error "$where: the near end of the bracket ($near s) passes as well, so the bracket holds no boundary"
+        }
+        if {[llength $trials] != 2} {
+            error "$where: trials went on after the near end passed"
+        }
+        return [dict create value $near low {} reference $reference near_passed 1 transients 2]
+    }
+    if {[llength $trials] != 2 + $halvings} {
+        error "$where: [expr {[llength $trials] - 2}] halvings where $halvings were due"
+    }
+    set low $near
+    set high $far
+    set tolerance [expr {1e-9 * abs($far - $near)}]
+    set index 2
+    foreach trial [lrange $trials 2 end] verdict [lrange $passed 2 end] {
+        set middle [expr {($low + $high) / 2.0}]
+        set offset [dict get $trial offset]
+        if {abs($offset - $middle) > $tolerance} {
+            error "$where trial $index: offset $offset s is not the middle $middle s of the bracket"
+        }
+        if {$verdict} {
+            set high $offset
+        } else {
+            set low $offset
+        }
+        incr index
+    }
+    dict create value $high low $low reference $reference near_passed 0 transients [llength $trials]
+}
+
+# A trial pushed out to the limit settles about as much later as its delay
+# grew, and must still reach its rail within ROOM after the clock edge.
+proc ::isotau::measure::check_settle {trial room where} {
+    set delay [dict get $trial delay]
+    set late [expr {[dict get $trial settle] + ([degrade_factor] - 1.0) * $delay}]
+    if {$late > $room} {
+        error "$where: the output settles [format %.4g $late] s after the clock edge at the push-out limit,\
+            past the end of the run at [format %.4g $room] s"
+    }
+}
+
+proc ::isotau::measure::point_label {folder index clock_slew data_slew} {
+    format "%s point %d (clock slew %.6g ns, data slew %.6g ns)" $folder $index $clock_slew $data_slew
+}
+
+proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slews fixed ends halvings folder} {
+    set text [constraint_deck $ctx $arc $direction $clock_slews $data_slews $fixed $ends $halvings]
+    set keys {}
+    for {set k 0} {$k < [llength $clock_slews]} {incr k} {
+        lappend keys "point $k trial 0"
+    }
+    set results [::isotau::ngspice::run $folder $text -expect $keys]
+    point_trials $results [llength $clock_slews] $folder
+}
+
+# TABLE OF ONE ARC AND DATA DIRECTION
+# index_1 is the clock slew, index_2 the data slew, both in library units.
+# One deck bisects every point. Values and references come back in library
+# units, a row for each clock slew.
+proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 folder} {
+    set time [dict get $ctx time]
+    set span [dict get $ctx span]
+    dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
+    set levels [constraint_levels $ctx $arc $direction]
+
+    set clock_slews {}
+    set data_slews {}
+    foreach clock $index_1 {
+        foreach data $index_2 {
+            lappend clock_slews [expr {$clock * $time}]
+            lappend data_slews [expr {$data * $time}]
+        }
+    }
+    set times [constraint_timeline $ctx $clock_slews $data_slews]
+    set far [dict get $times far]
+    set near [dict get $times near]
+    set count [halvings [expr {$far - $near}]]
+    set fixed {}
+    foreach clock $clock_slews {
+        lappend fixed $far $near
+    }
+    set points [constraint_runs $ctx $arc $direction $clock_slews $data_slews $fixed {{0 1} {1 0}} $count $folder]
+
+    # BACK TO LIBRARY UNITS, ROW PER CLOCK SLEW
+    set rows {}
+    set references {}
+    set transients 0
+    set k 0
+    foreach clock $index_1 {
+        set row {}
+        set reference_row {}
+        foreach data $index_2 {
+            set where [point_label $folder $k $clock $data]
+            set point [replay $ctx [lindex $points $k] [dict get $levels expected] $count 0 $where]
+            check_settle [lindex $points $k 0] [expr {[lindex $clock_slews $k] / $span + [dict get $times window]}] $where
+            lappend row [expr {[dict get $point value] / $time}]
+            lappend reference_row [expr {[dict get $point reference] / $time}]
+            incr transients [dict get $point transients]
+            incr k
+        }
+        lappend rows $row
+        lappend references $reference_row
+    }
+    dict create index_1 $index_1 index_2 $index_2 values $rows reference $references \
+        bracket [list [expr {$near / $time}] [expr {$far / $time}]] halvings $count transients $transients
+}
+
+# CHECK OF A WRITTEN VALUE
+# At one point, the written value plus the stop width must pass, and the
+# value moved inside by inside_pct (toward less margin) must fail, by the
+# wrong final state or by excess push-out. WRITTEN and the returned times
+# are in library units.
+proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew written folder} {
+    variable stop_width
+    variable inside_pct
+    if {![string is double -strict $written]} {
+        error "written constraint '$written' is not a number"
+    }
+    set time [dict get $ctx time]
+    set span [dict get $ctx span]
+    dict set ctx init_ramp [expr {$clock_slew * $time / $span}]
+    set levels [constraint_levels $ctx $arc $direction]
+    set clock_slews [list [expr {$clock_slew * $time}]]
+    set data_slews [list [expr {$data_slew * $time}]]
+    set times [constraint_timeline $ctx $clock_slews $data_slews]
+    set far [dict get $times far]
+    set near [dict get $times near]
+
+    set value [expr {$written * $time}]
+    set outer [expr {$value + $stop_width}]
+    set inner [expr {$value - $inside_pct / 100.0 * abs($value)}]
+    if {$outer >= $far || $inner <= $near} {
+        error "written constraint $written lies outside the bracket [expr {$near / $time}] to [expr {$far / $time}]"
+    }
+    set trials [lindex [constraint_runs $ctx $arc $direction $clock_slews $data_slews \
+        [list $far $outer $inner] {{0 1} {0 0} {0 0}} 0 $folder] 0]
+    set where [point_label $folder 0 $clock_slew $data_slew]
+    set room [expr {[lindex $clock_slews 0] / $span + [dict get $times window]}]
+    check_verdict $ctx $trials [dict get $levels expected] $room $where
+}
+
+# Verdict of the three trials of a check (reference, written value plus the
+# stop width, inside value), with delays in library units.
+proc ::isotau::measure::check_verdict {ctx trials expected room where} {
+    variable stop_width
+    variable inside_pct
+    variable degrade_pct
+    set time [dict get $ctx time]
+    set passed [verdicts $ctx $trials $expected $where]
+    if {[llength $trials] != 3} {
+        error "$where: [llength $trials] trials where 3 were due"
+    }
+    set reference [dict get [lindex $trials 0] delay]
+    check_settle [lindex $trials 0] $room $where
+
+    set result [dict create reference [expr {$reference / $time}]]
+    set level [final_level $ctx $expected]
+    foreach name {written inside} trial [lrange $trials 1 2] verdict [lrange $passed 1 2] {
+        set final [dict get $trial final]
+        set entry [dict create offset [expr {[dict get $trial offset] / $time}] \
+            final $final delay {} pushout {} passes $verdict]
+        if {$expected ? $final > $level : $final < $level} {
+            dict set entry delay [expr {[dict get $trial delay] / $time}]
+            dict set entry pushout [expr {100.0 * ([dict get $trial delay] / $reference - 1.0)}]
+        }
+        dict set result $name $entry
+    }
+    set reasons {}
+    if {![lindex $passed 1]} {
+        lappend reasons [format "at the written value plus %.3g ps the output %s" [expr {$stop_width * 1e12}] \
+            [failure_text [dict get $result written] $degrade_pct]]
+    }
+    if {[lindex $passed 2]} {
+        lappend reasons [format "%.3g%% inside the written value the output still switches within %.3g%%" \
+            $inside_pct $degrade_pct]
+    }
+    dict set result verdict [expr {[llength $reasons] == 0 ? "pass" : "fail"}]
+    dict set result reasons $reasons
+    return $result
+}
+
+proc ::isotau::measure::failure_text {entry limit} {
+    if {[dict get $entry delay] eq ""} {
+        return "ends at [format %.4g [dict get $entry final]] V, not at its new level"
+    }
+    format "pushes out by %.4g%%, past %.3g%%" [dict get $entry pushout] $limit
+}

@@ -1,0 +1,109 @@
+* isotau pulse: @CELL@ @ARC@ at @CORNER@
+@MODELS@
+.param vdd=@VDD@
+.include "@NETLIST@"
+
+* SUPPLIES
+@SUPPLIES@
+
+* CELL AND STIMULUS
+xdut @PORTS@ @CELL@
+@SOURCES@
+@LOADS@
+
+.option klu method=gear reltol=@RELTOL@
+.control
+set numdgt=16
+@VECTORS@
+
+* POINTS AND TRIALS
+* Trial 0 is the reference with the widest pulse, trial 1 the narrowest
+* pulse that still reaches the rail. Later trials halve the bracket. Vectors
+* that must live across runs are made before the first tran, in the const
+* plot, so that destroy all leaves them.
+let npoint = @NPOINT@
+let nfixed = @NFIXED@
+let ntrial = nfixed + @HALVINGS@
+let k = 0
+let trial = 0
+let low = 0
+let high = 0
+let reference = 0
+let x = 0
+let target = 0
+let level = 0
+while k < npoint
+  let ramp = slews[k] / @SLEW_SPAN@
+  let target = targets[k]
+  let level = final_levels[k]
+
+  * DATA AND SIDE INPUTS
+@INPUTS@
+  let high = fixed[k * nfixed]
+  let low = fixed[k * nfixed + 1]
+  let trial = 0
+  while trial < ntrial
+    if trial < nfixed
+      let x = fixed[k * nfixed + trial]
+    else
+      let x = (low + high) / 2
+    end
+
+    * CLOCK PULSE
+    let lead_start = leads[k] - @LEAD_FRACTION@ * ramp
+    let trail_start = leads[k] + x - @TRAIL_FRACTION@ * ramp
+@CLOCK@
+    alter @@CLOCK_SOURCE@[pwl] = clock
+    let stop = leads[k] + x + ramp + @WINDOW@
+    tran @STEP@ $&stop 0 @STEP@
+
+    * JUDGEMENT
+    * Delay and settling are measured only when the output ends past its
+    * final level, so it has crossed both and neither measurement can fail.
+    let width = x
+    let final = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
+    let right = final_signs[k] * (final - level)
+    let pass = 0
+    meas tran before find v(@OUTPUT@) at=lead_start
+    if right > 0
+      meas tran delay trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=lead_start targ v(@OUTPUT@) val=target cross=last td=lead_start
+      meas tran settle trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=lead_start targ v(@OUTPUT@) val=level cross=last td=lead_start
+      if trial = 0
+        let reference = delay
+      end
+      if delay <= @DEGRADE@ * reference
+        let pass = 1
+      end
+    else
+      let delay = -1
+      let settle = -1
+    end
+    echo RESULT point $&k trial $&trial
+    print width final delay settle before pass
+
+    * BRACKET
+    if trial < nfixed
+      if pass > 0
+        if ends_on_pass[trial] > 0
+          let trial = ntrial
+        end
+      else
+        if ends_on_fail[trial] > 0
+          let trial = ntrial
+        end
+      end
+    else
+      if pass > 0
+        let high = x
+      else
+        let low = x
+      end
+    end
+    destroy all
+    let trial = trial + 1
+  end
+  let k = k + 1
+end
+quit
+.endc
+.end

@@ -1,0 +1,428 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require isotau::measure
+
+# CELLS
+# A plain D flip-flop and one with a data enable, as the arc file gives them.
+set dff_arcs {
+    cell dff kind flip_flop
+    rails {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
+    pins {CLK {direction input role clock pg {VPWR VGND}} D {direction input role data pg {VPWR VGND}}
+          Q {direction output function IQ pg {VPWR VGND}}}
+    group {type ff names {IQ IQ_N} clocked_on CLK next_state D}
+    store {0 {D 0} 1 {D 1}}
+    clock {pin CLK active rise}
+    arcs {
+        {pin D related_pin CLK timing_type setup_rising sides {{}}}
+        {pin D related_pin CLK timing_type hold_rising sides {{}}}
+        {pin CLK related_pin CLK timing_type min_pulse_width sides {{}}}
+    }
+}
+set edff_arcs {
+    cell edff kind flip_flop
+    rails {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
+    pins {CLK {direction input role clock pg {VPWR VGND}} D {direction input role data pg {VPWR VGND}}
+          DE {direction input role data_enable pg {VPWR VGND}} Q {direction output function IQ_N pg {VPWR VGND}}}
+    group {type ff names {IQ IQ_N} clocked_on CLK next_state "(D&DE) | (IQ&!DE)"}
+    store {0 {D 0 DE 1} 1 {D 1 DE 1}}
+    clock {pin CLK active rise}
+    arcs {}
+}
+
+proc context {arcs} {
+    dict create cell [dict get $arcs cell] corner tt vdd 1.8 netlist /none.spice \
+        ports {CLK D VGND VNB VPB VPWR Q} models "* models" arcs $arcs \
+        time 1e-9 capacitance 1e-12 power 1e-9 span 0.6 reltol 1e-4 step 2e-12 \
+        v_in_rise 0.9 v_in_fall 0.9 v_out_rise 0.9 v_out_fall 0.9 \
+        init_ramp [expr {0.01e-9 / 0.6}]
+}
+set dff [context $dff_arcs]
+set edff [context $edff_arcs]
+set setup {pin D related_pin CLK timing_type setup_rising sides {{}}}
+set hold {pin D related_pin CLK timing_type hold_rising sides {{}}}
+
+proc pick {dict keys} {
+    set found {}
+    foreach key $keys {
+        lappend found [dict get $dict $key]
+    }
+    return $found
+}
+
+# NEXT STATE FUNCTION
+test logic-1 {plain pin} -body {
+    list [::isotau::measure::logic D {D 0}] [::isotau::measure::logic D {D 1}]
+} -result {0 1}
+test logic-2 {enable mux in every state} -body {
+    set found {}
+    foreach d {0 1} {
+        foreach de {0 1} {
+            foreach iq {0 1} {
+                lappend found [::isotau::measure::logic "(D&DE) | (IQ&!DE)" [list D $d DE $de IQ $iq]]
+            }
+        }
+    }
+    return $found
+} -result {0 1 0 0 0 1 1 1}
+test logic-3 {postfix not, plus and star} -body {
+    ::isotau::measure::logic "A' * B + C" {A 0 B 1 C 0}
+} -result 1
+test logic-4 {xor binds tighter than and} -body {
+    ::isotau::measure::logic "A & B ^ C" {A 1 B 1 C 1}
+} -result 0
+test logic-5 {dangling operator fails} -body {
+    ::isotau::measure::logic "D &" {D 1}
+} -returnCodes error -match glob -result {*unexpected ''*}
+test logic-6 {unknown name fails} -body {
+    ::isotau::measure::logic "D & SCE" {D 1}
+} -returnCodes error -match glob -result {*names SCE, which has no level*}
+test logic-7 {unclosed parenthesis fails} -body {
+    ::isotau::measure::logic "(D & IQ" {D 1 IQ 1}
+} -returnCodes error -match glob -result {*unclosed parenthesis*}
+test logic-8 {stray character fails} -body {
+    ::isotau::measure::logic "D # IQ" {D 1 IQ 1}
+} -returnCodes error -match glob -result {*unexpected '#'*}
+
+# LEVELS AROUND THE DATA EDGE
+test levels-1 {setup rise stores 1 over a stored 0} -body {
+    pick [::isotau::measure::constraint_levels $dff $setup rise] {kind edge old new init phase first second expected}
+} -result {setup rise 0 1 {D 0} {D 0} 0 1 1}
+test levels-2 {hold rise keeps the 0 captured before the data rises} -body {
+    pick [::isotau::measure::constraint_levels $dff $hold rise] {kind old new init phase first second expected}
+} -result {hold 1 0 {D 1} {D 0} 0 1 0}
+test levels-3 {hold fall keeps the captured 1} -body {
+    pick [::isotau::measure::constraint_levels $dff $hold fall] {old new phase first second expected}
+} -result {0 1 {D 1} 1 0 1}
+test levels-4 {inverted output expects the opposite level} -body {
+    set arc {pin D related_pin CLK timing_type setup_rising sides {{DE 1}}}
+    pick [::isotau::measure::constraint_levels $edff $arc rise] {old new phase output expected}
+} -result {0 1 {D 0 DE 1} Q 0}
+test levels-5 {enable arc: state from the store, hold while disabled} -body {
+    set arc {pin DE related_pin CLK timing_type setup_rising sides {{D 1}}}
+    pick [::isotau::measure::constraint_levels $edff $arc rise] {old new init phase}
+} -result {0 1 {D 0 DE 1} {D 1 DE 0}}
+test levels-6 {side state that makes the edge harmless fails} -body {
+    set arc {pin D related_pin CLK timing_type setup_rising sides {{DE 0}}}
+    ::isotau::measure::constraint_levels $edff $arc rise
+} -returnCodes error -match glob -result {*0 stored states suit the data edge*}
+test levels-7 {several side states without a chosen one fail} -body {
+    set arc {pin DE related_pin CLK timing_type setup_rising sides {{D 0} {D 1}}}
+    ::isotau::measure::constraint_levels $edff $arc rise
+} -returnCodes error -match glob -result {*has 2 side states*}
+test levels-8 {store without a level for an input fails} -body {
+    set broken $dff
+    dict set broken arcs store 0 {}
+    ::isotau::measure::constraint_levels $broken $setup rise
+} -returnCodes error -match glob -result {*store assignment of state 0 sets no level for D*}
+test levels-9 {a latch group is refused} -body {
+    set latch $dff
+    dict set latch arcs group type latch
+    ::isotau::measure::constraint_levels $latch $setup rise
+} -returnCodes error -match glob -result {*latch group are not handled*}
+test levels-10 {a delay arc is no constraint} -body {
+    ::isotau::measure::constraint_levels $dff {pin Q related_pin CLK timing_type rising_edge sides {{}}} rise
+} -returnCodes error -match glob -result {*not a setup or hold arc*}
+
+# BRACKET AND TIMELINE
+# The bracket is the full clock and data ramps at the largest slews,
+# whichever point holds them, stretched by the odd pad 1.0234567.
+proc timeline {clock data} {
+    ::isotau::measure::constraint_timeline $::dff $clock $data
+}
+test bracket-1 {largest slews set the bracket} -body {
+    format %.6g [dict get [timeline {1e-11 1.5e-9 5e-10} {5e-10 1e-11 2e-10}] far]
+} -result 3.41152e-09
+test bracket-2 {the same slews in the other order} -body {
+    format %.6g [dict get [timeline {5e-10 1.5e-9 1e-11} {2e-10 1e-11 5e-10}] far]
+} -result 3.41152e-09
+test bracket-3 {near end mirrors the far end} -body {
+    set times [timeline {1e-11 1.5e-9} {5e-10 1.5e-9}]
+    expr {[dict get $times near] == -[dict get $times far]}
+} -result 1
+test bracket-4 {every data edge in the bracket starts after the inputs settle} -body {
+    set clock {1e-11 1e-11 1.5e-9 1.5e-9}
+    set data {1e-11 1.5e-9 1e-11 1.5e-9}
+    set times [timeline $clock $data]
+    set settled [expr {[dict get $times phase] + [dict get $::dff init_ramp]}]
+    set bad {}
+    foreach cross [dict get $times crosses] slew $data {
+        set start [expr {$cross - [dict get $times far] - 0.5 * $slew / 0.6}]
+        if {$start <= $settled} {
+            lappend bad $cross
+        }
+    }
+    return $bad
+} -result {}
+test bracket-5 {stop leaves the clock ramp and half the largest ramp} -body {
+    set times [timeline {1e-11 1.5e-9} {5e-10 5e-10}]
+    set found {}
+    foreach cross [dict get $times crosses] stop [dict get $times stops] clock {1e-11 1.5e-9} {
+        lappend found [format %.6g [expr {$stop - $cross - $clock / 0.6}]]
+    }
+    return $found
+} -result {1.25e-09 1.25e-09}
+
+# HALVINGS
+# The stop width is 1 ps: a bracket of exactly 2^n ps needs n halvings, a
+# hair more needs n + 1.
+test halvings-1 {bracket at the stop width needs none} -body {
+    ::isotau::measure::halvings 1e-12
+} -result 0
+test halvings-2 {just past 1024 ps takes 11} -body {
+    list [::isotau::measure::halvings 1.024e-9] [::isotau::measure::halvings 1.0241e-9]
+} -result {10 11}
+test halvings-3 {tt grid bracket} -body {
+    ::isotau::measure::halvings [expr {2 * (1.5e-9 + 1.5e-9) / 0.6}]
+} -result 14
+test halvings-4 {empty bracket fails} -body {
+    ::isotau::measure::halvings 0
+} -returnCodes error -match glob -result {*empty*}
+
+# JUDGEMENT
+# Output must end within 5% of its rail and push out by at most 10%.
+test judge-1 {just inside 10% push-out passes} -body {
+    ::isotau::measure::passes $dff 1 1.79 [expr {1.0999 * 3e-10}] 3e-10
+} -result 1
+test judge-2 {just past 10% push-out fails} -body {
+    ::isotau::measure::passes $dff 1 1.79 [expr {1.1001 * 3e-10}] 3e-10
+} -result 0
+test judge-3 {rising output just short of 95% fails} -body {
+    list [::isotau::measure::passes $dff 1 1.7099 3e-10 3e-10] [::isotau::measure::passes $dff 1 1.7101 3e-10 3e-10]
+} -result {0 1}
+test judge-4 {falling output must end under 5%} -body {
+    list [::isotau::measure::passes $dff 0 0.0901 3e-10 3e-10] [::isotau::measure::passes $dff 0 0.0899 3e-10 3e-10]
+} -result {0 1}
+test judge-5 {falling output past 10% push-out fails} -body {
+    ::isotau::measure::passes $dff 0 0.01 [expr {1.1001 * 3e-10}] 3e-10
+} -result 0
+
+# RESULT RECORDS
+proc record {point trial values} {
+    dict create key [list point $point trial $trial] values $values
+}
+set good {offset 1e-9 final 1.8 delay 3e-10 settle 3.5e-10 before 0.001 pass 1}
+test records-1 {trials come back in order} -body {
+    set results [list [record 0 1 {offset -1e-9 final 0 delay -1 settle -1 before 0 pass 0}] [record 0 0 $::good]]
+    set trials [lindex [::isotau::measure::point_trials $results 1 run] 0]
+    list [llength $trials] [dict get [lindex $trials 0] offset] [dict get [lindex $trials 1] offset]
+} -result {2 1e-9 -1e-9}
+test records-2 {missing point fails} -body {
+    ::isotau::measure::point_trials [list [record 0 0 $::good]] 2 run
+} -returnCodes error -result {run: no result for point 1}
+test records-3 {gap in the trials fails} -body {
+    ::isotau::measure::point_trials [list [record 0 0 $::good] [record 0 2 $::good]] 1 run
+} -returnCodes error -result {run: point 0 has 2 trials but no trial 1}
+test records-4 {garbled key fails} -body {
+    ::isotau::measure::point_trials [list [dict create key {point x trial 0} values $::good]] 1 run
+} -returnCodes error -match glob -result {*is not 'point K trial J'*}
+test records-5 {missing value fails} -body {
+    ::isotau::measure::point_trials [list [record 0 0 {offset 1e-9 final 1.8 settle 3e-10 before 0 pass 1}]] 1 run
+} -returnCodes error -result {run: result has no value 'delay'}
+test records-6 {garbled number fails} -body {
+    ::isotau::measure::point_trials [list [record 0 0 {offset 1e-9 final 1.8x delay 3e-10 settle 3e-10 before 0 pass 1}]] 1 run
+} -returnCodes error -match glob -result {*final '1.8x' is not a number*}
+test records-7 {duplicate trial fails} -body {
+    ::isotau::measure::point_trials [list [record 0 0 $::good] [record 0 0 $::good]] 1 run
+} -returnCodes error -match glob -result {*two results for point 0 trial 0*}
+test records-8 {point past the count fails} -body {
+    ::isotau::measure::point_trials [list [record 0 0 $::good] [record 1 0 $::good]] 1 run
+} -returnCodes error -match glob -result {*point 1 of 1*}
+
+# BISECTION REPLAY
+# Trials as the deck makes them for a cell whose boundary is at BOUNDARY:
+# below it the wrong value is stored, above it the delay grows toward the
+# boundary and passes once within 10%.
+proc deck_trials {boundary far near halvings {reference 3e-10}} {
+    set trials {}
+    set low $near
+    set high $far
+    set offsets [list $far $near]
+    for {set n 0} {$n < 2 + $halvings} {incr n} {
+        if {$n < 2} {
+            set x [lindex $offsets $n]
+        } else {
+            set x [expr {($low + $high) / 2.0}]
+        }
+        if {$x < $boundary} {
+            set trial [dict create offset $x final 0.001 delay -1 settle -1 before 0.002 pass 0]
+        } else {
+            set delay [expr {$reference * (1.0 + 1e-11 / ($x - $boundary + 1e-11) * 0.2)}]
+            if {$n == 0} {
+                set delay $reference
+            }
+            set pass [expr {$delay <= 1.1 * $reference}]
+            set trial [dict create offset $x final 1.799 delay $delay settle [expr {$delay + 5e-11}] \
+                before 0.002 pass $pass]
+        }
+        lappend trials $trial
+        if {$n >= 2} {
+            if {[dict get $trial pass]} {
+                set high $x
+            } else {
+                set low $x
+            }
+        }
+    }
+    return $trials
+}
+test replay-1 {least passing offset within the stop width of the push-out limit} -body {
+    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
+    set result [::isotau::measure::replay $::dff $trials 1 11 0 point]
+    set limit [expr {1.2345e-10 + 1e-11}]
+    list [expr {[dict get $result value] >= $limit}] \
+        [expr {[dict get $result value] - [dict get $result low] <= 1e-12}] \
+        [dict get $result transients] [dict get $result near_passed]
+} -result {1 1 13 0}
+test replay-2 {negative boundary} -body {
+    set trials [deck_trials -3.3e-11 1e-9 -1e-9 11]
+    set result [::isotau::measure::replay $::dff $trials 1 11 0 point]
+    expr {[dict get $result value] > -2.3e-11 && [dict get $result value] < -2.1e-11}
+} -result 1
+test replay-3 {failing reference names the point} -body {
+    set trials [deck_trials 2e-9 1e-9 -1e-9 0]
+    ::isotau::measure::replay $::dff [lrange $trials 0 0] 1 11 0 {run point 4 (clock slew 1.5 ns, data slew 0.01 ns)}
+} -returnCodes error -match glob -result {run point 4 (clock slew 1.5 ns, data slew 0.01 ns): the reference run ends at *}
+test replay-4 {near end passing fails a constraint} -body {
+    set trials [lrange [deck_trials -2e-9 1e-9 -1e-9 0] 0 1]
+    ::isotau::measure::replay $::dff $trials 1 11 0 {point 2}
+} -returnCodes error -match glob -result {point 2: the near end of the bracket (-1e-9 s) passes as well*}
+test replay-5 {near end passing is the answer for a pulse} -body {
+    set trials [lrange [deck_trials 0 1e-9 2e-10 0] 0 1]
+    pick [::isotau::measure::replay $::dff $trials 1 11 1 point] {value near_passed transients}
+} -result {2e-10 1 2}
+test replay-6 {offset off the middle fails} -body {
+    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
+    lset trials 5 [dict replace [lindex $trials 5] offset 1e-10]
+    ::isotau::measure::replay $::dff $trials 1 11 0 point
+} -returnCodes error -match glob -result {point trial 5: offset 1e-10 s is not the middle*}
+test replay-7 {deck verdict that disagrees fails} -body {
+    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
+    lset trials 3 [dict replace [lindex $trials 3] pass 0]
+    ::isotau::measure::replay $::dff $trials 1 11 0 point
+} -returnCodes error -match glob -result {point trial 3: the deck judged 0 and the replay judges 1}
+test replay-8 {missing halving fails} -body {
+    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 10]
+    ::isotau::measure::replay $::dff $trials 1 11 0 point
+} -returnCodes error -match glob -result {point: 10 halvings where 11 were due}
+test replay-10 {output off its old level before the edge fails} -body {
+    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
+    lset trials 7 [dict replace [lindex $trials 7] before 0.2]
+    ::isotau::measure::replay $::dff $trials 1 11 0 point
+} -returnCodes error -match glob -result {point trial 7: the output is at 0.2 V before the edge, not at its old level}
+test replay-9 {reference alone fails} -body {
+    set trials [deck_trials 0 1e-9 -1e-9 0]
+    ::isotau::measure::replay $::dff [lrange $trials 0 0] 1 11 0 point
+} -returnCodes error -match glob -result {point: the run stopped after the reference}
+
+# SETTLING
+# Room of 1 ns after the clock edge: a reference of 300 ps that settles at
+# 970 ps reaches 1000 ps when pushed out by 10%.
+test settle-1 {settling just past the room at the push-out limit fails} -body {
+    ::isotau::measure::check_settle {delay 3e-10 settle 9.701e-10} 1e-9 point
+} -returnCodes error -match glob -result {point: the output settles 1e-09 s after the clock edge*}
+test settle-2 {settling just inside the room passes} -body {
+    ::isotau::measure::check_settle {delay 3e-10 settle 9.699e-10} 1e-9 point
+} -result {}
+
+# CHECK VERDICT
+# Reference 300 ps. The written value plus 1 ps must switch within 10%, the
+# value 30% inside must not, and excess push-out there counts as a failure.
+proc check_trials {written inside} {
+    set reference {offset 5e-9 final 1.79 delay 3e-10 settle 3.5e-10 before 0.001 pass 1}
+    set found [list $reference]
+    foreach trial [list $written $inside] {
+        lassign $trial final delay
+        set pass [::isotau::measure::passes $::dff 1 $final $delay 3e-10]
+        lappend found [dict create offset 1e-10 final $final delay $delay settle 4e-10 before 0.001 pass $pass]
+    }
+    return $found
+}
+test check-1 {written value holds, inside value pushes out past 10%} -body {
+    set result [::isotau::measure::check_verdict $dff [check_trials {1.79 3.29e-10} {1.79 3.31e-10}] 1 1e-9 point]
+    list [dict get $result verdict] [format %.3g [dict get $result inside pushout]] [dict get $result reference]
+} -result {pass 10.3 0.3}
+test check-2 {inside value in the wrong state is the expected failure} -body {
+    set result [::isotau::measure::check_verdict $dff [check_trials {1.79 3.29e-10} {0.01 -1}] 1 1e-9 point]
+    list [dict get $result verdict] [dict get $result inside delay]
+} -result {pass {}}
+test check-3 {written value pushing out just past 10% fails} -body {
+    set result [::isotau::measure::check_verdict $dff [check_trials {1.79 3.301e-10} {0.01 -1}] 1 1e-9 point]
+    list [dict get $result verdict] [dict get $result reasons]
+} -result {fail {{at the written value plus 1 ps the output pushes out by 10.03%, past 10%}}}
+test check-4 {inside value that still switches fails} -body {
+    set result [::isotau::measure::check_verdict $dff [check_trials {1.79 3e-10} {1.79 3.2e-10}] 1 1e-9 point]
+    list [dict get $result verdict] [dict get $result reasons]
+} -result {fail {{30% inside the written value the output still switches within 10%}}}
+test check-5 {written value in the wrong state fails} -body {
+    set result [::isotau::measure::check_verdict $dff [check_trials {0.4 -1} {0.01 -1}] 1 1e-9 point]
+    dict get $result reasons
+} -result {{at the written value plus 1 ps the output ends at 0.4 V, not at its new level}}
+test check-6 {a check cut short after the reference fails} -body {
+    ::isotau::measure::check_verdict $dff [lrange [check_trials {1.79 3e-10} {0.01 -1}] 0 1] 1 1e-9 point
+} -returnCodes error -result {point: 2 trials where 3 were due}
+
+# PULSES
+test pulse-1 {worst of two widths, larger second} -body {
+    ::isotau::measure::pulse_worst {1 0.2 0 0.3}
+} -result {0 0.3}
+test pulse-2 {worst of two widths, larger first} -body {
+    ::isotau::measure::pulse_worst {1 0.3 0 0.2}
+} -result {1 0.3}
+test pulse-3 {no widths fails} -body {
+    ::isotau::measure::pulse_worst {}
+} -returnCodes error -match glob -result {*no pulse widths*}
+test pulse-4 {which edge of the pulse is active} -body {
+    set found {}
+    foreach active {rise fall} {
+        set ctx $dff
+        dict set ctx arcs clock active $active
+        foreach level {high low} {
+            lappend found [dict get [::isotau::measure::pulse_shape $ctx $level] leads]
+        }
+    }
+    return $found
+} -result {1 0 0 1}
+test pulse-5 {garbled level fails} -body {
+    ::isotau::measure::pulse_shape $dff middle
+} -returnCodes error -match glob -result {*neither high nor low*}
+test pulse-6 {narrowest full swing pulse is one ramp at 50% thresholds} -body {
+    set times [::isotau::measure::pulse_timeline $dff [::isotau::measure::pulse_shape $dff high] {1e-11 3e-10 1.5e-9}]
+    set found {}
+    foreach near [dict get $times nears] {
+        lappend found [format %.6g $near]
+    }
+    lappend found [format %.6g [dict get $times far]]
+} -result {1.66667e-11 5e-10 2.5e-09 3.83796e-09}
+
+# DECK TEXT
+# Edges stay vectors: offsets go in with 17 digits and no time passes
+# through $& text but the stop time.
+proc deck_text {arc direction} {
+    ::isotau::measure::constraint_deck $::dff $arc $direction {1e-11 1.5e-9} {5e-10 5e-10} \
+        {1.2345678901234567e-9 -1.2345678901234567e-9 1.2345678901234567e-9 -1.2345678901234567e-9} \
+        {{0 1} {1 0}} 12
+}
+test deck-1 {offsets as 17-digit vector elements} -body {
+    regexp -line {^let fixed\[1\] = -1\.2345678901234566e-09$} [deck_text $setup rise]
+} -result 1
+test deck-2 {only the stop time is text} -body {
+    regexp -all {\$&} [deck_text $setup rise]
+} -result 3
+test deck-3 {setup data edge precedes the clock, hold follows it} -body {
+    list [regexp {data_cross = crosses\[k\] - x} [deck_text $setup rise]] \
+        [regexp {data_cross = crosses\[k\] \+ x} [deck_text $hold rise]]
+} -result {1 1}
+test deck-4 {falling data ramps from 1.8 V to 0} -body {
+    set text [deck_text $setup fall]
+    list [regexp -line {^    let data\[7\] = 1.8$} $text] [regexp -line {^    let data\[9\] = 0$} $text]
+} -result {1 1}
+test deck-5 {fixed offsets that do not fill the points fail} -body {
+    ::isotau::measure::constraint_deck $::dff $setup rise {1e-11 1.5e-9} {5e-10 5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 12
+} -returnCodes error -match glob -result {*do not fill 2 points*}
+test deck-6 {lone point is written twice so ngspice can index it} -body {
+    regexp -line {^let clock_slews = vector\(2\)$} [::isotau::measure::constraint_deck $::dff $setup rise \
+        {1e-11} {5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 12]
+} -result 1
+
+cleanupTests

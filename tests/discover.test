@@ -1,0 +1,364 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require isotau::spice
+package require isotau::discover
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc netlist_of {file cell} {
+    ::isotau::spice::read [file join $::cases $file] $cell
+}
+
+# The kit's library. A missing PDK_ROOT fails the test that needs it.
+# Discovered arcs are kept, so each cell is discovered once.
+proc kit_netlist {cell} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set file [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    ::isotau::spice::read $file sky130_fd_sc_hd__$cell
+}
+
+proc kit_arcs {cell} {
+    global kit_arcs
+    if {![info exists kit_arcs($cell)]} {
+        set kit_arcs($cell) [::isotau::discover::cell [kit_netlist $cell]]
+    }
+    return $kit_arcs($cell)
+}
+
+# {pin related_pin timing_type} of every arc, sorted
+proc arc_set {arcs} {
+    lsort [lmap arc [dict get $arcs arcs] {
+        list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_type]
+    }]
+}
+
+proc find_arc {arcs pin related type} {
+    foreach arc [dict get $arcs arcs] {
+        if {[dict get $arc pin] eq $pin && [dict get $arc related_pin] eq $related
+                && [dict get $arc timing_type] eq $type} {
+            return $arc
+        }
+    }
+    error "no arc $related -> $pin $type"
+}
+
+# SWITCH LEVEL
+proc model_of {file cell} {
+    ::isotau::discover::model [::isotau::graph::build [netlist_of $file $cell]]
+}
+
+test strength-1 {shared charge: the gate node wins over the stack node (1 against 0)} -body {
+    set model [model_of share.spice share]
+    set state [::isotau::discover::start $model {E 0} {big 1 small 0}]
+    set state [::isotau::discover::change $model $state {E 1}]
+    list [dict get $state big] [dict get $state small] [dict get $state Y]
+} -result {1 1 0}
+
+test strength-2 {shared charge: the gate node wins over the stack node (0 against 1)} -body {
+    set model [model_of share.spice share]
+    set state [::isotau::discover::start $model {E 0} {big 0 small 1}]
+    set state [::isotau::discover::change $model $state {E 1}]
+    list [dict get $state big] [dict get $state small] [dict get $state Y]
+} -result {0 0 1}
+
+test strength-3 {charge holds while the pass transistor is off} -body {
+    set model [model_of share.spice share]
+    set state [::isotau::discover::start $model {E 0} {big 0 small 1}]
+    list [dict get $state big] [dict get $state small]
+} -result {0 1}
+
+test strength-4 {a driven value overrides stored charge either way} -body {
+    set model [model_of tg_latch.spice tg_latch]
+    lmap stored {0 1} {
+        set state [::isotau::discover::start $model {D 1 E 1} [list m $stored mb [expr {1 - $stored}]]]
+        list [dict get $state m] [dict get $state Q]
+    }
+} -result {{0 1} {0 1}}
+
+test settle-1 {a ring that settles stays below the evaluation limit} -body {
+    set model [model_of ring.spice ring]
+    set state [dict merge [dict get $model base] {EN 0}]
+    set count [::isotau::discover::settle $model state [dict get $model order]]
+    list [expr {$count <= [dict get $model limit]}] [dict get $state n1] [dict get $state n3] [dict get $state Y]
+} -result {1 1 1 0}
+
+test settle-2 {an oscillating ring passes the limit and is damped to X} -body {
+    set model [model_of ring.spice ring]
+    set state [::isotau::discover::start $model {EN 0} {}]
+    set count [::isotau::discover::settle $model state {}]
+    dict set state EN 1
+    set count [::isotau::discover::settle $model state [dict get $model fanout EN]]
+    list [expr {$count > [dict get $model limit]}] [dict get $state n1] [dict get $state n2] [dict get $state Y]
+} -result {1 X X X}
+
+# STORAGE
+test storage-1 {transmission-gate latch: one latch on E, open while E is high} -body {
+    set storage [::isotau::discover::storage [netlist_of tg_latch.spice tg_latch]]
+    list [dict get $storage kind] [dict get $storage clock] \
+        [dict remove [dict get $storage latches L0] codes nodes]
+} -result {latch E {enable E transparent 1 opens rise closes fall}}
+
+test storage-2 {clocked-inverter latch: one latch on E, open while E is high} -body {
+    set storage [::isotau::discover::storage [netlist_of ci_latch.spice ci_latch]]
+    list [dict get $storage kind] [dict remove [dict get $storage latches L0] codes nodes]
+} -result {latch {enable E transparent 1 opens rise closes fall}}
+
+test storage-3 {latch arcs stop with a clear message} -body {
+    ::isotau::discover::cell [netlist_of tg_latch.spice tg_latch]
+} -returnCodes error -result {not built yet: latch arcs of tg_latch (latch on E)}
+
+test storage-4 {rising flip-flop: master open while CLK is low, slave while high} -body {
+    set storage [::isotau::discover::storage [netlist_of ms_rise.spice ms_rise]]
+    list [dict get $storage kind] [dict get $storage master] [dict get $storage slave] \
+        [dict get $storage latches L0 transparent] [dict get $storage latches L0 nodes] \
+        [dict get $storage latches L1 transparent] [dict get $storage latches L1 nodes]
+} -result {flip_flop L0 L1 0 {m mb} 1 {s sb}}
+
+test storage-5 {a loop without a clocked gate fails} -body {
+    ::isotau::discover::storage [netlist_of ring.spice ring]
+} -returnCodes error -result "[file join $cases ring.spice]:2: storage loop through n1, n2, n3 is broken by no transmission gate or clocked inverter"
+
+test storage-6 {a cell without a loop fails} -body {
+    ::isotau::discover::storage [netlist_of inverter.spice inverter]
+} -returnCodes error -result "[file join $cases inverter.spice]:2: inverter has no storage loop"
+
+test storage-7 {dlxtn_1 is a latch open while GATE_N is low} -body {
+    set storage [::isotau::discover::storage [kit_netlist dlxtn_1]]
+    list [dict get $storage kind] [dict remove [dict get $storage latches L0] codes nodes]
+} -result {latch {enable GATE_N transparent 0 opens fall closes rise}}
+
+test storage-8 {dlclkp_2 is a clock gate on CLK} -body {
+    set storage [::isotau::discover::storage [kit_netlist dlclkp_2]]
+    list [dict get $storage kind] [dict remove [dict get $storage latches L0] codes nodes]
+} -result {clock_gate {enable CLK transparent 0 opens fall closes rise}}
+
+test storage-9 {dlclkp_2 arcs stop with a clear message} -body {
+    ::isotau::discover::cell [kit_netlist dlclkp_2]
+} -returnCodes error -result {not built yet: latch arcs of sky130_fd_sc_hd__dlclkp_2 (clock_gate on CLK)}
+
+test storage-10 {the master is found in either latch order (dfxtp_1 first, dfrtp_4 second)} -body {
+    list [dict get [kit_arcs dfxtp_1] storage master] [dict get [kit_arcs dfrtp_4] storage master]
+} -result {L0 L1}
+
+# LIMITS
+proc inverters {count} {
+    set ports {}
+    set lines {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend ports A$k
+        lappend lines "M${k}p Y A$k VPWR VPB pfet_x w=1" "M${k}n Y A$k VGND VNB nfet_x w=1"
+    }
+    set file [makeFile ".subckt wide [join $ports] VGND VNB VPB VPWR Y\n[join $lines \n]\n.ends\n" wide.spice]
+    ::isotau::spice::read $file wide
+}
+
+test limit-1 {eight inputs pass the input limit} -body {
+    ::isotau::discover::storage [inverters 8]
+} -cleanup {
+    removeFile wide.spice
+} -returnCodes error -match glob -result "*: wide has no storage loop"
+
+test limit-2 {nine inputs are one past the input limit} -body {
+    ::isotau::discover::storage [inverters 9]
+} -cleanup {
+    removeFile wide.spice
+} -returnCodes error -match glob -result "*: wide has 9 inputs; discovery enumerates at most 8"
+
+test limit-3 {loop node limit: at two nodes passes, one past fails} -body {
+    set saved $::isotau::discover::loop_node_limit
+    set netlist [netlist_of ms_rise.spice ms_rise]
+    set ::isotau::discover::loop_node_limit 2
+    set at [dict get [::isotau::discover::storage $netlist] kind]
+    set ::isotau::discover::loop_node_limit 1
+    set past [catch {::isotau::discover::storage $netlist} message]
+    list $at $past $message
+} -cleanup {
+    set ::isotau::discover::loop_node_limit $saved
+} -result [list flip_flop 1 "[file join $cases ms_rise.spice]:2: storage loop through m, mb has more than 1 nodes to force"]
+
+# FLIP-FLOPS OF OUR OWN
+test flop-1 {rising flip-flop: clock edge, group and arc set} -body {
+    set arcs [::isotau::discover::cell [netlist_of ms_rise.spice ms_rise]]
+    list [dict get $arcs clock] [dict get $arcs group] [arc_set $arcs]
+} -result {{pin CLK active rise} {type ff names {IQ IQ_N} clocked_on CLK next_state D} {{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge}}}
+
+test flop-2 {falling flip-flop: the edge that closes the master is fall} -body {
+    set arcs [::isotau::discover::cell [netlist_of ms_fall.spice ms_fall]]
+    list [dict get $arcs clock] [dict get $arcs group clocked_on] [arc_set $arcs] \
+        [dict get [find_arc $arcs Q CLK falling_edge] edges]
+} -result {{pin CLK active fall} !CLK {{CLK CLK min_pulse_width} {D CLK hold_falling} {D CLK setup_falling} {Q CLK falling_edge}} {rise {related fall before {D 1} state 0} fall {related fall before {D 0} state 1}}}
+
+test flop-3 {falling flip-flop: master open while CLK is high} -body {
+    set storage [::isotau::discover::storage [netlist_of ms_fall.spice ms_fall]]
+    list [dict get $storage master] [dict get $storage latches L0 transparent] [dict get $storage latches L0 closes]
+} -result {L0 1 fall}
+
+# KIT FLIP-FLOPS
+test dfxtp-1 {dfxtp_1: arc set as the kit ships it} -body {
+    arc_set [kit_arcs dfxtp_1]
+} -result {{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge}}
+
+test dfxtp-2 {dfxtp_1: ff group, store, clock and pins} -body {
+    set arcs [kit_arcs dfxtp_1]
+    list [dict get $arcs group] [dict get $arcs store] [dict get $arcs clock] [dict get $arcs pins] \
+        [dict get $arcs rails]
+} -result {{type ff names {IQ IQ_N} clocked_on CLK next_state D} {0 {D 0} 1 {D 1}} {pin CLK active rise} {CLK {direction input role clock pg {VPWR VGND}} D {direction input role data pg {VPWR VGND}} Q {direction output function IQ pg {VPWR VGND}}} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}}
+
+test dfxtp-3 {dfxtp_1: CLK to Q is non_unate with both edges on the rising clock} -body {
+    set arc [find_arc [kit_arcs dfxtp_1] Q CLK rising_edge]
+    list [dict get $arc timing_sense] [dict get $arc edges] [dict get $arc sides]
+} -result {non_unate {rise {related rise before {D 1} state 0} fall {related rise before {D 0} state 1}} {{}}}
+
+test dfxtp-4 {dfxtp_1: setup and hold states, and eight leakage states} -body {
+    set arcs [kit_arcs dfxtp_1]
+    list [dict get [find_arc $arcs D CLK setup_rising] edges] [dict get [find_arc $arcs D CLK hold_rising] edges] \
+        [llength [dict get $arcs leakage_states]] [lindex [dict get $arcs leakage_states] 0]
+} -result {{rise {related rise before {} state 0} fall {related rise before {} state 1}} {rise {related rise before {} state 1} fall {related rise before {} state 0}} 8 {CLK 0 D 0 IQ 0}}
+
+test dfrtp-1 {dfrtp_4: clear, recovery, removal and the reset pulse} -body {
+    arc_set [kit_arcs dfrtp_4]
+} -result {{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge} {Q RESET_B clear} {RESET_B CLK recovery_rising} {RESET_B CLK removal_rising} {RESET_B RESET_B min_pulse_width}}
+
+test dfrtp-2 {dfrtp_4: group, clear sense, store with the reset released} -body {
+    set arcs [kit_arcs dfrtp_4]
+    set clear [find_arc $arcs Q RESET_B clear]
+    list [dict get $arcs group] [dict get $arcs store] [dict get $clear timing_sense] \
+        [dict get $clear edges] [llength [dict get $clear sides]] [llength [dict get $arcs leakage_states]]
+} -result {{type ff names {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B} {0 {D 0 RESET_B 1} 1 {D 1 RESET_B 1}} positive_unate {fall {related fall before {CLK 0 D 0} state 1}} 4 12}
+
+test edfxtp-1 {edfxtp_1: data enable arcs and next state} -body {
+    set arcs [kit_arcs edfxtp_1]
+    list [arc_set $arcs] [dict get $arcs group next_state] [dict get $arcs pins DE role] [dict get $arcs store]
+} -result {{{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {DE CLK hold_rising} {DE CLK setup_rising} {Q CLK rising_edge}} {(D&DE) | (IQ&!DE)} data_enable {0 {D 0 DE 1} 1 {D 1 DE 1}}}
+
+test edfxtp-2 {edfxtp_1: side states, DE high for the clock arc, both D levels for DE} -body {
+    set arcs [kit_arcs edfxtp_1]
+    list [dict get [find_arc $arcs Q CLK rising_edge] sides] [dict get [find_arc $arcs D CLK setup_rising] sides] \
+        [dict get [find_arc $arcs DE CLK setup_rising] sides] [dict get [find_arc $arcs DE CLK hold_rising] edges]
+} -result {{{DE 1}} {{DE 1}} {{D 0} {D 1}} {rise {related rise before {D 0} state 1} fall {related rise before {D 0} state 1}}}
+
+test sdfbbp-1 {sdfbbp_1: the whole arc set} -body {
+    arc_set [kit_arcs sdfbbp_1]
+} -result {{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge} {Q RESET_B clear} {Q SET_B preset} {Q_N CLK rising_edge} {Q_N RESET_B preset} {Q_N SET_B clear} {RESET_B CLK recovery_rising} {RESET_B CLK removal_rising} {RESET_B RESET_B min_pulse_width} {RESET_B SET_B non_seq_hold_rising} {RESET_B SET_B non_seq_setup_rising} {SCD CLK hold_rising} {SCD CLK setup_rising} {SCE CLK hold_rising} {SCE CLK setup_rising} {SET_B CLK recovery_rising} {SET_B CLK removal_rising} {SET_B RESET_B non_seq_hold_rising} {SET_B RESET_B non_seq_setup_rising} {SET_B SET_B min_pulse_width}}
+
+test sdfbbp-2 {sdfbbp_1: set-dominant group and roles} -body {
+    set arcs [kit_arcs sdfbbp_1]
+    list [dict get $arcs group] [lmap pin {CLK D RESET_B SCD SCE SET_B} {dict get $arcs pins $pin role}] \
+        [dict get $arcs pins Q_N function]
+} -result {{type ff names {IQ IQ_N} clocked_on CLK next_state {(D&!SCE) | (SCD&SCE)} clear !RESET_B preset !SET_B clear_preset_var1 H clear_preset_var2 L} {clock data reset scan_in scan_enable set} IQ_N}
+
+test sdfbbp-3 {sdfbbp_1: each asynchronous arc typed by the value it forces} -body {
+    set arcs [kit_arcs sdfbbp_1]
+    lmap {pin related type} {Q RESET_B clear Q SET_B preset Q_N RESET_B preset Q_N SET_B clear} {
+        dict get [find_arc $arcs $pin $related $type] timing_sense
+    }
+} -result {positive_unate negative_unate negative_unate positive_unate}
+
+test sdfbbp-4 {sdfbbp_1: side states never assert the other asynchronous pin} -body {
+    set arcs [kit_arcs sdfbbp_1]
+    set clear [find_arc $arcs Q RESET_B clear]
+    set clock [find_arc $arcs Q CLK rising_edge]
+    set asserted 0
+    foreach side [concat [dict get $clear sides] [dict get $clock sides]] {
+        if {[dict exists $side SET_B] && [dict get $side SET_B] == 0} {
+            incr asserted
+        }
+    }
+    list [llength [dict get $clear sides]] [dict get $clock sides] $asserted \
+        [dict get [find_arc $arcs RESET_B SET_B non_seq_setup_rising] edges]
+} -result {16 {{SCE 0 RESET_B 1 SET_B 1} {SCE 1 RESET_B 1 SET_B 1}} 0 {rise {related rise before {CLK 0 D 0 SCD 0 SCE 0} state 1}}}
+
+test sdfbbp-5 {sdfbbp_1: store picks the closest assignment for 1, and 80 leakage states} -body {
+    set arcs [kit_arcs sdfbbp_1]
+    list [dict get $arcs store] [llength [dict get $arcs leakage_states]]
+} -result {{0 {D 0 SCD 0 SCE 0 RESET_B 1 SET_B 1} 1 {D 1 SCD 0 SCE 0 RESET_B 1 SET_B 1}} 80}
+
+# EXPRESSIONS
+test expression-1 {single literals, plain and inverted} -body {
+    list [::isotau::discover::expression {D IQ} {10 11}] [::isotau::discover::expression {D IQ} {00 01}]
+} -result {D !D}
+
+test expression-2 {data enable and scan select keep only essential terms} -body {
+    list [::isotau::discover::expression {D DE IQ} {001 101 110 111}] \
+        [::isotau::discover::expression {D SCD SCE IQ} {0110 0111 1000 1001 1100 1101 1110 1111}]
+} -result {{(D&DE) | (IQ&!DE)} {(D&!SCE) | (SCD&SCE)}}
+
+test expression-3 {constants} -body {
+    list [::isotau::discover::expression {D IQ} {}] [::isotau::discover::expression {D IQ} {00 01 10 11}]
+} -result {0 1}
+
+# ARC FILES
+test file-1 {written arcs read back equal, first line names the tool} -body {
+    set arcs [kit_arcs dfxtp_1]
+    set file [file join [temporaryDirectory] dfxtp_1.arcs]
+    ::isotau::discover::write $arcs $file
+    set channel [open $file]
+    set first [gets $channel]
+    close $channel
+    set again [::isotau::discover::read $file]
+    file delete $file
+    list $first [expr {$again eq $arcs}]
+} -result {{# generated by isotau discover from the netlist of sky130_fd_sc_hd__dfxtp_1} 1}
+
+test file-2 {sdfbbp_1 arcs read back equal} -body {
+    set arcs [kit_arcs sdfbbp_1]
+    set file [file join [temporaryDirectory] sdfbbp_1.arcs]
+    ::isotau::discover::write $arcs $file
+    set again [::isotau::discover::read $file]
+    file delete $file
+    expr {$again eq $arcs}
+} -result 1
+
+test file-3 {a missing arc file fails} -body {
+    ::isotau::discover::read [file join [temporaryDirectory] none.arcs]
+} -returnCodes error -result "[file join [temporaryDirectory] none.arcs]: no such arc file"
+
+test file-4 {a file without the header fails} -setup {
+    set file [makeFile "cell x\nkind flip_flop\n" plain.arcs]
+} -body {
+    ::isotau::discover::read $file
+} -cleanup {
+    removeFile plain.arcs
+} -returnCodes error -result "[file join [temporaryDirectory] plain.arcs]:1: not an arc file of isotau discover"
+
+test file-5 {unbalanced braces fail at the line where they start} -setup {
+    set file [makeFile "# generated by isotau discover\ncell x\nkind flip_flop\npins \{\n    CLK \{direction input\n" open.arcs]
+} -body {
+    ::isotau::discover::read $file
+} -cleanup {
+    removeFile open.arcs
+} -returnCodes error -result "[file join [temporaryDirectory] open.arcs]:4: unbalanced braces from here to the end"
+
+test file-6 {a line with three words fails} -setup {
+    set file [makeFile "# generated by isotau discover\ncell x y\n" three.arcs]
+} -body {
+    ::isotau::discover::read $file
+} -cleanup {
+    removeFile three.arcs
+} -returnCodes error -result "[file join [temporaryDirectory] three.arcs]:2: expected a key and a value"
+
+test file-7 {a missing key fails} -setup {
+    set arcs [dict remove [kit_arcs dfxtp_1] store]
+    set file [file join [temporaryDirectory] nostore.arcs]
+    ::isotau::discover::write $arcs $file
+} -body {
+    ::isotau::discover::read $file
+} -cleanup {
+    file delete $file
+} -returnCodes error -result "[file join [temporaryDirectory] nostore.arcs]: no store"
+
+test file-8 {an arc naming an unknown pin fails} -setup {
+    set arcs [kit_arcs dfxtp_1]
+    dict set arcs arcs [list {pin E related_pin CLK timing_type setup_rising edges {} sides {{}}}]
+    set file [file join [temporaryDirectory] badpin.arcs]
+    ::isotau::discover::write $arcs $file
+} -body {
+    ::isotau::discover::read $file
+} -cleanup {
+    file delete $file
+} -returnCodes error -result "[file join [temporaryDirectory] badpin.arcs]: arc 0 names pin E, which is not in pins"
+
+cleanupTests
