@@ -40,6 +40,14 @@ proc ::isotau::measure::edge_tables {result} {
         [dict create index_1 $index_1 index_2 $index_2 values [pick [dict get $result transition] $rows $columns]]
 }
 
+proc ::isotau::measure::simulator {} {
+    set version [::isotau::ngspice::version]
+    if {![regexp {ngspice-\S+} $version name]} {
+        error "ngspice version line '$version' names no version"
+    }
+    return $name
+}
+
 # The range the tables cover: the largest input slew and output load of the
 # clock-to-output grid bound the pins.
 proc ::isotau::measure::table_range {timing} {
@@ -57,8 +65,8 @@ proc ::isotau::measure::table_range {timing} {
 }
 
 proc ::isotau::measure::assemble {root cell corner arcs} {
-    set results [dict create cell $cell area [lef_area $cell] corner $corner \
-        run "make lib CORNER=$corner, [::isotau::ngspice::version], build/extracted/$cell.spice from signoff extract"]
+    set results [dict create cell $cell area [lef_area $cell] corner [::isotau::corner::load $corner] \
+        run "make lib CORNER=$corner on build/extracted/$cell.spice (signoff extract) with [simulator]"]
 
     # POWER PINS
     set pg {}

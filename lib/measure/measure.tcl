@@ -2,6 +2,7 @@ package require Tcl 8.6
 package require isotau::deck
 package require isotau::ngspice
 package require isotau::spice
+package require isotau::corner
 package provide isotau::measure 1.0
 
 namespace eval ::isotau::measure {}
