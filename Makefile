@@ -2,6 +2,8 @@
 
 CORNER ?= tt_025C_1v80
 CELLS ?= dfxtp_1
+# discovered and sensitised in CI beside the characterised cells
+SENSITISED ?= dfxtp_1 dfrtp_4 edfxtp_1 sdfbbp_1
 PREFIX := sky130_fd_sc_hd__
 FULL := $(addprefix $(PREFIX),$(CELLS))
 B := build
@@ -12,7 +14,7 @@ REFERENCE := $(B)/signoff/hd/models/reference.$(CORNER).csv
 
 PACKAGES := $(wildcard lib/*.tcl lib/measure/*.tcl) $(wildcard templates/*.sp)
 
-.PHONY: netlist extract discover sensitise lib merge check test test-sim gate sample summary clean
+.PHONY: netlist extract discover sensitise sensitise-all lib merge check test test-sim gate sample summary clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -33,6 +35,8 @@ $(B)/arcs/%.arcs: $(B)/netlists/%.spice lib/spice.tcl lib/graph.tcl lib/discover
 sensitise: $(FULL:%=$(B)/runs/$(CORNER)/%/sensitise/report.txt)
 $(B)/runs/$(CORNER)/%/sensitise/report.txt: $(B)/arcs/%.arcs $(B)/extracted/%.spice $(PACKAGES) corners/$(CORNER).tcl
 	$(ISOTAU) sensitise $* $(CORNER)
+
+sensitise-all: $(addprefix $(B)/runs/$(CORNER)/$(PREFIX),$(addsuffix /sensitise/report.txt,$(SENSITISED)))
 
 # CHARACTERISATION
 # The analyses of a cell follow from its arc file.
@@ -65,14 +69,15 @@ sample: $(LIBRARY)
 test:
 	tclsh tests/all.tcl
 
-test-sim:
+# The simulation tests run on the extracted dfxtp_1.
+test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice
 	tclsh tests/all.tcl tests/sim
 
 gate:
 	$(ISOTAU) gate $(REFERENCE) 10
 
 # signoff judges the library; the clock-to-Q gate reads its reference CSV.
-check: lib test-sim
+check: lib test-sim sensitise-all
 	status=0; \
 	for cell in $(FULL); do $(ISOTAU) check-constraints $$cell $(CORNER) || status=1; done; \
 	signoff run $(CONFIG) || status=1; \

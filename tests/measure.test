@@ -157,4 +157,34 @@ test result-3 {missing result fails} -body {
     ::isotau::measure::read_result /nonexistent/result.tcl
 } -returnCodes error -match glob -result {*no result file*}
 
+# SENSITISE JUDGEMENT
+# 10% of 1.8 V is 0.18 V on either rail.
+test sensitised-1 {rising output within the limit at both ends} -body {
+    ::isotau::measure::sensitised 1.8 1.8 0.17 1.63
+} -result 1
+test sensitised-2 {final level just past the limit} -body {
+    ::isotau::measure::sensitised 1.8 1.8 0.0 1.61
+} -result 0
+test sensitised-3 {start level just past the limit} -body {
+    ::isotau::measure::sensitised 1.8 1.8 0.19 1.8
+} -result 0
+test sensitised-4 {falling output, final level just past the limit} -body {
+    ::isotau::measure::sensitised 1.8 0.0 1.8 0.19
+} -result 0
+test sensitised-5 {output that never moves fails} -body {
+    ::isotau::measure::sensitised 1.8 0.0 0.0 0.0
+} -result 0
+
+# SETTLED POINTS
+# 5% of 1.8 V is 0.09 V.
+test settled-1 {just inside 5%} -body {
+    ::isotau::measure::settled 1.8 1.8 1.711
+} -result 1
+test settled-2 {just past 5%} -body {
+    ::isotau::measure::settled 1.8 1.8 1.709
+} -result 0
+test settled-3 {falling output just past 5%} -body {
+    ::isotau::measure::settled 1.8 0.0 0.091
+} -result 0
+
 cleanupTests

@@ -125,13 +125,12 @@ proc ::isotau::measure::delay_points {ctx arc edge slews loads windows folder} {
     }
     set results [::isotau::ngspice::run $folder $text -expect $keys]
     set expected [expr {$edge eq "rise" ? [dict get $ctx vdd] : 0.0}]
-    set limit [expr {0.05 * [dict get $ctx vdd]}]
     set delays {}
     set transitions {}
     foreach {key values} [records $results point] {
         set k [lindex $key 1]
         set settled [value $values settled $folder]
-        if {abs($settled - $expected) > $limit} {
+        if {![settled [dict get $ctx vdd] $expected $settled]} {
             error "$folder: point $k ([lindex $slews $k] s, [lindex $loads $k] F) ends at $settled V, not at $expected V"
         }
         dict set delays $k [value $values delay $folder]
@@ -144,6 +143,12 @@ proc ::isotau::measure::delay_points {ctx arc edge slews loads windows folder} {
         lappend transition_list [dict get $transitions $k]
     }
     list $delay_list $transition_list
+}
+
+# A measured point counts only when the output has come within 5% of the
+# supply of its new rail by the end of the run.
+proc ::isotau::measure::settled {vdd expected level} {
+    expr {abs($level - $expected) <= 0.05 * $vdd}
 }
 
 # Window for each load, linear between the two probe loads with a margin.

@@ -74,6 +74,15 @@ proc ::isotau::measure::edge_case {ctx arc info side slew window name} {
     list [join $lines \n] $at
 }
 
+# True when the output starts within the limit of its old rail and ends
+# within it of the new one.
+proc ::isotau::measure::sensitised {vdd expected start level} {
+    variable sensitise_pct
+    set limit [expr {$sensitise_pct / 100.0 * $vdd}]
+    set old [expr {$vdd - $expected}]
+    expr {abs($level - $expected) <= $limit && abs($start - $old) <= $limit}
+}
+
 proc ::isotau::measure::arc_name {arc} {
     return "[dict get $arc related_pin]->[dict get $arc pin] [dict get $arc timing_type]"
 }
@@ -91,7 +100,6 @@ proc ::isotau::measure::arc_cases {arc} {
 }
 
 proc ::isotau::measure::sensitise {ctx index_1 index_2 folder} {
-    variable sensitise_pct
     set time [dict get $ctx time]
     set slew [expr {[lindex $index_1 0] * $time}]
     dict set ctx init_ramp [expr {$slew / [dict get $ctx span]}]
@@ -143,7 +151,6 @@ proc ::isotau::measure::sensitise {ctx index_1 index_2 folder} {
     # JUDGE EACH CASE
     set report {}
     set failed {}
-    set limit [expr {$sensitise_pct / 100.0 * [dict get $ctx vdd]}]
     foreach {key values} [records $results case] {
         set info [dict get $cases [lindex $key 1]]
         set start [value $values start $folder]
@@ -153,7 +160,7 @@ proc ::isotau::measure::sensitise {ctx index_1 index_2 folder} {
         set line [format "%-12s %-4s %-40s from %7.4f V to %7.4f V (expected %.2f V to %.2f V)" \
             [dict get $info arc] [dict get $info edge] [list [dict get $info side]] $start $level $old $expected]
         lappend report $line
-        if {abs($level - $expected) > $limit || abs($start - $old) > $limit} {
+        if {![sensitised [dict get $ctx vdd] $expected $start $level]} {
             lappend failed $line
         }
     }
