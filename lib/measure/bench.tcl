@@ -167,6 +167,17 @@ proc ::isotau::measure::step_pin {ctx pin from to at ramp name} {
         "  alter @[source_name $pin]\[pwl\] = $name"] \n]
 }
 
+# Clock waveform that writes the stored bit: idle, an active edge at START,
+# back at RETURN to the logic level AFTER. Ramps are INIT_RAMP long.
+proc ::isotau::measure::writing_clock {ctx start return after} {
+    set init_ramp [dict get $ctx init_ramp]
+    set active [expr {[dict get $ctx arcs clock active] eq "rise" ? 1 : 0}]
+    set idle [expr {1 - $active}]
+    list 0 [level $ctx $idle] $start [level $ctx $idle] \
+        [expr {$start + $init_ramp}] [level $ctx $active] $return [level $ctx $active] \
+        [expr {$return + $init_ramp}] [level $ctx $after]
+}
+
 # COMMON DECK VALUES
 proc ::isotau::measure::deck_values {ctx} {
     dict create \

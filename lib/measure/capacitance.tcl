@@ -24,22 +24,11 @@ proc ::isotau::measure::other_states {ctx pin} {
         }
         lappend free $other
     }
-    set states [list {}]
-    foreach other $free {
-        set grown {}
-        foreach state $states {
-            lappend grown [dict replace $state $other 0] [dict replace $state $other 1]
-        }
-        set states $grown
-    }
-    return $states
+    ::isotau::discover::assignments $free
 }
 
 proc ::isotau::measure::capacitance_case {ctx pin direction clock_level others stored ramp name} {
     set clock [clock_pin $ctx]
-    set vdd [dict get $ctx vdd]
-    set active_level [expr {[dict get $ctx arcs clock active] eq "rise" ? 1 : 0}]
-    set idle_level [expr {1 - $active_level}]
     set init_ramp [dict get $ctx init_ramp]
     set window [dict get $ctx settle]
     set start $init_ramp
@@ -57,9 +46,7 @@ proc ::isotau::measure::capacitance_case {ctx pin direction clock_level others s
     } else {
         set end_level $clock_level
     }
-    set times [list 0 [level $ctx $idle_level] $start [level $ctx $idle_level] \
-        [expr {$start + $init_ramp}] [level $ctx $active_level] $return [level $ctx $active_level] \
-        [expr {$return + $init_ramp}] [level $ctx $end_level]]
+    set times [writing_clock $ctx $start $return $end_level]
     if {$pin eq $clock} {
         lappend times $at [level $ctx $begin_level] [expr {$at + $ramp}] [level $ctx [expr {1 - $begin_level}]]
     }

@@ -23,8 +23,6 @@ proc ::isotau::measure::internal_nodes {ctx} {
 
 proc ::isotau::measure::state_case {ctx state nodes name} {
     set clock [clock_pin $ctx]
-    set active_level [expr {[dict get $ctx arcs clock active] eq "rise" ? 1 : 0}]
-    set idle_level [expr {1 - $active_level}]
     set init_ramp [dict get $ctx init_ramp]
     set window [dict get $ctx settle]
     set start $init_ramp
@@ -34,9 +32,7 @@ proc ::isotau::measure::state_case {ctx state nodes name} {
     set stored [dict get $state IQ]
     set store [dict get $ctx arcs store $stored]
     set lines {}
-    set times [list 0 [level $ctx $idle_level] $start [level $ctx $idle_level] \
-        [expr {$start + $init_ramp}] [level $ctx $active_level] $return [level $ctx $active_level] \
-        [expr {$return + $init_ramp}] [level $ctx [dict get $state $clock]]]
+    set times [writing_clock $ctx $start $return [dict get $state $clock]]
     lappend lines [::isotau::deck::vector ${name}_clock $times] \
         "alter @[source_name $clock]\[pwl\] = ${name}_clock"
     set count 0

@@ -3,6 +3,7 @@ package require isotau::deck
 package require isotau::ngspice
 package require isotau::spice
 package require isotau::corner
+package require isotau::discover
 package provide isotau::measure 1.0
 
 namespace eval ::isotau::measure {}

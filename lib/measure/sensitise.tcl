@@ -28,9 +28,7 @@ proc ::isotau::measure::edge_case {ctx arc info side slew window name} {
     set stop [expr {$at + $ramp + $window}]
 
     # CLOCK
-    set times [list 0 [level $ctx $idle_level] $start [level $ctx $idle_level] \
-        [expr {$start + $init_ramp}] [level $ctx $active_level] \
-        $return [level $ctx $active_level] [expr {$return + $init_ramp}] [level $ctx $idle_level]]
+    set times [writing_clock $ctx $start $return $idle_level]
     if {$related eq $clock} {
         if {$end_level == $idle_level} {
             error "[arc_name $arc]: the measured clock edge returns the clock to idle"
