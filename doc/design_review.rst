@@ -71,12 +71,12 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - A corner without a shipped Liberty has no header or grid, and a fixed 13 ns stop is too short at ss.
      - medium
      - Each corner file names its header source and sets ``unlike_kit`` with a reason; stop and window times follow the corner's grid and a probe at its largest slew.
-     - tests/corner.test: tt_025C_1v60 takes the header and grid of tt_025C_1v80 and is marked unlike the kit. The delay deck sizes every window from a two-point probe at the largest slew of the corner's grid. The ss point (5.0 ns, 0.346 pF) is not run yet, because the ss corner is not built.
+     - tests/corner.test: tt_025C_1v60 takes the header and grid of tt_025C_1v80 and is marked unlike the kit. ``make lib CORNER=tt_025C_1v60 CELLS=dfxtp_1`` was run once on the tree of commit d503046 (not in CI) and wrote a library at 1.6 V whose header says that the kit ships no tt library at 1.60 V. The delay deck sizes every window from a two-point probe at the largest slew of the corner's grid. The ss point (5.0 ns, 0.346 pF) is not run yet, because the ss corner is not built.
 
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification raised four cases. Nothing was simulated for them at the time; each was taken with the first issue and is listed here with what the project now does.
+A second reading of the plan and the specification raised four cases. Nothing was simulated for them at the time. Each was taken with the first issue, shown by a short probe at tt on the extracted cells (doc/probes, run once in that session), and is listed here with what the project now does.
 
 .. list-table::
    :header-rows: 1
@@ -88,17 +88,17 @@ A second reading of the plan and the specification raised four cases. Nothing wa
      - what stands
    * - 1
      - MTBF applies the master's tau to the whole clock period of a dfxtp_1 synchronizer at 500 MHz, though the slave holds and resolves an undecided value with its own tau after CLK falls; the reported MTBF can be about 240 times too high.
-     - not built yet
-     - The MTBF part must fit the slave's tau and the back-edge delay and use the exponent t_high / tau_master + (S - t_high - back-edge delay) / tau_slave, with the window count repeated at an S beyond the falling edge. The rule stands on signoff/pending as isotau:mtbf:slave_tau until the MTBF part is built.
+     - holds in form; not built yet
+     - Probe (doc/probes/case1): with CLK high for 1 ns, the undecided master survives the falling edge and the slave regenerates from its own balance. From run pairs on either side of the balance point, tau is 72.2 ps while CLK is high and 70.1 ps after it falls, and regeneration stalls for roughly 125 ps around the falling edge. The slave's tau is thus close to the master's here, but the stall alone moves MTBF by about e^(125/70). The MTBF part must fit the slave's tau and the back-edge delay and use the exponent t_high / tau_master + (S - t_high - back-edge delay) / tau_slave, with the window count repeated at an S beyond the falling edge. The rule stands on signoff/pending as isotau:mtbf:slave_tau until the MTBF part is built.
    * - 2
      - dlclkp_2 setup for disabling accepts an offset at which GCLK gives a runt pulse, because a correct result has no GCLK edge to push out and the stored 0 is correct.
-     - not built yet
-     - Clock-gate constraint decks must also fail any offset at which GCLK peaks above a stated fraction of the supply, and the constraint check must use the same criterion. The rule stands on signoff/pending as isotau:clock_gate:runt.
+     - holds; not built yet
+     - Probe (doc/probes/case2): at CLK slew 0.01 ns the balance point is GATE 139.89 ps before CLK, and a GATE fall 1 to 10 ps early gives GCLK runts of 0.38 to 1.57 V while the latch ends storing 0. Within 1e-15 s late, GCLK pulses, falls back and rises again when the latch resolves. Clock-gate constraint decks must also fail any offset at which GCLK peaks above a stated fraction of the supply, and the constraint check must use the same criterion. The rule stands on signoff/pending as isotau:clock_gate:runt.
    * - 3
      - The check of a written setup moves data 30% inside the written value and requires the wrong state, so an optimistic value (true 80 ps, written 40 ps) passes, and a correct value can fail where data slightly inside the push-out limit is still captured.
      - fixed
      - ``measure::constraint_check`` runs the written value plus the bisection stop width, which must end in the right state within the 10% push-out, and the value 30% inside, where a push-out above 10% counts as the expected failure. tests/sim/constraint.test keeps the case: half of the bisected setup of dfxtp_1 at tt (clock 0.01 ns, data 0.5 ns) fails the first run. ``make check`` runs the check on every written setup and hold at the middle of its grid.
    * - 4
      - dlxtn_1 setup has no push-out reference at the closing edge, so it falls back to the bare capture limit, where D to Q stretches without bound.
-     - not built yet
-     - Latch setup must be judged by a 10% push-out of D to Q against its delay with D well before the closing edge, as well as by the stored value, as a row of its own. The rule stands on signoff/pending as isotau:latch:setup_reference.
+     - holds; not built yet
+     - Probe (doc/probes/case4): with D 2 ns before GATE_N rises, D to Q is 311.66 ps (rise) and 213.11 ps (fall). It is 10% higher at offsets of 176.886 ps and 118.709 ps, which is 12.3 ps and 8.1 ps before the capture limits of 164.5933 ps and 110.6228 ps, where D to Q grows without bound. For D rising near the limit, Q crosses 50% before the latch decides, so a D to Q measurement without the final-state check would report about 0.7 ns for a failed capture. Latch setup must be judged by a 10% push-out of D to Q against its delay with D well before the closing edge, as well as by the stored value, as a row of its own. The rule stands on signoff/pending as isotau:latch:setup_reference.
