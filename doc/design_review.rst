@@ -56,7 +56,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - Two cells at three corners do not fit 60 minutes of CI on 2 cores.
      - high
      - CI characterises at tt only; the 2-core wall time is measured with ``taskset -c 0,1``.
-     - reports/ci_times.md, measured on this commit's parent run (see that file).
+     - reports/ci_times.md: 322 s on 8 cores and 753 s on 2 cores (``taskset -c 0,1``), both at commit 28d5a1a.
    * - DR10
      - sdfbbp_1 costs about 2000 transients at one side state.
      - medium
