@@ -1,6 +1,6 @@
 # Measurement method
 
-These notes give what the decks do, for dfxtp_1 at tt_025C_1v80 and any flip-flop that discovery describes. Figures quoted here come from the CI run of commit 28d5a1a on 8 cores (reports/signoff_hd.md).
+These notes give what the decks do, for dfxtp_1 at tt_025C_1v80 and any flip-flop that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md).
 
 ## Decks
 
