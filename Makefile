@@ -74,14 +74,14 @@ test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice
 	tclsh tests/all.tcl tests/sim
 
 gate:
-	$(ISOTAU) gate $(REFERENCE) 10
+	$(ISOTAU) gate $(REFERENCE) 10 $(FULL)
 
 # signoff judges the library; the clock-to-Q gate reads its reference CSV.
 check: lib test-sim sensitise-all
 	status=0; \
 	for cell in $(FULL); do $(ISOTAU) check-constraints $$cell $(CORNER) || status=1; done; \
 	signoff run $(CONFIG) || status=1; \
-	$(ISOTAU) gate $(REFERENCE) 10 || status=1; \
+	$(ISOTAU) gate $(REFERENCE) 10 $(FULL) || status=1; \
 	exit $$status
 
 # Summary of the last signoff run, for reports/; names the commit it ran on.

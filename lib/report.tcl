@@ -105,12 +105,18 @@ proc ::isotau::report::clock_to_q {file} {
     return $result
 }
 
-# Print one line per cell and edge; error when any median is above LIMIT percent
-proc ::isotau::report::gate {file limit} {
+# Print one line per cell and edge; error when any median is above LIMIT percent,
+# or when a cell of CELLS has no entries in the file
+proc ::isotau::report::gate {file limit {cells {}}} {
     if {![string is double -strict $limit] || $limit < 0} {
         error "report: limit '$limit' is not a percentage"
     }
     set medians [clock_to_q $file]
+    foreach cell $cells {
+        if {![dict exists $medians $cell]} {
+            error "report: $file has no clock to output delay entries for $cell"
+        }
+    }
     set failed {}
     dict for {cell edges} $medians {
         dict for {edge figures} $edges {

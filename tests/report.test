@@ -187,6 +187,17 @@ test report-missing-5 {a cell with one edge only} -body {
 } -returnCodes error -match glob -result {report: */oneedge.csv has no clock to output fall delay entries for cell_a}
 
 file delete -force $scratch
+# CELLS THAT MUST APPEAR
+
+test report-cells-1 {a characterised cell missing from the file fails} -body {
+    isotau::report::gate $fixture 10 {cell_x cell_y}
+} -returnCodes error -output * -match glob -result {report: * has no clock to output delay entries for cell_y}
+
+test report-cells-2 {a characterised cell present passes} -body {
+    isotau::report::gate $fixture 10 {cell_x}
+    return
+} -output * -match glob -result {}
+
 # SIGNOFF SUMMARY
 
 test report-summary-1 {verdict, figures, checks and arcs items} -body {
