@@ -12,9 +12,16 @@ CONFIG := signoff/hd.toml
 LIBRARY := $(B)/lib/$(CORNER)/isotau_hd_$(CORNER).lib
 REFERENCE := $(B)/signoff/hd/models/reference.$(CORNER).csv
 
-PACKAGES := $(wildcard lib/*.tcl lib/measure/*.tcl) $(wildcard templates/*.sp)
+META := $(B)/meta/$(CORNER)
+REPORTS := $(B)/reports
+# A run's commit, for generated files; a tree with changes says so
+RUN := commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo " with local changes")
 
-.PHONY: netlist extract discover sensitise sensitise-all lib merge check test test-sim gate sample summary clean
+# Fitting and reports do not change what a deck measures
+PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl,$(wildcard lib/*.tcl lib/measure/*.tcl)) $(wildcard templates/*.sp)
+
+.PHONY: netlist extract discover sensitise sensitise-all lib merge meta check-meta mtbf mtbf-report \
+    check test test-sim gate sample summary clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -40,11 +47,11 @@ sensitise-all: $(addprefix $(B)/runs/$(CORNER)/$(PREFIX),$(addsuffix /sensitise/
 
 # CHARACTERISATION
 # The analyses of a cell follow from its arc file.
-$(B)/mk/$(CORNER)/%.mk: $(B)/arcs/%.arcs bin/isotau
+$(B)/mk/$(CORNER)/%.mk: $(B)/arcs/%.arcs bin/isotau lib/measure/meta.tcl
 	@mkdir -p $(dir $@)
 	$(ISOTAU) makefile $* $(CORNER) > $@
 
-ifneq ($(filter lib merge check sample gate $(B)/%,$(or $(MAKECMDGOALS),lib)),)
+ifneq ($(filter lib merge meta check-meta mtbf mtbf-report check sample gate $(B)/%,$(or $(MAKECMDGOALS),lib)),)
 -include $(FULL:%=$(B)/mk/$(CORNER)/%.mk)
 endif
 
@@ -53,6 +60,27 @@ $(B)/runs/$(CORNER)/%/result.tcl: $(PACKAGES) corners/$(CORNER).tcl
 
 $(B)/cells/$(CORNER)/%.lib: $(B)/arcs/%.arcs lib/liberty.tcl lib/measure/assemble.tcl
 	$(ISOTAU) liberty $* $(CORNER)
+
+# METASTABILITY
+# The fit reads the sweeps that the cell's makefile names.
+meta: $(FULL:%=$(META)/%.meta)
+$(META)/%.meta: lib/fit.tcl
+	$(ISOTAU) fit $* $(CORNER)
+
+# Unseen points against tau and Tw read back from the written library
+check-meta: $(LIBRARY)
+	$(ISOTAU) check-meta $(CORNER) $(FULL)
+
+# Window counts, MTBF report and picture in build/reports
+mtbf: $(FULL:%=$(REPORTS)/mtbf_%_$(CORNER).md)
+$(REPORTS)/mtbf_%_$(CORNER).md: $(LIBRARY) lib/mtbf.tcl lib/fit.tcl lib/report.tcl
+	$(ISOTAU) mtbf $* $(CORNER) "$(RUN), make mtbf on $$(nproc) cores" $(REPORTS)
+
+# The committed copies in reports/ name the commit whose flow wrote them.
+mtbf-report: mtbf
+	for cell in $(FULL); do \
+	    cp $(REPORTS)/mtbf_$${cell}_$(CORNER).md $(REPORTS)/meta_$${cell}_$(CORNER).png reports/; \
+	done
 
 # LIBRARY
 lib: merge
@@ -80,6 +108,8 @@ gate:
 check: lib test-sim sensitise-all
 	status=0; \
 	for cell in $(FULL); do $(ISOTAU) check-constraints $$cell $(CORNER) || status=1; done; \
+	$(MAKE) check-meta || status=1; \
+	$(MAKE) mtbf || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	$(ISOTAU) gate $(REFERENCE) 10 $(FULL) || status=1; \
 	exit $$status

@@ -16,12 +16,12 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - A computed edge time reaches ``alter @vd[pwl] = [ ... ]`` as ``$&var`` text with 6 digits, so edges sit on a 10 fs grid and the metastability fit is refused.
      - high
      - Edges are control vectors (``deck::vector`` and ``alter @v[pwl] = vector``), results are printed with ``print`` after ``set numdgt=16`` and parsed by ``ngspice::run``, which rejects a value printed with fewer digits.
-     - tests/sim/dr1.test: an edge moved by 3e-17 s through this path moves the mid-ramp voltage by 5.4e-7 V within 10%; the ``$&`` text path loses it.
+     - tests/sim/dr1.test: an edge moved by 3e-17 s through this path moves the mid-ramp voltage by 5.4e-7 V within 10%; the ``$&`` text path loses it. The metastability decks (templates/meta.sp, window.sp) add every offset to the balance point inside the process from a vector of 10^-k with 17 digits; tests/meta.test checks those vectors. On dfxtp_1 at tt the sweep stays on its log law to 1e-16 s, and tau moves 0.02% or less with the step halved and with reltol ten times tighter (``make check-meta``, reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
    * - DR2
      - Unseen metastability points across the whole sweep include points at the nominal delay, so every correct fit fails.
      - high
      - Fit range first, at least 5 unseen points strictly between fitted points, fits of fewer than 4 points refused.
-     - Not built yet (metastability, isotau:metastability on signoff/pending).
+     - tests/fit.test: a curve with a flat head and a log tail leaves its head out of the range and does not judge unseen points there; ranges of 0 to 3 points are refused; fewer than 5 inside points stop the check. On dfxtp_1 at tt ``make check-meta`` judges 7 (D rise) and 8 (D fall) unseen points, the worst 0.78% off, and reports the rest as the range of validity. The log10 and Tw faults fail it (signoff/hd.toml).
    * - DR3
      - Plain netlists give clock-to-Q medians of 28% and 38%, while the pooled median of 24.5% passes.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - dlclkp_2's disable direction has no GCLK edge on the early side of the balance point.
      - high
      - The arc file names the side on which the output makes an edge; a sweep that never crosses is refused naming the side.
-     - Not built yet (isotau:metastability, isotau:cell:sky130_fd_sc_hd__dlclkp_2).
+     - The refusal is built: a swept point whose output never makes its edge stops the sweep with a message naming the side (tests/meta.test). The side comes from the group type in lib/measure/meta.tcl (early for a flip-flop), not yet from the arc file; the clock gate is not built (isotau:cell:sky130_fd_sc_hd__dlclkp_2).
    * - DR6
      - sdfbbp_1's non_seq arcs between SET_B and RESET_B are missing, and typing arcs by the input's role mistypes RESET_B to Q_N.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - A missed unseen point drops the cell to the pending list, and CI passes.
      - high
      - The project's accuracy gates exit non-zero and never write a pending row.
-     - The clock-to-Q gate fails ``make check`` and writes nothing (tests/report.test). The metastability gate is not built yet.
+     - The clock-to-Q gate fails ``make check`` and writes nothing (tests/report.test). ``make check-meta`` exits non-zero on a miss and never writes the pending list: tests/meta_check.test holds a point 6% off, which misses and leaves signoff/pending unchanged. Both planted faults are [[fault]] entries with ``command = "make check-meta"`` and ``says = "unseen point"`` and fail on the value.
    * - DR9
      - Two cells at three corners do not fit 60 minutes of CI on 2 cores.
      - high
@@ -73,6 +73,40 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - Each corner file names its header source and sets ``unlike_kit`` with a reason; stop and window times follow the corner's grid and a probe at its largest slew.
      - tests/corner.test: tt_025C_1v60 takes the header and grid of tt_025C_1v80 and is marked unlike the kit. ``make lib CORNER=tt_025C_1v60 CELLS=dfxtp_1`` was run once on the tree of commit d503046 (not in CI) and wrote a library at 1.6 V whose header says that the kit ships no tt library at 1.60 V. The delay deck sizes every window from a two-point probe at the largest slew of the corner's grid. The ss point (5.0 ns, 0.346 pF) is not run yet, because the ss corner is not built.
 
+Second round
+------------
+
+The second round read the plan's changes after dfxtp_1 was built. Its findings stand in design-review.md; the table gives what the project carries for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - #
+     - finding
+     - severity
+     - covered by
+   * - DR13
+     - MTBF subtracted clock to Q twice.
+     - high
+     - lib/mtbf.tcl takes S = 1/fc minus the second flop's setup, counted from the clock edge, in the exponent and the window count alike; tests/mtbf.test holds MTBF at one point against a hand calculation. The window count runs at an S with the clock held high and at an S past the falling edge of a clock high for 0.5 ns, and both lie within a factor of 1.5 (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
+   * - DR14
+     - Latch and clock-gate hold passed output glitches.
+     - high
+     - Not built yet (isotau:cell:sky130_fd_sc_hd__dlxtn_1, isotau:cell:sky130_fd_sc_hd__dlclkp_2).
+   * - DR15
+     - A cache entry of the log alone misses side files.
+     - medium
+     - Every deck prints its results as RESULT lines in its log; no template writes a side file. tests/ngspice.test covers the key; the edit-one-number case of issue 8 is not built yet.
+   * - DR16
+     - Six cells at tt do not fit CI on 2 cores.
+     - high
+     - CI characterises dfxtp_1 with its metastability; dlxtn_1 is not built yet, and ``make cells`` does not exist yet (isotau:cell rows on signoff/pending).
+   * - DR17
+     - The kit-wide comparison chose its cells with the code under test.
+     - medium
+     - Not built yet (isotau:arcset).
+
 Second review of the plan
 -------------------------
 
@@ -88,8 +122,8 @@ A second reading of the plan and the specification raised four cases. Nothing wa
      - what stands
    * - 1
      - MTBF applies the master's tau to the whole clock period of a dfxtp_1 synchronizer at 500 MHz, though the slave holds and resolves an undecided value with its own tau after CLK falls; the reported MTBF can be about 240 times too high.
-     - holds in form; not built yet
-     - Probe (doc/probes/case1): with CLK high for 1 ns, the undecided master survives the falling edge and the slave regenerates from its own balance. From run pairs on either side of the balance point, tau is 72.2 ps while CLK is high and 70.1 ps after it falls, and regeneration stalls for roughly 125 ps around the falling edge. The slave's tau is thus close to the master's here, but the stall alone moves MTBF by about e^(125/70). The MTBF part must fit the slave's tau and the back-edge delay and use the exponent t_high / tau_master + (S - t_high - back-edge delay) / tau_slave, with the window count repeated at an S beyond the falling edge. The rule stands on signoff/pending as isotau:mtbf:slave_tau until the MTBF part is built.
+     - built
+     - Probe (doc/probes/case1): with CLK high for 1 ns, the undecided master survives the falling edge and the slave regenerates from its own balance. From run pairs on either side of the balance point, tau is 72.2 ps while CLK is high and 70.1 ps after it falls, and regeneration stalls for roughly 125 ps around the falling edge. The slave's tau is thus close to the master's here, but the stall alone moves MTBF by about e^(125/70). The MTBF part must fit the slave's tau and the back-edge delay and use the exponent t_high / tau_master + (S - t_high - back-edge delay) / tau_slave, with the window count repeated at an S beyond the falling edge. The MTBF part now sweeps again with the clock falling 0.5 ns after the edge and fits the second piece on Q: slave tau 55.9 ps (D rise) and 57.9 ps (D fall), with the lines offset by -18.1 ps and -3.6 ps at the knee, a different measure from the probe's stall on the latch nodes. Every reported frequency uses the two-piece exponent, and the window counted past the falling edge lies within a factor of 1.10 of the model (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
    * - 2
      - dlclkp_2 setup for disabling accepts an offset at which GCLK gives a runt pulse, because a correct result has no GCLK edge to push out and the stored 0 is correct.
      - holds; not built yet

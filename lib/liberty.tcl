@@ -3,18 +3,20 @@ package provide isotau::liberty 1.0
 
 namespace eval ::isotau::liberty {
     namespace export parse parse_text header cell_group groups attribute has_attribute complex_values \
-        unquote numbers write_cell merge tables interpolate
+        unquote numbers write_cell merge tables interpolate unit_scale
 
     # One token: comment, quoted string, newline, punctuation, bare word, or a stray quote.
     # Every alternative is greedy so that leftmost-longest matching picks the comment over a word.
     variable token_pattern {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\]|\\.)*"|\n|[{}();:,\\]|[^\s{}();:,"\\]+|["]}
 
-    # Defined attributes that the writer may emit, with their define() arguments
+    # Defined attributes that the writer may emit: their define() arguments and
+    # the quantity that the results give in SI units (time: seconds, written
+    # in the library's time unit)
     variable defined {
-        metastability_tau_rise {timing float}
-        metastability_tau_fall {timing float}
-        metastability_window_rise {timing float}
-        metastability_window_fall {timing float}
+        metastability_tau_rise {timing float time}
+        metastability_tau_fall {timing float time}
+        metastability_window_rise {timing float time}
+        metastability_window_fall {timing float time}
     }
 
     variable pin_numbers {capacitance rise_capacitance fall_capacitance max_transition min_transition
@@ -447,6 +449,35 @@ proc ::isotau::liberty::numbers {text {where "number list"}} {
     return $result
 }
 
+# UNITS
+# Scale of a Liberty unit to SI: "1ns", "1pf" or a pair {1.0 pf}.
+proc ::isotau::liberty::unit_scale {text kind} {
+    set text [string tolower [string map {\" {} , { }} $text]]
+    if {[llength $text] == 2} {
+        lassign $text factor name
+    } elseif {[regexp {^\s*([0-9.eE+-]+)\s*([a-z]+)\s*$} $text -> factor name]} {
+    } else {
+        error "unit '$text' of $kind does not parse"
+    }
+    if {![string is double -strict $factor] || !($factor > 0)} {
+        error "unit '$text' of $kind has no positive scale"
+    }
+    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0 k 1e3}
+    set base [dict get {time s capacitance f power w} $kind]
+    if {![regexp "^(\[fpnumk\]?)$base\$" $name -> prefix]} {
+        error "unit '$text' is not a $kind unit"
+    }
+    expr {double($factor) * [dict get $prefixes $prefix]}
+}
+
+# An SI value in the library's unit of scale SCALE
+proc ::isotau::liberty::InUnit {value scale what} {
+    if {![string is double -strict $value]} {
+        error "liberty: $what '$value' is not a number"
+    }
+    expr {$value / $scale}
+}
+
 # WRITING
 
 proc ::isotau::liberty::Number {value {what number}} {
@@ -655,7 +686,7 @@ proc ::isotau::liberty::GroupLines {group what} {
     return $lines
 }
 
-proc ::isotau::liberty::TimingLines {timing templates_name defines_name what} {
+proc ::isotau::liberty::TimingLines {timing templates_name defines_name time_scale what} {
     upvar 1 $templates_name templates $defines_name defines
     variable defined
     variable table_order
@@ -679,7 +710,11 @@ proc ::isotau::liberty::TimingLines {timing templates_name defines_name what} {
             if {![dict exists $defined $name]} {
                 error "liberty: $what attribute $name is not one the writer can define"
             }
-            dict set defines $name [dict get $defined $name]
+            lassign [dict get $defined $name] group type quantity
+            dict set defines $name [list $group $type]
+            if {$quantity eq "time"} {
+                set value [InUnit $value $time_scale "$what $name"]
+            }
             lappend lines "    $name : [Number $value $name];"
         }
     }
@@ -765,6 +800,7 @@ proc ::isotau::liberty::CellLines {results header templates_name defines_name} {
     # PINS AND TIMING
     set timings [Need $results timing $what]
     set pins [Need $results pins $what]
+    set time_scale [unit_scale [Need [Need $header units "header"] time_unit "header units"] time]
     foreach timing $timings {
         set pin [Need $timing pin "$what timing"]
         if {![dict exists $pins $pin]} {
@@ -794,7 +830,7 @@ proc ::isotau::liberty::CellLines {results header templates_name defines_name} {
         foreach timing $timings {
             if {[dict get $timing pin] ne $pin} continue
             set label "$what timing [dict get $timing pin] [Need $timing related_pin "$what timing"] [Need $timing timing_type "$what timing"]"
-            foreach line [TimingLines $timing templates defines $label] {
+            foreach line [TimingLines $timing templates defines $time_scale $label] {
                 lappend lines "        $line"
             }
         }

@@ -161,19 +161,29 @@ proc ::isotau::ngspice::visit {path section from number found_name seen_name} {
 
 # CACHE KEY
 # Files inside the deck's folder are hashed under their name alone, so a deck
-# gets the same key in any run folder.
-proc ::isotau::ngspice::key {deck} {
+# gets the same key in any run folder. The checkout's own path (ROOT, by
+# default the one holding this package) is hashed as a mark in the deck text
+# and in file names, so a copied checkout hits the same entries; the files'
+# contents are hashed all the same.
+proc ::isotau::ngspice::key {deck {checkout ""}} {
+    variable root
+    if {$checkout eq ""} {
+        set checkout $root
+    }
+    set base [file normalize $checkout]/
     set deck [file normalize $deck]
     set files [inputs $deck]
     set folder [file dirname $deck]/
 
     set token [::sha2::SHA256Init]
-    hash_part $token "isotau run key 1" [encoding convertto utf-8 [version]]
-    hash_part $token deck [contents $deck]
+    hash_part $token "isotau run key 2" [encoding convertto utf-8 [version]]
+    hash_part $token deck [string map [list [encoding convertto utf-8 $base] <root>/] [contents $deck]]
     foreach file $files {
         set name $file
         if {[string first $folder $file] == 0} {
             set name [string range $file [string length $folder] end]
+        } elseif {[string first $base $file] == 0} {
+            set name <root>/[string range $file [string length $base] end]
         }
         hash_part $token [encoding convertto utf-8 $name] [contents $file]
     }

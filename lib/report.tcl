@@ -201,3 +201,193 @@ proc ::isotau::report::summary {json reference run} {
     }
     return "[join $lines \n]\n"
 }
+
+# UNSEEN METASTABILITY POINTS
+# tau and Tw are read back from the written library and converted with its own
+# time unit; every unseen point strictly inside the fit range must agree with
+# its direct run. A refused fit passes only where signoff/pending lists it.
+# The check never writes to the pending list.
+proc ::isotau::report::meta_check {library cell meta sweeps pending} {
+    package require isotau::fit
+    package require isotau::liberty
+    set corner [dict get $meta corner]
+    set pin [dict get $meta pin]
+    set type [dict get $meta timing_type]
+    set head "$cell $corner $pin"
+    set lines {}
+    set misses {}
+
+    # WRITTEN ATTRIBUTES
+    set scale [::isotau::liberty::unit_scale [::isotau::liberty::attribute [::isotau::liberty::header $library] time_unit] time]
+    set groups {}
+    foreach group [::isotau::liberty::tables $library $cell] {
+        if {[dict get $group pin] eq $pin && [dict get $group related_pin] eq [dict get $meta related_pin]
+                && [dict get $group timing_type] eq $type} {
+            lappend groups $group
+        }
+    }
+    if {[llength $groups] != 1} {
+        error "$library has [llength $groups] $type groups of $cell pin $pin, not one"
+    }
+    set written {}
+    if {[dict exists [lindex $groups 0] attributes]} {
+        set written [dict get [lindex $groups 0] attributes]
+    }
+    set names {}
+    foreach direction {rise fall} {
+        lappend names metastability_tau_$direction metastability_window_$direction
+    }
+    set present {}
+    set absent {}
+    foreach name $names {
+        if {[dict exists $written $name]} {
+            lappend present $name
+        } else {
+            lappend absent $name
+        }
+    }
+
+    # REFUSED FIT
+    if {[dict get $meta refused] ne ""} {
+        if {[llength $present] > 0} {
+            error "$head: the fit is refused, yet $library writes [join $present {, }]"
+        }
+        set key "isotau:metastability:$cell/$corner"
+        if {![pending_listed $pending $key]} {
+            error "$head: the fit is refused ([dict get $meta refused]) and $pending has no row $key"
+        }
+        lappend lines "$head: fit refused and listed on $pending as $key: [dict get $meta refused]"
+        return [dict create lines $lines misses {} worst {}]
+    }
+    if {[llength $present] != [llength $names]} {
+        error "$head: $library lacks [join $absent {, }]"
+    }
+
+    # EACH DIRECTION
+    set worst {}
+    foreach direction {rise fall} {
+        set tau [expr {[dict get $written metastability_tau_$direction] * $scale}]
+        set Tw [expr {[dict get $written metastability_window_$direction] * $scale}]
+        set entry [dict get $meta directions $direction]
+        set fit [dict get $entry fit]
+        if {![dict exists $sweeps $direction]} {
+            error "$head $direction: no sweep with unseen runs"
+        }
+        set judged [::isotau::fit::unseen $fit [dict get $sweeps $direction unseen] $tau $Tw]
+        lappend lines [format "%s %s: tau %.4f ps and Tw %.5g ns read from %s, fit range k %s to %s" \
+            $head $direction [expr {$tau * 1e12}] [expr {$Tw * 1e9}] [file tail $library] \
+            [dict get $fit first] [dict get $fit last]]
+        lappend lines [format "  %-6s %-12s %-12s %-9s %-9s %s" k "direct (ps)" "model (ps)" "error" "limit" verdict]
+        set outside {}
+        foreach row [dict get $judged rows] {
+            if {![dict get $row inside]} {
+                lappend outside [dict get $row k]
+                continue
+            }
+            set verdict [expr {[dict get $row pass] ? "pass" : "MISS"}]
+            lappend lines [format "  %-6s %-12.2f %-12.2f %+8.3f%% %8.2f ps %s" [dict get $row k] \
+                [expr {[dict get $row tcq] * 1e12}] [expr {[dict get $row predicted] * 1e12}] \
+                [dict get $row error_pct] [expr {[dict get $row limit] * 1e12}] $verdict]
+            if {![dict get $row pass]} {
+                lappend misses [format "unseen point k %s of %s %s: direct %.2f ps, model %.2f ps, error %+.3f%% (limit 5%% or 2 ps)" \
+                    [dict get $row k] $head $direction [expr {[dict get $row tcq] * 1e12}] \
+                    [expr {[dict get $row predicted] * 1e12}] [dict get $row error_pct]]
+            }
+        }
+        lappend lines "  range of validity k [dict get $fit first] to [dict get $fit last]; not judged, outside it: k [join $outside {, }]"
+        set moves [dict get $entry moves]
+        lappend lines [format "  convergence: tau moves %+.3f%% with the step halved, %+.3f%% with reltol ten times tighter" \
+            [dict get $moves step move_pct] [dict get $moves reltol move_pct]]
+        set row [dict get $judged worst]
+        set ratio [expr {abs([dict get $row error]) / [dict get $row limit]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict merge $row [dict create ratio $ratio direction $direction]]
+        }
+    }
+    lappend lines [format "worst of the unseen runs of %s: k %s %s, error %+.3f%%, %.2f of its limit" $head \
+        [dict get $worst k] [dict get $worst direction] [dict get $worst error_pct] [dict get $worst ratio]]
+    dict create lines $lines misses $misses worst $worst
+}
+
+# Whether FILE has a row of exactly KEY
+proc ::isotau::report::pending_listed {file key} {
+    if {![file readable $file]} {
+        error "cannot read the pending list $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[lindex [regexp -inline {^\S+} $line] 0] eq $key} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# MTBF REPORT
+# Markdown text of the MTBF report from the figures that `isotau mtbf`
+# gathers; times in seconds, frequencies in hertz.
+proc ::isotau::report::mtbf_text {figures} {
+    set cell [dict get $figures cell]
+    set corner [dict get $figures corner]
+    set meta [dict get $figures meta]
+    set pin [dict get $meta pin]
+    set lines {}
+    lappend lines "# Metastability and MTBF of $cell at $corner" ""
+    lappend lines "Generated by `isotau mtbf` (make mtbf) from the runs of [dict get $figures run]; the picture is [dict get $figures picture]." ""
+    lappend lines [format "Every run drives CLK and %s with %.0f ps slews (20%% to 80%%) and loads Q with the %s pin capacitance of the written library, %.4g fF. The sweep holds the clock high to the end of the run; the back-edge sweep lets it fall %.3g ns after the capturing edge." \
+        $pin [expr {[dict get $figures slew] * 1e12}] $pin [expr {[dict get $figures load] * 1e15}] \
+        [expr {[dict get [dict get $meta directions rise slave] t_knee] * 1e9}]] ""
+
+    # FITS
+    lappend lines "## Fits" ""
+    lappend lines "| data | tau (ps) | Tw (ns) | nominal t_cq (ps) | fitted k | points | worst residual (ps) | tau move, step halved | tau move, reltol / 10 |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    foreach direction {rise fall} {
+        set entry [dict get $meta directions $direction]
+        set fit [dict get $entry fit]
+        set moves [dict get $entry moves]
+        lappend lines [format "| %s %s | %.3f | %.4f | %.1f | %s to %s | %d | %.2f | %+.3f%% | %+.3f%% |" $pin $direction \
+            [expr {[dict get $figures models $direction tau_master] * 1e12}] \
+            [expr {[dict get $figures windows $direction] * 1e9}] [expr {[dict get $entry nominal] * 1e12}] \
+            [dict get $fit first] [dict get $fit last] [dict get $fit count] \
+            [expr {[dict get $fit worst_residual] * 1e12}] [dict get $moves step move_pct] [dict get $moves reltol move_pct]]
+    }
+    lappend lines "" "| data | clock high (ns) | slave tau (ps) | stall (ps) | fitted k | points |" "|---|---|---|---|---|---|"
+    foreach direction {rise fall} {
+        set slave [dict get $meta directions $direction slave]
+        lappend lines [format "| %s %s | %.3g | %.3f | %+.1f | %s to %s | %d |" $pin $direction \
+            [expr {[dict get $slave t_knee] * 1e9}] [expr {[dict get $slave tau_slave] * 1e12}] \
+            [expr {[dict get $slave t_stall] * 1e12}] [dict get $slave first] [dict get $slave last] [dict get $slave count]]
+    }
+    lappend lines ""
+
+    # WINDOW CHECK
+    lappend lines "## Window check" ""
+    lappend lines "A second simulation counts, on a grid of 80 offsets around the balance point (a twentieth of the predicted window apart), the offsets whose Q at the clock edge plus S still stands on the other side of the supply midpoint from where it settles. The counted window must lie within a factor of 1.5 of Tw e^-E(S), with tau and Tw read back from the written library." ""
+    lappend lines "| data | clock | S (ps) | predicted (s) | counted (s) | unresolved offsets | factor | late-side Q at S, largest distance from its final level (V) | verdict |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    foreach check [dict get $figures checks] {
+        set clock [expr {[dict get $check clock] eq "long" ? "held high" : [format "high %.3g ns" [expr {[dict get $check high] * 1e9}]]}]
+        lappend lines [format "| %s %s | %s | %.1f | %.4g | %.4g | %d | %.3f | %.3f | %s |" $pin [dict get $check direction] \
+            $clock [expr {[dict get $check S] * 1e12}] [dict get $check predicted] [dict get $check counted] \
+            [dict get $check count] [dict get $check factor] [dict get $check excursion] \
+            [expr {[dict get $check pass] ? "pass" : "fail"}]]
+    }
+    lappend lines ""
+
+    # MTBF
+    lappend lines "## MTBF" ""
+    lappend lines [format "MTBF = e^E / (Tw fc fd) with fd = fc / 10 and Tw = %.4g ns, the sum of the rise and fall windows. S = 1/fc minus the second flop's setup, %.1f ps (the larger of rise and fall at Q's transition into the %s pin), counted from the clock edge. At 50%% duty the clock falls at 1/(2 fc), so E = t_knee / tau + (S - t_knee - stall) / tau_slave with each direction's fits, and the smaller exponent of the two directions is taken. A third flop adds its own curve's gain between the nominal clock to Q (%.1f ps) and S. These figures rest on the two-piece model checked by the window count at the short high time." \
+        [expr {[dict get $figures Tw] * 1e9}] [expr {[dict get $figures setup] * 1e12}] $pin [expr {[dict get $figures tcq] * 1e12}]] ""
+    lappend lines "| fc (MHz) | fd (MHz) | flops | S (ns) | exponent | data | MTBF (s) | MTBF (years) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach row [dict get $figures rows] {
+        lappend lines [format "| %g | %g | %d | %.4f | %.2f | %s | %.3g | %.3g |" [expr {[dict get $row fc] / 1e6}] \
+            [expr {[dict get $row fd] / 1e6}] [dict get $row flops] [expr {[dict get $row S] * 1e9}] \
+            [dict get $row exponent] [dict get $row direction] [dict get $row mtbf] \
+            [expr {[dict get $row mtbf] / (365.25 * 86400.0)}]]
+    }
+    return "[join $lines \n]\n"
+}

@@ -78,14 +78,14 @@ test strength-4 {a driven value overrides stored charge either way} -body {
     }
 } -result {{0 1} {0 1}}
 
-test settle-1 {a ring that settles stays below the evaluation limit} -body {
+test discover-settle-1 {a ring that settles stays below the evaluation limit} -body {
     set model [model_of ring.spice ring]
     set state [dict merge [dict get $model base] {EN 0}]
     set count [::isotau::discover::settle $model state [dict get $model order]]
     list [expr {$count <= [dict get $model limit]}] [dict get $state n1] [dict get $state n3] [dict get $state Y]
 } -result {1 1 1 0}
 
-test settle-2 {an oscillating ring passes the limit and is damped to X} -body {
+test discover-settle-2 {an oscillating ring passes the limit and is damped to X} -body {
     set model [model_of ring.spice ring]
     set state [::isotau::discover::start $model {EN 0} {}]
     set count [::isotau::discover::settle $model state {}]

@@ -265,8 +265,10 @@ test liberty-write-4 {tables read back equal the written results} -body {
                 }
             }
         }
+        # attributes are given in seconds and written in the library's 1ns
         if {[dict exists $entry attributes] &&
-                ![same_numbers [dict values [dict get $entry attributes]] [dict values [dict get $match attributes]]]} {
+                ![same_numbers [lmap value [dict values [dict get $entry attributes]] {format %.10g [expr {$value / 1e-9}]}] \
+                    [dict values [dict get $match attributes]]]} {
             lappend problems "[timing_key $entry] attributes"
         }
     }
@@ -364,6 +366,35 @@ test liberty-write-18 {an undefined timing attribute} -body {
     dict set changed timing $timing
     isotau::liberty::write_cell $changed $header [file join $scratch bad.lib]
 } -returnCodes error -result {liberty: cell sky130_fd_sc_hd__dfxtp_1 timing D CLK setup_rising attribute metastability_tau is not one the writer can define}
+
+test liberty-write-24 {time attributes in the library's unit against a hand value} -body {
+    # 4.41e-11 s is 0.0441 ns, and 44.1 in a library of 1ps
+    set changed $header
+    dict set changed units time_unit 1ps
+    isotau::liberty::write_cell $results $changed [file join $scratch ps.lib]
+    set ns [lindex [isotau::liberty::tables [file join $scratch dfxtp.lib] sky130_fd_sc_hd__dfxtp_1] 1]
+    set ps [lindex [isotau::liberty::tables [file join $scratch ps.lib] sky130_fd_sc_hd__dfxtp_1] 1]
+    list [dict get $ns attributes metastability_tau_rise] [dict get $ps attributes metastability_tau_rise] \
+        [dict get $ns attributes metastability_window_fall]
+} -result {0.0441 44.1 0.26}
+
+test liberty-write-25 {a time attribute that is not a number} -body {
+    set changed $results
+    set timing [dict get $changed timing]
+    lset timing 1 [dict replace [lindex $timing 1] attributes {metastability_tau_rise fast}]
+    dict set changed timing $timing
+    isotau::liberty::write_cell $changed $header [file join $scratch bad.lib]
+} -returnCodes error -result {liberty: cell sky130_fd_sc_hd__dfxtp_1 timing D CLK setup_rising metastability_tau_rise 'fast' is not a number}
+
+test liberty-unit-1 {unit scales against hand values} -body {
+    list [isotau::liberty::unit_scale 1ns time] [isotau::liberty::unit_scale 1ps time] \
+        [isotau::liberty::unit_scale {1.0000000000 pf} capacitance] [isotau::liberty::unit_scale 10ps time]
+} -result {1e-9 1e-12 1e-12 1e-11}
+
+test liberty-unit-2 {a garbled or non-positive unit fails} -body {
+    list [catch {isotau::liberty::unit_scale 1parsec time}] [catch {isotau::liberty::unit_scale 0ns time}] \
+        [catch {isotau::liberty::unit_scale ns time}] [catch {isotau::liberty::unit_scale 1pf time}]
+} -result {1 1 1 1}
 
 test liberty-write-19 {header without thresholds} -body {
     isotau::liberty::write_cell $results [dict remove $header thresholds] [file join $scratch bad.lib]

@@ -291,6 +291,26 @@ test ngspice-3.5 {same files in another folder give the same key} -body {
     expr {[ngspice_test::key] eq [::isotau::ngspice::key [file join $other deck.sp]]}
 } -result 1
 
+test ngspice-3.6 {a checkout copied elsewhere gives the same key, and its files still count} -setup {
+    foreach name {one two} {
+        set top [file join $ngspice_test::work checkout_$name]
+        file delete -force $top
+        file mkdir [file join $top build cell] [file join $top build runs]
+        ngspice_test::write [file join $top build cell dut.spice] ".subckt dut a\nr1 a 0 1k\n.ends\n"
+        ngspice_test::write [file join $top build runs deck.sp] \
+            "* copy test\n.include \"[file join $top build cell dut.spice]\"\nx1 a dut\n.end\n"
+    }
+} -body {
+    set one [file join $ngspice_test::work checkout_one]
+    set two [file join $ngspice_test::work checkout_two]
+    set same [expr {[::isotau::ngspice::key [file join $one build runs deck.sp] $one]
+        eq [::isotau::ngspice::key [file join $two build runs deck.sp] $two]}]
+    ngspice_test::poke [file join $two build cell dut.spice] 20 2
+    set changed [expr {[::isotau::ngspice::key [file join $one build runs deck.sp] $one]
+        ne [::isotau::ngspice::key [file join $two build runs deck.sp] $two]}]
+    list $same $changed
+} -result {1 1}
+
 # RUN AND PARSE
 test ngspice-4.0 {clean log gives its records} -setup {
     ngspice_test::reset

@@ -64,6 +64,26 @@ proc ::isotau::measure::table_range {timing} {
     list [max_of $slews] [max_of $loads]
 }
 
+# tau and Tw of both data directions in seconds, or none when the fit of
+# either direction was refused.
+proc ::isotau::measure::meta_attributes {meta pin related type} {
+    foreach {key value} [list pin $pin related_pin $related timing_type $type] {
+        if {![dict exists $meta $key] || [dict get $meta $key] ne $value} {
+            error "metastability fit is not of $related to $pin $type"
+        }
+    }
+    if {[dict get $meta refused] ne ""} {
+        return {}
+    }
+    set attributes {}
+    foreach direction {rise fall} {
+        set fit [dict get $meta directions $direction fit]
+        dict set attributes metastability_tau_$direction [dict get $fit tau]
+        dict set attributes metastability_window_$direction [dict get $fit Tw]
+    }
+    return $attributes
+}
+
 proc ::isotau::measure::assemble {root cell corner arcs} {
     set results [dict create cell $cell area [lef_area $cell] corner [::isotau::corner::load $corner] \
         run "make lib CORNER=$corner on build/extracted/$cell.spice (signoff extract) with [simulator]"]
@@ -120,6 +140,12 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
                     set result [result_of $root $corner $cell ${kind}_${related}_${pin}_$direction]
                     dict set tables ${direction}_constraint [dict create index_1 [dict get $result index_1] \
                         index_2 [dict get $result index_2] values [dict get $result values]]
+                }
+                if {$kind eq "setup" && $pin eq [meta_pin $arcs]} {
+                    set attributes [meta_attributes [read_result [file join $root build meta $corner $cell.meta]] $pin $related $type]
+                    if {[dict size $attributes] > 0} {
+                        dict set group attributes $attributes
+                    }
                 }
             }
             min_pulse_width {

@@ -327,30 +327,12 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     set levels [constraint_levels $ctx $arc $direction]
     set times [constraint_timeline $ctx $clock_slews $data_slews]
     set edge [dict get $levels edge]
-    set pin [dict get $levels pin]
-    set init_ramp [dict get $ctx init_ramp]
     if {[llength $fixed] != [llength $ends] * [llength $clock_slews]} {
         error "[llength $fixed] fixed offsets do not fill [llength $clock_slews] points of [llength $ends]"
     }
 
-    # SIDE INPUTS
-    set sides {}
-    set count 0
-    dict for {input level} [dict get $levels phase] {
-        if {$input eq $pin} {
-            continue
-        }
-        lappend sides [step_pin $ctx $input [dict get $levels init $input] $level \
-            [$number [dict get $times phase]] [$number $init_ramp] side$count]
-        incr count
-    }
-    if {$count == 0} {
-        lappend sides "* none"
-    }
-
     lassign [clock_levels $ctx $edge] idle active
-    set output_edge [expr {[dict get $levels expected] ? "rise" : "fall"}]
-    set values [deck_values $ctx]
+    set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
     dict set values ARC "[arc_label $arc] $direction"
     dict set values LOADS [output_loads $ctx]
     dict set values RELTOL [dict get $ctx reltol]
@@ -362,34 +344,62 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
         [indexed_vector stops [dict get $times stops]] \
         [indexed_vector fixed $fixed] \
         [end_vectors $ends]] \n]
-    dict set values SIDES [join $sides \n]
     dict set values NPOINT [llength $clock_slews]
     dict set values NFIXED [llength $ends]
     dict set values HALVINGS $halvings
     dict set values SLEW_SPAN [$number [dict get $ctx span]]
     dict set values CLOCK_FRACTION [$number [crossing_fraction $ctx $edge]]
-    dict set values DATA_FRACTION [$number [crossing_fraction $ctx $direction]]
     dict set values CLOCK_IDLE [$number $idle]
     dict set values CLOCK_ACTIVE [$number $active]
-    dict set values CLOCK_SOURCE [source_name [dict get $levels clock]]
-    dict set values CLOCK_NODE [node [dict get $levels clock]]
-    dict set values CLOCK_DIR $edge
-    dict set values V_CLOCK [$number [dict get $ctx v_in_$edge]]
     dict set values T_INIT [$number [dict get $times start]]
     dict set values T_RETURN [$number [dict get $times return]]
-    dict set values T_PHASE [$number [dict get $times phase]]
-    dict set values INIT_RAMP [$number $init_ramp]
-    dict set values DATA_SOURCE [source_name $pin]
     dict set values DATA_SIGN [expr {[dict get $levels kind] eq "setup" ? "-" : "+"}]
-    dict set values DATA_INIT [$number [level $ctx [dict get $levels init $pin]]]
-    dict set values DATA_FIRST [$number [level $ctx [dict get $levels first]]]
-    dict set values DATA_SECOND [$number [level $ctx [dict get $levels second]]]
-    dict set values OUTPUT [node [dict get $levels output]]
-    dict set values V_OUT [$number [dict get $ctx v_out_$output_edge]]
-    dict set values FINAL_SIGN [expr {[dict get $levels expected] ? 1 : -1}]
     dict set values FINAL_LEVEL [$number [final_level $ctx [dict get $levels expected]]]
     dict set values DEGRADE [$number [degrade_factor]]
     ::isotau::deck::fill [::isotau::deck::load constraint] $values
+}
+
+# Deck values of one data edge against one clock edge: side inputs stepped to
+# their levels at PHASE, the data source, the clock and the output measured.
+proc ::isotau::measure::edge_values {ctx levels phase} {
+    set number ::isotau::deck::number
+    set edge [dict get $levels edge]
+    set pin [dict get $levels pin]
+    set init_ramp [dict get $ctx init_ramp]
+
+    # SIDE INPUTS
+    set sides {}
+    set count 0
+    dict for {input level} [dict get $levels phase] {
+        if {$input eq $pin} {
+            continue
+        }
+        lappend sides [step_pin $ctx $input [dict get $levels init $input] $level \
+            [$number $phase] [$number $init_ramp] side$count]
+        incr count
+    }
+    if {$count == 0} {
+        lappend sides "* none"
+    }
+
+    set output_edge [expr {[dict get $levels expected] ? "rise" : "fall"}]
+    set direction [expr {[dict get $levels second] ? "rise" : "fall"}]
+    dict create \
+        SIDES [join $sides \n] \
+        DATA_FRACTION [$number [crossing_fraction $ctx $direction]] \
+        CLOCK_SOURCE [source_name [dict get $levels clock]] \
+        CLOCK_NODE [node [dict get $levels clock]] \
+        CLOCK_DIR $edge \
+        V_CLOCK [$number [dict get $ctx v_in_$edge]] \
+        T_PHASE [$number $phase] \
+        INIT_RAMP [$number $init_ramp] \
+        DATA_SOURCE [source_name $pin] \
+        DATA_INIT [$number [level $ctx [dict get $levels init $pin]]] \
+        DATA_FIRST [$number [level $ctx [dict get $levels first]]] \
+        DATA_SECOND [$number [level $ctx [dict get $levels second]]] \
+        OUTPUT [node [dict get $levels output]] \
+        V_OUT [$number [dict get $ctx v_out_$output_edge]] \
+        FINAL_SIGN [expr {[dict get $levels expected] ? 1 : -1}]
 }
 
 # RESULTS

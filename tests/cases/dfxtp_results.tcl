@@ -28,8 +28,8 @@ timing {
         fall_transition {index_1 {0.01 0.1 1.0} index_2 {0.001 0.01 0.1}
                    values {{0.021 0.052 0.391} {0.023 0.054 0.393} {0.035 0.066 0.405}}}}}
     {pin D related_pin CLK timing_type setup_rising
-     attributes {metastability_tau_rise 0.0441 metastability_tau_fall 0.0452
-                 metastability_window_rise 0.24 metastability_window_fall 0.26}
+     attributes {metastability_tau_rise 4.41e-11 metastability_tau_fall 4.52e-11
+                 metastability_window_rise 2.4e-10 metastability_window_fall 2.6e-10}
      tables {
         rise_constraint {index_1 {0.01 0.5} index_2 {0.01 0.5 1.5}
                          values {{0.051 0.161 0.241} {0.071 0.181 0.261}}}
