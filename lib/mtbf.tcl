@@ -340,7 +340,7 @@ proc ::isotau::mtbf::picture {file title series} {
         "set ylabel 't_cq (ps)'" \
         "set grid" \
         "set offsets graph 0.02, graph 0.02, graph 0.05, graph 0.05" \
-        "set key bottom left" \
+        "set key top right" \
         "plot [join $clauses ", \\\n    "]" \
         "unset output"]
     foreach {path text} [list $data [join $blocks \n\n\n] $script [join $lines \n]] {
