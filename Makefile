@@ -55,7 +55,7 @@ ifneq ($(filter lib merge meta check-meta mtbf mtbf-report check sample gate $(B
 -include $(FULL:%=$(B)/mk/$(CORNER)/%.mk)
 endif
 
-$(B)/runs/$(CORNER)/%/result.tcl: $(PACKAGES) corners/$(CORNER).tcl
+$(B)/runs/$(CORNER)/%/result.tcl: $(PACKAGES) bin/isotau corners/$(CORNER).tcl
 	$(ISOTAU) characterise $(word 1,$(subst /, ,$*)) $(CORNER) $(word 2,$(subst /, ,$*))
 
 $(B)/cells/$(CORNER)/%.lib: $(B)/arcs/%.arcs lib/liberty.tcl lib/measure/assemble.tcl
@@ -64,7 +64,7 @@ $(B)/cells/$(CORNER)/%.lib: $(B)/arcs/%.arcs lib/liberty.tcl lib/measure/assembl
 # METASTABILITY
 # The fit reads the sweeps that the cell's makefile names.
 meta: $(FULL:%=$(META)/%.meta)
-$(META)/%.meta: lib/fit.tcl
+$(META)/%.meta: lib/fit.tcl bin/isotau
 	$(ISOTAU) fit $* $(CORNER)
 
 # Unseen points against tau and Tw read back from the written library
@@ -73,7 +73,7 @@ check-meta: $(LIBRARY)
 
 # Window counts, MTBF report and picture in build/reports
 mtbf: $(FULL:%=$(REPORTS)/mtbf_%_$(CORNER).md)
-$(REPORTS)/mtbf_%_$(CORNER).md: $(LIBRARY) lib/mtbf.tcl lib/fit.tcl lib/report.tcl
+$(REPORTS)/mtbf_%_$(CORNER).md: $(LIBRARY) lib/mtbf.tcl lib/fit.tcl lib/report.tcl bin/isotau
 	$(ISOTAU) mtbf $* $(CORNER) "$(RUN), make mtbf on $$(nproc) cores" $(REPORTS)
 
 # The committed copies in reports/ name the commit whose flow wrote them.

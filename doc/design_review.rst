@@ -16,7 +16,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - A computed edge time reaches ``alter @vd[pwl] = [ ... ]`` as ``$&var`` text with 6 digits, so edges sit on a 10 fs grid and the metastability fit is refused.
      - high
      - Edges are control vectors (``deck::vector`` and ``alter @v[pwl] = vector``), results are printed with ``print`` after ``set numdgt=16`` and parsed by ``ngspice::run``, which rejects a value printed with fewer digits.
-     - tests/sim/dr1.test: an edge moved by 3e-17 s through this path moves the mid-ramp voltage by 5.4e-7 V within 10%; the ``$&`` text path loses it. The metastability decks (templates/meta.sp, window.sp) add every offset to the balance point inside the process from a vector of 10^-k with 17 digits; tests/meta.test checks those vectors. On dfxtp_1 at tt the sweep stays on its log law to 1e-16 s, and tau moves 0.02% or less with the step halved and with reltol ten times tighter (``make check-meta``, reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
+     - tests/sim/dr1.test: an edge moved by 3e-17 s through this path moves the mid-ramp voltage by 5.4e-7 V within 10%; the ``$&`` text path loses it. The metastability decks (templates/meta.sp, window.sp) add every offset to the balance point inside the process from a vector of 10^-k with 17 digits; tests/meta.test checks those vectors. On dfxtp_1 at tt the sweep measures clock to Q down to 1e-16 s (the D-rise tail has a local tau of 68.6 to 70.5 ps), and tau moves 0.02% or less with the step halved and with reltol ten times tighter (``make check-meta``, reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
    * - DR2
      - Unseen metastability points across the whole sweep include points at the nominal delay, so every correct fit fails.
      - high

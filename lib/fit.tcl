@@ -334,6 +334,31 @@ proc ::isotau::fit::unseen {fit points tau Tw} {
     dict create rows $rows worst $worst failed $failed inside $inside
 }
 
+# ROOM FOR THE UNSEEN POINTS
+# A fit whose range holds fewer than least_unseen of the unseen runs strictly
+# inside it cannot be checked, so it is refused. Returns the fit, refused or not.
+proc ::isotau::fit::room {fit points} {
+    variable least_unseen
+    if {[dict get $fit refused] ne ""} {
+        return $fit
+    }
+    set first [number [dict get $fit first] "room fit first"]
+    set last [number [dict get $fit last] "room fit last"]
+    set inside 0
+    set index 0
+    foreach point $points {
+        entry $point {k} "unseen run $index"
+        if {[dict get $point k] > $first && [dict get $point k] < $last} {
+            incr inside
+        }
+        incr index
+    }
+    if {$inside < $least_unseen} {
+        dict set fit refused "$inside unseen runs lie inside the fit range k $first to $last, fewer than $least_unseen"
+    }
+    return $fit
+}
+
 # CONVERGENCE
 proc ::isotau::fit::moves {base others} {
     variable converged_pct

@@ -231,6 +231,40 @@ proc ::isotau::mtbf::window_count {grid vdd} {
     dict create count $found spacing $spacing window [expr {$found * $spacing}] first $first last $last
 }
 
+# STRICTER COUNT
+# Offsets whose Q at S is farther than FRACTION of vdd from where it settles,
+# reported beside the midpoint count and never judged. When an end of the
+# grid counts, the window reaches past the grid and the count is only a
+# lower bound.
+proc ::isotau::mtbf::level_count {grid vdd fraction} {
+    positive $vdd vdd
+    positive $fraction fraction
+    if {$fraction >= 0.5} {
+        error "mtbf: level fraction $fraction is not below one half"
+    }
+    set count [llength $grid]
+    if {$count < 3} {
+        error "mtbf: window grid has $count points, fewer than 3"
+    }
+    set found 0
+    set index 0
+    set ends 0
+    foreach point $grid {
+        entry $point {offset q_at_s q_final} "window grid point $index"
+        foreach key {offset q_at_s q_final} {
+            number [dict get $point $key] "window grid point $index $key"
+        }
+        if {abs([dict get $point q_at_s] - [dict get $point q_final]) > $fraction * $vdd} {
+            incr found
+            if {$index == 0 || $index == $count - 1} {
+                set ends 1
+            }
+        }
+        incr index
+    }
+    dict create count $found lower_bound $ends
+}
+
 # WINDOW CHECK
 proc ::isotau::mtbf::window_check {counted predicted limit} {
     number $counted "counted window"

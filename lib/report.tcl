@@ -342,18 +342,20 @@ proc ::isotau::report::mtbf_text {figures} {
 
     # FITS
     lappend lines "## Fits" ""
-    lappend lines "| data | tau (ps) | Tw (ns) | nominal t_cq (ps) | fitted k | points | worst residual (ps) | tau move, step halved | tau move, reltol / 10 |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| data | tau (ps) | Tw (ns) | nominal t_cq (ps) | fitted k | points | local tau between fitted points (ps) | worst residual (ps) | tau move, step halved | tau move, reltol / 10 |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach direction {rise fall} {
         set entry [dict get $meta directions $direction]
         set fit [dict get $entry fit]
         set moves [dict get $entry moves]
-        lappend lines [format "| %s %s | %.3f | %.4f | %.1f | %s to %s | %d | %.2f | %+.3f%% | %+.3f%% |" $pin $direction \
+        lassign [dict get $figures local $direction] least most
+        lappend lines [format "| %s %s | %.3f | %.4f | %.1f | %s to %s | %d | %.1f to %.1f | %.2f | %+.3f%% | %+.3f%% |" $pin $direction \
             [expr {[dict get $figures models $direction tau_master] * 1e12}] \
             [expr {[dict get $figures windows $direction] * 1e9}] [expr {[dict get $entry nominal] * 1e12}] \
-            [dict get $fit first] [dict get $fit last] [dict get $fit count] \
+            [dict get $fit first] [dict get $fit last] [dict get $fit count] [expr {$least * 1e12}] [expr {$most * 1e12}] \
             [expr {[dict get $fit worst_residual] * 1e12}] [dict get $moves step move_pct] [dict get $moves reltol move_pct]]
     }
+    lappend lines "" "The fit range starts where t_cq exceeds the nominal by 2 tau. Where the curve still bends there, as for D fall, tau comes out below the local slope of the tail and Tw above it, while every unseen point stays within its limit."
     lappend lines "" "| data | clock high (ns) | slave tau (ps) | stall (ps) | fitted k | points |" "|---|---|---|---|---|---|"
     foreach direction {rise fall} {
         set slave [dict get $meta directions $direction slave]
@@ -365,29 +367,32 @@ proc ::isotau::report::mtbf_text {figures} {
 
     # WINDOW CHECK
     lappend lines "## Window check" ""
-    lappend lines "A second simulation counts, on a grid of 80 offsets around the balance point (a twentieth of the predicted window apart), the offsets whose Q at the clock edge plus S still stands on the other side of the supply midpoint from where it settles. The counted window must lie within a factor of 1.5 of Tw e^-E(S), with tau and Tw read back from the written library." ""
-    lappend lines "| data | clock | S (ps) | predicted (s) | counted (s) | unresolved offsets | factor | late-side Q at S, largest distance from its final level (V) | verdict |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "A second simulation counts, on a grid of 80 offsets around the balance point (a twentieth of the predicted window apart), the offsets whose Q at the clock edge plus S still stands on the other side of the supply midpoint from where it settles, which is the t_cq threshold of the fit. The counted window must lie within a factor of 1.5 of Tw e^-E(S), with tau and Tw read back from the written library." ""
+    lappend lines "| data | clock | S (ps) | predicted (s) | counted (s) | unresolved offsets | factor | verdict | offsets with Q at S more than 30% of the supply from its final level | late-side Q at S, largest distance from its final level (V) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach check [dict get $figures checks] {
         set clock [expr {[dict get $check clock] eq "long" ? "held high" : [format "high %.3g ns" [expr {[dict get $check high] * 1e9}]]}]
-        lappend lines [format "| %s %s | %s | %.1f | %.4g | %.4g | %d | %.3f | %.3f | %s |" $pin [dict get $check direction] \
+        set strict [dict get $check strict]
+        set counted [expr {[dict get $strict lower_bound] ? "at least [dict get $strict count]" : [dict get $strict count]}]
+        lappend lines [format "| %s %s | %s | %.1f | %.4g | %.4g | %d | %.3f | %s | %s | %.3f |" $pin [dict get $check direction] \
             $clock [expr {[dict get $check S] * 1e12}] [dict get $check predicted] [dict get $check counted] \
-            [dict get $check count] [dict get $check factor] [dict get $check excursion] \
-            [expr {[dict get $check pass] ? "pass" : "fail"}]]
+            [dict get $check count] [dict get $check factor] [expr {[dict get $check pass] ? "pass" : "fail"}] \
+            $counted [dict get $check excursion]]
     }
-    lappend lines ""
+    lappend lines "" "The midpoint count tests the offset to t_cq map of the fitted model on a fine grid, on both sides of the balance point. It does not show that Q has reached a valid level by S: with the clock high for 0.5 ns, Q moves slowly after the back edge and stands between levels over much of the grid, which the 30% column counts and the check does not judge." ""
 
     # MTBF
     lappend lines "## MTBF" ""
     lappend lines [format "MTBF = e^E / (Tw fc fd) with fd = fc / 10 and Tw = %.4g ns, the sum of the rise and fall windows. S = 1/fc minus the second flop's setup, %.1f ps (the larger of rise and fall at Q's transition into the %s pin), counted from the clock edge. At 50%% duty the clock falls at 1/(2 fc), so E = t_knee / tau + (S - t_knee - stall) / tau_slave with each direction's fits, and the smaller exponent of the two directions is taken. A third flop adds its own curve's gain between the nominal clock to Q (%.1f ps) and S. These figures rest on the two-piece model checked by the window count at the short high time." \
         [expr {[dict get $figures Tw] * 1e9}] [expr {[dict get $figures setup] * 1e12}] $pin [expr {[dict get $figures tcq] * 1e12}]] ""
-    lappend lines "| fc (MHz) | fd (MHz) | flops | S (ns) | exponent | data | MTBF (s) | MTBF (years) |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
+    lappend lines "| fc (MHz) | fd (MHz) | flops | S (ns) | exponent | data | MTBF (s) | MTBF (years) | exponent, master's tau alone | MTBF, master's tau alone (s) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach row [dict get $figures rows] {
-        lappend lines [format "| %g | %g | %d | %.4f | %.2f | %s | %.3g | %.3g |" [expr {[dict get $row fc] / 1e6}] \
+        lappend lines [format "| %g | %g | %d | %.4f | %.2f | %s | %.3g | %.3g | %.2f | %.3g |" [expr {[dict get $row fc] / 1e6}] \
             [expr {[dict get $row fd] / 1e6}] [dict get $row flops] [expr {[dict get $row S] * 1e9}] \
             [dict get $row exponent] [dict get $row direction] [dict get $row mtbf] \
-            [expr {[dict get $row mtbf] / (365.25 * 86400.0)}]]
+            [expr {[dict get $row mtbf] / (365.25 * 86400.0)}] [dict get $row master_exponent] [dict get $row master_mtbf]]
     }
+    lappend lines "" "The two-piece model gives a higher MTBF than the master's tau alone, because the slave piece measured on Q at the 0.5 ns high time has the smaller tau. The slave piece comes from one high time and no convergence rerun, and is applied here at high times of 1, 2 and 5 ns; the window count checks it at one S only."
     return "[join $lines \n]\n"
 }

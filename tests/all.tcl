@@ -16,8 +16,8 @@ tcltest::configure {*}$argv
 
 # LISTED MISSES
 # A case that fails today stays in and is listed on signoff/pending as
-# isotau:test:NAME. Its failure is reported and not counted; a listed case
-# that passes fails the run, so the list stays true.
+# isotau:test:FILE/NAME. Its failure is reported and not counted; a listed
+# case that passes fails the run, so the list stays true.
 set ::listed {}
 set pending [file join $root signoff pending]
 if {[file readable $pending]} {
@@ -35,7 +35,7 @@ proc listed_enter {command operation} {
     set ::before [list $::tcltest::numTests(Failed) [set ::tcltest::currentFailure]]
 }
 proc listed_leave {command code result operation} {
-    set name [lindex $command 1]
+    set name [file tail [info script]]/[lindex $command 1]
     if {![dict exists $::listed $name]} {
         return
     }

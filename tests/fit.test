@@ -492,4 +492,21 @@ test exponent-8 {missing master tau} -body {
     ::isotau::fit::exponent [dict remove $model tau_master] 350e-12
 } -returnCodes error -result {fit: exponent model has no tau_master}
 
+# ROOM FOR THE UNSEEN POINTS
+# A range of k 14.0 to 16.0 holds the unseen runs 14.25 to 15.75, four of
+# them; k 13.5 to 16.0 holds five.
+set room_unseen [lmap k {10.25 11.25 12.25 13.25 13.75 14.25 14.75 15.25 15.75} {dict create k $k}]
+test room-1 {four unseen runs inside refuse the fit} -body {
+    dict get [::isotau::fit::room {refused {} first 14.0 last 16.0} $room_unseen] refused
+} -result {4 unseen runs lie inside the fit range k 14.0 to 16.0, fewer than 5}
+test room-2 {five unseen runs inside keep the fit} -body {
+    dict get [::isotau::fit::room {refused {} first 13.5 last 16.0} $room_unseen] refused
+} -result {}
+test room-3 {a refused fit stays refused for its own reason} -body {
+    dict get [::isotau::fit::room {refused {too few points} first {} last {}} $room_unseen] refused
+} -result {too few points}
+test room-4 {an unseen run without k fails} -body {
+    ::isotau::fit::room {refused {} first 13.5 last 16.0} [list {tcq 1e-10}]
+} -returnCodes error -match glob -result {*unseen run 0 has no k*}
+
 cleanupTests

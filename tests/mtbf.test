@@ -359,6 +359,38 @@ test picture-6 {garbled point fails} -body {
         [list [dict replace [lindex $picture_series 0] unseen {{0 880e-12}}]]
 } -returnCodes error -match glob -result {*unseen point 0 dt '0' is not a positive number*}
 
+# STRICTER COUNT
+# Q at S on a five point grid against a 1.8 V supply and 30% (0.54 V): the
+# distances from the final level are 0.1, 0.6, 1.0, 0.55 and 0.2 V, so three
+# count; the same grid with its first point 0.6 V off counts four and says
+# that the count is a lower bound.
+proc level_grid {first} {
+    list [dict create offset -2e-15 q_at_s $first q_final 0.0] \
+        [dict create offset -1e-15 q_at_s 0.6 q_final 0.0] \
+        [dict create offset 0.0 q_at_s 0.8 q_final 1.8] \
+        [dict create offset 1e-15 q_at_s 1.25 q_final 1.8] \
+        [dict create offset 2e-15 q_at_s 1.6 q_final 1.8]
+}
+test level-count-1 {three points past 30% of the supply} -body {
+    ::isotau::mtbf::level_count [level_grid 0.1] 1.8 0.3
+} -result {count 3 lower_bound 0}
+test level-count-2 {an end that counts makes the count a lower bound} -body {
+    ::isotau::mtbf::level_count [level_grid 0.6] 1.8 0.3
+} -result {count 4 lower_bound 1}
+test level-count-3 {0.55 V just past 0.54 V counts, 0.53 V does not} -body {
+    set grid [level_grid 0.1]
+    lset grid 3 [dict create offset 1e-15 q_at_s 1.27 q_final 1.8]
+    dict get [::isotau::mtbf::level_count $grid 1.8 0.3] count
+} -result 2
+test level-count-4 {a garbled point fails} -body {
+    set grid [level_grid 0.1]
+    lset grid 2 [dict create offset 0.0 q_at_s high q_final 1.8]
+    ::isotau::mtbf::level_count $grid 1.8 0.3
+} -returnCodes error -match glob -result {*q_at_s*not a number*}
+test level-count-5 {a fraction of one half or more fails} -body {
+    ::isotau::mtbf::level_count [level_grid 0.1] 1.8 0.5
+} -returnCodes error -result {mtbf: level fraction 0.5 is not below one half}
+
 # CLEAN UP
 file delete -force $scratch
 if {$fit_stand_in} {

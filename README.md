@@ -22,7 +22,7 @@ Each analysis is one ngspice process that loops over its points in a `.control` 
     make lib     # the CI sample: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
     make test    # the unit tests, without ngspice
 
-A test case that fails today stays in the suite and is listed on signoff/pending as `isotau:test:NAME`. `make test` prints it as a listed miss and does not count it; a listed case that passes fails the run until its row is dropped.
+A test case that fails today stays in the suite and is listed on signoff/pending as `isotau:test:FILE/NAME`. `make test` prints it as a listed miss and does not count it; a listed case that passes fails the run until its row is dropped.
 
 `make lib CORNER=tt_025C_1v80 CELLS="dfxtp_1"` selects other cells and corners. `make check` runs the sample flow, the simulation tests, `signoff run signoff/hd.toml`, the clock-to-Q gate, the unseen metastability points (`make check-meta`) and the MTBF report with its window counts (`make mtbf`). `make mtbf-report` copies the MTBF report and its picture into reports/, and `make sample` the dfxtp_1 library into samples/.
 

@@ -43,7 +43,7 @@ templates/meta.sp runs, in one ngspice process:
 |---|---|---|
 | bracket ends | 2 | data far before the edge must capture (its clock to Q is the nominal), data far after must keep |
 | balance point | up to 60 | bisection on the data to clock offset until the bracket is under 1e-22 s; the decision is Q's side of the supply midpoint at the end of the run |
-| sweep | 13 | offsets balance + 10^-k s, k = 10.0 to 16.0 in steps of 0.5, on the early side, where Q switches |
+| sweep | 13 | offsets balance + 10^-k s, k = 10.0 to 16.0 in steps of 0.5, on the early side, where Q switches; t_cq from clock 50% to Q 50%, which meas gives to about 1 fs |
 | unseen points | 12 | k + 0.25 between the swept points, never fitted |
 
 The bracket is both ramps plus the nominal clock to Q on either side of the edge, padded by the odd factor that keeps edges off round times. The nominal clock to Q is the larger of cell_rise and cell_fall of our delay tables at the run's slew and load, so the bracket and the decision time follow the corner. Each run ends ten nominal clocks to Q after the edge (3.02 ns at tt), and the replay refuses a sweep whose slowest point resolves past half of that. At tt the bisection stops after 43 halvings. Offsets enter the deck as a vector of 10^-k written with 17 digits and are added to the balance point inside the process, so no offset passes through text. A swept point whose output never makes its edge refuses the sweep, naming the side.
@@ -61,7 +61,9 @@ The base settings are those of the tables.
 
 ### Fit
 
-lib/fit.tcl chooses the fit range first: the tail of swept points whose clock to Q is at least the nominal plus 2 tau, starting from the slope of the last two points and refitted until the range stops changing. Fewer than 4 points refuse the fit. Least squares of t_cq against ln(delta t) gives tau as the negative slope and Tw = exp(intercept / tau). The step and reltol sweeps are fitted the same way, and tau must move under 1% in both, or the fit is refused and the attributes are left out. A refused fit passes `make check-meta` only where signoff/pending lists the cell and corner as `isotau:metastability:CELL/CORNER`.
+lib/fit.tcl chooses the fit range first: the tail of swept points whose clock to Q is at least the nominal plus 2 tau, starting from the slope of the last two points and refitted until the range stops changing. Fewer than 4 points refuse the fit. Least squares of t_cq against ln(delta t) gives tau as the negative slope and Tw = exp(intercept / tau). A fit whose range leaves fewer than 5 unseen points strictly inside it is refused as well, because the unseen-point check could not run. The step and reltol sweeps are fitted the same way, and tau must move under 1% in both, or the fit is refused and the attributes are left out. A refused fit passes `make check-meta` only where signoff/pending lists the cell and corner as `isotau:metastability:CELL/CORNER`.
+
+Where the curve still bends at the start of the range, the fit takes the bend in. D fall of dfxtp_1 at tt is fitted over k 12.0 to 16.0, where the local tau between neighbouring points climbs from 55.3 ps to 64.9 ps; the written tau is 62.8 ps and Tw 1.33 ns, while a fit from k 14.0 alone gives 64.6 ps and 0.89 ns. The unseen points stay within 0.8%, so the gate does not see it, and the report prints the local spread beside each fit.
 
 `make check-meta` reads tau and Tw back from the merged library, converts them with its time unit, and predicts every unseen point strictly inside the fit range. Each must agree with its direct run to 5% or 2 ps, whichever is larger. A miss exits non-zero with the point and its error. Unseen points outside the range are reported as the range of validity and are not judged.
 
@@ -73,9 +75,9 @@ At dfxtp_1 the two lines give a negative stall, so the slave resolves slightly f
 
 ### Window count
 
-templates/window.sp counts the window by direct simulation. Around the balance point of a sweep (passed with 17 digits, the run settings being the same), a grid of 80 offsets a twentieth of the predicted window apart, 60 on the early side and 20 on the late side, is run, and Q is read at the clock edge plus S and at the end of the run. An offset is unresolved when Q at S stands on the other side of the supply midpoint from where it settles. The midpoint is the delay threshold of the library, and a flop that samples Q there reads it as the level it settles to. S is chosen where the model predicts a window of 1e-14 s with the clock held high and 1e-15 s with the 0.5 ns high time. The counted window must lie within a factor of 1.5 of Tw e^-E(S). An unresolved point at either end of the grid is an error, because the count would be short.
+templates/window.sp counts the window by direct simulation. Around the balance point of a sweep (passed with 17 digits, the run settings being the same), a grid of 80 offsets a twentieth of the predicted window apart, 60 on the early side and 20 on the late side, is run, and Q is read at the clock edge plus S and at the end of the run. An offset is unresolved when Q at S stands on the other side of the supply midpoint from where it settles. The midpoint is the threshold at which the fit measures t_cq, so the count tests the fitted map from offset to t_cq on a fine grid around the balance point, late side included; it does not show that Q has reached a valid level by S. S is chosen where the model predicts a window of 1e-14 s with the clock held high and 1e-15 s with the 0.5 ns high time. The counted window must lie within a factor of 1.5 of Tw e^-E(S). An unresolved point at either end of the grid is an error, because the count would be short.
 
-On the late side Q may rise part way and fall back. With the clock held high it stays within 4 mV of its rail, and with the 0.5 ns high time it stood 0.59 V (D rise) and 0.18 V (D fall) from its final level at S. These excursions are counted as resolved and are printed in the report.
+On the late side Q may rise part way and fall back. With the clock held high it stays within 4 mV of its rail, and with the 0.5 ns high time it stood 0.59 V (D rise) and 0.18 V (D fall) from its final level at S. After the back edge Q also moves slowly, so that with the 0.5 ns high time 55 of the 80 D-rise offsets leave Q more than 30% of the supply from its final level at S, against 22 past the midpoint. The report prints that stricter count beside the midpoint count; only the midpoint count is judged.
 
 ### MTBF
 
