@@ -1,6 +1,6 @@
 # Measurement method
 
-These notes give what the decks do, for dfxtp_1 at tt_025C_1v80 and any flip-flop that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md).
+These notes give what the decks do, for dfxtp_1 at tt_025C_1v80 and any flip-flop that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md), and those of the Metastability section from the `make check` run of commit 25aa45a on 8 cores (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
 
 ## Decks
 
