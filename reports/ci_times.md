@@ -7,5 +7,10 @@ Each figure is the last line of `.ci/run` in a fresh clone of main with shared/ 
 | 28d5a1a | 8 | 322 s | SIGNOFF PASS |
 | 28d5a1a | 2 (`taskset -c 0,1 bash .ci/run`) | 753 s | SIGNOFF PASS |
 | 7e71b67 | 8, HOME unset, shared/ read-only | 249 s | SIGNOFF PASS |
+| 0b891d3 | 6 (`taskset -c 2-7`), shared/ read-only | 395 s | SIGNOFF PASS |
+| 5156fbc | 6 (`taskset -c 2-7`), HOME empty, shared/ read-only | 473 s | SIGNOFF PASS |
+| 5156fbc | 2 (`taskset -c 0,1 bash .ci/run`), shared/ read-only | 1073 s | SIGNOFF PASS |
 
 The limit is 60 minutes on 2 cores. The characterisation of dfxtp_1 at tt costs about 20 core-minutes, most of it in the two delay decks (171 transients each, about 3.5 minutes) and the four setup and hold decks (144 transients each, about 3.2 minutes). Sensitising sdfbbp_1 (72 cases) takes about 2.7 minutes.
+
+From 0b891d3 on, CI also characterises the metastability of dfxtp_1: eight sweep decks (two data directions, each with the base sweep, the halved step, the tighter reltol and the 0.5 ns high time) and four window-count decks, about 9.5 core-minutes in all when run one at a time on this machine. The two runs of each commit went side by side, the 6-core one on cores 2 to 7.
