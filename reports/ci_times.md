@@ -13,4 +13,4 @@ Each figure is the last line of `.ci/run` in a fresh clone of main with shared/ 
 
 The limit is 60 minutes on 2 cores. The characterisation of dfxtp_1 at tt costs about 20 core-minutes, most of it in the two delay decks (171 transients each, about 3.5 minutes) and the four setup and hold decks (144 transients each, about 3.2 minutes). Sensitising sdfbbp_1 (72 cases) takes about 2.7 minutes.
 
-From 0b891d3 on, CI also characterises the metastability of dfxtp_1: eight sweep decks (two data directions, each with the base sweep, the halved step, the tighter reltol and the 0.5 ns high time) and four window-count decks, about 9.5 core-minutes in all when run one at a time on this machine. The two runs of each commit went side by side, the 6-core one on cores 2 to 7.
+From 0b891d3 on, CI also characterises the metastability of dfxtp_1: eight sweep decks (two data directions, each with the base sweep, the halved step, the tighter reltol and the 0.5 ns high time) and four window-count decks, about 9.5 core-minutes in all by the wall times of the decks, each on its own core. The two runs of each commit went side by side, the 6-core one on cores 2 to 7.
