@@ -52,6 +52,16 @@ proc ::isotau::fit::decade {k dt where} {
     }
 }
 
+# One run {k dt tcq} with a positive clock to Q and dt equal to 10^-k.
+# Returns the run's name with its k, for later messages.
+proc ::isotau::fit::run_point {point where} {
+    entry $point {k dt tcq} $where
+    set where "$where (k [dict get $point k])"
+    positive [dict get $point tcq] "$where tcq"
+    decade [dict get $point k] [dict get $point dt] $where
+    return $where
+}
+
 # Points {k dt tcq} with k strictly rising and dt equal to 10^-k.
 proc ::isotau::fit::sweep_points {sweep name} {
     if {[catch {llength $sweep} count]} {
@@ -63,13 +73,9 @@ proc ::isotau::fit::sweep_points {sweep name} {
     set points {}
     set index 0
     foreach point $sweep {
-        set where "$name sweep point $index"
-        entry $point {k dt tcq} $where
+        set where [run_point $point "$name sweep point $index"]
         set k [dict get $point k]
         set dt [dict get $point dt]
-        set where "$name sweep point $index (k $k)"
-        positive [dict get $point tcq] "$where tcq"
-        decade $k $dt $where
         if {$index > 0 && !($k > [dict get [lindex $points end] k])} {
             error "fit: $where does not rise from k [dict get [lindex $points end] k]"
         }
@@ -293,14 +299,10 @@ proc ::isotau::fit::unseen {fit points tau Tw} {
     set inside 0
     set index 0
     foreach point $points {
-        set where "unseen run $index"
-        entry $point {k dt tcq} $where
+        set where [run_point $point "unseen run $index"]
         set k [dict get $point k]
         set dt [dict get $point dt]
         set tcq [dict get $point tcq]
-        set where "unseen run $index (k $k)"
-        positive $tcq "$where tcq"
-        decade $k $dt $where
         foreach used $fitted {
             if {$k == $used} {
                 error "fit: $where was used by the fit"

@@ -181,6 +181,14 @@ proc ::isotau::measure::meta_number {values name folder} {
     return $number
 }
 
+# The output must sit at its old level just before the measured edge.
+proc ::isotau::measure::meta_before {values expected old_level what folder} {
+    set before [meta_number $values before $folder]
+    if {$expected ? $before >= $old_level : $before <= $old_level} {
+        error "$folder: at $what the output is at $before V before the edge, not at its old level"
+    }
+}
+
 # Every run is judged again here: the output starts at its old level, the
 # far end captures, the near end keeps, and every swept point captures on
 # the named side within the decision time.
@@ -196,10 +204,7 @@ proc ::isotau::measure::meta_replay {ctx levels times results decades nsweep fol
     set far [meta_record $results {end far} $folder]
     set near [meta_record $results {end near} $folder]
     foreach {name values} [list far $far near $near] {
-        set before [meta_number $values before $folder]
-        if {$expected ? $before >= $old_level : $before <= $old_level} {
-            error "$folder: at the $name end the output is at $before V before the edge, not at its old level"
-        }
+        meta_before $values $expected $old_level "the $name end" $folder
     }
     set final [meta_number $far final $folder]
     if {$expected ? $final <= $new_level : $final >= $new_level} {
@@ -236,10 +241,7 @@ proc ::isotau::measure::meta_replay {ctx levels times results decades nsweep fol
         if {$expected ? $final <= $new_level : $final >= $new_level} {
             error "$folder: at k $k on the $side side the output ends at $final V and never makes its edge; the sweep is refused"
         }
-        set before [meta_number $values before $folder]
-        if {$expected ? $before >= $old_level : $before <= $old_level} {
-            error "$folder: at k $k the output is at $before V before the edge, not at its old level"
-        }
+        meta_before $values $expected $old_level "k $k" $folder
         set tcq [meta_number $values tcq $folder]
         if {!($tcq > 0)} {
             error "$folder: at k $k clock to Q is $tcq s"
@@ -350,10 +352,7 @@ proc ::isotau::measure::meta_window {ctx arc direction sweep nominal load resolu
         if {abs($printed - $offset) > 1e-9 * $spacing} {
             error "$folder: grid point $index was run at $printed s, not $offset s"
         }
-        set before [meta_number $values before $folder]
-        if {[dict get $levels expected] ? $before >= $old_level : $before <= $old_level} {
-            error "$folder: at grid point $index the output is at $before V before the edge, not at its old level"
-        }
+        meta_before $values [dict get $levels expected] $old_level "grid point $index" $folder
         lappend rows [dict create offset $offset q_at_s [meta_number $values at_probe $folder] \
             q_final [meta_number $values final $folder]]
         incr index
