@@ -54,6 +54,19 @@ proc ::isotau::deck::load {name} {
     return $text
 }
 
+# A piece of a control block, filled into a deck template before its values
+proc ::isotau::deck::fragment {name} {
+    variable root
+    set path [file join $root templates $name.inc]
+    if {![file isfile $path]} {
+        error "deck fragment $name not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    string trimright $text \n
+}
+
 # NUMBERS AND VECTORS
 proc ::isotau::deck::number {value} {
     if {![string is double -strict $value] || [catch {expr {double($value)}} number]

@@ -1508,6 +1508,257 @@ proc ::isotau::discover::constraint_state {flop side pin old new kind} {
     return ""
 }
 
+# LATCH
+# Bit of the single latch from stored bit STORED under ASSIGNMENT (all inputs).
+proc ::isotau::discover::latch_bit {context assignment stored} {
+    lindex [dict get [entry $context $assignment [list $stored]] bits] 0
+}
+
+# A latch follows its data while its enable is at the transparent level and
+# holds its bit at the other level. The opening edge carries the enable to
+# output arc, transparency the data to output arcs, and the closing edge the
+# constraints.
+proc ::isotau::discover::latch_arcs {context} {
+    set graph [dict get $context graph]
+    set cell [dict get $graph cell]
+    set inputs [dict get $graph inputs]
+    set outputs [dict get $graph outputs]
+    set latch [lindex [dict get $context latches] 0]
+    set enable [dict get $latch enable]
+    set transparent [dict get $latch transparent]
+    set closed [expr {1 - $transparent}]
+    set opens [dict get $latch opens]
+    set closes [dict get $latch closes]
+    set open_word [expr {$opens eq "rise" ? "rising" : "falling"}]
+    set close_word [expr {$closes eq "rise" ? "rising" : "falling"}]
+    set others [lsearch -all -inline -not -exact $inputs $enable]
+    set power [dict get $graph power]
+    set ground [dict get $graph ground]
+
+    # TRANSPARENT AND CLOSED
+    set follow {}
+    foreach assignment [assignments $others] {
+        set full [dict merge $assignment [list $enable $transparent]]
+        set values [lsort -unique [list [latch_bit $context $full 0] [latch_bit $context $full 1]]]
+        if {[llength $values] != 1 || $values eq "X"} {
+            error "[where $graph]: the latch of $cell does not follow its inputs while $enable is $transparent\
+                ([list $assignment] gives [join $values {, }])"
+        }
+        dict set follow [key $others $assignment] $values
+        set full [dict merge $assignment [list $enable $closed]]
+        foreach stored {0 1} {
+            if {[latch_bit $context $full $stored] ne $stored} {
+                error "not built yet: $cell forces its latch while $enable is $closed ([list $assignment]);\
+                    asynchronous pins of latches are not handled"
+            }
+        }
+    }
+
+    # DATA PINS AND POLARITY
+    set data {}
+    foreach pin $others {
+        foreach assignment [assignments $others] {
+            set low [dict get $follow [key $others [dict merge $assignment [list $pin 0]]]]
+            set high [dict get $follow [key $others [dict merge $assignment [list $pin 1]]]]
+            if {$low != $high} {
+                lappend data $pin
+                break
+            }
+        }
+    }
+    if {[llength $data] == 0} {
+        error "[where $graph]: the latch of $cell stores a constant"
+    }
+    foreach pin $others {
+        if {$pin ni $data} {
+            error "[where $graph]: input $pin of $cell does not reach the latch"
+        }
+    }
+    set all_high {}
+    foreach pin $others {
+        dict set all_high $pin 1
+    }
+    set polarity [expr {[dict get $follow [key $others $all_high]] ? 0 : 1}]
+    set ones {}
+    dict for {word value} $follow {
+        if {$value ^ $polarity} {
+            lappend ones $word
+        }
+    }
+
+    # OUTPUT FUNCTIONS
+    set functions {}
+    foreach output $outputs {
+        set relations {}
+        foreach entry [entries [dict get $context table] {}] {
+            set bit [lindex [dict get $entry bits] 0]
+            set value [dict get $entry outputs $output]
+            if {$bit eq "X" || $value eq "X"} {
+                continue
+            }
+            set relation [expr {$value ^ $bit ^ $polarity}]
+            if {$relation ni $relations} {
+                lappend relations $relation
+            }
+        }
+        if {[llength $relations] != 1} {
+            error "[where $graph]: output $output of $cell is not a function of the stored bit"
+        }
+        dict set functions $output [expr {$relations ? "IQ_N" : "IQ"}]
+    }
+
+    # PINS AND GROUP
+    set pins {}
+    foreach port [dict get $graph ports] {
+        if {$port eq $enable} {
+            dict set pins $port [dict create direction input role clock pg [list $power $ground]]
+        } elseif {$port in $others} {
+            dict set pins $port [dict create direction input role data pg [list $power $ground]]
+        } elseif {$port in $outputs} {
+            dict set pins $port [dict create direction output function [dict get $functions $port] \
+                pg [list $power $ground]]
+        }
+    }
+    set group [dict create type latch names {IQ IQ_N} enable [pin_level $enable $transparent] \
+        data_in [expression $others $ones]]
+
+    # STORE
+    # Data levels that write each IQ through an open latch, the second as
+    # close to the first as the function allows.
+    set store {}
+    foreach assignment [assignments $others] {
+        set iq [expr {[dict get $follow [key $others $assignment]] ^ $polarity}]
+        if {![dict exists $store $iq]} {
+            dict set store $iq $assignment
+        }
+    }
+    if {![dict exists $store 0] || ![dict exists $store 1]} {
+        error "[where $graph]: $cell cannot store both values"
+    }
+    set best ""
+    foreach assignment [assignments $others] {
+        if {([dict get $follow [key $others $assignment]] ^ $polarity) != 1} {
+            continue
+        }
+        set distance 0
+        foreach pin $others {
+            if {[dict get $assignment $pin] != [dict get $store 0 $pin]} {
+                incr distance
+            }
+        }
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            dict set store 1 $assignment
+        }
+    }
+    set store [dict create 0 [dict get $store 0] 1 [dict get $store 1]]
+
+    # ENABLE TO OUTPUT
+    set arcs {}
+    foreach output $outputs {
+        set edges {}
+        foreach target {1 0} {
+            set rises [expr {([dict get $functions $output] eq "IQ") == $target}]
+            dict set edges [expr {$rises ? "rise" : "fall"}] [dict create related $opens \
+                before [dict get $store $target] state [expr {1 - $target}]]
+        }
+        set edges [dict create rise [dict get $edges rise] fall [dict get $edges fall]]
+        lappend arcs [dict create pin $output related_pin $enable timing_type ${open_word}_edge \
+            timing_sense non_unate edges $edges sides {{}} cases [list [dict create side {} edges $edges]]]
+    }
+
+    # DATA TO OUTPUT WHILE TRANSPARENT
+    foreach output $outputs {
+        foreach pin $data {
+            set rest [lsearch -all -inline -not -exact $others $pin]
+            set senses {}
+            set sides {}
+            set cases {}
+            foreach assignment [assignments $rest] {
+                set low [dict get $follow [key $others [dict merge $assignment [list $pin 0]]]]
+                set high [dict get $follow [key $others [dict merge $assignment [list $pin 1]]]]
+                if {$low == $high} {
+                    continue
+                }
+                # output level with the pin high, as IQ and then as the output
+                set iq_high [expr {$high ^ $polarity}]
+                set out_high [expr {[dict get $functions $output] eq "IQ" ? $iq_high : 1 - $iq_high}]
+                set sense [expr {$out_high ? "positive_unate" : "negative_unate"}]
+                if {$sense ni $senses} {
+                    lappend senses $sense
+                }
+                set side [dict merge $assignment [list $enable $transparent]]
+                set edges {}
+                foreach output_edge {rise fall} {
+                    set out_after [expr {$output_edge eq "rise"}]
+                    set pin_after [expr {$out_after == $out_high ? 1 : 0}]
+                    set iq_after [expr {[dict get $functions $output] eq "IQ" ? $out_after : 1 - $out_after}]
+                    dict set edges $output_edge [dict create related [expr {$pin_after ? "rise" : "fall"}] \
+                        before $side state [expr {1 - $iq_after}]]
+                }
+                lappend sides $side
+                lappend cases [dict create side $side edges $edges]
+            }
+            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+            lappend arcs [dict create pin $output related_pin $pin timing_type combinational \
+                timing_sense $sense edges [dict get [lindex $cases 0] edges] sides $sides cases $cases]
+        }
+    }
+
+    # CONSTRAINTS AT THE CLOSING EDGE
+    # The state before a data edge is the one that its first level wrote.
+    foreach pin $data {
+        set rest [lsearch -all -inline -not -exact $others $pin]
+        set sides {}
+        set cases {}
+        foreach assignment [assignments $rest] {
+            set low [expr {[dict get $follow [key $others [dict merge $assignment [list $pin 0]]]] ^ $polarity}]
+            set high [expr {[dict get $follow [key $others [dict merge $assignment [list $pin 1]]]] ^ $polarity}]
+            if {$low == $high} {
+                continue
+            }
+            lappend sides $assignment
+            lappend cases [dict create side $assignment edges [dict create \
+                rise [dict create related $closes before $assignment state $low] \
+                fall [dict create related $closes before $assignment state $high]]]
+        }
+        foreach kind {setup hold} {
+            lappend arcs [dict create pin $pin related_pin $enable timing_type ${kind}_$close_word \
+                edges [dict get [lindex $cases 0] edges] sides $sides cases $cases]
+        }
+    }
+
+    # PULSE WIDTH OF THE TRANSPARENT PHASE
+    set pulse [expr {$transparent ? "rise" : "fall"}]
+    set edges [dict create $pulse [dict create related $pulse before [dict get $store 1] state 0]]
+    lappend arcs [dict create pin $enable related_pin $enable timing_type min_pulse_width \
+        edges $edges sides {{}} cases [list [dict create side {} edges $edges]]]
+
+    # LEAKAGE STATES
+    set leakage {}
+    foreach assignment [assignments $inputs] {
+        foreach iq {0 1} {
+            set bit [expr {$iq ^ $polarity}]
+            if {[latch_bit $context $assignment $bit] eq $bit} {
+                lappend leakage [dict merge $assignment [list IQ $iq]]
+            }
+        }
+    }
+
+    # arcs grouped by pin in port order
+    set ordered {}
+    foreach port [dict get $graph ports] {
+        foreach arc $arcs {
+            if {[dict get $arc pin] eq $port} {
+                lappend ordered $arc
+            }
+        }
+    }
+    dict create cell $cell kind latch rails [dict get $graph rails] pins $pins group $group \
+        store $store clock [dict create pin $enable active $closes opens $opens] arcs $ordered \
+        leakage_states $leakage storage [storage_report $context]
+}
+
 # PUBLIC
 proc ::isotau::discover::cell {netlist} {
     set context [analyse $netlist]
@@ -1516,8 +1767,11 @@ proc ::isotau::discover::cell {netlist} {
         flip_flop {
             return [flop_arcs [flop $context]]
         }
+        latch {
+            return [latch_arcs $context]
+        }
         default {
-            error "not built yet: latch arcs of $cell ([dict get $context kind] on [dict get $context clock])"
+            error "not built yet: [dict get $context kind] arcs of $cell (on [dict get $context clock])"
         }
     }
 }

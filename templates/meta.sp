@@ -67,8 +67,7 @@ alter @@DATA_SOURCE@[pwl] = data
 tran @STEP@ $&stop 0 @STEP@
 let offset = x
 let final = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
-meas tran before find v(@OUTPUT@) at=clock_start
-meas tran tcq trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=clock_start targ v(@OUTPUT@) val=@V_OUT@ cross=last td=clock_start
+@FAR_MEASURES@
 echo RESULT end far
 print offset final before tcq
 destroy all

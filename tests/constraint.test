@@ -37,8 +37,22 @@ proc context {arcs} {
         v_in_rise 0.9 v_in_fall 0.9 v_out_rise 0.9 v_out_fall 0.9 \
         init_ramp [expr {0.01e-9 / 0.6}]
 }
+set latch_arcs {
+    cell latch kind latch
+    rails {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
+    pins {D {direction input role data pg {VPWR VGND}} GATE_N {direction input role clock pg {VPWR VGND}}
+          Q {direction output function IQ pg {VPWR VGND}}}
+    group {type latch names {IQ IQ_N} enable !GATE_N data_in D}
+    store {0 {D 0} 1 {D 1}}
+    clock {pin GATE_N active rise opens fall}
+    arcs {}
+}
 set dff [context $dff_arcs]
 set edff [context $edff_arcs]
+set latch [context $latch_arcs]
+dict set latch ports {D GATE_N VGND VNB VPB VPWR Q}
+set latch_setup {pin D related_pin GATE_N timing_type setup_rising sides {{}}}
+set latch_hold {pin D related_pin GATE_N timing_type hold_rising sides {{}}}
 set setup {pin D related_pin CLK timing_type setup_rising sides {{}}}
 set hold {pin D related_pin CLK timing_type hold_rising sides {{}}}
 
@@ -115,11 +129,67 @@ test levels-8 {store without a level for an input fails} -body {
     dict set broken arcs store 0 {}
     ::isotau::measure::constraint_levels $broken $setup rise
 } -returnCodes error -match glob -result {*store assignment of state 0 sets no level for D*}
-test levels-9 {a latch group is refused} -body {
-    set latch $dff
-    dict set latch arcs group type latch
-    ::isotau::measure::constraint_levels $latch $setup rise
-} -returnCodes error -match glob -result {*latch group are not handled*}
+test levels-9 {a statetable group is refused} -body {
+    set other $dff
+    dict set other arcs group type statetable
+    ::isotau::measure::constraint_levels $other $setup rise
+} -returnCodes error -match glob -result {*statetable group are not handled*}
+test levels-11 {latch setup rise: the open latch shows 0, the closing edge captures 1} -body {
+    pick [::isotau::measure::constraint_levels $latch $latch_setup rise] {kind edge old new init phase first second expected latch}
+} -result {setup rise 0 1 {D 0} {D 0} 0 1 1 setup}
+test levels-12 {latch hold fall: the captured 1 is already on the output} -body {
+    pick [::isotau::measure::constraint_levels $latch $latch_hold fall] {kind old new init phase first second expected latch}
+} -result {hold 1 1 {D 1} {D 1} 1 0 1 hold}
+test levels-13 {latch with an inverted output expects the opposite level} -body {
+    set inverted $latch
+    dict set inverted arcs pins Q function IQ_N
+    pick [::isotau::measure::constraint_levels $inverted $latch_hold rise] {old new expected}
+} -result {0 0 1}
+test levels-14 {latch data that does not reach the state fails} -body {
+    set constant $latch
+    dict set constant arcs group data_in 1
+    ::isotau::measure::constraint_levels $constant $latch_setup rise
+} -returnCodes error -match glob -result {*D does not change the stored state*}
+test levels-15 {latch function naming an unknown pin fails} -body {
+    set broken $latch
+    dict set broken arcs group data_in "D & SLEEP_B"
+    ::isotau::measure::constraint_levels $broken $latch_setup rise
+} -returnCodes error -match glob -result {*names SLEEP_B, which has no level*}
+
+# LATCH JUDGEMENT
+# A latch output that keeps its level may leave it by 10% of 1.8 V (0.18 V).
+# Setup also holds the data to output delay within 10% of the reference.
+test latch-judge-1 {hold: departure just inside 0.18 V passes, just past fails} -body {
+    list [::isotau::measure::latch_passes $latch hold 1 1.79 0.1799 -1 -1] \
+        [::isotau::measure::latch_passes $latch hold 1 1.79 0.1801 -1 -1]
+} -result {1 0}
+test latch-judge-2 {hold: a falling output must end under 5%} -body {
+    list [::isotau::measure::latch_passes $latch hold 0 0.0899 0.01 -1 -1] \
+        [::isotau::measure::latch_passes $latch hold 0 0.0901 0.01 -1 -1]
+} -result {1 0}
+test latch-judge-3 {setup: push-out just inside and just past 10%} -body {
+    list [::isotau::measure::latch_passes $latch setup 1 1.79 0.01 [expr {1.0999 * 3e-10}] 3e-10] \
+        [::isotau::measure::latch_passes $latch setup 1 1.79 0.01 [expr {1.1001 * 3e-10}] 3e-10]
+} -result {1 0}
+test latch-judge-4 {setup: a glitch after arrival fails within the push-out limit} -body {
+    ::isotau::measure::latch_passes $latch setup 1 1.79 0.1801 3e-10 3e-10
+} -result 0
+test latch-judge-5 {hold: an output that starts off its kept level fails the replay} -body {
+    set trials [list [dict create offset 1e-9 final 1.79 delay -1 settle -1 before 1.70 pass 1 departure 0.01]]
+    ::isotau::measure::verdicts $latch $trials 1 point hold
+} -returnCodes error -match glob -result {*before the data edge, not at the level it keeps*}
+test latch-judge-6 {hold: a glitching reference names its departure} -body {
+    set trials [list [dict create offset 1e-9 final 1.79 delay -1 settle -1 before 1.79 pass 0 departure 0.5]]
+    ::isotau::measure::verdicts $latch $trials 1 point hold
+} -returnCodes error -match glob -result {*reference run leaves the level it keeps by 0.5 V*}
+test latch-judge-7 {hold: the deck and the replay must agree} -body {
+    set trials [list [dict create offset 1e-9 final 1.79 delay -1 settle -1 before 1.79 pass 1 departure 0.01] \
+        [dict create offset -1e-9 final 1.79 delay -1 settle -1 before 1.79 pass 1 departure 0.3]]
+    ::isotau::measure::verdicts $latch $trials 1 point hold
+} -returnCodes error -match glob -result {*trial 1: the deck judged 1 and the replay judges 0*}
+test latch-judge-8 {setup room runs from the data edge at the found value} -body {
+    list [::isotau::measure::settle_room setup 1e-10 2e-10 1e-9] [::isotau::measure::settle_room "" 1e-10 2e-10 1e-9]
+} -result {1.3e-9 1.2e-9}
 test levels-10 {a delay arc is no constraint} -body {
     ::isotau::measure::constraint_levels $dff {pin Q related_pin CLK timing_type rising_edge sides {{}}} rise
 } -returnCodes error -match glob -result {*not a setup or hold arc*}
@@ -403,6 +473,29 @@ proc deck_text {arc direction} {
         {1.2345678901234567e-9 -1.2345678901234567e-9 1.2345678901234567e-9 -1.2345678901234567e-9} \
         {{0 1} {1 0}} 12
 }
+test deck-latch-1 {latch setup deck: delay from the data edge, the new level kept from its arrival} -body {
+    set text [::isotau::measure::constraint_deck $latch $latch_setup rise {1e-11 1.5e-9} {5e-10 5e-10} \
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 12]
+    list [regexp -line {^      meas tran delay trig v\(d\) val=0.9\d* rise=1 td=data_start targ v\(q\) val=0.9\d* cross=last td=data_start$} $text] \
+        [regexp -line {^      meas tran reach when v\(q\)=1.71 rise=1 td=data_start$} $text] \
+        [regexp -line {^      meas tran kept min v\(q\) from=reach to=stop$} $text] \
+        [regexp -line {^      if departure <= 0.18000000000000002$} $text] \
+        [regexp -line {^    print offset final delay settle before pass departure$} $text] \
+        [regexp {@[A-Z_]+@} $text]
+} -result {1 1 1 1 1 0}
+test deck-latch-2 {latch hold deck: a falling captured level is kept as a maximum, with no push-out} -body {
+    set text [::isotau::measure::constraint_deck $latch $latch_hold rise {1e-11 1.5e-9} {5e-10 5e-10} \
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 12]
+    list [regexp -line {^      meas tran kept max v\(q\) from=keep_from to=stop$} $text] \
+        [regexp -line {^      let departure = -1 \* \(0 - kept\)$} $text] \
+        [regexp {meas tran delay} $text] [regexp -line {^let data_cross = crosses\[k\] \+ x$} [string map {"    " ""} $text]]
+} -result {1 1 0 1}
+test deck-latch-3 {the flip-flop deck keeps its own judgement} -body {
+    set text [::isotau::measure::constraint_deck $dff $setup rise {1e-11 1.5e-9} {5e-10 5e-10} \
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 12]
+    list [regexp {departure} $text] [regexp -line {^      meas tran delay trig v\(clk\) val=0.9\d* rise=1 td=clock_start} $text]
+} -result {0 1}
+
 test deck-1 {offsets as 17-digit vector elements} -body {
     regexp -line {^let fixed\[1\] = -1\.2345678901234566e-09$} [deck_text $setup rise]
 } -result 1

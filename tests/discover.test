@@ -106,9 +106,83 @@ test storage-2 {clocked-inverter latch: one latch on E, open while E is high} -b
     list [dict get $storage kind] [dict remove [dict get $storage latches L0] codes nodes]
 } -result {latch {enable E transparent 1 opens rise closes fall}}
 
-test storage-3 {latch arcs stop with a clear message} -body {
-    ::isotau::discover::cell [netlist_of tg_latch.spice tg_latch]
-} -returnCodes error -result {not built yet: latch arcs of tg_latch (latch on E)}
+# LATCH ARCS
+# Triples of pin, related pin and timing_type with the edges of each arc.
+proc latch_summary {arcs} {
+    set found {}
+    foreach arc [dict get $arcs arcs] {
+        set edges {}
+        dict for {edge info} [dict get $arc edges] {
+            lappend edges $edge [dict get $info related] [dict get $info state]
+        }
+        set sense {}
+        if {[dict exists $arc timing_sense]} {
+            set sense [dict get $arc timing_sense]
+        }
+        lappend found [list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_type] $sense $edges]
+    }
+    return $found
+}
+
+test storage-3 {transmission-gate latch open while E is high: opening edge rises, closing edge falls} -body {
+    set arcs [::isotau::discover::cell [netlist_of tg_latch.spice tg_latch]]
+    list [dict get $arcs kind] [dict get $arcs clock] [dict get $arcs group] [latch_summary $arcs]
+} -result {latch {pin E active fall opens rise} {type latch names {IQ IQ_N} enable E data_in D}\
+{{D E setup_falling {} {rise fall 0 fall fall 1}} {D E hold_falling {} {rise fall 0 fall fall 1}}\
+{E E min_pulse_width {} {rise rise 0}} {Q E rising_edge non_unate {rise rise 0 fall rise 1}}\
+{Q D combinational positive_unate {rise rise 0 fall fall 1}}}}
+
+test storage-3.1 {clocked-inverter latch gives the same arcs as the transmission-gate latch} -body {
+    set arcs [::isotau::discover::cell [netlist_of ci_latch.spice ci_latch]]
+    list [dict get $arcs clock] [dict get $arcs group] [latch_summary $arcs] [dict get $arcs store]
+} -result {{pin E active fall opens rise} {type latch names {IQ IQ_N} enable E data_in D}\
+{{D E setup_falling {} {rise fall 0 fall fall 1}} {D E hold_falling {} {rise fall 0 fall fall 1}}\
+{E E min_pulse_width {} {rise rise 0}} {Q E rising_edge non_unate {rise rise 0 fall rise 1}}\
+{Q D combinational positive_unate {rise rise 0 fall fall 1}}} {0 {D 0} 1 {D 1}}}
+
+test storage-3.2 {latch open while GN is low with an inverted output: falling_edge, negative_unate D to QN} -body {
+    set arcs [::isotau::discover::cell [netlist_of low_latch.spice low_latch]]
+    list [dict get $arcs clock] [dict get $arcs group] [dict get $arcs pins QN function] [latch_summary $arcs]
+} -result {{pin GN active rise opens fall} {type latch names {IQ IQ_N} enable !GN data_in D} IQ_N\
+{{D GN setup_rising {} {rise rise 0 fall rise 1}} {D GN hold_rising {} {rise rise 0 fall rise 1}}\
+{GN GN min_pulse_width {} {fall fall 0}} {QN GN falling_edge non_unate {rise fall 1 fall fall 0}}\
+{QN D combinational negative_unate {rise fall 1 fall rise 0}}}}
+
+test storage-3.3 {latch arcs: the transparent level is held on the data arc, the opening edge writes the new data} -body {
+    set arcs [::isotau::discover::cell [netlist_of low_latch.spice low_latch]]
+    set found {}
+    foreach arc [dict get $arcs arcs] {
+        if {[dict get $arc timing_type] in {combinational falling_edge}} {
+            lappend found [dict get $arc edges rise before]
+        }
+    }
+    set found
+} -result {{D 0} {GN 0}}
+
+test storage-3.4 {latch leakage states: transparent states store the data, closed states either bit} -body {
+    dict get [::isotau::discover::cell [netlist_of tg_latch.spice tg_latch]] leakage_states
+} -result {{D 0 E 0 IQ 0} {D 0 E 0 IQ 1} {D 0 E 1 IQ 0} {D 1 E 0 IQ 0} {D 1 E 0 IQ 1} {D 1 E 1 IQ 1}}
+
+test storage-3.5 {dlxtn_1: the kit's latch has GATE_N falling to Q, D to Q and constraints on GATE_N rising} -body {
+    set arcs [kit_arcs dlxtn_1]
+    list [dict get $arcs group] [latch_summary $arcs]
+} -result {{type latch names {IQ IQ_N} enable !GATE_N data_in D}\
+{{D GATE_N setup_rising {} {rise rise 0 fall rise 1}} {D GATE_N hold_rising {} {rise rise 0 fall rise 1}}\
+{GATE_N GATE_N min_pulse_width {} {fall fall 0}} {Q GATE_N falling_edge non_unate {rise fall 0 fall fall 1}}\
+{Q D combinational positive_unate {rise rise 0 fall fall 1}}}}
+
+test storage-3.7 {a latch forced while closed (dlrtp_1, RESET_B) stops naming the pin levels} -body {
+    ::isotau::discover::cell [kit_netlist dlrtp_1]
+} -returnCodes error -result {not built yet: sky130_fd_sc_hd__dlrtp_1 forces its latch while GATE is 0 ({D 0 RESET_B 0}); asynchronous pins of latches are not handled}
+
+test storage-3.6 {latch arc files read back equal} -body {
+    set arcs [::isotau::discover::cell [netlist_of low_latch.spice low_latch]]
+    set file [file join [::tcltest::temporaryDirectory] low_latch.arcs]
+    ::isotau::discover::write $arcs $file
+    set back [::isotau::discover::read $file]
+    file delete $file
+    list [dict get $back kind] [expr {[dict get $back arcs] eq [dict get $arcs arcs]}] [dict get $back clock]
+} -result {latch 1 {pin GN active rise opens fall}}
 
 test storage-4 {rising flip-flop: master open while CLK is low, slave while high} -body {
     set storage [::isotau::discover::storage [netlist_of ms_rise.spice ms_rise]]
@@ -137,7 +211,7 @@ test storage-8 {dlclkp_2 is a clock gate on CLK} -body {
 
 test storage-9 {dlclkp_2 arcs stop with a clear message} -body {
     ::isotau::discover::cell [kit_netlist dlclkp_2]
-} -returnCodes error -result {not built yet: latch arcs of sky130_fd_sc_hd__dlclkp_2 (clock_gate on CLK)}
+} -returnCodes error -result {not built yet: clock_gate arcs of sky130_fd_sc_hd__dlclkp_2 (on CLK)}
 
 test storage-10 {the master is found in either latch order (dfxtp_1 first, dfrtp_4 second)} -body {
     list [dict get [kit_arcs dfxtp_1] storage master] [dict get [kit_arcs dfrtp_4] storage master]

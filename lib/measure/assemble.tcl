@@ -126,7 +126,7 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
         set group [dict create pin $pin related_pin $related timing_type $type]
         set tables {}
         switch -glob -- $type {
-            rising_edge - falling_edge {
+            rising_edge - falling_edge - combinational {
                 dict set group timing_sense [dict get $arc timing_sense]
                 foreach edge [dict keys [dict get $arc edges]] {
                     lassign [edge_tables [result_of $root $corner $cell delay_${related}_${pin}_$edge]] delay transition
@@ -149,7 +149,9 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
                 }
             }
             min_pulse_width {
-                foreach level {high low} table {rise_constraint fall_constraint} {
+                foreach edge [dict keys [dict get $arc edges]] {
+                    set level [dict get {rise high fall low} $edge]
+                    set table ${edge}_constraint
                     set result [result_of $root $corner $cell pulse_${pin}_$level]
                     dict set tables $table [dict create index_1 [dict get $result index_1] \
                         values [dict get $result values]]

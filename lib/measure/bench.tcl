@@ -154,11 +154,20 @@ proc ::isotau::measure::step_pin {ctx pin from to at ramp name} {
         "  alter @[source_name $pin]\[pwl\] = $name"] \n]
 }
 
-# Clock waveform that writes the stored bit: idle, an active edge at START,
+# Clock edge after which the output takes the data: a flip-flop's active
+# edge, a latch's opening edge.
+proc ::isotau::measure::opening_edge {ctx} {
+    if {[dict exists $ctx arcs clock opens]} {
+        return [dict get $ctx arcs clock opens]
+    }
+    dict get $ctx arcs clock active
+}
+
+# Clock waveform that writes the stored bit: idle, an opening edge at START,
 # back at RETURN to the logic level AFTER. Ramps are INIT_RAMP long.
 proc ::isotau::measure::writing_clock {ctx start return after} {
     set init_ramp [dict get $ctx init_ramp]
-    set active [expr {[dict get $ctx arcs clock active] eq "rise" ? 1 : 0}]
+    set active [expr {[opening_edge $ctx] eq "rise" ? 1 : 0}]
     set idle [expr {1 - $active}]
     list 0 [level $ctx $idle] $start [level $ctx $idle] \
         [expr {$start + $init_ramp}] [level $ctx $active] $return [level $ctx $active] \

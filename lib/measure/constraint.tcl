@@ -4,6 +4,7 @@ namespace eval ::isotau::measure {
     variable inside_pct 30.0          ;# how far inside a written value the check moves
     variable final_pct 5.0            ;# output must end this close to its rail, % of supply
     variable constraint_load 0.5e-15  ;# on every output, F
+    variable keep_pct 10.0            ;# a latch output that keeps its level may move this far, % of supply
 
     # Bracket ends are stretched by an odd factor so that no offset is a round
     # time. ngspice 45 stops with "timestep too small" when a quiet stretch
@@ -141,11 +142,14 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
     set pin [dict get $arc pin]
     set clock [dict get $arc related_pin]
     set group [dict get $ctx arcs group]
-    if {[dict get $group type] ne "ff"} {
-        error "[dict get $ctx cell]: constraints of a [dict get $group type] group are not handled here"
-    }
     if {$direction ni {rise fall}} {
         error "data direction '$direction' is neither rise nor fall"
+    }
+    if {[dict get $group type] eq "latch"} {
+        return [latch_levels $ctx $arc $direction $kind $edge]
+    }
+    if {[dict get $group type] ne "ff"} {
+        error "[dict get $ctx cell]: constraints of a [dict get $group type] group are not handled here"
     }
     set second [expr {$direction eq "rise" ? 1 : 0}]
     set first [expr {1 - $second}]
@@ -206,6 +210,51 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
     return $levels
 }
 
+# A latch stores what its data function gives at the closing edge, and its
+# output follows the first data level while the latch is open. The captured
+# level is the second for setup and the first for hold, so a hold trial's
+# output makes no edge at all.
+proc ::isotau::measure::latch_levels {ctx arc direction kind edge} {
+    set pin [dict get $arc pin]
+    set clock [dict get $arc related_pin]
+    set group [dict get $ctx arcs group]
+    set second [expr {$direction eq "rise" ? 1 : 0}]
+    set first [expr {1 - $second}]
+    set side [arc_side $arc]
+    set phase {}
+    foreach input [inputs $ctx] {
+        if {$input eq $clock} {
+            continue
+        }
+        if {$input eq $pin} {
+            dict set phase $input $first
+        } elseif {[dict exists $side $input]} {
+            dict set phase $input [dict get $side $input]
+        } else {
+            error "arc [arc_label $arc]: the side state sets no level for $input"
+        }
+    }
+    if {![dict exists $phase $pin]} {
+        error "arc [arc_label $arc]: constrained pin $pin is not a data input of the cell"
+    }
+    set old [logic [dict get $group data_in] $phase]
+    set captured [expr {$kind eq "setup" ? $second : $first}]
+    set new [logic [dict get $group data_in] [dict merge $phase [list $pin $captured]]]
+    if {$kind eq "setup" && $new == $old} {
+        error "arc [arc_label $arc] $direction with side [list $side]: $pin does not change the stored state"
+    }
+    set init [dict get $ctx arcs store $old]
+    dict for {input level} $phase {
+        if {![dict exists $init $input]} {
+            error "arc [arc_label $arc]: the store assignment of state $old sets no level for $input"
+        }
+    }
+    lassign [stored_output $ctx] output inverted
+    dict create old $old new $new init $init phase $phase kind $kind edge $edge pin $pin \
+        clock $clock first $first second $second output $output expected [expr {$new ^ $inverted}] \
+        latch $kind
+}
+
 # THRESHOLDS
 # Fraction of a ramp at which it crosses the input threshold of its edge.
 proc ::isotau::measure::crossing_fraction {ctx edge} {
@@ -234,6 +283,19 @@ proc ::isotau::measure::passes {ctx expected final delay reference} {
         return 0
     }
     expr {$delay <= [degrade_factor] * $reference}
+}
+
+# A latch trial passes when the output ends at its level, never moves more
+# than keep_pct of the supply from the level it keeps, and (setup) its data
+# to output delay has pushed out by no more than the degrade limit.
+proc ::isotau::measure::latch_passes {ctx kind expected final departure delay reference} {
+    variable keep_pct
+    set level [final_level $ctx $expected]
+    set right [expr {$expected ? $final > $level : $final < $level}]
+    if {!$right || $departure > $keep_pct / 100.0 * [dict get $ctx vdd]} {
+        return 0
+    }
+    expr {$kind eq "hold" || $delay <= [degrade_factor] * $reference}
 }
 
 # TIMELINE
@@ -333,6 +395,13 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
 
     lassign [clock_levels $ctx $edge] idle active
     set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
+    set template [::isotau::deck::load constraint]
+    if {[dict exists $levels latch]} {
+        set values [dict merge [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK V_OUT] [latch_judgement $ctx $levels]]
+        set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment constraint_latch]] $template]
+    } else {
+        set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment constraint_ff]] $template]
+    }
     dict set values ARC "[arc_label $arc] $direction"
     dict set values LOADS [output_loads $ctx]
     dict set values RELTOL [dict get $ctx reltol]
@@ -355,8 +424,44 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     dict set values T_RETURN [$number [dict get $times return]]
     dict set values DATA_SIGN [expr {[dict get $levels kind] eq "setup" ? "-" : "+"}]
     dict set values FINAL_LEVEL [$number [final_level $ctx [dict get $levels expected]]]
-    dict set values DEGRADE [$number [degrade_factor]]
-    ::isotau::deck::fill [::isotau::deck::load constraint] $values
+    if {![dict exists $levels latch]} {
+        dict set values DEGRADE [$number [degrade_factor]]
+    }
+    ::isotau::deck::fill $template $values
+}
+
+# Control lines of a latch trial: the extreme of the output over the span it
+# must keep its level, and for setup the data to output delay.
+proc ::isotau::measure::latch_judgement {ctx levels} {
+    variable keep_pct
+    set number ::isotau::deck::number
+    set expected [dict get $levels expected]
+    set output [node [dict get $levels output]]
+    set final [$number [final_level $ctx $expected]]
+    set extreme [expr {$expected ? "min" : "max"}]
+    set direction [expr {$expected ? "rise" : "fall"}]
+    set data_edge [expr {[dict get $levels second] ? "rise" : "fall"}]
+    set trigger "trig v([node [dict get $levels pin]]) val=[$number [dict get $ctx v_in_$data_edge]] $data_edge=1 td=data_start"
+    if {[dict get $levels latch] eq "setup"} {
+        set keep [list \
+            "      meas tran reach when v($output)=$final $direction=1 td=data_start" \
+            "      meas tran kept $extreme v($output) from=reach to=stop"]
+        set push [list \
+            "      meas tran delay $trigger targ v($output) val=[$number [dict get $ctx v_out_$direction]] cross=last td=data_start" \
+            "      meas tran settle $trigger targ v($output) val=$final cross=last td=data_start" \
+            "      if trial = 0" \
+            "        let reference = delay" \
+            "      end" \
+            "      if delay > [$number [degrade_factor]] * reference" \
+            "        let pass = 0" \
+            "      end"]
+    } else {
+        set keep [list "      meas tran kept $extreme v($output) from=keep_from to=stop"]
+        set push [list "      * the output makes no edge, so only its level is judged"]
+    }
+    dict create KEEP [join $keep \n] PUSH_OUT [join $push \n] \
+        RAIL [$number [expr {$expected ? [dict get $ctx vdd] : 0.0}]] \
+        KEEP_LIMIT [$number [expr {$keep_pct / 100.0 * [dict get $ctx vdd]}]]
 }
 
 # Deck values of one data edge against one clock edge: side inputs stepped to
@@ -451,20 +556,32 @@ proc ::isotau::measure::point_trials {results npoint folder {names {offset final
 # Judges every trial of a point against its first (the reference) and
 # returns the verdicts. The deck's own verdict must agree, and the output
 # must sit at its old level just before the measured edge in every trial.
-proc ::isotau::measure::verdicts {ctx trials expected where} {
+# LATCH names a latch's constraint kind; its hold trials start at the
+# captured level instead, because their output makes no edge.
+proc ::isotau::measure::verdicts {ctx trials expected where {latch ""}} {
     if {[llength $trials] == 0} {
         error "$where: no trials"
     }
     set old_level [final_level $ctx [expr {!$expected}]]
+    set kept_level [final_level $ctx $expected]
     set reference [dict get [lindex $trials 0] delay]
     set found {}
     set index 0
     foreach trial $trials {
         set before [dict get $trial before]
-        if {$expected ? $before >= $old_level : $before <= $old_level} {
+        if {$latch eq "hold"} {
+            if {$expected ? $before <= $kept_level : $before >= $kept_level} {
+                error "$where trial $index: the output is at $before V before the data edge, not at the level it keeps"
+            }
+        } elseif {$expected ? $before >= $old_level : $before <= $old_level} {
             error "$where trial $index: the output is at $before V before the edge, not at its old level"
         }
-        set verdict [passes $ctx $expected [dict get $trial final] [dict get $trial delay] $reference]
+        if {$latch eq ""} {
+            set verdict [passes $ctx $expected [dict get $trial final] [dict get $trial delay] $reference]
+        } else {
+            set verdict [latch_passes $ctx $latch $expected [dict get $trial final] \
+                [dict get $trial departure] [dict get $trial delay] $reference]
+        }
         set deck [expr {[dict get $trial pass] > 0 ? 1 : 0}]
         if {$verdict != $deck} {
             error "$where trial $index: the deck judged $deck and the replay judges $verdict"
@@ -473,7 +590,11 @@ proc ::isotau::measure::verdicts {ctx trials expected where} {
         incr index
     }
     if {![lindex $found 0]} {
-        error "$where: the reference run ends at [dict get [lindex $trials 0] final] V, not at the new level"
+        set text "ends at [dict get [lindex $trials 0] final] V, not at the new level"
+        if {$latch ne "" && [dict get [lindex $trials 0] departure] >= 0} {
+            set text "leaves the level it keeps by [dict get [lindex $trials 0] departure] V"
+        }
+        error "$where: the reference run $text"
     }
     return $found
 }
@@ -483,8 +604,8 @@ proc ::isotau::measure::verdicts {ctx trials expected where} {
 # must pass), trial 1 the near end (must fail unless NEAR_MAY_PASS), then
 # HALVINGS midpoints. Returns {value low reference near_passed transients}
 # in seconds, value being the least passing offset.
-proc ::isotau::measure::replay {ctx trials expected halvings near_may_pass where} {
-    set passed [verdicts $ctx $trials $expected $where]
+proc ::isotau::measure::replay {ctx trials expected halvings near_may_pass where {latch ""}} {
+    set passed [verdicts $ctx $trials $expected $where $latch]
     set reference [dict get [lindex $trials 0] delay]
     if {[llength $trials] < 2} {
         error "$where: the run stopped after the reference"
@@ -545,7 +666,28 @@ proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slew
         lappend keys "point $k trial 0"
     }
     set results [::isotau::ngspice::run $folder $text -expect $keys]
-    point_trials $results [llength $clock_slews] $folder
+    set names {offset final delay settle before pass}
+    if {[dict exists [constraint_levels $ctx $arc $direction] latch]} {
+        lappend names departure
+    }
+    point_trials $results [llength $clock_slews] $folder $names
+}
+
+# Constraint kind of a latch's levels, empty for a flip-flop
+proc ::isotau::measure::latch_kind {levels} {
+    if {[dict exists $levels latch]} {
+        return [dict get $levels latch]
+    }
+    return ""
+}
+
+# Time the output has after the data edge at OFFSET (latch setup, where
+# settling is measured from the data edge) or after the clock edge.
+proc ::isotau::measure::settle_room {latch offset clock_ramp window} {
+    if {$latch eq "setup"} {
+        return [expr {$offset + $clock_ramp + $window}]
+    }
+    expr {$clock_ramp + $window}
 }
 
 # TABLE OF ONE ARC AND DATA DIRECTION
@@ -586,8 +728,12 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
         set reference_row {}
         foreach data $index_2 {
             set where [point_label $folder $k $clock $data]
-            set point [replay $ctx [lindex $points $k] [dict get $levels expected] $count 0 $where]
-            check_settle [lindex $points $k 0] [expr {[lindex $clock_slews $k] / $span + [dict get $times window]}] $where
+            set latch [latch_kind $levels]
+            set point [replay $ctx [lindex $points $k] [dict get $levels expected] $count 0 $where $latch]
+            if {$latch ne "hold"} {
+                check_settle [lindex $points $k 0] [settle_room $latch [dict get $point value] \
+                    [expr {[lindex $clock_slews $k] / $span}] [dict get $times window]] $where
+            }
             lappend row [expr {[dict get $point value] / $time}]
             lappend reference_row [expr {[dict get $point reference] / $time}]
             incr transients [dict get $point transients]
@@ -630,31 +776,37 @@ proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew
     set trials [lindex [constraint_runs $ctx $arc $direction $clock_slews $data_slews \
         [list $far $outer $inner] {{0 1} {0 0} {0 0}} 0 $folder] 0]
     set where [point_label $folder 0 $clock_slew $data_slew]
-    set room [expr {[lindex $clock_slews 0] / $span + [dict get $times window]}]
-    check_verdict $ctx $trials [dict get $levels expected] $room $where
+    set latch [latch_kind $levels]
+    set room [settle_room $latch $value [expr {[lindex $clock_slews 0] / $span}] [dict get $times window]]
+    check_verdict $ctx $trials [dict get $levels expected] $room $where $latch
 }
 
 # Verdict of the three trials of a check (reference, written value plus the
 # stop width, inside value), with delays in library units.
-proc ::isotau::measure::check_verdict {ctx trials expected room where} {
+proc ::isotau::measure::check_verdict {ctx trials expected room where {latch ""}} {
     variable stop_width
     variable inside_pct
     variable degrade_pct
     set time [dict get $ctx time]
-    set passed [verdicts $ctx $trials $expected $where]
+    set passed [verdicts $ctx $trials $expected $where $latch]
     if {[llength $trials] != 3} {
         error "$where: [llength $trials] trials where 3 were due"
     }
     set reference [dict get [lindex $trials 0] delay]
-    check_settle [lindex $trials 0] $room $where
+    if {$latch ne "hold"} {
+        check_settle [lindex $trials 0] $room $where
+    }
 
-    set result [dict create reference [expr {$reference / $time}]]
+    set result [dict create reference [expr {$latch eq "hold" ? "" : $reference / $time}]]
     set level [final_level $ctx $expected]
     foreach name {written inside} trial [lrange $trials 1 2] verdict [lrange $passed 1 2] {
         set final [dict get $trial final]
         set entry [dict create offset [expr {[dict get $trial offset] / $time}] \
-            final $final delay {} pushout {} passes $verdict]
-        if {$expected ? $final > $level : $final < $level} {
+            final $final delay {} pushout {} departure {} passes $verdict]
+        if {$latch ne "" && [dict get $trial departure] >= 0} {
+            dict set entry departure [dict get $trial departure]
+        }
+        if {$latch ne "hold" && ($expected ? $final > $level : $final < $level)} {
             dict set entry delay [expr {[dict get $trial delay] / $time}]
             dict set entry pushout [expr {100.0 * ([dict get $trial delay] / $reference - 1.0)}]
         }
@@ -666,8 +818,12 @@ proc ::isotau::measure::check_verdict {ctx trials expected room where} {
             [failure_text [dict get $result written] $degrade_pct]]
     }
     if {[lindex $passed 2]} {
-        lappend reasons [format "%.3g%% inside the written value the output still switches within %.3g%%" \
-            $inside_pct $degrade_pct]
+        if {$latch eq "hold"} {
+            lappend reasons [format "%.3g%% inside the written value the output still keeps its level" $inside_pct]
+        } else {
+            lappend reasons [format "%.3g%% inside the written value the output still switches within %.3g%%" \
+                $inside_pct $degrade_pct]
+        }
     }
     dict set result verdict [expr {[llength $reasons] == 0 ? "pass" : "fail"}]
     dict set result reasons $reasons
@@ -675,6 +831,11 @@ proc ::isotau::measure::check_verdict {ctx trials expected room where} {
 }
 
 proc ::isotau::measure::failure_text {entry limit} {
+    variable keep_pct
+    if {[dict exists $entry departure] && [dict get $entry departure] ne ""
+            && ([dict get $entry pushout] eq "" || [dict get $entry pushout] <= $limit)} {
+        return [format "leaves the level it keeps by %.4g V, past %.3g%% of the supply" [dict get $entry departure] $keep_pct]
+    }
     if {[dict get $entry delay] eq ""} {
         return "ends at [format %.4g [dict get $entry final]] V, not at its new level"
     }

@@ -8,16 +8,28 @@ proc ::isotau::measure::opposite {edge} {
 }
 
 # Levels of every input except the related pin: while the old state is
-# stored (init) and during the measured edge (final).
+# stored (init) and during the measured edge (final). A latch's data arc
+# holds the enable at its transparent level throughout.
 proc ::isotau::measure::edge_levels {ctx arc edge} {
     set related [dict get $arc related_pin]
     set info [dict get $arc edges $edge]
     set state [dict get $info state]
     set store [dict get $ctx arcs store $state]
     set before [dict get $info before]
+    set held {}
+    if {[dict exists $arc timing_type] && [dict get $arc timing_type] eq "combinational"} {
+        set held [dict get $ctx arcs clock pin]
+    }
     set levels {}
     foreach pin [inputs $ctx] {
         if {$pin eq $related} {
+            continue
+        }
+        if {$pin eq $held} {
+            if {![dict exists $before $pin]} {
+                error "arc [dict get $arc related_pin]->[dict get $arc pin] $edge: before assignment sets no level for $pin"
+            }
+            dict set levels $pin [list [dict get $before $pin] [dict get $before $pin]]
             continue
         }
         foreach {name assignment} [list store $store before $before] {

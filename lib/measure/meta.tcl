@@ -64,10 +64,41 @@ proc ::isotau::measure::meta_pin {arcs} {
 # the balance point on which the output makes its edge.
 proc ::isotau::measure::meta_side {ctx} {
     set type [dict get $ctx arcs group type]
-    if {$type ne "ff"} {
+    if {$type ni {ff latch}} {
         error "[dict get $ctx cell]: metastability of a $type group is not built yet"
     }
     return early
+}
+
+# Run kinds of a cell. A latch reopens on the clock's back edge, so it has
+# no back-edge sweep and no slave piece.
+proc ::isotau::measure::meta_kinds {arcs} {
+    variable meta_variants
+    if {[dict get $arcs group type] eq "latch"} {
+        return [lsearch -all -inline -not -exact [dict keys $meta_variants] high]
+    }
+    dict keys $meta_variants
+}
+
+# Far-end lines. A flip-flop's output switches after the clock edge, so its
+# clock to Q is measured there. A latch's output follows data that arrives
+# this early before the clock edge, so its data to Q is measured from the
+# data edge instead.
+proc ::isotau::measure::meta_far {ctx levels} {
+    set number ::isotau::deck::number
+    set output [node [dict get $levels output]]
+    set out_edge [expr {[dict get $levels expected] ? "rise" : "fall"}]
+    if {[dict get $ctx arcs group type] eq "latch"} {
+        set from data_start
+        set data_edge [expr {[dict get $levels second] ? "rise" : "fall"}]
+        set trigger "v([node [dict get $levels pin]]) val=[$number [dict get $ctx v_in_$data_edge]] $data_edge=1"
+    } else {
+        set from clock_start
+        set edge [dict get $levels edge]
+        set trigger "v([node [dict get $levels clock]]) val=[$number [dict get $ctx v_in_$edge]] $edge=1"
+    }
+    join [list "meas tran before find v($output) at=$from" \
+        "meas tran tcq trig $trigger td=$from targ v($output) val=[$number [dict get $ctx v_out_$out_edge]] cross=last td=$from"] \n
 }
 
 # TIMELINE
@@ -150,6 +181,7 @@ proc ::isotau::measure::meta_deck {ctx arc direction times load decades} {
         [::isotau::deck::vector clock $clock] \
         [indexed_vector decades $decades] \
         [indexed_vector deltas [lmap k $decades {expr {pow(10.0, -$k)}}]]] \n]
+    dict set values FAR_MEASURES [meta_far $ctx $levels]
     dict set values NEAR [$number [dict get $times near]]
     dict set values FAR [$number [dict get $times far]]
     dict set values HALVINGS $meta_halvings
@@ -253,7 +285,12 @@ proc ::isotau::measure::meta_replay {ctx levels times results decades nsweep fol
     if {$longest > [dict get $times decision] / 2.0} {
         error "$folder: the slowest swept point resolves $longest s after the edge, past half the decision time [dict get $times decision] s"
     }
-    dict create nominal $nominal balance [expr {($low + $high) / 2.0}] bracket [list $low $high] \
+    # a latch's data to Q counts from the data edge at the balance point
+    set balance_offset [expr {($low + $high) / 2.0}]
+    if {[dict get $ctx arcs group type] eq "latch"} {
+        set nominal [expr {$nominal - $balance_offset}]
+    }
+    dict create nominal $nominal balance $balance_offset bracket [list $low $high] \
         halvings [expr {int($halvings)}] sweep [lrange $points 0 [expr {$nsweep - 1}]] \
         unseen [lrange $points $nsweep end]
 }

@@ -3,7 +3,7 @@ namespace eval ::isotau::measure {}
 # The pulse at LEVEL starts with the active edge when the pulse level is the
 # level the active edge goes to. Otherwise the active edge ends it.
 proc ::isotau::measure::pulse_shape {ctx level} {
-    set active [dict get $ctx arcs clock active]
+    set active [opening_edge $ctx]
     if {$level ni {high low}} {
         error "pulse level '$level' is neither high nor low"
     }

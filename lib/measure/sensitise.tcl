@@ -10,7 +10,7 @@ namespace eval ::isotau::measure {
 # related pin makes its edge. Times are deck literals with 17 digits.
 proc ::isotau::measure::edge_case {ctx arc info side slew window name} {
     set clock [dict get $ctx arcs clock pin]
-    set active_level [expr {[dict get $ctx arcs clock active] eq "rise" ? 1 : 0}]
+    set active_level [expr {[opening_edge $ctx] eq "rise" ? 1 : 0}]
     set idle_level [expr {1 - $active_level}]
     set related [dict get $arc related_pin]
     set end_level [expr {[dict get $info related] eq "rise" ? 1 : 0}]
@@ -108,7 +108,7 @@ proc ::isotau::measure::sensitise {ctx index_1 index_2 folder} {
     set outputs {}
     set n 0
     foreach arc [dict get $ctx arcs arcs] {
-        if {[dict get $arc timing_type] ni {rising_edge falling_edge clear preset}} {
+        if {[dict get $arc timing_type] ni {rising_edge falling_edge combinational clear preset}} {
             continue
         }
         set output [dict get $arc pin]

@@ -1,0 +1,381 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[lsearch $auto_path [file join $root lib]] < 0} {
+    lappend auto_path [file join $root lib]
+}
+package require isotau::arcset
+
+set cases [file join $root tests cases]
+set library [file join $cases arcset_cells.lib]
+set garbled_library [file join $cases arcset_garbled.lib]
+set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set scratch [file join [temporaryDirectory] arcset]
+file delete -force $scratch
+file mkdir $scratch
+
+set ff_arcs [::isotau::arcset::arc_file [file join $cases arcset_ff.arcs] ff_cell]
+set latch_arcs [::isotau::arcset::arc_file [file join $cases arcset_latch.arcs] latch_cell]
+set ff_kit [::isotau::arcset::shipped $library ff_cell]
+set latch_kit [::isotau::arcset::shipped $library latch_cell]
+
+proc arc {pin related type} {
+    dict create pin $pin related_pin $related timing_type $type edges {} sides {{}}
+}
+
+# The ff_cell arc file with its arcs replaced by TRIPLES
+proc ff_with {triples} {
+    set arcs $::ff_arcs
+    dict set arcs arcs [lmap triple $triples {arc {*}$triple}]
+    ::isotau::arcset::discovered $arcs
+}
+
+# The arc file ARCS with its group replaced by GROUP
+proc group_of {arcs group} {
+    dict set arcs group $group
+    ::isotau::arcset::discovered $arcs
+}
+
+# One short list per row: kind, pin, related pin, attribute, shipped, discovered
+proc digest {rows} {
+    lmap row $rows {
+        list [dict get $row kind] [dict get $row pin] [dict get $row related_pin] \
+            [dict get $row attribute] [dict get $row shipped] [dict get $row discovered]
+    }
+}
+
+proc pending_file {name rows} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+    return $path
+}
+
+set ff_triples {{CLK CLK min_pulse_width} {D CLK setup_rising} {D CLK hold_rising} {Q CLK rising_edge}}
+
+# SHIPPED SIDE
+
+test arcset-shipped-1 {flip-flop arcs and group, two rising_edge groups read once} -body {
+    # 5 timing groups, two of them Q from CLK rising_edge, so 4 arcs
+    list [dict get $ff_kit arcs] [dict get $ff_kit group]
+} -result {{{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge}} {type ff names {IQ IQ_N} clocked_on CLK next_state D}}
+
+test arcset-shipped-2 {latch arcs and group} -body {
+    list [dict get $latch_kit arcs] [dict get $latch_kit group]
+} -result {{{D GATE_N hold_rising} {D GATE_N setup_rising} {GATE_N GATE_N min_pulse_width} {Q D combinational} {Q GATE_N falling_edge}} {type latch names {IQ IQ_N} data_in D enable !GATE_N}}
+
+test arcset-shipped-3 {no timing_type is combinational, and two pins and two related pins give four arcs} -body {
+    set plain [::isotau::arcset::shipped $library plain_cell]
+    list [dict get $plain arcs] [dict get $plain group]
+} -result {{{Y A combinational} {Y B combinational} {Z A combinational} {Z B combinational}} {type none}}
+
+test arcset-shipped-4 {statetable group is read with its names} -body {
+    dict get [::isotau::arcset::shipped $library gate_cell] group type
+} -result statetable
+
+test arcset-shipped-5 {garbled Liberty fails, naming the file and cell} -body {
+    ::isotau::arcset::shipped $garbled_library ff_cell
+} -returnCodes error -match glob -result "arcset: shipped Liberty of ff_cell: liberty: $garbled_library line * ends inside cell (ff_cell)*"
+
+test arcset-shipped-6 {cell absent from the Liberty fails} -body {
+    ::isotau::arcset::shipped $library dlxtn_cell
+} -returnCodes error -result "arcset: shipped Liberty of dlxtn_cell: liberty: $library has no cell dlxtn_cell"
+
+test arcset-shipped-7 {missing Liberty fails} -body {
+    ::isotau::arcset::shipped [file join $cases no_such.lib] ff_cell
+} -returnCodes error -match glob -result "arcset: shipped Liberty of ff_cell: liberty: cannot read *no_such.lib"
+
+test arcset-shipped-8 {cell without a timing group fails} -body {
+    ::isotau::arcset::shipped $library silent_cell
+} -returnCodes error -result "arcset: $library cell silent_cell has no timing group"
+
+test arcset-shipped-9 {timing group without related_pin fails} -body {
+    ::isotau::arcset::shipped $library unrelated_cell
+} -returnCodes error -match glob -result "arcset: $library cell unrelated_cell line *: timing group of pin Q has no related_pin"
+
+test arcset-shipped-10 {two storage groups fail} -body {
+    ::isotau::arcset::shipped $library two_groups_cell
+} -returnCodes error -result "arcset: $library cell two_groups_cell has 2 storage groups (ff, latch), not one"
+
+test arcset-shipped-11 {a group attribute given twice fails} -body {
+    ::isotau::arcset::shipped $library twice_cell
+} -returnCodes error -match glob -result "*twice_cell line *: ff has next_state twice"
+
+test arcset-shipped-12 {kit dlxtn_1 has the latch arcs of the fragment} -body {
+    set shipped [::isotau::arcset::shipped $kit sky130_fd_sc_hd__dlxtn_1]
+    list [expr {[dict get $shipped arcs] eq [dict get $latch_kit arcs]}] [dict get $shipped group]
+} -result {1 {type latch names {IQ IQ_N} data_in D enable !GATE_N}}
+
+test arcset-shipped-13 {kit dfxtp_1 has the flip-flop arcs of the fragment} -body {
+    set shipped [::isotau::arcset::shipped $kit sky130_fd_sc_hd__dfxtp_1]
+    list [expr {[dict get $shipped arcs] eq [dict get $ff_kit arcs]}] [dict get $shipped group]
+} -result {1 {type ff names {IQ IQ_N} clocked_on CLK next_state D}}
+
+test arcset-shipped-14 {kit sdfbbp_1: the ff of its test_cell is not a second storage group} -body {
+    # 23 distinct timing groups: 3 each under Q and Q_N, 5 each under RESET_B and SET_B,
+    # 2 each under D, SCD and SCE, 1 under CLK
+    set shipped [::isotau::arcset::shipped $kit sky130_fd_sc_hd__sdfbbp_1]
+    list [llength [dict get $shipped arcs]] [dict get $shipped group]
+} -result {23 {type ff names {IQ IQ_N} clear !RESET_B clear_preset_var1 H clear_preset_var2 L clocked_on CLK next_state {(D&!SCE) | (SCD&SCE)} preset !SET_B}}
+
+# DISCOVERED SIDE
+
+test arcset-discovered-1 {flip-flop arc file} -body {
+    dict get [::isotau::arcset::discovered $ff_arcs] arcs
+} -result {{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge}}
+
+test arcset-discovered-2 {garbled arc file fails, naming the file and cell} -body {
+    ::isotau::arcset::arc_file [file join $cases arcset_garbled.arcs] ff_cell
+} -returnCodes error -match glob -result "arcset: arc file of ff_cell: *arcset_garbled.arcs:*: unbalanced braces*"
+
+test arcset-discovered-3 {missing arc file fails} -body {
+    ::isotau::arcset::arc_file [file join $cases no_such.arcs] ff_cell
+} -returnCodes error -match glob -result "arcset: arc file of ff_cell: *no_such.arcs: no such arc file"
+
+test arcset-discovered-4 {arc file of another cell fails} -body {
+    ::isotau::arcset::arc_file [file join $cases arcset_ff.arcs] latch_cell
+} -returnCodes error -match glob -result "arcset: *arcset_ff.arcs holds cell ff_cell, not latch_cell"
+
+test arcset-discovered-5 {arc without timing_type fails} -body {
+    set arcs $ff_arcs
+    dict set arcs arcs [list [arc Q CLK rising_edge] [dict create pin D related_pin CLK]]
+    ::isotau::arcset::discovered $arcs
+} -returnCodes error -result {arcset: discovered arcs of ff_cell: arc 1 has no timing_type}
+
+test arcset-discovered-6 {no arcs fail} -body {
+    ff_with {}
+} -returnCodes error -result {arcset: discovered arcs of ff_cell: no arcs}
+
+test arcset-discovered-7 {flip-flop kind with a latch group fails} -body {
+    group_of $ff_arcs {type latch names {IQ IQ_N} enable CLK data_in D}
+} -returnCodes error -result {arcset: discovered arcs of ff_cell: kind flip_flop with a latch group}
+
+test arcset-discovered-8 {unknown kind fails} -body {
+    set arcs $ff_arcs
+    dict set arcs kind counter
+    ::isotau::arcset::discovered $arcs
+} -returnCodes error -result {arcset: discovered arcs of ff_cell: kind 'counter' is not flip_flop, latch or clock_gate}
+
+# ARCS
+
+test arcset-arcs-1 {equal sets give no rows} -body {
+    ::isotau::arcset::compare ff_cell [ff_with $ff_triples] $ff_kit
+} -result {}
+
+test arcset-arcs-2 {a missing arc is reported} -body {
+    digest [::isotau::arcset::compare ff_cell [ff_with [lrange $ff_triples 0 2]] $ff_kit]
+} -result {{missing Q CLK {} rising_edge {}}}
+
+test arcset-arcs-3 {an extra arc is reported} -body {
+    set rows [::isotau::arcset::compare ff_cell [ff_with [concat $ff_triples {{CLK CLK min_period}}]] $ff_kit]
+    list [digest $rows] [dict get [lindex $rows 0] text]
+} -result {{{extra CLK CLK {} {} min_period}} {ff_cell: CLK->CLK min_period is discovered, not in the shipped Liberty}}
+
+test arcset-arcs-4 {a changed timing_type is one row naming both types} -body {
+    set rows [::isotau::arcset::compare ff_cell [ff_with [lreplace $ff_triples 3 3 {Q CLK falling_edge}]] $ff_kit]
+    list [digest $rows] [dict get [lindex $rows 0] text]
+} -result {{{timing_type Q CLK {} rising_edge falling_edge}} {ff_cell: CLK->Q is rising_edge in the shipped Liberty, falling_edge discovered}}
+
+test arcset-arcs-5 {moved clock edge pairs setup with setup and hold with hold, in either order} -body {
+    set moved {{CLK CLK min_pulse_width} {D CLK hold_falling} {D CLK setup_falling} {Q CLK rising_edge}}
+    set first [digest [::isotau::arcset::compare ff_cell [ff_with $moved] $ff_kit]]
+    set second [digest [::isotau::arcset::compare ff_cell [ff_with [lreverse $moved]] $ff_kit]]
+    list [expr {$first eq $second}] $first
+} -result {1 {{timing_type D CLK {} hold_rising hold_falling} {timing_type D CLK {} setup_rising setup_falling}}}
+
+test arcset-arcs-6 {two types lost and one gained: the change keeps to its family, the other is missing} -body {
+    # hold_rising sorts first, yet setup_falling pairs with setup_rising
+    digest [::isotau::arcset::compare ff_cell [ff_with {{CLK CLK min_pulse_width} {D CLK setup_falling} {Q CLK rising_edge}}] $ff_kit]
+} -result {{timing_type D CLK {} setup_rising setup_falling} {missing D CLK {} hold_rising {}}}
+
+test arcset-arcs-7 {one type lost and two gained: one change and one extra} -body {
+    digest [::isotau::arcset::compare ff_cell [ff_with [concat [lrange $ff_triples 0 2] {{Q CLK falling_edge} {Q CLK combinational}}]] $ff_kit]
+} -result {{timing_type Q CLK {} rising_edge falling_edge} {extra Q CLK {} {} combinational}}
+
+test arcset-arcs-8 {the same type from another related pin is a missing and an extra} -body {
+    digest [::isotau::arcset::compare ff_cell [ff_with [lreplace $ff_triples 3 3 {Q D rising_edge}]] $ff_kit]
+} -result {{missing Q CLK {} rising_edge {}} {extra Q D {} {} rising_edge}}
+
+test arcset-arcs-9 {order of arcs does not matter} -body {
+    list [::isotau::arcset::compare ff_cell [ff_with [lreverse $ff_triples]] $ff_kit] \
+        [::isotau::arcset::compare ff_cell [ff_with [list {*}[lrange $ff_triples 2 3] {*}[lrange $ff_triples 0 1]]] $ff_kit]
+} -result {{} {}}
+
+test arcset-arcs-10 {duplicate discovered arcs count once} -body {
+    set doubled [concat $ff_triples $ff_triples {{Q CLK rising_edge}}]
+    list [::isotau::arcset::compare ff_cell [ff_with $doubled] $ff_kit] \
+        [::isotau::arcset::counts [ff_with $doubled] $ff_kit]
+} -result {{} {shipped 4 discovered 4}}
+
+test arcset-arcs-11 {a latch with its opening edge wrong} -body {
+    set arcs $latch_arcs
+    dict set arcs arcs [lreplace [dict get $arcs arcs] 0 0 [arc Q GATE_N rising_edge]]
+    digest [::isotau::arcset::compare latch_cell [::isotau::arcset::discovered $arcs] $latch_kit]
+} -result {{timing_type Q GATE_N {} falling_edge rising_edge}}
+
+test arcset-arcs-12 {sides of another cell fail} -body {
+    ::isotau::arcset::compare latch_cell [ff_with $ff_triples] $latch_kit
+} -returnCodes error -result {arcset: discovered side holds cell ff_cell, not latch_cell}
+
+# GROUPS
+
+test arcset-group-1 {next_state with postfix not, * and +, equal by truth table} -body {
+    set shipped $ff_kit
+    dict set shipped group next_state {(D&DE) | (IQ&!DE)}
+    set discovered [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state {(DE*D)+(DE'*IQ)}}]
+    ::isotau::arcset::compare ff_cell $discovered $shipped
+} -result {}
+
+test arcset-group-2 {next_state with terms swapped and a double not, equal} -body {
+    set shipped $ff_kit
+    dict set shipped group next_state {(D&DE) | (IQ&!DE)}
+    set discovered [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state {(!DE&IQ) | (DE&!!D)}}]
+    ::isotau::arcset::compare ff_cell $discovered $shipped
+} -result {}
+
+test arcset-group-3 {equal over the union of variables: D against D&(SCE|!SCE)} -body {
+    set discovered [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state {D&(SCE|!SCE)}}]
+    ::isotau::arcset::compare ff_cell $discovered $ff_kit
+} -result {}
+
+test arcset-group-4 {inverted next_state is a row with the first differing levels} -body {
+    set rows [::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state !D}] $ff_kit]
+    list [digest $rows] [dict get [lindex $rows 0] text]
+} -result {{{function {} {} next_state D !D}} {ff_cell: ff next_state is "D" in the shipped Liberty, "!D" discovered (they differ at D=0)}}
+
+test arcset-group-5 {inverted clock is a row} -body {
+    digest [::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on !CLK next_state D}] $ff_kit]
+} -result {{function {} {} clocked_on CLK !CLK}}
+
+test arcset-group-6 {a clear on one side only is a row} -body {
+    digest [::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B}] $ff_kit]
+} -result {{function {} {} clear {} !RESET_B}}
+
+test arcset-group-7 {clear_preset_var1 compared as text} -body {
+    set shipped $ff_kit
+    dict set shipped group clear !RESET_B
+    dict set shipped group preset !SET_B
+    dict set shipped group clear_preset_var1 H
+    dict set shipped group clear_preset_var2 L
+    set discovered [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state D clear RESET_B' preset !SET_B clear_preset_var1 L clear_preset_var2 L}]
+    digest [::isotau::arcset::compare ff_cell $discovered $shipped]
+} -result {{function {} {} clear_preset_var1 H L}}
+
+test arcset-group-8 {latch enable written differently, equal} -body {
+    set discovered [group_of $latch_arcs {type latch names {IQ IQ_N} enable GATE_N' data_in (D)}]
+    ::isotau::arcset::compare latch_cell $discovered $latch_kit
+} -result {}
+
+test arcset-group-9 {latch enable of the other phase is a row} -body {
+    digest [::isotau::arcset::compare latch_cell [group_of $latch_arcs {type latch names {IQ IQ_N} enable GATE_N data_in D}] $latch_kit]
+} -result {{function {} {} enable !GATE_N GATE_N}}
+
+test arcset-group-10 {latch data_in that differs is a row} -body {
+    digest [::isotau::arcset::compare latch_cell [group_of $latch_arcs {type latch names {IQ IQ_N} enable !GATE_N data_in !D}] $latch_kit]
+} -result {{function {} {} data_in D !D}}
+
+test arcset-group-11 {ff against latch is one group row, in either order} -body {
+    set latch_shape $latch_kit
+    dict set latch_shape cell ff_cell
+    set ff_shape [::isotau::arcset::discovered $ff_arcs]
+    set first [digest [::isotau::arcset::compare ff_cell $ff_shape $latch_shape]]
+    set second [digest [::isotau::arcset::compare ff_cell $latch_shape $ff_kit]]
+    # the arcs differ as well, so only the group and function rows are kept
+    lmap rows [list $first $second] {lsearch -all -inline -regexp $rows {^(group|function) }}
+} -result {{{group {} {} type latch ff}} {{group {} {} type ff latch}}}
+
+test arcset-group-12 {statetable on both sides is a not-compared row} -body {
+    set shipped [::isotau::arcset::shipped $library gate_cell]
+    set discovered [dict create cell gate_cell source discovery arcs {{GCLK CLK combinational}} group [dict get $shipped group]]
+    digest [::isotau::arcset::compare gate_cell $discovered $shipped]
+} -result {{not_compared {} {} type statetable statetable}}
+
+test arcset-group-13 {other state variable names are a row} -body {
+    digest [::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ1 IQ1_N} clocked_on CLK next_state D}] $ff_kit]
+} -result {{group {} {} names {IQ IQ_N} {IQ1 IQ1_N}}}
+
+test arcset-group-14 {a function that does not parse fails, naming the cell} -body {
+    ::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state {D &}}] $ff_kit
+} -returnCodes error -match glob -result {arcset: ff_cell ff next_state, discovered "D &": *}
+
+test arcset-group-15 {12 variables are compared, 13 fail} -body {
+    set twelve [join [lmap i {1 2 3 4 5 6 7 8 9 10 11} {string cat A$i}] |]
+    set shipped $ff_kit
+    dict set shipped group next_state "D|$twelve"
+    set equal [::isotau::arcset::compare ff_cell [group_of $ff_arcs [list type ff names {IQ IQ_N} clocked_on CLK next_state "$twelve|D"]] $shipped]
+    set failed [catch {::isotau::arcset::compare ff_cell [group_of $ff_arcs [list type ff names {IQ IQ_N} clocked_on CLK next_state "$twelve|D|A12"]] $shipped} message]
+    list $equal $failed $message
+} -result {{} 1 {arcset: ff_cell ff next_state: 13 variables, more than the 12 a truth table is built for}}
+
+# REPORT
+
+test arcset-report-1 {equal cell says equal} -body {
+    ::isotau::arcset::report {} [dict create ff_cell [::isotau::arcset::counts [ff_with $ff_triples] $ff_kit]] "commit abc1234"
+} -result {Arc sets discovered by isotau against the shipped Liberty, commit abc1234
+Arcs are compared by pin, related pin and timing_type, and the storage group by function.
+1 cells, 0 rows
+
+ff_cell    4 shipped arcs    4 discovered  equal
+}
+
+test arcset-report-2 {counts per cell and one line per row} -body {
+    # ff_cell: 4 shipped; discovered 4 listed less Q rising_edge plus min_period and
+    # Q falling_edge, so 5, with 1 timing_type and 1 extra row, 2 in all
+    set discovered [ff_with [concat [lrange $ff_triples 0 2] {{CLK CLK min_period} {Q CLK falling_edge}}]]
+    set rows [::isotau::arcset::compare ff_cell $discovered $ff_kit]
+    set cells [dict create ff_cell [::isotau::arcset::counts $discovered $ff_kit] \
+        latch_cell [::isotau::arcset::counts [::isotau::arcset::discovered $latch_arcs] $latch_kit]]
+    ::isotau::arcset::report $rows $cells "commit abc1234"
+} -result {Arc sets discovered by isotau against the shipped Liberty, commit abc1234
+Arcs are compared by pin, related pin and timing_type, and the storage group by function.
+2 cells, 2 rows
+
+ff_cell       4 shipped arcs    5 discovered  2 rows (1 extra, 1 timing_type)
+latch_cell    5 shipped arcs    5 discovered  equal
+
+extra         ff_cell: CLK->CLK min_period is discovered, not in the shipped Liberty
+timing_type   ff_cell: CLK->Q is rising_edge in the shipped Liberty, falling_edge discovered
+}
+
+test arcset-report-3 {a row of a cell not compared fails} -body {
+    set rows [::isotau::arcset::compare ff_cell [ff_with [lrange $ff_triples 0 2]] $ff_kit]
+    ::isotau::arcset::report $rows [dict create latch_cell {shipped 5 discovered 5}] run
+} -returnCodes error -result {arcset: a row names ff_cell, which is not among the compared cells}
+
+test arcset-report-4 {no cells fail} -body {
+    ::isotau::arcset::report {} {} run
+} -returnCodes error -result {arcset: report of no cells}
+
+test arcset-report-5 {a cell without counts fails} -body {
+    ::isotau::arcset::report {} {ff_cell {shipped 4}} run
+} -returnCodes error -result {arcset: ff_cell has no counts of shipped and discovered arcs}
+
+# PENDING LIST
+
+set differing [::isotau::arcset::compare ff_cell [ff_with [lrange $ff_triples 0 2]] $ff_kit]
+set both {ff_cell {shipped 4 discovered 3} latch_cell {shipped 5 discovered 5}}
+
+test arcset-pending-1 {a differing cell that is listed passes} -body {
+    ::isotau::arcset::pending_check $differing $both [pending_file listed {
+        {isotau:arcset:ff_cell     Q rising_edge not found by discovery}}]
+} -result [list "ff_cell: 1 rows, listed on [file join $scratch listed] as isotau:arcset:ff_cell" "latch_cell: equal"]
+
+test arcset-pending-2 {a differing cell that is not listed fails with its first difference} -body {
+    ::isotau::arcset::pending_check $differing $both [pending_file unlisted {
+        {isotau:arcset                 not built yet}
+        {isotau:arcset:latch_cell_2    another cell}}]
+} -returnCodes error -result "arcset: ff_cell differs from the shipped Liberty and [file join $scratch unlisted] has no row isotau:arcset:ff_cell; first difference: ff_cell: CLK->Q rising_edge is in the shipped Liberty, not discovered"
+
+test arcset-pending-3 {a listed cell that is now equal fails as stale} -body {
+    ::isotau::arcset::pending_check $differing $both [pending_file stale {
+        {isotau:arcset:ff_cell     Q rising_edge not found by discovery}
+        {isotau:arcset:latch_cell  latch opening edge}}]
+} -returnCodes error -result "arcset: latch_cell now equals the shipped Liberty, yet [file join $scratch stale] still lists isotau:arcset:latch_cell"
+
+test arcset-pending-4 {a missing pending list fails} -body {
+    ::isotau::arcset::pending_check {} $both [file join $scratch no_such_pending]
+} -returnCodes error -result "cannot read the pending list [file join $scratch no_such_pending]"
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,19 @@
+module sync2(clk, d, q);
+  input clk;
+  wire clk;
+  input d;
+  wire d;
+  output q;
+  wire q;
+  wire [1:0] stages;
+  sky130_fd_sc_hd__dfxtp_1 _0_ (
+    .CLK(clk),
+    .D(d),
+    .Q(stages[0])
+  sky130_fd_sc_hd__dfxtp_1 _1_ (
+    .CLK(clk),
+    .D(stages[0]),
+    .Q(stages[1])
+  );
+  assign q = stages[1];
+endmodule
