@@ -121,8 +121,8 @@ sample: $(LIBRARY)
 test:
 	tclsh tests/all.tcl
 
-# The simulation tests run on the extracted dfxtp_1.
-test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice
+# The simulation tests run on the extracted dfxtp_1 and dlxtn_1.
+test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)dlxtn_1.spice $(B)/arcs/$(PREFIX)dlxtn_1.arcs
 	tclsh tests/all.tcl tests/sim
 
 gate:

@@ -31,7 +31,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - One active edge puts dlxtn_1's Q arc on GATE_N rising; dlclkp_2's GCLK falls with CLK.
      - high
      - Opening and closing edges per latch; gated clock outputs as combinational arcs with a statetable.
-     - Not built yet (isotau:cell:sky130_fd_sc_hd__dlxtn_1, isotau:cell:sky130_fd_sc_hd__dlclkp_2). Discovery keeps each latch's enable and phase so that these rules fit in.
+     - Latch part built. tests/discover.test (storage-3 to storage-3.7): a transmission-gate latch and a clocked-inverter latch open while E is high get Q on E rising_edge, D to Q combinational positive_unate, and setup_falling, hold_falling and the pulse width on E; a latch open while GN is low with an inverted output gets falling_edge and D to QN negative_unate; the kit's dlxtn_1 gets GATE_N falling_edge, D to Q combinational and setup_rising and hold_rising. CI sensitises GATE_N falling to Q and D to Q with GATE_N low, and build/reports/arcset.txt has no rows for dlxtn_1. The clock-gate part is not built (isotau:cell:sky130_fd_sc_hd__dlclkp_2).
    * - DR5
      - dlclkp_2's disable direction has no GCLK edge on the early side of the balance point.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - The clock-gated path needs dlclkp_2's Liberty, which CI does not build.
      - medium
      - CI times dfxtp_1 paths only; the clock-gated path runs in the release.
-     - Not built yet (isotau:timed_paths).
+     - ``make check`` runs ``make paths``: dfxtp_1 to dfxtp_1 and dfxtp_1 to dlxtn_1 to dfxtp_1, with the worst error printed (0.57% in the run of the tree of commit 00750d0). tests/paths.test: a case just past 10% fails, the worst of two unequal errors is picked in both orders, a missing STA report section fails, and the stop on a cell missing from the library names the cell and instance (a saved OpenSTA log of the run on a library without dlxtn_1). The clock-gated path is not built (isotau:cell:sky130_fd_sc_hd__dlclkp_2).
    * - DR12
      - A corner without a shipped Liberty has no header or grid, and a fixed 13 ns stop is too short at ss.
      - medium
@@ -93,7 +93,7 @@ The second round read the plan's changes after dfxtp_1 was built. Its findings s
    * - DR14
      - Latch and clock-gate hold passed output glitches.
      - high
-     - Not built yet (isotau:cell:sky130_fd_sc_hd__dlxtn_1, isotau:cell:sky130_fd_sc_hd__dlclkp_2).
+     - Latch part built: a latch setup or hold trial fails when Q leaves the level it keeps by more than 10% of the supply (templates/constraint_latch.inc). tests/constraint.test (latch-judge-1 to latch-judge-8) holds the limit just inside and just past 0.18 V at 1.8 V. In the dlxtn_1 hold tables at tt the rule alone failed 21 of 288 trials, whose Q ended right after moving 0.19 to 0.48 V. tests/sim/latch.test (in ``make check``) reruns two offsets of the D-rise hold table at 1.5 ns slews: with D 89.95 ps before the closing edge Q keeps its 0, and at 97.45 ps Q ends at 0 after rising by about 0.48 V, which fails on the level rule alone. ``isotau check-constraints`` runs the written hold and 30% inside it; both 30%-inside runs end in the wrong state. The clock-gate part is not built (isotau:cell:sky130_fd_sc_hd__dlclkp_2).
    * - DR15
      - A cache entry of the log alone misses side files.
      - medium
@@ -101,11 +101,11 @@ The second round read the plan's changes after dfxtp_1 was built. Its findings s
    * - DR16
      - Six cells at tt do not fit CI on 2 cores.
      - high
-     - CI characterises dfxtp_1 with its metastability; dlxtn_1 is not built yet, and ``make cells`` does not exist yet (isotau:cell rows on signoff/pending).
+     - CI characterises dfxtp_1 and dlxtn_1 with their metastability; ``make cells`` does not exist yet (isotau:cell rows on signoff/pending). The CI wall times are in reports/ci_times.md.
    * - DR17
      - The kit-wide comparison chose its cells with the code under test.
      - medium
-     - Not built yet (isotau:arcset).
+     - The comparison is built for the CI sample (``make arcset``, tests/arcset.test); the kit-wide cell set is not built yet (isotau:arcset).
 
 Second review of the plan
 -------------------------
@@ -134,5 +134,5 @@ A second reading of the plan and the specification raised four cases. Nothing wa
      - ``measure::constraint_check`` runs the written value plus the bisection stop width, which must end in the right state within the 10% push-out, and the value 30% inside, where a push-out above 10% counts as the expected failure. tests/sim/constraint.test keeps the case: half of the bisected setup of dfxtp_1 at tt (clock 0.01 ns, data 0.5 ns) fails the first run. ``make check`` runs the check on every written setup and hold at the middle of its grid.
    * - 4
      - dlxtn_1 setup has no push-out reference at the closing edge, so it falls back to the bare capture limit, where D to Q stretches without bound.
-     - holds; not built yet
-     - Probe (doc/probes/case4): with D 2 ns before GATE_N rises, D to Q is 311.66 ps (rise) and 213.11 ps (fall). It is 10% higher at offsets of 176.886 ps and 118.709 ps, which is 12.3 ps and 8.1 ps before the capture limits of 164.5933 ps and 110.6228 ps, where D to Q grows without bound. For D rising near the limit, Q crosses 50% before the latch decides, so a D to Q measurement without the final-state check would report about 0.7 ns for a failed capture. Latch setup must be judged by a 10% push-out of D to Q against its delay with D well before the closing edge, as well as by the stored value, as a row of its own. The rule stands on signoff/pending as isotau:latch:setup_reference.
+     - built
+     - Probe (doc/probes/case4): with D 2 ns before GATE_N rises, D to Q is 311.66 ps (rise) and 213.11 ps (fall). It is 10% higher at offsets of 176.886 ps and 118.709 ps, which is 12.3 ps and 8.1 ps before the capture limits of 164.5933 ps and 110.6228 ps, where D to Q grows without bound. For D rising near the limit, Q crosses 50% before the latch decides, so a D to Q measurement without the final-state check would report about 0.7 ns for a failed capture. Latch setup must be judged by a 10% push-out of D to Q against its delay with D well before the closing edge, as well as by the stored value, as a row of its own. The latch setup deck now judges so (templates/constraint_latch.inc, doc/method.md, Latches); its written setup at the smallest clock and data slews is 174.9 ps (rise) and 116.2 ps (fall) at tt, beside the probe's 176.886 ps and 118.709 ps at the same 0.01 ns slews and 0.5 fF load (the probe's maximum step was 1 ps, the tables' is 2 ps).

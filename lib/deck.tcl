@@ -43,28 +43,24 @@ proc ::isotau::deck::fill {text values} {
 }
 
 proc ::isotau::deck::load {name} {
+    Text [file join templates $name.sp] "deck template $name"
+}
+
+# A piece of a control block, filled into a deck template before its values
+proc ::isotau::deck::fragment {name} {
+    string trimright [Text [file join templates $name.inc] "deck fragment $name"] \n
+}
+
+proc ::isotau::deck::Text {relative what} {
     variable root
-    set path [file join $root templates $name.sp]
+    set path [file join $root $relative]
     if {![file isfile $path]} {
-        error "deck template $name not found: $path"
+        error "$what not found: $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
-}
-
-# A piece of a control block, filled into a deck template before its values
-proc ::isotau::deck::fragment {name} {
-    variable root
-    set path [file join $root templates $name.inc]
-    if {![file isfile $path]} {
-        error "deck fragment $name not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    string trimright $text \n
 }
 
 # NUMBERS AND VECTORS

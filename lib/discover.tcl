@@ -1447,16 +1447,7 @@ proc ::isotau::discover::flop_arcs {flop} {
         }
     }
 
-    # arcs grouped by pin in port order
-    set ordered {}
-    foreach port [dict get $graph ports] {
-        foreach arc $arcs {
-            if {[dict get $arc pin] eq $port} {
-                lappend ordered $arc
-            }
-        }
-    }
-
+    set ordered [port_order $graph $arcs]
     dict create cell $cell kind flip_flop rails [dict get $graph rails] pins $pins group $group \
         store $store clock [dict create pin $clock active $active] arcs $ordered \
         leakage_states $leakage storage [storage_report $context]
@@ -1506,6 +1497,19 @@ proc ::isotau::discover::constraint_state {flop side pin old new kind} {
         }
     }
     return ""
+}
+
+# Arcs grouped by pin in port order
+proc ::isotau::discover::port_order {graph arcs} {
+    set ordered {}
+    foreach port [dict get $graph ports] {
+        foreach arc $arcs {
+            if {[dict get $arc pin] eq $port} {
+                lappend ordered $arc
+            }
+        }
+    }
+    return $ordered
 }
 
 # LATCH
@@ -1745,15 +1749,7 @@ proc ::isotau::discover::latch_arcs {context} {
         }
     }
 
-    # arcs grouped by pin in port order
-    set ordered {}
-    foreach port [dict get $graph ports] {
-        foreach arc $arcs {
-            if {[dict get $arc pin] eq $port} {
-                lappend ordered $arc
-            }
-        }
-    }
+    set ordered [port_order $graph $arcs]
     dict create cell $cell kind latch rails [dict get $graph rails] pins $pins group $group \
         store $store clock [dict create pin $enable active $closes opens $opens] arcs $ordered \
         leakage_states $leakage storage [storage_report $context]

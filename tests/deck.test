@@ -74,6 +74,14 @@ test deck-2.1 {missing template fails naming the path} -body {
     ::isotau::deck::load no_such_analysis
 } -returnCodes error -match glob -result {deck template no_such_analysis not found: */templates/no_such_analysis.sp}
 
+test deck-2.3 {missing fragment fails naming the path} -body {
+    ::isotau::deck::fragment no_such_judgement
+} -returnCodes error -match glob -result {deck fragment no_such_judgement not found: */templates/no_such_judgement.inc}
+
+test deck-2.4 {a fragment loses its last newline, so it fills a placeholder line} -body {
+    string index [::isotau::deck::fragment constraint_ff] end
+} -result s
+
 test deck-2.2 {root is the folder above lib} -body {
     expr {$::isotau::deck::root eq $root}
 } -result 1

@@ -188,3 +188,24 @@ test settled-3 {falling output just past 5%} -body {
 } -result 0
 
 cleanupTests
+
+# ANALYSIS NAMES
+set latch_pins {cell latch pins {D {} GATE_N {} Q {}}}
+test analysis-parts-1 {pins with underscores are matched against the cell's own} -body {
+    list [::isotau::measure::analysis_parts $latch_pins delay_GATE_N_Q_rise] \
+        [::isotau::measure::analysis_parts $latch_pins meta_GATE_N_D_fall_reltol] \
+        [::isotau::measure::analysis_parts $latch_pins pulse_GATE_N_low] \
+        [::isotau::measure::analysis_parts $latch_pins leakage]
+} -result {{delay GATE_N Q rise} {meta GATE_N D fall reltol} {pulse GATE_N low} leakage}
+test analysis-parts-2 {the longer of two pins that share a prefix wins where both parse} -body {
+    ::isotau::measure::analysis_parts {cell c pins {GATE {} GATE_N {} N {} Q {}}} delay_GATE_N_Q_rise
+} -result {delay GATE_N Q rise}
+test analysis-parts-3 {a prefix pin is taken where the longer name leaves no parse} -body {
+    ::isotau::measure::analysis_parts {cell c pins {GATE {} GATE_N {} Q {}}} delay_GATE_Q_fall
+} -result {delay GATE Q fall}
+test analysis-parts-4 {a name of no pin fails} -body {
+    ::isotau::measure::analysis_parts $latch_pins delay_CLK_Q_rise
+} -returnCodes error -result {analysis delay_CLK_Q_rise does not name 2 pins of latch followed by its settings}
+test analysis-parts-5 {a name with no settings after its pins fails} -body {
+    ::isotau::measure::analysis_parts $latch_pins delay_GATE_N_Q
+} -returnCodes error -match glob -result {*does not name 2 pins*}

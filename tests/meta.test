@@ -298,6 +298,34 @@ test meta-replay-1 {nominal, balance and halvings} -body {
     list [agrees [dict get $found nominal] 300e-12 1e-12] [agrees [dict get $found balance] 1e-12 1e-12] \
         [dict get $found halvings] [llength [dict get $found bracket]]
 } -result {ok ok 60 2}
+# LATCH
+# A latch's far end gives D to Q from the data edge, 300 ps here, and the
+# nominal is that less the balance offset of 1 ps: 299 ps.
+set latch $dff
+dict set latch arcs group {type latch names {IQ IQ_N} enable !CLK data_in D}
+dict set latch arcs clock {pin CLK active rise opens fall}
+test meta-latch-1 {latch nominal is the far end's D to Q less the balance offset} -body {
+    set levels [::isotau::measure::constraint_levels $latch $setup rise]
+    set found [::isotau::measure::meta_replay $latch $levels $meta_times $rise_records $all_decades 13 base]
+    agrees [dict get $found nominal] 299e-12 1e-15
+} -result ok
+test meta-latch-2 {latch far end measures from the data edge, a flip-flop's from the clock edge} -body {
+    set latch_levels [::isotau::measure::constraint_levels $latch $setup fall]
+    set flop_levels [::isotau::measure::constraint_levels $dff $setup fall]
+    list [regexp {^meas tran before find v\(q\) at=data_start\nmeas tran tcq trig v\(d\) val=0.9\d* fall=1 td=data_start targ v\(q\) val=0.9\d* cross=last td=data_start$} \
+            [::isotau::measure::meta_far $latch $latch_levels]] \
+        [regexp {^meas tran before find v\(q\) at=clock_start\nmeas tran tcq trig v\(clk\) val=0.9\d* rise=1 td=clock_start targ v\(q\) val=0.9\d* cross=last td=clock_start$} \
+            [::isotau::measure::meta_far $dff $flop_levels]]
+} -result {1 1}
+test meta-latch-3 {a latch has no back-edge sweep} -body {
+    list [::isotau::measure::meta_kinds [dict get $latch arcs]] [::isotau::measure::meta_kinds [dict get $dff arcs]]
+} -result {{base step reltol} {base step reltol high}}
+test meta-latch-4 {a statetable group has no metastability side} -body {
+    set other $dff
+    dict set other arcs group type statetable
+    ::isotau::measure::meta_side $other
+} -returnCodes error -match glob -result {*metastability of a statetable group is not built yet}
+
 test meta-replay-2 {sweep and unseen points split after the 13th} -body {
     set found [replay $rise_records]
     set sweep [dict get $found sweep]

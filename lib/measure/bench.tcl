@@ -187,6 +187,43 @@ proc ::isotau::measure::deck_values {ctx} {
         SOURCES [sources $ctx]
 }
 
+# ANALYSIS NAMES
+# Words of an analysis name: KIND, the pins (one for a pulse width, two for
+# the others) and the remaining words. Pin names may hold underscores
+# (GATE_N), so each pin is matched against the cell's own, the longest first.
+proc ::isotau::measure::analysis_parts {arcs analysis} {
+    set words [split $analysis _]
+    set kind [lindex $words 0]
+    if {$kind in {capacitance leakage}} {
+        return [list $kind]
+    }
+    set count [expr {$kind eq "pulse" ? 1 : 2}]
+    set found [PinWords [dict keys [dict get $arcs pins]] [lrange $words 1 end] $count]
+    if {$found eq ""} {
+        error "analysis $analysis does not name $count pins of [dict get $arcs cell] followed by its settings"
+    }
+    concat [list $kind] $found
+}
+
+# COUNT pins from the front of WORDS and at least one word after them, or
+# an empty list.
+proc ::isotau::measure::PinWords {pins words count} {
+    if {$count == 0} {
+        return [expr {[llength $words] > 0 ? $words : ""}]
+    }
+    for {set n [expr {[llength $words] - 1}]} {$n >= 1} {incr n -1} {
+        set name [join [lrange $words 0 [expr {$n - 1}]] _]
+        if {$name ni $pins} {
+            continue
+        }
+        set rest [PinWords $pins [lrange $words $n end] [expr {$count - 1}]]
+        if {$rest ne ""} {
+            return [concat [list $name] $rest]
+        }
+    }
+    return ""
+}
+
 # RESULTS
 # The values of the records whose key starts with WORD, in key order.
 proc ::isotau::measure::records {results word} {

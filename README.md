@@ -12,19 +12,22 @@ The flow is a chain of make targets:
 | `sensitise` | build/runs/CORNER/CELL/sensitise/ | ngspice |
 | `lib` | build/runs/CORNER/CELL/ANALYSIS/, build/meta/CORNER/CELL.meta, build/cells/CORNER/CELL.lib, build/lib/CORNER/isotau_hd_CORNER.lib | ngspice, lib/measure, lib/fit.tcl, lib/liberty.tcl |
 | `check-meta` | build/reports/meta_CORNER.txt, the unseen-point gate | lib/fit.tcl, lib/report.tcl |
-| `mtbf` | build/reports/mtbf_CELL_CORNER.md and meta_CELL_CORNER.png (window counts, MTBF, picture) | ngspice, lib/mtbf.tcl, gnuplot |
-| `check` | build/signoff/hd/, the clock-to-Q gate, `check-meta` and `mtbf` | `signoff`, lib/report.tcl |
+| `mtbf` | build/reports/mtbf_CELL_CORNER.md and meta_CELL_CORNER.png for each flip-flop (window counts, MTBF, picture) | ngspice, lib/mtbf.tcl, gnuplot |
+| `arcset` | build/reports/arcset.txt, discovered arcs against the shipped Liberty | lib/arcset.tcl |
+| `map` | build/synth/, build/reports/mapping.txt (sync2.v and sync3.v mapped onto the written library) | Yosys, lib/synth.tcl |
+| `paths` | build/sta/, build/reports/paths.txt, the timed-path gate | OpenSTA, ngspice, lib/paths.tcl |
+| `check` | build/signoff/hd/, the clock-to-Q gate, `check-meta`, `mtbf`, `arcset`, `map` and `paths` | `signoff`, lib/report.tcl |
 
 Each analysis is one ngspice process that loops over its points in a `.control` block. Runs are cached under build/cache by the SHA-256 of the deck, the ngspice version and every file that ngspice reads.
 
 ## Set-up
 
-    make lib     # the CI sample: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
+    make lib     # the CI sample: sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtn_1 at tt_025C_1v80
     make test    # the unit tests, without ngspice
 
 A test case that fails today stays in the suite and is listed on signoff/pending as `isotau:test:FILE/NAME`. `make test` prints it as a listed miss and does not count it; a listed case that passes fails the run until its row is dropped.
 
-`make lib CORNER=tt_025C_1v80 CELLS="dfxtp_1"` selects other cells and corners. `make check` runs the sample flow, the simulation tests, `signoff run signoff/hd.toml`, the clock-to-Q gate, the unseen metastability points (`make check-meta`) and the MTBF report with its window counts (`make mtbf`). `make mtbf-report` copies the MTBF report and its picture into reports/, and `make sample` the dfxtp_1 library into samples/.
+`make lib CORNER=tt_025C_1v80 CELLS="dfxtp_1"` selects other cells and corners. `make check` runs the sample flow, the simulation tests, `signoff run signoff/hd.toml`, the clock-to-Q gate, the unseen metastability points (`make check-meta`), the MTBF report with its window counts (`make mtbf`), the arc-set comparison (`make arcset`), the Yosys mapping (`make map`) and the timed paths (`make paths`). The clock-to-Q gate, the unseen points and the timed paths are accuracy gates: a miss fails `make check` and never becomes a pending row. `make mtbf-report` copies the MTBF report and its picture into reports/, and `make sample` each cell's library into samples/.
 
 ## Tools
 
@@ -33,7 +36,7 @@ A test case that fails today stays in the suite and is listed on signoff/pending
 | Tcl 8.6 with tcllib | the flow (tcllib's sha256 for the run cache) |
 | ngspice 45 | every measurement |
 | `signoff` | the project's sign-off: it extracts the cells and judges the written Liberty |
-| OpenSTA (`sta`), Yosys | readers of the written Liberty |
+| OpenSTA (`sta`), Yosys | readers of the written Liberty; Yosys maps the synchronizers, OpenSTA times the paths |
 | gnuplot (Debian's gnuplot-nox) | the metastability picture |
 
 `signoff run signoff/hd.toml` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, which CI prints and which lists every part of the specification not built yet.
@@ -43,8 +46,10 @@ A test case that fails today stays in the suite and is listed on signoff/pending
 | folder | holds |
 |---|---|
 | bin/ | isotau, the command line entry |
-| lib/ | Tcl packages (spice, graph, discover, deck, ngspice, corner, measure, fit, liberty, mtbf, report) |
-| templates/ | SPICE deck templates, one for each analysis |
+| lib/ | Tcl packages (spice, graph, discover, deck, ngspice, corner, measure, fit, liberty, mtbf, report, arcset, synth, paths) |
+| templates/ | SPICE deck templates, one for each analysis, and the constraint judgements filled into constraint.sp |
+| synth/ | sync2.v and sync3.v, mapped by Yosys |
+| sta/ | the timed-path netlists and the OpenSTA script |
 | corners/ | one file for each corner |
 | signoff/ | hd.toml, the locked limits files, pending |
 | tests/ | tcltest suites; tests/sim needs ngspice; tests/faults holds the planted faults |

@@ -1,6 +1,6 @@
 # Measurement method
 
-These notes give what the decks do, for dfxtp_1 at tt_025C_1v80 and any flip-flop that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md), and those of the Metastability section from the `make check` run of commit 25aa45a on 8 cores (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
+These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and any flip-flop or plain latch that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md), those of the Metastability section from the `make check` run of commit 25aa45a on 8 cores (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md), and those of the Latches, Arc sets, Mapping and Timed paths sections from the `make -j8 lib` and `make check` runs of the tree of commit 00750d0 on 8 cores.
 
 ## Decks
 
@@ -14,6 +14,9 @@ Every deck is filled from a template in templates/ and run once by `ngspice::run
 | min_pulse_width | pulse.sp | 3 shipped slews, high and low | the same criterion, both stored values, the wider width written |
 | capacitance | capacitance.sp | each input, every state of the other inputs and the stored bit, rising and falling, at the middle slew | charge over the swing; the largest of each direction |
 | leakage | leakage_state.sp, leakage.sp | each state of the arc file | supply power at an operating point seeded from a transient that wrote the state |
+| latch setup, hold | constraint.sp with constraint_latch.inc | 3 x 3 shipped grid, one deck a data direction | bisection to 1 ps; Q ends right, never leaves the level it keeps by more than 10% of the supply, and (setup) D to Q stays within 110% of the reference |
+
+A flip-flop trial's judgement is templates/constraint_ff.inc and a latch trial's constraint_latch.inc; both are filled into constraint.sp, so the flip-flop decks are the same text as before the latch was added and hit the same cache entries.
 
 ## Time windows
 
@@ -30,6 +33,69 @@ The operating point is taken at gmin = 1e-15 S. At the default 1e-12 S the curre
 ## Written constraints
 
 signoff compares setup, hold and pulse width only at one point and roughly, so `make check` runs `isotau check-constraints` on every written setup and hold at the middle of its grid. The written value plus the 1 ps stop width must end in the right state within the 10% push-out, and the value 30% inside must end in the wrong state or push out by more than 10%. The report is build/reports/constraints_CELL.txt.
+
+## Latches
+
+Discovery finds one latch loop in dlxtn_1, opened by GATE_N low. Its opening edge (GATE_N falling) carries GATE_N to Q as falling_edge, non_unate, and transparency carries D to Q as combinational, positive_unate; the closing edge (GATE_N rising) carries setup_rising and hold_rising of D and the metastability attributes. The latch group is `enable : "!GATE_N"; data_in : "D";`, both from the switch-level function. A latch forced while closed (an asynchronous reset, as in dlrtp_1) stops with a message, because its arcs are not built. The arc file names the opening edge as `opens` beside the closing edge `active` in its clock entry. Every deck that writes a stored value uses the opening edge, so the latch is written as a flip-flop is, by a pulse to the transparent level.
+
+| arc | deck | stimulus |
+|---|---|---|
+| GATE_N to Q | delay.sp | GATE_N low writes the old value, goes high, D moves to the new value, then GATE_N falls |
+| D to Q | delay.sp | GATE_N held low; D writes the old value by a pulse and then makes the measured edge |
+| setup, hold on GATE_N rising | constraint.sp | GATE_N low with D at its first level, the data edge, the closing edge |
+| pulse width of GATE_N low | pulse.sp | the transparent pulse only, both stored values |
+
+A latch setup trial passes when Q ends at the new level, D to Q (D 50% to Q 50%) is within 110% of the reference trial, in which D changes far before the closing edge, and Q never falls back by more than 10% of the supply once it has first reached 95% of its new rail. A hold trial's Q already shows the captured level before the data edge, so it makes no edge and has no push-out. It passes when Q ends at the captured level and never leaves it by more than 10% of the supply from the earlier of the two edges to the end of the run. At tt this glitch rule alone failed 12 of the 144 D-rise hold trials and 9 of the 144 D-fall hold trials, whose Q ended right after moving 0.19 to 0.48 V. Against the shipped tables the written setup of dlxtn_1 lies between 5.3 ps below and 87.5 ps above, and the hold between 94.0 ps below and 7.7 ps above; our hold is the smaller at 16 of the 18 points. `isotau check-constraints` runs the latch through the same written-value and 30%-inside trials as the flip-flop, and the four checks at the middle of the grid pass, each 30%-inside run ending in the wrong state.
+
+The metastability runs of a latch are the base, step and reltol sweeps. There is no back-edge sweep, because a latch reopens on the clock's back edge, and no MTBF report. A latch's Q follows data that arrives at the far end of the bracket before the clock edge, so the far end measures D to Q from the data edge, and the nominal delay that sets the fit range is that D to Q less the balance offset (156.6 ps for D rise and 122.3 ps for D fall at tt), which is where Q would cross with no regeneration at all.
+
+| dlxtn_1 at tt | tau (ps) | Tw (ns) | fitted k | worst unseen | step, reltol moves |
+|---|---|---|---|---|---|
+| D rise | 48.27 | 0.786 | 11.5 to 16.0 | +2.28% | +0.19%, +0.01% |
+| D fall | 63.07 | 0.0369 | 12.5 to 16.0 | +0.27% | +0.04%, +0.01% |
+
+The D-rise curve is not one straight log law. Its local slope between neighbouring points rises to 51.9 ps at k 12.5 and falls to 35.4 ps at k 16, so the fit carries a worst residual of 15 ps, while every unseen point inside the range stays within 2.3%.
+
+The delay tables of dlxtn_1 sit above the shipped ones at the median: 9.2% (GATE_N to Q, fall) and 9.3% (rise), with D to Q at 5.8% and 5.9%. The clock-to-Q gate, which takes GATE_N to Q for a latch, passes at 10%, close to the bound.
+
+## Arc sets
+
+`make arcset` compares the arcs of each arc file with those of the shipped tt Liberty before any deck runs (lib/arcset.tcl). An arc is the triple of pin, related pin and timing_type. Every timing group under every pin of the shipped cell counts, a group without timing_type as combinational, and a triple found twice on one side counts once. A triple on one side only is a missing or an extra row, and an arc between the same two pins with another type on the other side is one row naming both types. The ff or latch group is compared by function, with truth tables over the union of both sides' variables, and a statetable is a row of its own because it is not compared. Every cell with a row must stand on signoff/pending as `isotau:arcset:CELL`, and such a row whose cell has become equal fails as stale. dfxtp_1 (4 arcs) and dlxtn_1 (5 arcs) are equal to the shipped cells, groups included, so build/reports/arcset.txt has no rows.
+
+## Mapping
+
+`make map` maps synth/sync2.v and synth/sync3.v onto the written library (lib/synth.tcl). Each file holds a synchronizer without reset and one with a synchronous active-low reset. Yosys runs `synth -top`, then `dfflibmap` with our library alone, then `abc` with the kit's shipped Liberty of the corner, so a reset becomes a kit gate in front of D of our plain flip-flop. The mapped netlist is read back and every instance is classified: a register is a Yosys internal flip-flop or latch, or a cell whose Liberty holds an ff, latch or statetable group. A design passes when every register is one of our cells, every other cell is a kit cell and it holds the 2 or 3 registers it asks for. Scripts, logs and netlists stay in build/synth/.
+
+| design | top | registers | other cells |
+|---|---|---|---|
+| sync2.v | sync2 | dfxtp_1 x 2 | none |
+| sync2.v | sync2_reset | dfxtp_1 x 2 | and2_0 x 2 |
+| sync3.v | sync3 | dfxtp_1 x 3 | none |
+| sync3.v | sync3_reset | dfxtp_1 x 3 | and2_0 x 3 |
+
+The check goes by cell name, and dfflibmap sees only our library, which is what makes a register of our name one of our cells.
+
+## Timed paths
+
+`make paths` times a dfxtp_1 launching into a dfxtp_1 (sta/flop_flop.v) and a dfxtp_1 launching through a dlxtn_1 into a dfxtp_1 (sta/flop_latch_flop.v) with OpenSTA on the written library, and ngspice simulates the same netlists built from the extracted subcircuits of our cells with the same ramps, wire capacitors and loads (templates/path.sp, lib/paths.tcl). The latch's GATE_N is driven by clk_latch, which falls with the launching edge of clk, so the latch is transparent when the new data arrives and path 2 runs through D to Q. Clocks are propagated, so the clock pins see the ports' input transition. The figure is the data arrival at the capturing D pin, counted from the 50% point of the launching edge at U1/CLK, for a rising and a falling data edge. OpenSTA reports path 2 from the latch with the borrowed time given to its startpoint, and its data arrival time still counts from clk's edge at 0. The error is \|STA - ngspice\| / ngspice, and the worst over both paths and edges must be at most 10%. A miss fails `make check` and never becomes a pending row, and a netlist whose cell is missing from the library stops naming the cell and instance.
+
+| condition | value |
+|---|---|
+| period of clk and clk_latch | 4 ns |
+| clk | rises at 0, falls at 2 ns |
+| clk_latch (GATE_N) | rises at 2 ns, falls at 4 ns |
+| input slew on every input port, 20 to 80% | 0.1 ns (a 0.167 ns ramp) |
+| wire capacitance on each internal net | 0.005 pF |
+| load on each output port | 0.01 pF |
+
+| path | edge | STA (ps) | ngspice (ps) | error |
+|---|---|---|---|---|
+| flop_flop | rise | 354.8 | 352.8 | 0.57% |
+| flop_flop | fall | 349.5 | 349.1 | 0.10% |
+| flop_latch_flop | rise | 740.6 | 740.9 | 0.04% |
+| flop_latch_flop | fall | 606.3 | 608.2 | 0.30% |
+
+Halving the ngspice step to 1 ps moved path 1 by 0.03 ps. tests/paths.test sums our cell_rise and cell_fall at the slew and load that the STA report shows for path 1 (0.1 ns, 0.00683 pF) and gets 0.35483 and 0.34945 ns against STA's 0.35482 and 0.34945 ns.
 
 ## Metastability
 
