@@ -804,11 +804,22 @@ proc ::isotau::discover::flop {context} {
     }
 
     # OUTPUT FUNCTIONS
+    set functions [output_functions $graph [entries $table $quiet] $slave $polarity]
+
+    dict create context $context clock $clock active $active word $word pre $pre post $post \
+        asserted $asserted quiet $quiet forced $forced sync $sync roles $roles \
+        function $function functions $functions
+}
+
+# IQ or IQ_N for each output, from table ENTRIES: the output must follow the
+# bit of latch INDEX one way in every entry.
+proc ::isotau::discover::output_functions {graph entries index polarity} {
+    set cell [dict get $graph cell]
     set functions {}
-    foreach output $outputs {
+    foreach output [dict get $graph outputs] {
         set relations {}
-        foreach entry [entries $table $quiet] {
-            set bit [lindex [dict get $entry bits] $slave]
+        foreach entry $entries {
+            set bit [lindex [dict get $entry bits] $index]
             set value [dict get $entry outputs $output]
             if {$bit eq "X" || $value eq "X"} {
                 error "[where $graph]: output $output of $cell is unknown for [list [dict get $entry inputs]]"
@@ -823,10 +834,7 @@ proc ::isotau::discover::flop {context} {
         }
         dict set functions $output [expr {$relations ? "IQ_N" : "IQ"}]
     }
-
-    dict create context $context clock $clock active $active word $word pre $pre post $post \
-        asserted $asserted quiet $quiet forced $forced sync $sync roles $roles \
-        function $function functions $functions
+    return $functions
 }
 
 # Roles of the synchronous pins from the next-state function NEXT (slave
@@ -1591,25 +1599,7 @@ proc ::isotau::discover::latch_arcs {context} {
     }
 
     # OUTPUT FUNCTIONS
-    set functions {}
-    foreach output $outputs {
-        set relations {}
-        foreach entry [entries [dict get $context table] {}] {
-            set bit [lindex [dict get $entry bits] 0]
-            set value [dict get $entry outputs $output]
-            if {$bit eq "X" || $value eq "X"} {
-                continue
-            }
-            set relation [expr {$value ^ $bit ^ $polarity}]
-            if {$relation ni $relations} {
-                lappend relations $relation
-            }
-        }
-        if {[llength $relations] != 1} {
-            error "[where $graph]: output $output of $cell is not a function of the stored bit"
-        }
-        dict set functions $output [expr {$relations ? "IQ_N" : "IQ"}]
-    }
+    set functions [output_functions $graph [entries [dict get $context table] {}] 0 $polarity]
 
     # PINS AND GROUP
     set pins {}
