@@ -308,5 +308,51 @@ test hand-3 {load on U1/Q is the wire and the D pin} -body {
     expr {abs($load - $expected) <= 1e-5}
 } -result 1
 
+# HAND SUM THROUGH THE LATCH
+# Path 2 in the saved report of `make paths` on the tree that became commit
+# 00750d0, whose dlxtn_1 equals the sample of commit 28657f5:
+# U1 launches into 0.005 pF of wire and U2/D (0.0020226 pF), and U2's D to Q
+# drives 0.00683 pF from the D slew that the report shows.
+# rise: dfxtp_1 0.35630 ns at (0.1 ns, 0.0070226 pF) + dlxtn_1 D to Q
+#       0.38436 ns at (0.09058 ns, 0.00683 pF) = 0.74065 ns, STA 0.74064 ns
+# fall: 0.35024 ns + 0.25611 ns at (0.04478 ns, 0.00683 pF) = 0.60635 ns,
+#       STA 0.60634 ns
+set latch_report [read_text [file join $root tests cases paths_flop_latch_flop_sta.txt]]
+set latch_fragment [file join $root tests cases paths_dlxtn_1.lib]
+
+proc latch_hand_sum {edge} {
+    set section [isotau::paths::sta_section $::latch_report U3/D $edge]
+    foreach row [dict get $section rows] {
+        if {[dict exists $row pin]} {
+            dict set pins [dict get $row pin] $row
+        }
+    }
+    set group [isotau::liberty::cell_group $::latch_fragment sky130_fd_sc_hd__dlxtn_1]
+    set data [lindex [isotau::liberty::groups $group pin D] 0]
+    set load [expr {$isotau::paths::wire_load + [isotau::liberty::attribute $data ${edge}_capacitance]}]
+    foreach timing [isotau::liberty::tables $::fragment sky130_fd_sc_hd__dfxtp_1] {
+        if {[dict get $timing timing_type] eq "rising_edge"} {
+            set launch [isotau::liberty::interpolate [dict get $timing tables cell_$edge] $isotau::paths::slew $load]
+        }
+    }
+    foreach timing [isotau::liberty::tables $::latch_fragment sky130_fd_sc_hd__dlxtn_1] {
+        if {[dict get $timing timing_type] eq "combinational"} {
+            set through [isotau::liberty::interpolate [dict get $timing tables cell_$edge] \
+                [dict get $pins U2/D slew] [dict get $pins U2/Q cap]]
+        }
+    }
+    list [dict get $section arrival] [expr {$launch + $through}]
+}
+
+test hand-4 {rising arrival at U3/D is the clock to Q of U1 plus D to Q of the latch within 0.5 ps} -body {
+    lassign [latch_hand_sum rise] arrival sum
+    list [format %.5f $sum] [expr {abs($arrival - $sum) <= 0.0005}]
+} -result {0.74065 1}
+
+test hand-5 {falling arrival at U3/D through the latch within 0.5 ps} -body {
+    lassign [latch_hand_sum fall] arrival sum
+    list [format %.5f $sum] [expr {abs($arrival - $sum) <= 0.0005}]
+} -result {0.60635 1}
+
 file delete -force $scratch
 cleanupTests

@@ -95,7 +95,7 @@ The check goes by cell name, and dfflibmap sees only our library, which is what 
 | flop_latch_flop | rise | 740.6 | 740.9 | 0.04% |
 | flop_latch_flop | fall | 606.3 | 608.2 | 0.30% |
 
-Halving the ngspice step to 1 ps moved path 1 by 0.03 ps. tests/paths.test sums our cell_rise and cell_fall at the slew and load that the STA report shows for path 1 (0.1 ns, 0.00683 pF) and gets 0.35483 and 0.34945 ns against STA's 0.35482 and 0.34945 ns.
+Halving the ngspice step to 1 ps moved path 1 by 0.03 ps. tests/paths.test sums our cell_rise and cell_fall at the slew and load that the STA report shows for path 1 (0.1 ns, 0.00683 pF) and gets 0.35483 and 0.34945 ns against STA's 0.35482 and 0.34945 ns. For path 2 it adds dfxtp_1's clock to Q into the wire and the latch's D pin to the latch's D to Q at the D slew and Q load of the report, 0.74065 and 0.60635 ns against STA's 0.74064 and 0.60634 ns.
 
 ## Metastability
 
