@@ -309,6 +309,17 @@ test meta-latch-1 {latch nominal is the far end's D to Q less the balance offset
     set found [::isotau::measure::meta_replay $latch $levels $meta_times $rise_records $all_decades 13 base]
     agrees [dict get $found nominal] 299e-12 1e-15
 } -result ok
+test meta-latch-1a {a latch whose D to Q falls just short of the 1 ps balance offset fails} -body {
+    set levels [::isotau::measure::constraint_levels $latch $setup rise]
+    set records [altered $rise_records {end far} tcq [printed 0.999e-12]]
+    ::isotau::measure::meta_replay $latch $levels $meta_times $records $all_decades 13 base
+} -returnCodes error -match glob -result {base: the latch's data to Q at the far end, less the balance offset 1.0*e-12 s, leaves a nominal of -*}
+test meta-latch-1b {a latch whose D to Q just exceeds the balance offset passes} -body {
+    set levels [::isotau::measure::constraint_levels $latch $setup rise]
+    set records [altered $rise_records {end far} tcq [printed 1.001e-12]]
+    set found [::isotau::measure::meta_replay $latch $levels $meta_times $records $all_decades 13 base]
+    agrees [dict get $found nominal] 1e-15 1e-6
+} -result ok
 test meta-latch-2 {latch far end measures from the data edge, a flip-flop's from the clock edge} -body {
     set latch_levels [::isotau::measure::constraint_levels $latch $setup fall]
     set flop_levels [::isotau::measure::constraint_levels $dff $setup fall]

@@ -289,6 +289,9 @@ proc ::isotau::measure::meta_replay {ctx levels times results decades nsweep fol
     set balance_offset [expr {($low + $high) / 2.0}]
     if {[dict get $ctx arcs group type] eq "latch"} {
         set nominal [expr {$nominal - $balance_offset}]
+        if {!($nominal > 0)} {
+            error "$folder: the latch's data to Q at the far end, less the balance offset $balance_offset s, leaves a nominal of $nominal s"
+        }
     }
     dict create nominal $nominal balance $balance_offset bracket [list $low $high] \
         halvings [expr {int($halvings)}] sweep [lrange $points 0 [expr {$nsweep - 1}]] \
