@@ -11,7 +11,7 @@ Each figure is the last line of `.ci/run` in a fresh clone of main with shared/ 
 | 5156fbc | 6 (`taskset -c 2-7`), HOME empty, shared/ read-only | 473 s | SIGNOFF PASS |
 | 5156fbc | 2 (`taskset -c 0,1 bash .ci/run`), shared/ read-only | 1073 s | SIGNOFF PASS |
 | 97f8ee5 | 8, HOME empty, shared/ read-only | 638 s | SIGNOFF PASS |
-| e89902b | 2 (`taskset -c 0,1 bash .ci/run`), HOME empty, shared/ read-only | TWO_CORE s | SIGNOFF PASS |
+| e89902b | 2 (`taskset -c 0,1 bash .ci/run`), HOME empty, shared/ read-only | 1914 s | SIGNOFF PASS |
 
 The limit is 60 minutes on 2 cores. The characterisation of dfxtp_1 at tt costs about 20 core-minutes, most of it in the two delay decks (171 transients each, about 3.5 minutes) and the four setup and hold decks (144 transients each, about 3.2 minutes). Sensitising sdfbbp_1 (72 cases) takes about 2.7 minutes.
 
