@@ -17,4 +17,4 @@ The limit is 60 minutes on 2 cores. The characterisation of dfxtp_1 at tt costs 
 
 From 0b891d3 on, CI also characterises the metastability of dfxtp_1: eight sweep decks (two data directions, each with the base sweep, the halved step, the tighter reltol and the 0.5 ns high time) and four window-count decks, about 9.5 core-minutes in all by the wall times of the decks, each on its own core. The two runs of each commit went side by side, the 6-core one on cores 2 to 7.
 
-From 97f8ee5 on, CI also characterises dlxtn_1 with its metastability (delay, constraint, pulse, capacitance and leakage decks, and six sweep decks with no back-edge sweep and no window count) and runs the arc-set comparison, the Yosys mapping, the timed paths and the latch simulation test. The two runs went one after the other. Beside the 8-core run only a few short unit-test and OpenSTA runs took a core, and beside the 2-core run only two unit-test runs of a few seconds each. e89902b differs from 97f8ee5 only by a unit test and the method notes.
+From 97f8ee5 on, CI also characterises dlxtn_1 with its metastability (delay, constraint, pulse, capacitance and leakage decks, and six sweep decks with no back-edge sweep and no window count) and runs the arc-set comparison, the Yosys mapping, the timed paths and the latch simulation test. The two runs went one after the other. Beside the 8-core run only a few short unit-test and OpenSTA runs took a core, and beside the 2-core run only four unit-test runs of a few seconds each. e89902b differs from 97f8ee5 only by a unit test and the method notes.
