@@ -18,21 +18,35 @@ REPORTS := $(B)/reports
 RUN := commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo " with local changes")
 
 # Fitting and reports do not change what a deck measures
-PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl lib/arcset.tcl lib/paths.tcl,$(wildcard lib/*.tcl lib/measure/*.tcl)) \
+PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl lib/arcset.tcl lib/paths.tcl lib/inputs.tcl lib/runlock.tcl,$(wildcard lib/*.tcl lib/measure/*.tcl)) \
     $(wildcard templates/*.sp templates/*.inc)
 
 .PHONY: netlist extract discover sensitise sensitise-all lib merge meta check-meta mtbf mtbf-report arcset map paths \
     check test test-sim gate sample summary clean
 .DELETE_ON_ERROR:
-.SECONDARY:
+# A deleted intermediate file is made again, and none is deleted after a build.
+.NOTINTERMEDIATE:
+
+# INPUTS
+# Corner, kit and cells are checked before any rule runs. The check also keeps
+# two stamps: the kit netlist's path and checksum, and the library's cell set,
+# whose change deletes the merged library.
+KIT_STAMP := $(B)/netlists/kit.txt
+CELL_SET := $(B)/lib/$(CORNER)/cells.txt
+ifneq ($(filter-out test clean summary,$(or $(MAKECMDGOALS),lib)),)
+INPUT_ERROR := $(shell $(ISOTAU) inputs $(B) $(CORNER) $(FULL) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(INPUT_ERROR))
+endif
+endif
 
 # NETLISTS
 netlist: $(FULL:%=$(B)/netlists/%.spice)
-$(B)/netlists/%.spice: lib/spice.tcl
+$(B)/netlists/%.spice: lib/spice.tcl $(KIT_STAMP)
 	$(ISOTAU) netlist $*
 
 extract: $(FULL:%=$(B)/extracted/%.spice)
-$(B)/extracted/%.spice: $(CONFIG)
+$(B)/extracted/%.spice: $(CONFIG) $(KIT_STAMP)
 	signoff extract $(CONFIG) $* --to $(B)/extracted
 
 # ARCS
@@ -107,8 +121,8 @@ paths: $(LIBRARY) $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)
 # LIBRARY
 lib: merge
 merge: $(LIBRARY)
-$(LIBRARY): $(FULL:%=$(B)/cells/$(CORNER)/%.lib)
-	$(ISOTAU) merge $(CORNER) $^
+$(LIBRARY): $(FULL:%=$(B)/cells/$(CORNER)/%.lib) $(CELL_SET)
+	$(ISOTAU) merge $(CORNER) $(filter %.lib,$^)
 
 # The committed sample names the commit whose flow wrote it.
 sample: $(LIBRARY)
@@ -121,8 +135,10 @@ sample: $(LIBRARY)
 test:
 	tclsh tests/all.tcl
 
-# The simulation tests run on the extracted dfxtp_1 and dlxtn_1.
-test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)dlxtn_1.spice $(B)/arcs/$(PREFIX)dlxtn_1.arcs
+# The simulation tests run on the extracted dfxtp_1 and dlxtn_1; the cache
+# test reads the sensitise deck of dfxtp_1 at tt.
+test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)dlxtn_1.spice $(B)/arcs/$(PREFIX)dlxtn_1.arcs \
+    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sensitise/report.txt
 	tclsh tests/all.tcl tests/sim
 
 gate:

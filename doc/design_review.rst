@@ -97,11 +97,11 @@ The second round read the plan's changes after dfxtp_1 was built. Its findings s
    * - DR15
      - A cache entry of the log alone misses side files.
      - medium
-     - Every deck prints its results as RESULT lines in its log; no template writes a side file. tests/ngspice.test covers the key; the edit-one-number case of issue 8 is not built yet.
+     - Every deck prints its results as RESULT lines in its log, and no template writes a side file. A cache entry is the log alone under a line with its SHA-256 and size, and the results are parsed again from the log on every hit. An entry that fails the check is reported, deleted and run again. tests/ngspice.test: ngspice-6.8 edits one number in an entry and gets the first value back with a second run (before the checksum it returned the edited number), and ngspice-6.6 cuts an entry in half.
    * - DR16
      - Six cells at tt do not fit CI on 2 cores.
      - high
-     - CI characterises dfxtp_1 and dlxtn_1 with their metastability; ``make cells`` does not exist yet (isotau:cell rows on signoff/pending). The CI wall times are in reports/ci_times.md.
+     - CI characterises dfxtp_1 and dlxtn_1 with their metastability; ``make cells`` does not exist yet (isotau:cell rows on signoff/pending). The CI wall times are in reports/ci_times.md. The seeded constraint search and reports/bench.md are not built yet (isotau:budget:seeded_search).
    * - DR17
      - The kit-wide comparison chose its cells with the code under test.
      - medium

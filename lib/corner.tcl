@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require isotau::liberty
+package require isotau::deck
 package provide isotau::corner 1.0
 
 namespace eval ::isotau::corner {
@@ -89,10 +90,7 @@ proc ::isotau::corner::liberty_path {corner} {
     if {[dict get $corner unlike_kit] ne ""} {
         error "corner: $name has no shipped liberty ([dict get $corner unlike_kit])"
     }
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "corner: PDK_ROOT is not set, so the liberty of $name cannot be found"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $corner liberty].lib]
+    set path [::isotau::deck::kit libs.ref sky130_fd_sc_hd lib [dict get $corner liberty].lib]
     if {![file readable $path]} {
         error "corner: liberty of $name is missing ($path)"
     }

@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::isotau::deck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable model_library {libs.tech combined sky130.lib.spice}
     namespace export fill load number vector models
 }
 
@@ -92,18 +93,24 @@ proc ::isotau::deck::vector {name values} {
     join $lines \n
 }
 
+# KIT
+proc ::isotau::deck::kit {args} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is empty or unset; set it to the folder that holds sky130A"
+    }
+    file join $env(PDK_ROOT) sky130A {*}$args
+}
+
 # MODEL CARDS
 proc ::isotau::deck::models {corner} {
-    global env
     foreach key {section temp} {
         if {![dict exists $corner $key]} {
             error "corner [expr {[dict exists $corner name] ? [dict get $corner name] : {}}] has no $key"
         }
     }
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set, so the model library cannot be found"
-    }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    variable model_library
+    set library [kit {*}$model_library]
     set lines [section_cards $library [dict get $corner section] {}]
     lappend lines ".temp [number [dict get $corner temp]]" ".option seed=1"
     join $lines \n

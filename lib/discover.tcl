@@ -1794,10 +1794,11 @@ proc ::isotau::discover::write {arcs file} {
         }
     }
     file mkdir [file dirname $file]
-    set channel [open $file.tmp w]
+    set temporary $file.[pid].[clock microseconds]
+    set channel [open $temporary w]
     puts $channel [join $lines \n]
     close $channel
-    file rename -force $file.tmp $file
+    file rename -force -- $temporary $file
 }
 
 proc ::isotau::discover::read {file} {

@@ -880,11 +880,12 @@ proc ::isotau::liberty::LibraryText {name comments header_lines defines template
 
 proc ::isotau::liberty::WriteText {file text} {
     file mkdir [file dirname $file]
-    set channel [open $file.part w]
+    set temporary $file.[pid].[clock microseconds]
+    set channel [open $temporary w]
     fconfigure $channel -encoding utf-8 -translation lf
     puts -nonewline $channel $text
     close $channel
-    file rename -force $file.part $file
+    file rename -force -- $temporary $file
 }
 
 # Write one cell as a whole library. The run comes from RESULTS (key run) or HEADER.

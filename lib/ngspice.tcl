@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require sha256
 package require isotau::deck
+package require isotau::runlock
 
 namespace eval ::isotau::ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -203,7 +204,17 @@ proc ::isotau::ngspice::contents {file} {
 }
 
 # RUN
+# The run folder is locked before its deck is written, so a second process on
+# the same folder stops naming the holder.
 proc ::isotau::ngspice::run {folder text args} {
+    set folder [file normalize $folder]
+    ::isotau::runlock::with $folder {
+        set records [RunLocked $folder $text {*}$args]
+    }
+    return $records
+}
+
+proc ::isotau::ngspice::RunLocked {folder text args} {
     variable root
     variable last
     variable spiceinit
@@ -249,25 +260,21 @@ proc ::isotau::ngspice::run {folder text args} {
     set last [dict create folder $folder key $key cached 0]
 
     # CACHE HIT
-    set stored_result [file join $cache $key.tcl]
-    set stored_log [file join $cache $key.log]
-    if {[file isfile $stored_result]} {
-        if {![file isfile $stored_log]} {
-            set problem "cache entry $stored_result has no log beside it"
-        } elseif {[catch {result_records $stored_result} records]} {
-            set problem $records
+    # Results are parsed again from the stored log, so only a log whose
+    # checksum holds can give them.
+    set entry [file join $cache $key.log]
+    if {[file exists $entry]} {
+        if {[catch {entry_log $entry} stored]} {
+            report "cache entry $entry: $stored; deleted, running again"
+            file delete -- $entry
         } else {
-            set problem ""
+            write_bytes $log $stored
+            set records [parse $stored $folder 0]
+            check_expect $folder $records $expect
+            write_file $result_file [result_text $records]
+            dict set last cached 1
+            return $records
         }
-        if {$problem ne ""} {
-            return -code error -errorcode [list ISOTAU NGSPICE CACHE $folder] \
-                "ngspice run in $folder: $problem"
-        }
-        file copy -force -- $stored_log $log
-        check_expect $folder $records $expect
-        write_file $result_file [result_text $records]
-        dict set last cached 1
-        return $records
     }
 
     # FRESH RUN
@@ -292,15 +299,39 @@ proc ::isotau::ngspice::run {folder text args} {
 
     # STORE
     # Parallel jobs may store the same key, so each writes under its own name
-    # and renames, which replaces an entry whole. The result goes last because
-    # its presence marks a complete entry.
+    # and renames, which replaces an entry whole.
     file mkdir $cache
     set unique [pid].[clock microseconds]
-    file copy -force -- $log $stored_log.$unique
-    file rename -force -- $stored_log.$unique $stored_log
-    write_file $stored_result.$unique [result_text $records]
-    file rename -force -- $stored_result.$unique $stored_result
+    write_bytes $entry.$unique [entry_text [contents $log]]
+    file rename -force -- $entry.$unique $entry
     return $records
+}
+
+# CACHE ENTRIES
+# An entry is the run's log under one line that gives its SHA-256 and size.
+proc ::isotau::ngspice::entry_text {log} {
+    return "isotau cache entry sha256 [::sha2::sha256 -hex -- $log] bytes [string length $log]\n$log"
+}
+
+proc ::isotau::ngspice::entry_log {entry} {
+    set data [contents $entry]
+    set end [string first \n $data]
+    if {$end < 0 || ![regexp {^isotau cache entry sha256 ([0-9a-f]{64}) bytes ([0-9]+)$} \
+            [string range $data 0 [expr {$end - 1}]] -> sum size]} {
+        error "first line is not 'isotau cache entry sha256 HEX bytes N'"
+    }
+    set log [string range $data [expr {$end + 1}] end]
+    if {[string length $log] != $size} {
+        error "log holds [string length $log] bytes, its header says $size"
+    }
+    if {[::sha2::sha256 -hex -- $log] ne $sum} {
+        error "checksum of the log fails"
+    }
+    return $log
+}
+
+proc ::isotau::ngspice::report {message} {
+    puts stderr "isotau: $message"
 }
 
 # LOG PARSING
@@ -457,6 +488,12 @@ proc ::isotau::ngspice::result_records {file} {
 
 proc ::isotau::ngspice::result {folder} {
     result_records [file join $folder result.tcl]
+}
+
+proc ::isotau::ngspice::write_bytes {path data} {
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
 }
 
 proc ::isotau::ngspice::write_file {path text} {

@@ -14,6 +14,14 @@ file mkdir [file join $root build tmp tests]
 tcltest::configure -testdir $folder -tmpdir [file join $root build tmp tests] -singleproc 1
 tcltest::configure {*}$argv
 
+# Listed misses and the exit guard below work on files sourced into this
+# interpreter. With -singleproc 0 a file that exits before cleanupTests is
+# neither counted nor named, so that mode is refused.
+if {![tcltest::singleProcess]} {
+    puts "tests run in one interpreter here; drop -singleproc 0"
+    exit 1
+}
+
 # LISTED MISSES
 # A case that fails today stays in and is listed on signoff/pending as
 # isotau:test:FILE/NAME. Its failure is reported and not counted; a listed
@@ -52,26 +60,64 @@ trace add execution ::tcltest::test enter listed_enter
 trace add execution ::tcltest::test leave listed_leave
 
 # COUNTS
-# A test file that stops with an error counts as a failure, so does a folder
-# with no test in it.
+# A test file that stops with an error counts as one failure on top of its
+# failed tests, and a folder with no test in it fails the run.
+set ::counts {0 0 0}
+set ::stopped {}
+set ::collated 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
     set ::counts [list $numTests(Passed) $numTests(Skipped) $numTests(Failed)]
+
+    # runAllTests keeps the files that stopped in its local testFileFailures
+    # and never hands them back, so the list is read from its frame when it
+    # calls cleanupTests for the whole run.
+    if {[info level] >= 3 && [lindex [info level -2] 0] eq "tcltest::runAllTests"} {
+        upvar 2 testFileFailures files
+        if {[info exists files]} {
+            set ::stopped [lmap file $files {file tail $file}]
+        }
+        set ::collated 1
+    }
 }
-set ::counts {0 0 0}
+
+# EXIT
+# Every file is sourced into this interpreter, where exit would end the run
+# with the file's own status and no summary. For the length of the run exit
+# raises an error instead, so the file stops and is counted, or the case
+# that called it fails.
+rename ::exit ::real_exit
+proc ::exit {{status 0}} {
+    return -code error "test file called exit $status"
+}
 set broken [tcltest::runAllTests]
-lassign $::counts passed skipped failed
-# a test file that stopped with an error counts once
-if {$broken && $failed == 0} {
-    set failed 1
+rename ::exit {}
+rename ::real_exit ::exit
+
+if {!$::collated} {
+    puts "tcltest gave no list of test files that stopped with an error"
+    exit 1
 }
+
+# SUMMARY
+lassign $::counts passed skipped failed
+incr failed [llength $::stopped]
 foreach name $::missed {
     puts "listed miss (signoff/pending isotau:test:$name): [dict get $::listed $name]"
 }
 foreach name $::mended {
     puts "listed miss $name passes now; drop its row from signoff/pending"
 }
-puts "$passed passed, $failed failed, $skipped skipped"
+foreach name $::stopped {
+    puts "test file stopped with an error: $name"
+}
+set summary "$passed passed, $failed failed, $skipped skipped"
+switch -- [llength $::stopped] {
+    0 {}
+    1 {append summary ", 1 test file stopped with an error"}
+    default {append summary ", [llength $::stopped] test files stopped with an error"}
+}
+puts $summary
 if {$broken || $failed > 0 || $skipped > 0 || $passed == 0 || [llength $::mended] > 0} {
     exit 1
 }

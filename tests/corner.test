@@ -128,7 +128,17 @@ test corner-path-4 {PDK_ROOT not set} -body {
     } finally {
         set ::env(PDK_ROOT) $saved
     }
-} -returnCodes error -result {corner: PDK_ROOT is not set, so the liberty of tt_025C_1v80 cannot be found}
+} -returnCodes error -result {PDK_ROOT is empty or unset; set it to the folder that holds sky130A}
+
+test corner-path-5 {PDK_ROOT empty} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) ""
+    try {
+        isotau::corner::liberty_path tt_025C_1v80
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -returnCodes error -result {PDK_ROOT is empty or unset; set it to the folder that holds sky130A}
 
 # HEADER
 

@@ -255,7 +255,16 @@ test deck-5.6 {unset PDK_ROOT fails} -setup {
     ::isotau::deck::models {name tt section tt temp 25}
 } -cleanup {
     set env(PDK_ROOT) $saved
-} -returnCodes error -result {PDK_ROOT is not set, so the model library cannot be found}
+} -returnCodes error -result {PDK_ROOT is empty or unset; set it to the folder that holds sky130A}
+
+test deck-5.6.1 {empty PDK_ROOT fails naming it} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) ""
+} -body {
+    ::isotau::deck::models {name tt section tt temp 25}
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is empty or unset; set it to the folder that holds sky130A}
 
 test deck-5.7 {kit's tt section: every include is a whole path that exists} -body {
     set lines [split [::isotau::deck::models {name tt_025C_1v80 section tt temp 25}] \n]

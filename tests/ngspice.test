@@ -545,18 +545,48 @@ test ngspice-6.5 {cache holds one log and one result per key, no temporary files
         lappend names [regsub {^[0-9a-f]{64}} [file tail $file] KEY]
     }
     lsort -unique $names
-} -result {KEY.log KEY.tcl}
+} -result {KEY.log}
 
-test ngspice-6.6 {garbled cache entry fails naming the file} -setup {
-    ngspice_test::run hit $ngspice_test::cached_deck
-    set entry [file join $ngspice_test::work cache [dict get $::isotau::ngspice::last key].tcl]
-    set kept [ngspice_test::read_file $entry]
-    ngspice_test::write $entry "{key {point 0} values}\n"
+test ngspice-6.6 {entry cut in half is reported, deleted and run again} -setup {
+    ngspice_test::reset
+    file delete -force [file join $ngspice_test::work cache]
+    ngspice_test::run cut $ngspice_test::cached_deck
+    set entry [file join $ngspice_test::work cache [dict get $::isotau::ngspice::last key].log]
+    set text [ngspice_test::read_file $entry]
+    ngspice_test::write $entry [string range $text 0 [expr {[string length $text] / 2}]]
 } -body {
-    ngspice_test::run hit $ngspice_test::cached_deck
-} -cleanup {
-    ngspice_test::write $entry $kept
-} -returnCodes error -result "ngspice run in [file join $ngspice_test::work runs hit]: [file join $ngspice_test::work cache [dict get $::isotau::ngspice::last key].tcl] record 1 is not {key WORDS values {NAME NUMBER ...}}"
+    set records [ngspice_test::run cut $ngspice_test::cached_deck -expect {{point 1}}]
+    list [llength $records] [ngspice_test::calls] [ngspice_test::cached] \
+        [expr {[ngspice_test::read_file $entry] eq $text}]
+} -match glob -errorOutput "isotau: cache entry [file join $ngspice_test::work cache]/*.log: log holds * bytes, its header says *; deleted, running again\n" \
+  -result {2 2 0 1}
+
+test ngspice-6.6.1 {entry without its checksum line is reported and run again} -setup {
+    ngspice_test::reset
+    file delete -force [file join $ngspice_test::work cache]
+    ngspice_test::run bare $ngspice_test::cached_deck
+    set entry [file join $ngspice_test::work cache [dict get $::isotau::ngspice::last key].log]
+    ngspice_test::write $entry $ngspice_test::clean_log
+} -body {
+    ngspice_test::run bare $ngspice_test::cached_deck
+    list [ngspice_test::calls] [ngspice_test::cached]
+} -match glob -errorOutput "isotau: cache entry [file join $ngspice_test::work cache]/*.log: first line is not *; deleted, running again\n" \
+  -result {2 0}
+
+test ngspice-6.6.2 {entry whose checksum holds is a hit} -body {
+    ngspice_test::run bare $ngspice_test::cached_deck
+    list [ngspice_test::calls] [ngspice_test::cached]
+} -result {2 1}
+
+test ngspice-6.6.3 {checksum line with a wrong sum fails it} -setup {
+    set text [ngspice_test::read_file $entry]
+    regexp {sha256 ([0-9a-f]{64})} $text -> sum
+    set other [string map {0 1 1 0} $sum]
+    ngspice_test::write $entry [string map [list $sum $other] $text]
+} -body {
+    ngspice_test::run bare $ngspice_test::cached_deck
+    list [ngspice_test::calls] [ngspice_test::cached]
+} -match glob -errorOutput "*checksum of the log fails; deleted, running again\n" -result {3 0}
 
 test ngspice-6.7 {ISOTAU_CACHE names the cache when -cache is not given} -setup {
     ngspice_test::reset
@@ -564,7 +594,7 @@ test ngspice-6.7 {ISOTAU_CACHE names the cache when -cache is not given} -setup 
     file delete -force $env(ISOTAU_CACHE)
 } -body {
     ::isotau::ngspice::run [file join $ngspice_test::work runs env] "* env cache\n.end\n"
-    llength [glob -directory $env(ISOTAU_CACHE) *.tcl]
+    llength [glob -directory $env(ISOTAU_CACHE) *.log]
 } -cleanup {
     if {$ngspice_test::saved_cache eq ""} {
         unset env(ISOTAU_CACHE)
@@ -572,6 +602,37 @@ test ngspice-6.7 {ISOTAU_CACHE names the cache when -cache is not given} -setup 
         set env(ISOTAU_CACHE) $ngspice_test::saved_cache
     }
 } -result 1
+
+# EDITED AND CUT ENTRIES
+# One number changed in every file of an entry, as an edit by hand would, must
+# not reach the result: the entry is reported, deleted and run again.
+namespace eval ngspice_test {
+    proc entry_files {} {
+        variable work
+        glob -directory [file join $work cache] [dict get $::isotau::ngspice::last key]*
+    }
+
+    proc edit_entry {from to} {
+        foreach file [entry_files] {
+            set text [read_file $file]
+            if {[string first $from $text] >= 0} {
+                write $file [string map [list $from $to] $text]
+            }
+        }
+    }
+}
+
+test ngspice-6.8 {DR15: one number edited in a cache entry is reported, deleted and run again} -setup {
+    ngspice_test::reset
+    file delete -force [file join $ngspice_test::work cache]
+    ngspice_test::run edited $ngspice_test::cached_deck
+    ngspice_test::edit_entry 1.2345678901234567e-10 9.2345678901234567e-10
+} -body {
+    set records [ngspice_test::run edited $ngspice_test::cached_deck -expect {{point 0}}]
+    set delay [dict get [lindex $records 0] values delay]
+    list $delay [ngspice_test::calls] [ngspice_test::cached]
+} -match glob -errorOutput "*cache entry*[file join $ngspice_test::work cache]*checksum*deleted*" \
+  -result {1.2345678901234567e-10 2 0}
 
 # PARALLEL
 # Two processes run the same deck at once into one cache. Both must succeed
@@ -604,7 +665,40 @@ test ngspice-7.0 {parallel runs of one deck share the cache safely} -setup {
     list $outputs [ngspice_test::calls] [lsort $names]
 } -cleanup {
     file delete [file join $ngspice_test::fake pause]
-} -result {{2 2} 2 {KEY.log KEY.tcl}}
+} -result {{2 2} 2 KEY.log}
+
+# Two processes on one run folder: the second stops and names the holder,
+# and the first finishes untouched.
+test ngspice-7.1 {second run on a held run folder stops naming the holder} -setup {
+    ngspice_test::reset
+    ngspice_test::write [file join $ngspice_test::fake pause] 1.5
+    set cache [file join $ngspice_test::work locked_cache]
+    set folder [file join $ngspice_test::work runs locked]
+    file delete -force $cache $folder
+    set script [file join $ngspice_test::work locked.tcl]
+    ngspice_test::write $script [join [list \
+        [list lappend auto_path [file join $root lib]] \
+        "package require isotau::ngspice" \
+        "if {\[catch {::isotau::ngspice::run [list $folder] {* locked\n.end\n} -cache [list $cache] -expect {{point 0}}} records options\]} {" \
+        "    puts \"error \[lrange \[dict get \$options -errorcode\] 0 2\] \$records\"" \
+        "} else {" \
+        "    puts \"records \[llength \$records\]\""\
+        "}"] \n]
+} -body {
+    set first [open |[list [info nameofexecutable] $script] r]
+    set holder [pid $first]
+    for {set poll 0} {$poll < 200 && ![file exists [file join $folder lock]]} {incr poll} {
+        after 20
+    }
+    set second [exec [info nameofexecutable] $script]
+    set first_output [string trim [read $first]]
+    close $first
+    list [regexp "^error ISOTAU LOCK HELD run folder $folder is held by pid $holder " $second] \
+        [regexp {records 2$} $first_output] [ngspice_test::calls] \
+        [file exists [file join $folder lock]]
+} -cleanup {
+    file delete [file join $ngspice_test::fake pause]
+} -result {1 1 1 0}
 
 set env(PATH) $ngspice_test::saved_path
 unset env(ISOTAU_FAKE)

@@ -5,8 +5,7 @@ namespace eval ::isotau::measure {}
 
 # Cell area from the kit's LEF, in square microns.
 proc ::isotau::measure::lef_area {cell} {
-    global env
-    set file [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set file [::isotau::deck::kit libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     if {![file exists $file]} {
         error "no LEF $file"
     }
@@ -84,9 +83,22 @@ proc ::isotau::measure::meta_attributes {meta pin related type} {
     return $attributes
 }
 
+# Commit of the checkout that ran, marked when its tree has changes.
+proc ::isotau::measure::commit {root} {
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
+        return "no git commit"
+    }
+    if {[catch {exec git -C $root diff --quiet HEAD -- 2>@1}]} {
+        append commit " with local changes"
+    }
+    return "commit $commit"
+}
+
 proc ::isotau::measure::assemble {root cell corner arcs} {
-    set results [dict create cell $cell area [lef_area $cell] corner [::isotau::corner::load $corner] \
-        run "make lib CORNER=$corner on build/extracted/$cell.spice (signoff extract) with [simulator]"]
+    set corner_data [::isotau::corner::load $corner]
+    set models "sky130A/[join $::isotau::deck::model_library /] section [dict get $corner_data section]"
+    set results [dict create cell $cell area [lef_area $cell] corner $corner_data \
+        run "make lib CORNER=$corner at [commit $root] on build/extracted/$cell.spice (signoff extract), models $models, [simulator]"]
 
     # POWER PINS
     set pg {}

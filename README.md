@@ -18,7 +18,7 @@ The flow is a chain of make targets:
 | `paths` | build/sta/, build/reports/paths.txt, the timed-path gate | OpenSTA, ngspice, lib/paths.tcl |
 | `check` | build/signoff/hd/, the clock-to-Q gate, `check-meta`, `mtbf`, `arcset`, `map` and `paths` | `signoff`, lib/report.tcl |
 
-Each analysis is one ngspice process that loops over its points in a `.control` block. Runs are cached under build/cache by the SHA-256 of the deck, the ngspice version and every file that ngspice reads.
+Each analysis is one ngspice process that loops over its points in a `.control` block. Runs are cached under build/cache by the SHA-256 of the deck, the ngspice version and every file that ngspice reads. An entry is the run's log with its checksum, and an entry that fails the checksum is reported, deleted and run again. Each run folder is locked while it runs, so a second make on the same checkout stops at a held folder and names the holder. Make checks the corner, PDK_ROOT and the cells before any rule runs (doc/method.md, Run cache and run folders).
 
 ## Set-up
 
@@ -46,7 +46,7 @@ A test case that fails today stays in the suite and is listed on signoff/pending
 | folder | holds |
 |---|---|
 | bin/ | isotau, the command line entry |
-| lib/ | Tcl packages (spice, graph, discover, deck, ngspice, corner, measure, fit, liberty, mtbf, report, arcset, synth, paths) |
+| lib/ | Tcl packages (spice, graph, discover, deck, ngspice, runlock, inputs, corner, measure, fit, liberty, mtbf, report, arcset, synth, paths) |
 | templates/ | SPICE deck templates, one for each analysis, and the constraint judgements filled into constraint.sp |
 | synth/ | sync2.v and sync3.v, mapped by Yosys |
 | sta/ | the timed-path netlists and the OpenSTA script |

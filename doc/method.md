@@ -4,7 +4,7 @@ These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and 
 
 ## Decks
 
-Every deck is filled from a template in templates/ and run once by `ngspice::run` in its own folder under build/runs/CORNER/CELL/. The stored state is always written by a clock edge in the same transient, never by `.ic`, and every input edge is a straight ramp of slew / 0.6 (20% to 80% thresholds, derate 1.0). Edge times reach the sources as control vectors, so no time passes through six-digit text.
+Every deck is filled from a template in templates/ and run once by `ngspice::run` in its own folder under build/runs/CORNER/CELL/. It includes the model files of the corner's section of sky130A/libs.tech/combined/sky130.lib.spice (section tt at tt_025C_1v80), written out one file at a time, and the cell's C-extracted view from `signoff extract`. The models under sky130A/libs.tech/ngspice are not used. The header comment of each written library names the model library and its section beside the netlist view, the commit and the ngspice version. The stored state is always written by a clock edge in the same transient, never by `.ic`, and every input edge is a straight ramp of slew / 0.6 (20% to 80% thresholds, derate 1.0). Edge times reach the sources as control vectors, so no time passes through six-digit text.
 
 | analysis | deck | points | judged by |
 |---|---|---|---|
@@ -17,6 +17,16 @@ Every deck is filled from a template in templates/ and run once by `ngspice::run
 | latch setup, hold | constraint.sp with constraint_latch.inc | 3 x 3 shipped grid, one deck a data direction | bisection to 1 ps; Q ends right, never leaves the level it keeps by more than 10% of the supply, and (setup) D to Q stays within 110% of the reference |
 
 A flip-flop trial's judgement is templates/constraint_ff.inc and a latch trial's constraint_latch.inc; both are filled into constraint.sp, so the flip-flop decks are the same text as before the latch was added and hit the same cache entries.
+
+## Run cache and run folders
+
+A run's cache key is the SHA-256 of the deck, the ngspice version and the content of every file that ngspice reads, following `.include` and `.lib` to the bottom, with the run folder's .spiceinit. The checkout's own path is hashed as a mark, so a moved or copied checkout hits the same entries. An entry in build/cache is one file, KEY.log, holding the run's log under a first line that gives the log's SHA-256 and size. Results are never stored beside the log. On every hit the checksum and size are checked and the RESULT records are parsed again from the log, with the same rules as a fresh run.
+
+An entry whose first line, size or checksum fails (a number edited by hand, a file cut short, an entry written by an older isotau) is reported on stderr by name, deleted and run again, so it can never reach a table. tests/ngspice.test holds both cases: one number edited in an entry, which returned the edited value before the checksum was added, and an entry cut in half.
+
+Before its deck is written, a run folder is locked with build/runs/CORNER/CELL/ANALYSIS/lock, which names the holding process, its host, its command and the time it took the lock. A second make that reaches a held folder stops at once with an error that names the holder. A lock whose process no longer runs on this host is reported and taken over. Every file that isotau writes goes through a temporary name of its own (the process id and a microsecond count) and a rename, so two processes never share a temporary file.
+
+Before any rule runs, make calls `isotau inputs`, which stops on a missing corner file, an empty or unset PDK_ROOT, or a cell without a subcircuit in the kit's SPICE, naming each. It also keeps two stamps. build/netlists/kit.txt holds the kit SPICE file's path and SHA-256, and the netlist copies and extracted views depend on it, because every file of the installed kit carries the same 1970 time. build/lib/CORNER/cells.txt holds the cell set, and a new set deletes the merged library, so a failed build never leaves the library of the old set in place. Make keeps no file as an intermediate (`.NOTINTERMEDIATE:`), so a deleted cell library or result is made again, from the cache where its key hits.
 
 ## Time windows
 
