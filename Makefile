@@ -22,7 +22,7 @@ PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl l
     $(wildcard templates/*.sp templates/*.inc)
 
 .PHONY: netlist extract discover sensitise sensitise-all lib merge meta check-meta mtbf mtbf-report arcset map paths \
-    check test test-sim gate sample summary clean
+    check test test-sim gate sample summary bench clean
 .DELETE_ON_ERROR:
 # A deleted intermediate file is made again, and none is deleted after a build.
 .NOTINTERMEDIATE:
@@ -33,7 +33,7 @@ PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl l
 # whose change deletes the merged library.
 KIT_STAMP := $(B)/netlists/kit.txt
 CELL_SET := $(B)/lib/$(CORNER)/cells.txt
-ifneq ($(filter-out test clean summary,$(or $(MAKECMDGOALS),lib)),)
+ifneq ($(filter-out test clean summary bench,$(or $(MAKECMDGOALS),lib)),)
 INPUT_ERROR := $(shell $(ISOTAU) inputs $(B) $(CORNER) $(FULL) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 $(error $(INPUT_ERROR))
@@ -161,6 +161,14 @@ check: lib test-sim sensitise-all
 summary:
 	$(ISOTAU) summary $(B)/signoff/hd/report.json $(REFERENCE) \
 	    "commit $$(git rev-parse --short HEAD), make check on $$(nproc) cores" reports/signoff_hd.md
+
+# BENCHMARK
+# Cost of dfxtp_1 at tt from an empty cache, in scratch trees under build/bench,
+# written to reports/bench.md. BENCH_BEFORE names a commit to measure before
+# HEAD. Not run in CI.
+BENCH_BEFORE ?= none
+bench:
+	tclsh bin/bench $(BENCH_BEFORE)
 
 clean:
 	rm -rf $(B)

@@ -9,7 +9,7 @@
     if right > 0
       meas tran delay trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=clock_start targ v(@OUTPUT@) val=@V_OUT@ cross=last td=clock_start
       meas tran settle trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=clock_start targ v(@OUTPUT@) val=@FINAL_LEVEL@ cross=last td=clock_start
-      if trial = 0
+      if is_reference > 0
         let reference = delay
       end
       if delay <= @DEGRADE@ * reference

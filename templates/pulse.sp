@@ -17,17 +17,28 @@ set numdgt=16
 @VECTORS@
 
 * POINTS AND TRIALS
-* Trial 0 is the reference with the widest pulse, trial 1 the narrowest
-* pulse that still reaches the rail. Later trials halve the bracket. Vectors
-* that must live across runs are made before the first tran, in the const
-* plot, so that destroy all leaves them.
+* Each point searches by its plan (far_ends to halves): its reference with
+* the widest pulse, then the narrowest pulse that still reaches the rail,
+* which is the answer when it passes. Vectors that must live across runs are
+* made before the first tran, in the const plot, so that destroy all leaves
+* them.
 let npoint = @NPOINT@
-let nfixed = @NFIXED@
-let ntrial = nfixed + @HALVINGS@
+let found = vector(npoint)
 let k = 0
 let trial = 0
+let stage = 0
+let following = 0
+let after_near = 0
 let low = 0
 let high = 0
+let bracket_width = 0
+let doublings = 0
+let near_tested = 0
+let low_known = 0
+let predicted = 0
+let far = 0
+let near = 0
+let is_reference = 0
 let reference = 0
 let x = 0
 let target = 0
@@ -39,15 +50,11 @@ while k < npoint
 
   * DATA AND SIDE INPUTS
 @INPUTS@
-  let high = fixed[k * nfixed]
-  let low = fixed[k * nfixed + 1]
+
+@SEARCH_PLAN@
   let trial = 0
-  while trial < ntrial
-    if trial < nfixed
-      let x = fixed[k * nfixed + trial]
-    else
-      let x = (low + high) / 2
-    end
+  while stage < 5
+@SEARCH_OFFSET@
 
     * CLOCK PULSE
     let lead_start = leads[k] - @LEAD_FRACTION@ * ramp
@@ -68,7 +75,7 @@ while k < npoint
     if right > 0
       meas tran delay trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=lead_start targ v(@OUTPUT@) val=target cross=last td=lead_start
       meas tran settle trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=lead_start targ v(@OUTPUT@) val=level cross=last td=lead_start
-      if trial = 0
+      if is_reference > 0
         let reference = delay
       end
       if delay <= @DEGRADE@ * reference
@@ -81,27 +88,12 @@ while k < npoint
     echo RESULT point $&k trial $&trial
     print width final delay settle before pass
 
-    * BRACKET
-    if trial < nfixed
-      if pass > 0
-        if ends_on_pass[trial] > 0
-          let trial = ntrial
-        end
-      else
-        if ends_on_fail[trial] > 0
-          let trial = ntrial
-        end
-      end
-    else
-      if pass > 0
-        let high = x
-      else
-        let low = x
-      end
-    end
+@SEARCH_NEXT@
+    let stage = following
     destroy all
     let trial = trial + 1
   end
+  let found[k] = high
   let k = k + 1
 end
 quit

@@ -210,16 +210,24 @@ test bracket-3 {near end mirrors the far end} -body {
     set times [timeline {1e-11 1.5e-9} {5e-10 1.5e-9}]
     expr {[dict get $times near] == -[dict get $times far]}
 } -result 1
-test bracket-4 {every data edge in the bracket starts after the inputs settle} -body {
+test bracket-4 {data edges across each point's bracket start a window after the inputs settle, both kinds} -body {
     set clock {1e-11 1e-11 1.5e-9 1.5e-9}
     set data {1e-11 1.5e-9 1e-11 1.5e-9}
     set times [timeline $clock $data]
-    set settled [expr {[dict get $times phase] + [dict get $::dff init_ramp]}]
+    set settled [dict get $times base]
     set bad {}
-    foreach cross [dict get $times crosses] slew $data {
-        set start [expr {$cross - [dict get $times far] - 0.5 * $slew / 0.6}]
-        if {$start <= $settled} {
-            lappend bad $cross
+    foreach kind {setup hold} {
+        set k 0
+        foreach far [dict get $times fars] clock_slew $clock data_slew $data {
+            foreach offset [list $far [expr {$far / 3.0}] 0.0 [expr {-$far / 3.0}] [expr {-$far}]] {
+                lassign [::isotau::measure::trial_times $::dff $times $kind $k $clock_slew $data_slew $offset] cross
+                set data_cross [expr {$kind eq "setup" ? $cross - $offset : $cross + $offset}]
+                set start [expr {$data_cross - 0.5 * $data_slew / 0.6}]
+                if {$start <= $settled + [dict get $times window] || $cross - 0.5 * $clock_slew / 0.6 <= $settled} {
+                    lappend bad [list $kind $k $offset]
+                }
+            }
+            incr k
         }
     }
     return $bad
@@ -227,27 +235,22 @@ test bracket-4 {every data edge in the bracket starts after the inputs settle} -
 test bracket-5 {stop leaves the clock ramp and half the largest ramp} -body {
     set times [timeline {1e-11 1.5e-9} {5e-10 5e-10}]
     set found {}
-    foreach cross [dict get $times crosses] stop [dict get $times stops] clock {1e-11 1.5e-9} {
+    foreach k {0 1} clock {1e-11 1.5e-9} {
+        lassign [::isotau::measure::trial_times $::dff $times setup $k $clock 5e-10 1e-10] cross stop
         lappend found [format %.6g [expr {$stop - $cross - $clock / 0.6}]]
     }
     return $found
 } -result {1.25e-09 1.25e-09}
-
-# HALVINGS
-# The stop width is 1 ps: a bracket of exactly 2^n ps needs n halvings, a
-# hair more needs n + 1.
-test halvings-1 {bracket at the stop width needs none} -body {
-    ::isotau::measure::halvings 1e-12
-} -result 0
-test halvings-2 {just past 1024 ps takes 11} -body {
-    list [::isotau::measure::halvings 1.024e-9] [::isotau::measure::halvings 1.0241e-9]
-} -result {10 11}
-test halvings-3 {tt grid bracket} -body {
-    ::isotau::measure::halvings [expr {2 * (1.5e-9 + 1.5e-9) / 0.6}]
-} -result 14
-test halvings-4 {empty bracket fails} -body {
-    ::isotau::measure::halvings 0
-} -returnCodes error -match glob -result {*empty*}
+test bracket-6 {the first point keeps the full bracket, a later one its own ramps and the window} -body {
+    set times [timeline {1e-11 1e-11 1.5e-9} {1e-11 5e-10 1.5e-9}]
+    lmap far [dict get $times fars] {format %.6g $far}
+} -result {5.11728e-09 2.14926e-09 5.11728e-09}
+test bracket-7 {a trial near the clock edge waits only for the quiet gap} -body {
+    set times [timeline {1e-11 1.5e-9} {1e-11 1.5e-9}]
+    set short [lindex [::isotau::measure::trial_times $::dff $times setup 0 1e-11 1e-11 1e-10] 0]
+    set long [lindex [::isotau::measure::trial_times $::dff $times setup 0 1e-11 1e-11 [lindex [dict get $times fars] 0]] 0]
+    list [format %.4g [expr {$short - [dict get $times base]}]] [format %.4g [expr {$long - $short}]]
+} -result {1.367e-09 5.017e-09}
 
 # JUDGEMENT
 # Output must end within 5% of its rail and push out by at most 10%.
@@ -299,91 +302,92 @@ test records-8 {point past the count fails} -body {
     ::isotau::measure::point_trials [list [record 0 0 $::good] [record 1 0 $::good]] 1 run
 } -returnCodes error -match glob -result {*point 1 of 1*}
 
-# BISECTION REPLAY
+# SEARCH REPLAY
 # Trials as the deck makes them for a cell whose boundary is at BOUNDARY:
 # below it the wrong value is stored, above it the delay grows toward the
-# boundary and passes once within 10%.
-proc deck_trials {boundary far near halvings {reference 3e-10}} {
-    set trials {}
-    set low $near
-    set high $far
-    set offsets [list $far $near]
-    for {set n 0} {$n < 2 + $halvings} {incr n} {
-        if {$n < 2} {
-            set x [lindex $offsets $n]
-        } else {
-            set x [expr {($low + $high) / 2.0}]
-        }
-        if {$x < $boundary} {
-            set trial [dict create offset $x final 0.001 delay -1 settle -1 before 0.002 pass 0]
-        } else {
-            set delay [expr {$reference * (1.0 + 1e-11 / ($x - $boundary + 1e-11) * 0.2)}]
-            if {$n == 0} {
-                set delay $reference
-            }
-            set pass [expr {$delay <= 1.1 * $reference}]
-            set trial [dict create offset $x final 1.799 delay $delay settle [expr {$delay + 5e-11}] \
-                before 0.002 pass $pass]
-        }
-        lappend trials $trial
-        if {$n >= 2} {
-            if {[dict get $trial pass]} {
-                set high $x
-            } else {
-                set low $x
-            }
-        }
-    }
-    return $trials
+# boundary and passes once within 10%. PLAN is a search plan.
+proc cell_trials {boundary plan {reference 3e-10}} {
+    set ::cell_boundary $boundary
+    set ::cell_reference $reference
+    set ::cell_trials {}
+    catch {::isotau::measure::search_point $plan {} cell_judge}
+    return $::cell_trials
 }
+proc cell_judge {x is_reference} {
+    if {$x < $::cell_boundary} {
+        set trial [dict create offset $x final 0.001 delay -1 settle -1 before 0.002 pass 0]
+    } else {
+        set delay [expr {$::cell_reference * (1.0 + 1e-11 / ($x - $::cell_boundary + 1e-11) * 0.2)}]
+        if {$is_reference} {
+            set delay $::cell_reference
+        }
+        set pass [expr {$delay <= 1.1 * $::cell_reference}]
+        set trial [dict create offset $x final 1.799 delay $delay settle [expr {$delay + 5e-11}] \
+            before 0.002 pass $pass]
+    }
+    lappend ::cell_trials $trial
+    dict get $trial pass
+}
+proc replay_point {trials plan where} {
+    set passed [::isotau::measure::verdicts $::dff $trials 1 $where]
+    ::isotau::measure::search_replay $plan {} $trials $passed $where
+}
+set full_plan [::isotau::measure::plan 1e-9 -1e-9 full 1 near_first 1]
+set pulse_plan [::isotau::measure::plan 1e-9 2e-10 full 1 near_first 1 near_ok 1]
 test replay-1 {least passing offset within the stop width of the push-out limit} -body {
-    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
-    set result [::isotau::measure::replay $::dff $trials 1 11 0 point]
+    set result [replay_point [cell_trials 1.2345e-10 $full_plan] $full_plan point]
     set limit [expr {1.2345e-10 + 1e-11}]
     list [expr {[dict get $result value] >= $limit}] \
         [expr {[dict get $result value] - [dict get $result low] <= 1e-12}] \
         [dict get $result transients] [dict get $result near_passed]
 } -result {1 1 13 0}
 test replay-2 {negative boundary} -body {
-    set trials [deck_trials -3.3e-11 1e-9 -1e-9 11]
-    set result [::isotau::measure::replay $::dff $trials 1 11 0 point]
+    set result [replay_point [cell_trials -3.3e-11 $full_plan] $full_plan point]
     expr {[dict get $result value] > -2.3e-11 && [dict get $result value] < -2.1e-11}
 } -result 1
 test replay-3 {failing reference names the point} -body {
-    set trials [deck_trials 2e-9 1e-9 -1e-9 0]
-    ::isotau::measure::replay $::dff [lrange $trials 0 0] 1 11 0 {run point 4 (clock slew 1.5 ns, data slew 0.01 ns)}
+    replay_point [cell_trials 2e-9 $full_plan] $full_plan {run point 4 (clock slew 1.5 ns, data slew 0.01 ns)}
 } -returnCodes error -match glob -result {run point 4 (clock slew 1.5 ns, data slew 0.01 ns): the reference run ends at *}
 test replay-4 {near end passing fails a constraint} -body {
-    set trials [lrange [deck_trials -2e-9 1e-9 -1e-9 0] 0 1]
-    ::isotau::measure::replay $::dff $trials 1 11 0 {point 2}
+    replay_point [cell_trials -2e-9 $full_plan] $full_plan {point 2}
 } -returnCodes error -match glob -result {point 2: the near end of the bracket (-1e-9 s) passes as well*}
 test replay-5 {near end passing is the answer for a pulse} -body {
-    set trials [lrange [deck_trials 0 1e-9 2e-10 0] 0 1]
-    pick [::isotau::measure::replay $::dff $trials 1 11 1 point] {value near_passed transients}
+    pick [replay_point [cell_trials 0 $pulse_plan] $pulse_plan point] {value near_passed transients}
 } -result {2e-10 1 2}
-test replay-6 {offset off the middle fails} -body {
-    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
+test replay-6 {offset off the plan fails} -body {
+    set trials [cell_trials 1.2345e-10 $full_plan]
     lset trials 5 [dict replace [lindex $trials 5] offset 1e-10]
-    ::isotau::measure::replay $::dff $trials 1 11 0 point
-} -returnCodes error -match glob -result {point trial 5: offset 1e-10 s is not the middle*}
+    replay_point $trials $full_plan point
+} -returnCodes error -match glob -result {point: trial 5 ran at 1e-10 s where the search gives *}
 test replay-7 {deck verdict that disagrees fails} -body {
-    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
-    lset trials 3 [dict replace [lindex $trials 3] pass 0]
-    ::isotau::measure::replay $::dff $trials 1 11 0 point
-} -returnCodes error -match glob -result {point trial 3: the deck judged 0 and the replay judges 1}
-test replay-8 {missing halving fails} -body {
-    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 10]
-    ::isotau::measure::replay $::dff $trials 1 11 0 point
-} -returnCodes error -match glob -result {point: 10 halvings where 11 were due}
+    set trials [cell_trials 1.2345e-10 $full_plan]
+    lset trials 3 [dict replace [lindex $trials 3] pass [expr {1 - [dict get [lindex $trials 3] pass]}]]
+    replay_point $trials $full_plan point
+} -returnCodes error -match glob -result {point trial 3: the deck judged * and the replay judges *}
+test replay-8 {missing trial fails} -body {
+    set trials [cell_trials 1.2345e-10 $full_plan]
+    replay_point [lrange $trials 0 end-1] $full_plan point
+} -returnCodes error -match glob -result {point: the run stopped after 12 trials, before the search ended}
 test replay-10 {output off its old level before the edge fails} -body {
-    set trials [deck_trials 1.2345e-10 1e-9 -1e-9 11]
+    set trials [cell_trials 1.2345e-10 $full_plan]
     lset trials 7 [dict replace [lindex $trials 7] before 0.2]
-    ::isotau::measure::replay $::dff $trials 1 11 0 point
+    replay_point $trials $full_plan point
 } -returnCodes error -match glob -result {point trial 7: the output is at 0.2 V before the edge, not at its old level}
 test replay-9 {reference alone fails} -body {
-    set trials [deck_trials 0 1e-9 -1e-9 0]
-    ::isotau::measure::replay $::dff [lrange $trials 0 0] 1 11 0 point
-} -returnCodes error -match glob -result {point: the run stopped after the reference}
+    set trials [cell_trials 1.2345e-10 $full_plan]
+    replay_point [lrange $trials 0 0] $full_plan point
+} -returnCodes error -match glob -result {point: the run stopped after 1 trials, before the search ended}
+test replay-11 {a point without its own reference is judged against its row's} -body {
+    set plan [::isotau::measure::plan 1e-9 -1e-9 reference 0 left 0 half 16e-12]
+    set ::cell_boundary 1e-10
+    set ::cell_reference 3e-10
+    set ::cell_trials {}
+    ::isotau::measure::search_point $plan {1.3e-10} cell_judge
+    set trials $::cell_trials
+    set passed [::isotau::measure::verdicts $::dff $trials 1 point {} 3e-10]
+    set result [::isotau::measure::search_replay $plan {1.3e-10} $trials $passed point]
+    list [format %.4g [dict get $result value]] [dict get $result transients]
+} -result {1.1e-10 9}
 
 # SETTLING
 # Room of 1 ns after the clock edge: a reference of 300 ps that settles at
@@ -471,11 +475,11 @@ test pulse-6 {narrowest full swing pulse is one ramp at 50% thresholds} -body {
 proc deck_text {arc direction} {
     ::isotau::measure::constraint_deck $::dff $arc $direction {1e-11 1.5e-9} {5e-10 5e-10} \
         {1.2345678901234567e-9 -1.2345678901234567e-9 1.2345678901234567e-9 -1.2345678901234567e-9} \
-        {{0 1} {1 0}} 12
+        {{0 1} {1 0}} 1
 }
 test deck-latch-1 {latch setup deck: delay from the data edge, the new level kept from its arrival} -body {
     set text [::isotau::measure::constraint_deck $latch $latch_setup rise {1e-11 1.5e-9} {5e-10 5e-10} \
-        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 12]
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 1]
     list [regexp -line {^      meas tran delay trig v\(d\) val=0.9\d* rise=1 td=data_start targ v\(q\) val=0.9\d* cross=last td=data_start$} $text] \
         [regexp -line {^      meas tran reach when v\(q\)=1.71 rise=1 td=data_start$} $text] \
         [regexp -line {^      meas tran kept min v\(q\) from=reach to=stop$} $text] \
@@ -485,14 +489,14 @@ test deck-latch-1 {latch setup deck: delay from the data edge, the new level kep
 } -result {1 1 1 1 1 0}
 test deck-latch-2 {latch hold deck: a falling captured level is kept as a maximum, with no push-out} -body {
     set text [::isotau::measure::constraint_deck $latch $latch_hold rise {1e-11 1.5e-9} {5e-10 5e-10} \
-        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 12]
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 1]
     list [regexp -line {^      meas tran kept max v\(q\) from=keep_from to=stop$} $text] \
         [regexp -line {^      let departure = -1 \* \(0 - kept\)$} $text] \
-        [regexp {meas tran delay} $text] [regexp -line {^let data_cross = crosses\[k\] \+ x$} [string map {"    " ""} $text]]
+        [regexp {meas tran delay} $text] [regexp -line {^let data_cross = cross \+ x$} [string map {"    " ""} $text]]
 } -result {1 1 0 1}
 test deck-latch-3 {the flip-flop deck keeps its own judgement} -body {
     set text [::isotau::measure::constraint_deck $dff $setup rise {1e-11 1.5e-9} {5e-10 5e-10} \
-        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 12]
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 1]
     list [regexp {departure} $text] [regexp -line {^      meas tran delay trig v\(clk\) val=0.9\d* rise=1 td=clock_start} $text]
 } -result {0 1}
 
@@ -503,19 +507,19 @@ test deck-2 {only the stop time is text} -body {
     regexp -all {\$&} [deck_text $setup rise]
 } -result 3
 test deck-3 {setup data edge precedes the clock, hold follows it} -body {
-    list [regexp {data_cross = crosses\[k\] - x} [deck_text $setup rise]] \
-        [regexp {data_cross = crosses\[k\] \+ x} [deck_text $hold rise]]
+    list [regexp {data_cross = cross - x} [deck_text $setup rise]] \
+        [regexp {data_cross = cross \+ x} [deck_text $hold rise]]
 } -result {1 1}
 test deck-4 {falling data ramps from 1.8 V to 0} -body {
     set text [deck_text $setup fall]
     list [regexp -line {^    let data\[7\] = 1.8$} $text] [regexp -line {^    let data\[9\] = 0$} $text]
 } -result {1 1}
 test deck-5 {fixed offsets that do not fill the points fail} -body {
-    ::isotau::measure::constraint_deck $::dff $setup rise {1e-11 1.5e-9} {5e-10 5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 12
+    ::isotau::measure::constraint_deck $::dff $setup rise {1e-11 1.5e-9} {5e-10 5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 1
 } -returnCodes error -match glob -result {*do not fill 2 points*}
 test deck-6 {lone point is written twice so ngspice can index it} -body {
     regexp -line {^let clock_slews = vector\(2\)$} [::isotau::measure::constraint_deck $::dff $setup rise \
-        {1e-11} {5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 12]
+        {1e-11} {5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 1]
 } -result 1
 
 cleanupTests

@@ -23,9 +23,10 @@ test midpoints-1 {every interval gains its arithmetic midpoint} -body {
 } -result {0.01 0.255 0.5 1.0 1.5}
 
 # REFINEMENT
-# Dense 5 x 5 tables: rows and columns 0, 2, 4 are shipped points. A value of
-# 100 everywhere interpolates exactly; one midpoint moved just past or just
-# inside the 2.5% margin decides whether its interval is kept.
+# Dense 5 x 5 tables on the shipped axes {0 2 4}: rows and columns 0, 2, 4 are
+# shipped points. A value of 100 everywhere interpolates exactly; one
+# midpoint moved just past or just inside the 2.5% margin decides whether its
+# interval is kept. Every point is given as measured.
 proc flat {value} {
     set table {}
     for {set i 0} {$i < 5} {incr i} {
@@ -41,38 +42,59 @@ proc moved {table i j value} {
     lset table $i $j $value
     return $table
 }
+proc measured {table} {
+    set points {}
+    set i 0
+    foreach row $table {
+        set j 0
+        foreach value $row {
+            dict set points [list $i $j] $value
+            incr j
+        }
+        incr i
+    }
+    return $points
+}
+proc refined {args} {
+    set tables {}
+    set number 0
+    foreach table $args {
+        dict set tables table[incr number] [measured $table]
+    }
+    ::isotau::measure::refine {0 2 4} {0 2 4} $tables
+}
 
 test refine-1 {flat table keeps the shipped grid} -body {
-    ::isotau::measure::refine [list [flat 100.0]]
+    refined [flat 100.0]
 } -result {{0 2 4} {0 2 4}}
 test refine-2 {index_1 midpoint just past 2.5% is added} -body {
-    ::isotau::measure::refine [list [moved [flat 100.0] 3 0 102.6]]
+    refined [moved [flat 100.0] 3 0 102.6]
 } -result {{0 2 3 4} {0 2 4}}
 test refine-3 {index_1 midpoint just inside 2.5% is not added} -body {
-    ::isotau::measure::refine [list [moved [flat 100.0] 3 0 102.4]]
+    refined [moved [flat 100.0] 3 0 102.4]
 } -result {{0 2 4} {0 2 4}}
 test refine-4 {index_2 midpoint just past 2.5% is added} -body {
-    ::isotau::measure::refine [list [moved [flat 100.0] 4 1 97.4]]
+    refined [moved [flat 100.0] 4 1 97.4]
 } -result {{0 2 4} {0 1 2 4}}
 test refine-5 {centre miss adds both axes} -body {
-    ::isotau::measure::refine [list [moved [flat 100.0] 1 3 103.0]]
+    refined [moved [flat 100.0] 1 3 103.0]
 } -result {{0 1 2 4} {0 2 3 4}}
 test refine-6 {absolute floor of 1 ps holds for small values} -body {
     # 0.0009 ns off on a 0.01 ns value is 9%, yet under the 0.001 ns floor
-    ::isotau::measure::refine [list [moved [flat 0.01] 1 0 0.0109]]
+    refined [moved [flat 0.01] 1 0 0.0109]
 } -result {{0 2 4} {0 2 4}}
 test refine-7 {a miss in the second table counts as well} -body {
-    ::isotau::measure::refine [list [flat 100.0] [moved [flat 100.0] 1 2 103.0]]
+    refined [flat 100.0] [moved [flat 100.0] 1 2 103.0]
 } -result {{0 1 2 4} {0 2 4}}
 test refine-8 {a miss in the first table, the second flat} -body {
-    ::isotau::measure::refine [list [moved [flat 100.0] 1 2 103.0] [flat 100.0]]
+    refined [moved [flat 100.0] 1 2 103.0] [flat 100.0]
 } -result {{0 1 2 4} {0 2 4}}
-test refine-9 {even dense size fails} -body {
-    ::isotau::measure::refine [list {{1 2} {3 4}}]
-} -returnCodes error -match glob -result {*not a shipped grid*}
-test refine-10 {ragged row fails} -body {
-    ::isotau::measure::refine [list {{1 2 3} {1 2} {1 2 3}}]
-} -returnCodes error -match glob -result {*ragged*}
+test refine-9 {shipped axis of one value fails} -body {
+    ::isotau::measure::refine {2} {0 2 4} [dict create delay {{0 0} 1.0}]
+} -returnCodes error -result {index_1 has 1 shipped values, fewer than 2}
+test refine-10 {point off the dense grid fails} -body {
+    ::isotau::measure::refine {0 2 4} {0 2 4} [dict create delay [dict set [measured [flat 100.0]] {5 0} 100.0]]
+} -returnCodes error -result {delay: point '5 0' is not on the 5 x 5 dense grid}
 test refine-11 {linear in both axes with unequal corners needs no point} -body {
     set table {}
     foreach x {0 1 2 3 4} {
@@ -82,11 +104,13 @@ test refine-11 {linear in both axes with unequal corners needs no point} -body {
         }
         lappend table $row
     }
-    ::isotau::measure::refine [list $table]
+    refined $table
 } -result {{0 2 4} {0 2 4}}
-test pick-1 {sub-table on kept rows and columns} -body {
-    ::isotau::measure::pick {{1 2 3} {4 5 6} {7 8 9}} {0 2} {1 2}
-} -result {{2 3} {8 9}}
+test written-1 {written tables hold the kept rows and columns} -body {
+    set table [moved [flat 100.0] 1 2 103.0]
+    set written [::isotau::measure::written {0 2 4} {0 2 4} [dict create delay [measured $table]]]
+    list [dict get $written index_1] [dict get $written index_2] [dict get $written delay]
+} -result {{0 1.0 2 4} {0 2 4} {{100.0 100.0 100.0} {100.0 103.0 100.0} {100.0 100.0 100.0} {100.0 100.0 100.0}}}
 
 # WINDOWS
 test windows-1 {window is linear in load between the probes} -body {

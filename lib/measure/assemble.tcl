@@ -29,14 +29,30 @@ proc ::isotau::measure::result_of {root corner cell analysis} {
     read_result [file join $root build runs $corner $cell $analysis result.tcl]
 }
 
-# Delay and transition tables of one edge, on the refined grid.
+# Delay and transition tables of one edge. refine decides the grid again
+# from the measured points, and the tables stored beside them must agree,
+# because the metastability runs read those.
 proc ::isotau::measure::edge_tables {result} {
-    lassign [refine [list [dict get $result delay] [dict get $result transition]]] rows columns
-    set index_1 [pick_index [dict get $result index_1] $rows]
-    set index_2 [pick_index [dict get $result index_2] $columns]
+    foreach key {shipped_1 shipped_2 points index_1 index_2 delay transition} {
+        if {![dict exists $result $key]} {
+            error "delay result has no $key"
+        }
+    }
+    set points [dict get $result points]
+    if {[lsort [dict keys $points]] ne {delay transition}} {
+        error "delay result holds points of [lsort [dict keys $points]], not of delay and transition"
+    }
+    set written [written [dict get $result shipped_1] [dict get $result shipped_2] $points]
+    foreach key {index_1 index_2 delay transition} {
+        if {[dict get $written $key] ne [dict get $result $key]} {
+            error "delay result: stored $key differs from the written grid of its points"
+        }
+    }
+    set index_1 [dict get $written index_1]
+    set index_2 [dict get $written index_2]
     list \
-        [dict create index_1 $index_1 index_2 $index_2 values [pick [dict get $result delay] $rows $columns]] \
-        [dict create index_1 $index_1 index_2 $index_2 values [pick [dict get $result transition] $rows $columns]]
+        [dict create index_1 $index_1 index_2 $index_2 values [dict get $written delay]] \
+        [dict create index_1 $index_1 index_2 $index_2 values [dict get $written transition]]
 }
 
 proc ::isotau::measure::simulator {} {

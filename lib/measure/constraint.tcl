@@ -299,13 +299,18 @@ proc ::isotau::measure::latch_passes {ctx kind expected final departure delay re
 }
 
 # TIMELINE
-# Every point shares the initialising cycle. The bracket is the full ramps of
-# the largest clock and data slews, padded, on either side of the clock edge.
-# The clock edge of each point sits late enough that the data edge at either
-# end starts after the inputs have moved to their levels for the edge. The
-# window (half the largest ramp) gives the initialising edge and the measured
-# edge time to settle. The deck reports how both settled, so a short window
-# is an error and never a wrong value.
+# Every point shares the initialising cycle. The first point's bracket is the
+# full ramps of the largest clock and data slews, padded, on either side of
+# the clock edge. A later point's bracket holds its own two ramps and the
+# window, no more than the first point's. Each trial starts its data edge a
+# window after the inputs reach their levels, so a latch that has just
+# opened has settled before data to output is measured. Its clock edge comes
+# after that data edge and after the point's quiet gap (its own ramps and the
+# window), so the data and side inputs settle at their first levels before
+# the edge, and the run ends a clock ramp and a window after it. The
+# window (half the largest ramp) gives the initialising edge and the
+# measured edge time to settle. The deck reports how both settled, so a
+# short window is an error and never a wrong value.
 proc ::isotau::measure::constraint_timeline {ctx clock_slews data_slews} {
     variable bracket_pad
     set span [dict get $ctx span]
@@ -317,29 +322,26 @@ proc ::isotau::measure::constraint_timeline {ctx clock_slews data_slews} {
     set start $init_ramp
     set return [expr {$start + $init_ramp + $window}]
     set phase [expr {$return + $init_ramp}]
-    set crosses {}
-    set stops {}
+    set fars {}
+    set gaps {}
     foreach clock $clock_slews data $data_slews {
-        set cross [expr {$phase + $init_ramp + $far + $data / $span}]
-        lappend crosses $cross
-        lappend stops [expr {$cross + $clock / $span + $window}]
+        set own [expr {min($far, ($clock / $span + $data / $span + $window) * $bracket_pad)}]
+        lappend gaps $own
+        lappend fars [expr {[llength $fars] == 0 ? $far : $own}]
     }
-    dict create far $far near [expr {-$far}] window $window start $start \
-        return $return phase $phase crosses $crosses stops $stops
+    dict create far $far near [expr {-$far}] fars $fars gaps $gaps window $window start $start \
+        return $return phase $phase base [expr {$phase + $init_ramp}]
 }
 
-# Halvings that bring WIDTH down to the stop width.
-proc ::isotau::measure::halvings {width} {
-    variable stop_width
-    if {!($width > 0)} {
-        error "bisection bracket of width $width s is empty"
-    }
-    set count 0
-    while {$width > $stop_width} {
-        set width [expr {$width / 2.0}]
-        incr count
-    }
-    return $count
+# Clock crossing and stop time of one trial at OFFSET of point K, as the deck
+# places them.
+proc ::isotau::measure::trial_times {ctx times kind k clock_slew data_slew offset} {
+    set span [dict get $ctx span]
+    set clock_ramp [expr {$clock_slew / $span}]
+    set lead [expr {$kind eq "setup" ? $offset : -$offset}]
+    set cross [expr {[dict get $times base] + max([dict get $times window] + $lead + $data_slew / $span,
+        [lindex [dict get $times gaps] $k] + $clock_ramp)}]
+    list $cross [expr {$cross + $clock_ramp + [dict get $times window]}]
 }
 
 # Clock levels {idle active} for an active EDGE.
@@ -381,16 +383,30 @@ proc ::isotau::measure::end_vectors {ends} {
 }
 
 # DECK
-# FIXED holds the fixed offsets of every point in turn, as many a point as
-# ENDS has entries. ENDS holds {on_pass on_fail} for each fixed trial, where
-# 1 ends the point after that trial.
-proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slews fixed ends halvings} {
+# With FIXED empty the deck searches a table of NCOL columns, points in rows
+# of one clock slew. Otherwise FIXED holds the fixed offsets of every point in
+# turn, as many a point as ENDS has entries, and ENDS holds {on_pass on_fail}
+# for each fixed trial, where 1 ends the point after that trial.
+proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slews fixed ends ncol} {
+    variable seed_doublings
     set number ::isotau::deck::number
     set levels [constraint_levels $ctx $arc $direction]
     set times [constraint_timeline $ctx $clock_slews $data_slews]
     set edge [dict get $levels edge]
-    if {[llength $fixed] != [llength $ends] * [llength $clock_slews]} {
-        error "[llength $fixed] fixed offsets do not fill [llength $clock_slews] points of [llength $ends]"
+    set npoint [llength $clock_slews]
+    if {[llength $fixed] > 0 && [llength $fixed] != [llength $ends] * $npoint} {
+        error "[llength $fixed] fixed offsets do not fill $npoint points of [llength $ends]"
+    }
+    if {$npoint % $ncol != 0} {
+        error "$npoint points do not fill rows of $ncol"
+    }
+    set plans [table_plans $ncol [dict get $times fars] [expr {[latch_kind $levels] eq "setup"}]]
+    if {[llength $fixed] == 0} {
+        set fixed 0
+        set ends {{0 0}}
+        set nfixed 0
+    } else {
+        set nfixed [llength $ends]
     }
 
     lassign [clock_levels $ctx $edge] idle active
@@ -402,6 +418,7 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     } else {
         set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment constraint_ff]] $template]
     }
+    set template [search_fragments $template]
     dict set values ARC "[arc_label $arc] $direction"
     dict set values LOADS [output_loads $ctx]
     dict set values RELTOL [dict get $ctx reltol]
@@ -409,13 +426,14 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     dict set values VECTORS [join [list \
         [indexed_vector clock_slews $clock_slews] \
         [indexed_vector data_slews $data_slews] \
-        [indexed_vector crosses [dict get $times crosses]] \
-        [indexed_vector stops [dict get $times stops]] \
+        [indexed_vector gaps [dict get $times gaps]] \
+        [plan_vectors $plans] \
         [indexed_vector fixed $fixed] \
         [end_vectors $ends]] \n]
-    dict set values NPOINT [llength $clock_slews]
-    dict set values NFIXED [llength $ends]
-    dict set values HALVINGS $halvings
+    dict set values NPOINT $npoint
+    dict set values NFIXED $nfixed
+    dict set values MAX_DOUBLINGS $seed_doublings
+    dict set values STOP_WIDTH [$number [stop_limit]]
     dict set values SLEW_SPAN [$number [dict get $ctx span]]
     dict set values CLOCK_FRACTION [$number [crossing_fraction $ctx $edge]]
     dict set values CLOCK_IDLE [$number $idle]
@@ -423,6 +441,9 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     dict set values T_INIT [$number [dict get $times start]]
     dict set values T_RETURN [$number [dict get $times return]]
     dict set values DATA_SIGN [expr {[dict get $levels kind] eq "setup" ? "-" : "+"}]
+    dict set values LEAD_SIGN [expr {[dict get $levels kind] eq "setup" ? "" : "-1 * "}]
+    dict set values T_BASE [$number [dict get $times base]]
+    dict set values WINDOW [$number [dict get $times window]]
     dict set values FINAL_LEVEL [$number [final_level $ctx [dict get $levels expected]]]
     if {![dict exists $levels latch]} {
         dict set values DEGRADE [$number [degrade_factor]]
@@ -449,7 +470,7 @@ proc ::isotau::measure::latch_judgement {ctx levels} {
         set push [list \
             "      meas tran delay $trigger targ v($output) val=[$number [dict get $ctx v_out_$direction]] cross=last td=data_start" \
             "      meas tran settle $trigger targ v($output) val=$final cross=last td=data_start" \
-            "      if trial = 0" \
+            "      if is_reference > 0" \
             "        let reference = delay" \
             "      end" \
             "      if delay > [$number [degrade_factor]] * reference" \
@@ -553,18 +574,22 @@ proc ::isotau::measure::point_trials {results npoint folder {names {offset final
     return $points
 }
 
-# Judges every trial of a point against its first (the reference) and
-# returns the verdicts. The deck's own verdict must agree, and the output
+# Judges every trial of a point against its first (the reference), or against
+# REFERENCE when given, and returns the verdicts. The deck's own verdict must
+# agree, and the output
 # must sit at its old level just before the measured edge in every trial.
 # LATCH names a latch's constraint kind; its hold trials start at the
 # captured level instead, because their output makes no edge.
-proc ::isotau::measure::verdicts {ctx trials expected where {latch ""}} {
+proc ::isotau::measure::verdicts {ctx trials expected where {latch ""} {reference ""}} {
     if {[llength $trials] == 0} {
         error "$where: no trials"
     }
     set old_level [final_level $ctx [expr {!$expected}]]
     set kept_level [final_level $ctx $expected]
-    set reference [dict get [lindex $trials 0] delay]
+    set own [expr {$reference eq ""}]
+    if {$own} {
+        set reference [dict get [lindex $trials 0] delay]
+    }
     set found {}
     set index 0
     foreach trial $trials {
@@ -589,7 +614,7 @@ proc ::isotau::measure::verdicts {ctx trials expected where {latch ""}} {
         lappend found $verdict
         incr index
     }
-    if {![lindex $found 0]} {
+    if {$own && ![lindex $found 0]} {
         set text "ends at [dict get [lindex $trials 0] final] V, not at the new level"
         if {$latch ne "" && [dict get [lindex $trials 0] departure] >= 0} {
             set text "leaves the level it keeps by [dict get [lindex $trials 0] departure] V"
@@ -597,51 +622,6 @@ proc ::isotau::measure::verdicts {ctx trials expected where {latch ""}} {
         error "$where: the reference run $text"
     }
     return $found
-}
-
-# BISECTION
-# Replays the bisection of one point: trial 0 is the far end (the reference,
-# must pass), trial 1 the near end (must fail unless NEAR_MAY_PASS), then
-# HALVINGS midpoints. Returns {value low reference near_passed transients}
-# in seconds, value being the least passing offset.
-proc ::isotau::measure::replay {ctx trials expected halvings near_may_pass where {latch ""}} {
-    set passed [verdicts $ctx $trials $expected $where $latch]
-    set reference [dict get [lindex $trials 0] delay]
-    if {[llength $trials] < 2} {
-        error "$where: the run stopped after the reference"
-    }
-    set far [dict get [lindex $trials 0] offset]
-    set near [dict get [lindex $trials 1] offset]
-    if {[lindex $passed 1]} {
-        if {!$near_may_pass} {
-            error "$where: the near end of the bracket ($near s) passes as well, so the bracket holds no boundary"
-        }
-        if {[llength $trials] != 2} {
-            error "$where: trials went on after the near end passed"
-        }
-        return [dict create value $near low {} reference $reference near_passed 1 transients 2]
-    }
-    if {[llength $trials] != 2 + $halvings} {
-        error "$where: [expr {[llength $trials] - 2}] halvings where $halvings were due"
-    }
-    set low $near
-    set high $far
-    set tolerance [expr {1e-9 * abs($far - $near)}]
-    set index 2
-    foreach trial [lrange $trials 2 end] verdict [lrange $passed 2 end] {
-        set middle [expr {($low + $high) / 2.0}]
-        set offset [dict get $trial offset]
-        if {abs($offset - $middle) > $tolerance} {
-            error "$where trial $index: offset $offset s is not the middle $middle s of the bracket"
-        }
-        if {$verdict} {
-            set high $offset
-        } else {
-            set low $offset
-        }
-        incr index
-    }
-    dict create value $high low $low reference $reference near_passed 0 transients [llength $trials]
 }
 
 # A trial pushed out to the limit settles about as much later as its delay
@@ -659,8 +639,8 @@ proc ::isotau::measure::point_label {folder index clock_slew data_slew} {
     format "%s point %d (clock slew %.6g ns, data slew %.6g ns)" $folder $index $clock_slew $data_slew
 }
 
-proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slews fixed ends halvings folder} {
-    set text [constraint_deck $ctx $arc $direction $clock_slews $data_slews $fixed $ends $halvings]
+proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slews fixed ends ncol folder} {
+    set text [constraint_deck $ctx $arc $direction $clock_slews $data_slews $fixed $ends $ncol]
     set keys {}
     for {set k 0} {$k < [llength $clock_slews]} {incr k} {
         lappend keys "point $k trial 0"
@@ -692,13 +672,17 @@ proc ::isotau::measure::settle_room {latch offset clock_ramp window} {
 
 # TABLE OF ONE ARC AND DATA DIRECTION
 # index_1 is the clock slew, index_2 the data slew, both in library units.
-# One deck bisects every point. Values and references come back in library
-# units, a row for each clock slew.
+# One deck searches every point, in rows of one clock slew. Values and
+# references come back in library units, a row for each clock slew, with the
+# transients of each point.
 proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 folder} {
     set time [dict get $ctx time]
     set span [dict get $ctx span]
     dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
     set levels [constraint_levels $ctx $arc $direction]
+    set latch [latch_kind $levels]
+    set expected [dict get $levels expected]
+    set ncol [llength $index_2]
 
     set clock_slews {}
     set data_slews {}
@@ -709,41 +693,60 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
         }
     }
     set times [constraint_timeline $ctx $clock_slews $data_slews]
-    set far [dict get $times far]
-    set near [dict get $times near]
-    set count [halvings [expr {$far - $near}]]
-    set fixed {}
-    foreach clock $clock_slews {
-        lappend fixed $far $near
+    set points [constraint_runs $ctx $arc $direction $clock_slews $data_slews {} {} $ncol $folder]
+
+    # REPLAY, POINT BY POINT
+    set plans [table_plans $ncol [dict get $times fars] [expr {$latch eq "setup"}]]
+    set found {}
+    set searches {}
+    set reference ""
+    foreach plan $plans trials $points clock $clock_slews data $data_slews {
+        set k [llength $found]
+        set where [point_label $folder $k [expr {$clock / $time}] [expr {$data / $time}]]
+        if {[dict get $plan reference]} {
+            set passed [verdicts $ctx $trials $expected $where $latch]
+            set reference [dict get [lindex $trials 0] delay]
+        } else {
+            set passed [verdicts $ctx $trials $expected $where $latch $reference]
+        }
+        set search [search_replay $plan $found $trials $passed $where]
+        if {[dict get $plan reference] && $latch ne "hold"} {
+            check_settle [lindex $trials 0] [settle_room $latch [dict get $search value] \
+                [expr {$clock / $span}] [dict get $times window]] $where
+        }
+        if {[dict get $search fallback]} {
+            puts "$where: the predicted bracket did not straddle after [dict get $search doublings] doublings, so the full bracket was bisected"
+        }
+        dict set search reference $reference
+        lappend found [dict get $search value]
+        lappend searches $search
     }
-    set points [constraint_runs $ctx $arc $direction $clock_slews $data_slews $fixed {{0 1} {1 0}} $count $folder]
 
     # BACK TO LIBRARY UNITS, ROW PER CLOCK SLEW
     set rows {}
     set references {}
-    set transients 0
+    set counts {}
+    set fallbacks {}
     set k 0
     foreach clock $index_1 {
         set row {}
         set reference_row {}
         foreach data $index_2 {
-            set where [point_label $folder $k $clock $data]
-            set latch [latch_kind $levels]
-            set point [replay $ctx [lindex $points $k] [dict get $levels expected] $count 0 $where $latch]
-            if {$latch ne "hold"} {
-                check_settle [lindex $points $k 0] [settle_room $latch [dict get $point value] \
-                    [expr {[lindex $clock_slews $k] / $span}] [dict get $times window]] $where
+            set search [lindex $searches $k]
+            lappend row [expr {[dict get $search value] / $time}]
+            lappend reference_row [expr {[dict get $search reference] / $time}]
+            lappend counts [dict get $search transients]
+            if {[dict get $search fallback]} {
+                lappend fallbacks $k
             }
-            lappend row [expr {[dict get $point value] / $time}]
-            lappend reference_row [expr {[dict get $point reference] / $time}]
-            incr transients [dict get $point transients]
             incr k
         }
         lappend rows $row
         lappend references $reference_row
     }
     dict create index_1 $index_1 index_2 $index_2 values $rows reference $references \
-        bracket [list [expr {$near / $time}] [expr {$far / $time}]] halvings $count transients $transients
+        bracket [list [expr {[dict get $times near] / $time}] [expr {[dict get $times far] / $time}]] \
+        transients [tcl::mathop::+ {*}$counts] point_transients $counts fallbacks $fallbacks
 }
 
 # CHECK OF A WRITTEN VALUE
@@ -774,7 +777,7 @@ proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew
         error "written constraint $written lies outside the bracket [expr {$near / $time}] to [expr {$far / $time}]"
     }
     set trials [lindex [constraint_runs $ctx $arc $direction $clock_slews $data_slews \
-        [list $far $outer $inner] {{0 1} {0 0} {0 0}} 0 $folder] 0]
+        [list $far $outer $inner] {{0 1} {0 0} {0 0}} 1 $folder] 0]
     set where [point_label $folder 0 $clock_slew $data_slew]
     set latch [latch_kind $levels]
     set room [settle_room $latch $value [expr {[lindex $clock_slews 0] / $span}] [dict get $times window]]

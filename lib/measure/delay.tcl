@@ -1,6 +1,3 @@
-# Clock-to-output delay and transition tables, one deck for each arc and
-# output edge. A two-point probe at the largest slew sizes the time windows.
-
 namespace eval ::isotau::measure {}
 
 proc ::isotau::measure::opposite {edge} {
@@ -67,8 +64,7 @@ proc ::isotau::measure::delay_deck {ctx arc edge slews loads windows} {
     set output [dict get $arc pin]
     set related_edge [dict get $arc edges $edge related]
     set span [dict get $ctx span]
-    set slew_max [max_of $slews]
-    set times [timeline $ctx $slews $windows [expr {$slew_max / $span / 2.0}]]
+    set times [timeline $ctx $slews $windows [dict get $ctx settle]]
 
     # CLOCK LEVELS
     if {$related_edge eq "rise"} {
@@ -174,16 +170,42 @@ proc ::isotau::measure::windows_for {probe loads} {
     return $windows
 }
 
-# TABLE OF ONE ARC AND EDGE
-# index_1 and index_2 are the shipped grid in library units. Returns a dict
-# with the dense measurement and the tables on the refined grid.
-proc ::isotau::measure::delay_table {ctx arc edge index_1 index_2 folder} {
+# Runs the points at dense POSITIONS in DECK, a folder of its own, and
+# returns their delay and transition in library units.
+proc ::isotau::measure::run_points {ctx arc edge index_1 index_2 probe folder deck positions} {
     set time [dict get $ctx time]
     set cap [dict get $ctx capacitance]
     set slews_lib [midpoints $index_1]
     set loads_lib [midpoints $index_2]
+    set slews {}
+    set loads {}
+    foreach position $positions {
+        lassign $position i j
+        lappend slews [expr {[lindex $slews_lib $i] * $time}]
+        lappend loads [expr {[lindex $loads_lib $j] * $cap}]
+    }
+    lassign [delay_points $ctx $arc $edge $slews $loads [windows_for $probe $loads] \
+        [file join $folder $deck]] delays transitions
+    dict create \
+        delay [lmap value $delays {expr {$value / $time}}] \
+        transition [lmap value $transitions {expr {$value / $time}}]
+}
+
+# TABLE OF ONE ARC AND EDGE
+# index_1 and index_2 are the shipped grid in library units. The result holds
+# every measured point by dense position, the points and transient count of
+# each deck, and the tables on the written grid.
+proc ::isotau::measure::delay_table {ctx arc edge index_1 index_2 folder} {
+    set time [dict get $ctx time]
+    set cap [dict get $ctx capacitance]
+    set span [dict get $ctx span]
     set slew_max [expr {[max_of $index_1] * $time}]
-    dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / [dict get $ctx span]}]
+    dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
+
+    # The idle floor before the measured edge is half the largest shipped
+    # ramp in every deck, so a point runs the same transient in whichever
+    # deck it lands.
+    dict set ctx settle [expr {$slew_max / $span / 2.0}]
 
     # PROBE AT THE LARGEST SLEW
     # The window covers delay plus three transitions, with half again as margin.
@@ -196,33 +218,20 @@ proc ::isotau::measure::delay_table {ctx arc edge index_1 index_2 folder} {
         lappend probe $load [expr {1.5 * ($delay + 3.0 * $transition)}]
     }
 
-    # DENSE GRID
-    set slews {}
-    set loads {}
-    foreach slew $slews_lib {
-        foreach load $loads_lib {
-            lappend slews [expr {$slew * $time}]
-            lappend loads [expr {$load * $cap}]
-        }
-    }
-    lassign [delay_points $ctx $arc $edge $slews $loads [windows_for $probe $loads] \
-        [file join $folder dense]] delays transitions
+    # GRID, SCREENED EDGES, ADDED ROWS AND COLUMNS
+    set run [list ::isotau::measure::run_points $ctx $arc $edge $index_1 $index_2 $probe $folder]
+    set grid [measure_grid $index_1 $index_2 $run]
+    set points [dict get $grid points]
+    set tables [written $index_1 $index_2 $points]
 
-    # BACK TO LIBRARY UNITS, ROW PER SLEW
-    set delay_rows {}
-    set transition_rows {}
-    set k 0
-    foreach slew $slews_lib {
-        set delay_row {}
-        set transition_row {}
-        foreach load $loads_lib {
-            lappend delay_row [expr {[lindex $delays $k] / $time}]
-            lappend transition_row [expr {[lindex $transitions $k] / $time}]
-            incr k
-        }
-        lappend delay_rows $delay_row
-        lappend transition_rows $transition_row
+    set last_row [expr {2 * [llength $index_1] - 2}]
+    set decks [dict create probe [list [list $last_row 0] [list $last_row [expr {2 * [llength $index_2] - 2}]]]]
+    set decks [dict merge $decks [dict get $grid decks]]
+    set transients {}
+    dict for {deck positions} $decks {
+        dict set transients $deck [llength $positions]
     }
-    dict create index_1 $slews_lib index_2 $loads_lib delay $delay_rows transition $transition_rows \
-        shipped_1 $index_1 shipped_2 $index_2
+    dict create index_1 [dict get $tables index_1] index_2 [dict get $tables index_2] \
+        delay [dict get $tables delay] transition [dict get $tables transition] \
+        shipped_1 $index_1 shipped_2 $index_2 points $points decks $decks transients $transients
 }

@@ -17,8 +17,10 @@ proc ::isotau::measure::pulse_shape {ctx level} {
 
 # Widths are 50% to 50%. The narrowest pulse that still reaches the rail has
 # no flat top. Narrower ones would be runts, so the bracket starts there. The
-# run ends a ramp and a window after the trailing edge, so the output has at
-# least that long to settle after the active edge.
+# first point's widest pulse holds the largest ramp and the window, a later
+# point's its own ramp and the window. The run ends a ramp and a window after
+# the trailing edge, so the output has at least that long to settle after the
+# active edge.
 proc ::isotau::measure::pulse_timeline {ctx shape slews} {
     variable bracket_pad
     set span [dict get $ctx span]
@@ -38,12 +40,18 @@ proc ::isotau::measure::pulse_timeline {ctx shape slews} {
     }
     set leads {}
     set nears {}
+    set fars {}
     foreach slew $slews {
         set ramp [expr {$slew / $span}]
         lappend leads [expr {$phase + $init_ramp + $window + $lead_fraction * $ramp}]
         lappend nears [expr {$ramp * (1.0 - $lead_fraction + $trail_fraction)}]
+        if {[llength $fars] == 0} {
+            lappend fars $far
+        } else {
+            lappend fars [expr {($ramp + $window) * $bracket_pad}]
+        }
     }
-    dict create far $far nears $nears window $window start $start return $return phase $phase \
+    dict create far $far fars $fars nears $nears window $window start $start return $return phase $phase \
         leads $leads lead_fraction $lead_fraction trail_fraction $trail_fraction
 }
 
@@ -87,7 +95,8 @@ proc ::isotau::measure::pulse_worst {widths} {
     return $worst
 }
 
-proc ::isotau::measure::pulse_deck {ctx arc shape slews states fixed ends halvings times} {
+proc ::isotau::measure::pulse_deck {ctx arc shape slews states plans times} {
+    variable seed_doublings
     set number ::isotau::deck::number
     set clock [dict get $arc pin]
 
@@ -147,15 +156,14 @@ proc ::isotau::measure::pulse_deck {ctx arc shape slews states fixed ends halvin
     dict set values VECTORS [join [concat [list \
         [indexed_vector slews $slews] \
         [indexed_vector leads [dict get $times leads]] \
-        [indexed_vector fixed $fixed] \
+        [plan_vectors $plans] \
         [indexed_vector final_signs $signs] \
         [indexed_vector final_levels $levels] \
-        [indexed_vector targets $targets] \
-        [end_vectors $ends]] $vectors] \n]
+        [indexed_vector targets $targets]] $vectors] \n]
     dict set values INPUTS [join $inputs \n]
     dict set values NPOINT [llength $slews]
-    dict set values NFIXED [llength $ends]
-    dict set values HALVINGS $halvings
+    dict set values MAX_DOUBLINGS $seed_doublings
+    dict set values STOP_WIDTH [$number [stop_limit]]
     dict set values SLEW_SPAN [$number [dict get $ctx span]]
     dict set values LEAD_FRACTION [$number [dict get $times lead_fraction]]
     dict set values TRAIL_FRACTION [$number [dict get $times trail_fraction]]
@@ -167,7 +175,7 @@ proc ::isotau::measure::pulse_deck {ctx arc shape slews states fixed ends halvin
     dict set values WINDOW [$number [dict get $times window]]
     dict set values OUTPUT [node $output]
     dict set values DEGRADE [$number [degrade_factor]]
-    ::isotau::deck::fill [::isotau::deck::load pulse] $values
+    ::isotau::deck::fill [search_fragments [::isotau::deck::load pulse]] $values
 }
 
 # TABLE OF ONE PULSE LEVEL
@@ -195,18 +203,14 @@ proc ::isotau::measure::pulse_table {ctx arc level index_1 folder} {
         }
     }
     set times [pulse_timeline $ctx $shape $slews]
-    set far [dict get $times far]
-    set nears [dict get $times nears]
-    set count [halvings [expr {$far - [tcl::mathfunc::min {*}$nears]}]]
-    set fixed {}
-    foreach near $nears {
+    foreach near [dict get $times nears] far [dict get $times fars] {
         if {!($near < $far)} {
             error "pulse bracket from $near s to $far s is empty"
         }
-        lappend fixed $far $near
     }
+    set plans [pulse_plans [dict get $times fars] [dict get $times nears]]
 
-    set text [pulse_deck $ctx $arc $shape $slews $states $fixed {{0 1} {1 0}} $count $times]
+    set text [pulse_deck $ctx $arc $shape $slews $states $plans $times]
     set keys {}
     for {set k 0} {$k < [llength $slews]} {incr k} {
         lappend keys "point $k trial 0"
@@ -219,28 +223,33 @@ proc ::isotau::measure::pulse_table {ctx arc level index_1 folder} {
     set references {}
     set widths {1 {} 0 {}}
     set chosen {}
-    set transients 0
+    set counts {}
+    set fallbacks {}
+    set found {}
     set k 0
     foreach slew $index_1 {
         set pair {}
         foreach new {1 0} {
             set where [format "%s point %d (clock slew %.6g ns, storing %d)" $folder $k $slew $new]
-            set trials {}
-            foreach trial [lindex $points $k] {
-                lappend trials [dict merge $trial [dict create offset [dict get $trial width]]]
-            }
-            set point [replay $ctx $trials [expr {$new ^ $inverted}] $count 1 $where]
+            set trials [lindex $points $k]
+            set passed [verdicts $ctx $trials [expr {$new ^ $inverted}] $where]
+            set point [search_replay [lindex $plans $k] $found $trials $passed $where width]
             check_settle [lindex $trials 0] [expr {[lindex $slews $k] / $span + [dict get $times window]}] $where
+            if {[dict get $point fallback]} {
+                puts "$where: the predicted bracket did not straddle after [dict get $point doublings] doublings, so the full bracket was bisected"
+                lappend fallbacks $k
+            }
+            lappend found [dict get $point value]
             dict set pair $new [expr {[dict get $point value] / $time}]
             dict lappend widths $new [expr {[dict get $point value] / $time}]
-            dict lappend references $new [expr {[dict get $point reference] / $time}]
-            incr transients [dict get $point transients]
+            dict lappend references $new [expr {[dict get [lindex $trials 0] delay] / $time}]
+            lappend counts [dict get $point transients]
             incr k
         }
-        lassign [pulse_worst $pair] state width
+    lassign [pulse_worst $pair] state width
         lappend values $width
         lappend chosen $state
     }
     dict create index_1 $index_1 values $values stored $chosen widths $widths reference $references \
-        halvings $count transients $transients
+        transients [tcl::mathop::+ {*}$counts] point_transients $counts fallbacks $fallbacks
 }
