@@ -1,6 +1,6 @@
 # Measurement method
 
-These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and any flip-flop or plain latch that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md), those of the Metastability section from the `make check` run of commit 25aa45a on 8 cores (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md), and those of the Latches, Arc sets, Mapping and Timed paths sections from the `make -j8 lib` and `make check` runs of the tree of commit 00750d0 on 8 cores.
+These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and any flip-flop or plain latch that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md), those of the Metastability section from the `make check` run of commit 25aa45a on 8 cores (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md), those of the Latches, Arc sets, Mapping and Timed paths sections from the `make -j8 lib` and `make check` runs of the tree of commit 00750d0 on 8 cores, and those of the Time windows, Seeded search and Grid sections from the `make -j8 lib` run of the tree of commit 7ef513e.
 
 ## Decks
 
@@ -9,12 +9,12 @@ Every deck is filled from a template in templates/ and run once by `ngspice::run
 | analysis | deck | points | judged by |
 |---|---|---|---|
 | sensitise | sensitise.sp | every delay, clear and preset arc, each side state, each output edge | output starts within 10% of the supply of its old rail and ends within 10% of the new one |
-| delay and transition | delay.sp | shipped grid with every interval's arithmetic midpoint (13 x 13 at tt), one deck an output edge | trig/targ at the library's thresholds; the output must settle within 5% of its rail |
-| setup, hold | constraint.sp | 3 x 3 shipped grid, one deck a data direction | bisection to 1 ps on the offset; a trial passes when Q ends right and clock to Q is within 110% of the reference |
-| min_pulse_width | pulse.sp | 3 shipped slews, high and low | the same criterion, both stored values, the wider width written |
+| delay and transition | delay.sp | shipped grid and the centre of every grid cell (85 points at tt), edge midpoints where a centre or the curvature asks, one deck an output edge | trig/targ at the library's thresholds; the output must settle within 5% of its rail |
+| setup, hold | constraint.sp | 3 x 3 shipped grid, one deck a data direction | seeded search to 1 ps on the offset; a trial passes when Q ends right and clock to Q is within 110% of the reference |
+| min_pulse_width | pulse.sp | 3 shipped slews, high and low | seeded search, the same criterion, both stored values, the wider width written |
 | capacitance | capacitance.sp | each input, every state of the other inputs and the stored bit, rising and falling, at the middle slew | charge over the swing; the largest of each direction |
 | leakage | leakage_state.sp, leakage.sp | each state of the arc file | supply power at an operating point seeded from a transient that wrote the state |
-| latch setup, hold | constraint.sp with constraint_latch.inc | 3 x 3 shipped grid, one deck a data direction | bisection to 1 ps; Q ends right, never leaves the level it keeps by more than 10% of the supply, and (setup) D to Q stays within 110% of the reference |
+| latch setup, hold | constraint.sp with constraint_latch.inc | 3 x 3 shipped grid, one deck a data direction | seeded search to 1 ps; Q ends right, never leaves the level it keeps by more than 10% of the supply, and (setup) D to Q stays within 110% of the reference |
 
 A flip-flop trial's judgement is templates/constraint_ff.inc and a latch trial's constraint_latch.inc; both are filled into constraint.sp, so the flip-flop decks are the same text as before the latch was added and hit the same cache entries.
 
@@ -30,11 +30,41 @@ Before any rule runs, make calls `isotau inputs`, which stops on a missing corne
 
 ## Time windows
 
-Windows follow the corner's grid. Before the delay table, a probe at the largest shipped slew and the smallest and largest load runs with a window of eight largest slews, and the window of every point is then 1.5 times delay plus three transitions of the probe, interpolated in load. The clock stays active for one window after the writing edge, and idle for one window (at least half the largest ramp) before the measured edge. The constraint bracket is the largest clock ramp plus the largest data ramp on either side of the edge, which gives 14 halvings to 1 ps at tt.
+Windows follow the corner's grid. Before the delay table, a probe at the largest shipped slew and the smallest and largest load runs with a window of eight largest slews, and the window of every point is then 1.5 times delay plus three transitions of the probe, interpolated in load. The clock stays active for one window after the writing edge, and idle for one window (at least half the largest ramp) before the measured edge.
+
+A constraint or pulse transient spans its own trial. The first point's bracket is the largest clock ramp plus the largest data ramp on either side of the edge (14 halvings to 1 ps at tt), and a later point's bracket holds its own two ramps and the window (half the largest ramp). Each trial starts its data edge a window after the inputs reach their levels, places its clock edge after that data edge and after the point's quiet gap (its own ramps and the window, so that the first data level and the side inputs settle before the edge), and ends a clock ramp and a window after it. A pulse trial ends a ramp and a window after its trailing edge, and its widest pulse holds its own ramp and the window.
+
+The window before the data edge matters for a latch. In the flow of commit 7ea2529 the data edge of a reference run came right after the latch opened, and the dlxtn_1 setup reference (D to Q with D far before the closing edge) at a data slew of 0.01 ns was 343.7 ps (rise) and 228.3 ps (fall). A run of this change before the window was added gave 311.6 ps and 213.4 ps wherever a point's quiet gap had moved the data edge later, which showed the cause. With the window the reference is 311.6 ps and 213.4 ps in every row, beside 309.2 ps and 211.8 ps in our D to Q table at the same slew and a 0.5 fF load, and the written latch setup of the first column moved by 3.1 to 28.0 ps (`make -j8 lib` on the tree of commit 7ef513e). The flip-flop tables, whose references are clock to Q, did not move by more than 0.9 ps.
+
+## Seeded search
+
+A constraint or pulse-width table is searched point by point in one deck, in rows of one clock slew, and the replay in lib/measure/search.tcl runs the same search again from the printed trials and checks every offset. The first point runs its reference, then the near end of its full bracket, and halves the bracket to the 1 ps stop width. A later point starts from a bracket around the value predicted from its measured neighbours. Each end is judged by the same rule as before, and a bracket whose ends do not straddle is doubled on the side of the boundary until they do. After six doublings the point falls back to its full bracket, says so on the run's output, and lists itself under `fallbacks` in result.tcl. Every point's count of transients is in result.tcl (`point_transients`).
+
+| point | predicted from | half width |
+|---|---|---|
+| first row or first column | the left neighbour (first column: the one above) | 16 ps |
+| inside the table | the plane through the left, upper and upper left neighbours | 1 ps |
+| pulse width, second point | the first point (the other stored value at the same slew) | 16 ps |
+| pulse width, later points | the same stored value at the slew before, after the narrowest pulse | 16 ps |
+
+A flip-flop's reference (clock to Q with the data far from the edge) does not depend on the data slew, so it runs once a row. A latch's setup reference (D to Q) does, so it runs at every point.
+
+The rule was chosen by running the search on the eight setup and hold tables that full-bracket bisection wrote for dfxtp_1 and dlxtn_1 at tt (tests/fixtures/constraint_tables), with each table's values as the boundary. tests/search.test keeps the count of each candidate:
+
+| candidate | transients a point |
+|---|---|
+| the rule above | 8.60 |
+| 2 ps inside the table | 8.69 |
+| 32 ps at the edges | 8.71 |
+| 8 ps at the edges | 8.75 |
+| linear along the data slew from the two left neighbours | 9.88 |
+| one neighbour everywhere | 10.81 |
+
+In the `make -j8 lib` run of the tree of commit 7ef513e the dfxtp_1 tables took 84, 86, 69 and 85 transients (setup rise and fall, hold rise and fall), 9.0 a point against 16 with full bisection, and no point fell back. The written setup and hold values lie within 0.9 ps of the full-bracket values of commit 7ea2529 and the pulse widths within 0.05 ps. The pulse tables took 33 and 32 transients against 36.
 
 ## Grid
 
-The written index is the shipped one unless a midpoint says otherwise. A midpoint whose measured value differs from the bilinear value of its interval by more than half of signoff's arcs bound (2.5% or 1 ps) adds that index value, and a centre that misses adds both. At tt neither dfxtp_1 table needed a point, so the written grid is the shipped 7 x 7.
+The written index is the shipped one unless a midpoint says otherwise. A midpoint whose measured value differs from the bilinear value of its interval by more than half of signoff's arcs bound (2.5% or 1 ps) adds that index value, and a centre that misses adds both. The first deck runs the shipped grid and the centre of every grid cell. An edge midpoint runs in a second deck when an adjacent centre misses its plane by more than half that margin, or when the second difference of the grid values next to the interval says that the interval's midpoint could, and an added index value runs its whole row or column in a third. An edge midpoint that does not run is judged by its centres and the curvature screen only, so a bend that stays inside one interval and shows in neither can pass unseen. On the six 13 x 13 tables of dfxtp_1 and dlxtn_1 at tt of commit 7ea2529 the screen adds the same index values as the full grid (none), running 5 to 23 edge midpoints a table (tests/delay_points.test), and the written grid is the shipped 7 x 7. dfxtp_1 takes 106 transients a table against 171.
 
 ## Leakage
 
