@@ -70,7 +70,8 @@ while k < npoint
     * The data edge starts a window after the inputs reach their levels, so
     * a latch that has just opened has settled. The clock edge comes after
     * the data edge that leads it by LEAD, and after the point's quiet gap,
-    * whichever is later. The run ends a clock ramp and a window after it.
+    * whichever is later. The run ends a clock ramp and the point's own
+    * window after it.
     let lead = @LEAD_SIGN@x
     let cross = @WINDOW@ + lead + data_ramp
     if cross < gaps[k] + clock_ramp
@@ -110,7 +111,7 @@ while k < npoint
     let data[8] = data_start + data_ramp
     let data[9] = @DATA_SECOND@
     alter @@DATA_SOURCE@[pwl] = data
-    let stop = cross + clock_ramp + @WINDOW@
+    let stop = cross + clock_ramp + windows[k]
     tran @STEP@ $&stop 0 @STEP@
 
 @JUDGEMENT@

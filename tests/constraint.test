@@ -232,15 +232,19 @@ test bracket-4 {data edges across each point's bracket start a window after the 
     }
     return $bad
 } -result {}
-test bracket-5 {stop leaves the clock ramp and half the largest ramp} -body {
-    set times [timeline {1e-11 1.5e-9} {5e-10 5e-10}]
+test bracket-5 {stop leaves the clock ramp and the point's own window} -body {
+    set times [timeline {1e-11 1.5e-9 1e-11} {5e-10 5e-10 1.5e-9}]
     set found {}
-    foreach k {0 1} clock {1e-11 1.5e-9} {
-        lassign [::isotau::measure::trial_times $::dff $times setup $k $clock 5e-10 1e-10] cross stop
+    foreach k {0 1 2} clock {1e-11 1.5e-9 1e-11} data {5e-10 5e-10 1.5e-9} {
+        lassign [::isotau::measure::trial_times $::dff $times setup $k $clock $data 1e-10] cross stop
         lappend found [format %.6g [expr {$stop - $cross - $clock / 0.6}]]
     }
     return $found
-} -result {1.25e-09 1.25e-09}
+} -result {6.25e-10 1.25e-09 1.25e-09}
+test bracket-5.1 {a point's own window is half its larger ramp, at least half the window} -body {
+    set times [timeline {1e-11 1e-9 1.5e-9} {1e-11 1e-11 1e-11}]
+    lmap window [dict get $times windows] {format %.6g $window}
+} -result {6.25e-10 8.33333e-10 1.25e-09}
 test bracket-6 {the first point keeps the full bracket, a later one its own ramps and the window} -body {
     set times [timeline {1e-11 1e-11 1.5e-9} {1e-11 5e-10 1.5e-9}]
     lmap far [dict get $times fars] {format %.6g $far}

@@ -121,11 +121,16 @@ test windows-2 {probes in either order give the same windows} -body {
 } -result {10.0 20.0 30.0}
 
 # TIMELINE
-test timeline-1 {measured edge follows the window or the settling floor} -body {
+test timeline-1 {combinational: measured edge follows the window or the settling floor} -body {
+    set ctx [dict create span 0.6 init_ramp 1.0]
+    set times [::isotau::measure::timeline $ctx {6.0 6.0} {2.0 5.0} 3.0 1]
+    list [dict get $times returns] [dict get $times edges] [dict get $times stops]
+} -result {{4.0 7.0} {8.0 13.0} {20.0 28.0}}
+test timeline-2 {clocked: measured edge follows the settling floor whatever the window} -body {
     set ctx [dict create span 0.6 init_ramp 1.0]
     set times [::isotau::measure::timeline $ctx {6.0 6.0} {2.0 5.0} 3.0]
     list [dict get $times returns] [dict get $times edges] [dict get $times stops]
-} -result {{4.0 7.0} {8.0 13.0} {20.0 28.0}}
+} -result {{4.0 7.0} {8.0 11.0} {20.0 26.0}}
 
 # MAXIMUM
 test max-1 {largest of unequal values in both orders} -body {

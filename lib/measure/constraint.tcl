@@ -307,9 +307,10 @@ proc ::isotau::measure::latch_passes {ctx kind expected final departure delay re
 # opened has settled before data to output is measured. Its clock edge comes
 # after that data edge and after the point's quiet gap (its own ramps and the
 # window), so the data and side inputs settle at their first levels before
-# the edge, and the run ends a clock ramp and a window after it. The
-# window (half the largest ramp) gives the initialising edge and the
-# measured edge time to settle. The deck reports how both settled, so a
+# the edge, and the run ends a clock ramp and the point's own window after
+# it. The window (half the largest ramp) gives the initialising edge time to
+# settle, and a point's own window (half its larger ramp, at least half the
+# window) gives the measured edge. The deck reports how both settled, so a
 # short window is an error and never a wrong value.
 proc ::isotau::measure::constraint_timeline {ctx clock_slews data_slews} {
     variable bracket_pad
@@ -324,13 +325,15 @@ proc ::isotau::measure::constraint_timeline {ctx clock_slews data_slews} {
     set phase [expr {$return + $init_ramp}]
     set fars {}
     set gaps {}
+    set windows {}
     foreach clock $clock_slews data $data_slews {
         set own [expr {min($far, ($clock / $span + $data / $span + $window) * $bracket_pad)}]
         lappend gaps $own
         lappend fars [expr {[llength $fars] == 0 ? $far : $own}]
+        lappend windows [expr {max($clock / $span, $data / $span, $window) / 2.0}]
     }
-    dict create far $far near [expr {-$far}] fars $fars gaps $gaps window $window start $start \
-        return $return phase $phase base [expr {$phase + $init_ramp}]
+    dict create far $far near [expr {-$far}] fars $fars gaps $gaps window $window windows $windows \
+        start $start return $return phase $phase base [expr {$phase + $init_ramp}]
 }
 
 # Clock crossing and stop time of one trial at OFFSET of point K, as the deck
@@ -341,7 +344,7 @@ proc ::isotau::measure::trial_times {ctx times kind k clock_slew data_slew offse
     set lead [expr {$kind eq "setup" ? $offset : -$offset}]
     set cross [expr {[dict get $times base] + max([dict get $times window] + $lead + $data_slew / $span,
         [lindex [dict get $times gaps] $k] + $clock_ramp)}]
-    list $cross [expr {$cross + $clock_ramp + [dict get $times window]}]
+    list $cross [expr {$cross + $clock_ramp + [lindex [dict get $times windows] $k]}]
 }
 
 # Clock levels {idle active} for an active EDGE.
@@ -427,6 +430,7 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
         [indexed_vector clock_slews $clock_slews] \
         [indexed_vector data_slews $data_slews] \
         [indexed_vector gaps [dict get $times gaps]] \
+        [indexed_vector windows [dict get $times windows]] \
         [plan_vectors $plans] \
         [indexed_vector fixed $fixed] \
         [end_vectors $ends]] \n]
@@ -710,9 +714,12 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
             set passed [verdicts $ctx $trials $expected $where $latch $reference]
         }
         set search [search_replay $plan $found $trials $passed $where]
-        if {[dict get $plan reference] && $latch ne "hold"} {
-            check_settle [lindex $trials 0] [settle_room $latch [dict get $search value] \
-                [expr {$clock / $span}] [dict get $times window]] $where
+        if {[dict get $plan reference]} {
+            set reference_trial [lindex $trials 0]
+        }
+        if {$latch ne "hold"} {
+            check_settle $reference_trial [settle_room $latch [dict get $search value] \
+                [expr {$clock / $span}] [lindex [dict get $times windows] $k]] $where
         }
         if {[dict get $search fallback]} {
             puts "$where: the predicted bracket did not straddle after [dict get $search doublings] doublings, so the full bracket was bisected"
@@ -780,7 +787,7 @@ proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew
         [list $far $outer $inner] {{0 1} {0 0} {0 0}} 1 $folder] 0]
     set where [point_label $folder 0 $clock_slew $data_slew]
     set latch [latch_kind $levels]
-    set room [settle_room $latch $value [expr {[lindex $clock_slews 0] / $span}] [dict get $times window]]
+    set room [settle_room $latch $value [expr {[lindex $clock_slews 0] / $span}] [lindex [dict get $times windows] 0]]
     check_verdict $ctx $trials [dict get $levels expected] $room $where $latch
 }
 

@@ -39,8 +39,13 @@ proc ::isotau::measure::edge_levels {ctx arc edge} {
     return $levels
 }
 
-# Per-point timeline, in seconds, from the window of each point.
-proc ::isotau::measure::timeline {ctx slews windows settle} {
+# Per-point timeline, in seconds, from the window of each point. The related
+# input stays active for the window after the writing edge, so that the
+# output settles at its old rail. Its return to idle moves the output only on
+# a combinational arc, which therefore waits another window. After a clock's
+# return only the inputs and the internal nodes settle, so the measured edge
+# follows it by SETTLE, half the largest ramp, whatever the load.
+proc ::isotau::measure::timeline {ctx slews windows settle {combinational 0}} {
     set span [dict get $ctx span]
     set init_ramp [dict get $ctx init_ramp]
     set start $init_ramp
@@ -50,7 +55,8 @@ proc ::isotau::measure::timeline {ctx slews windows settle} {
     set data {}
     foreach slew $slews window $windows {
         set return [expr {$start + $init_ramp + $window}]
-        set edge [expr {$return + $init_ramp + max($window, $settle)}]
+        set idle [expr {$combinational ? max($window, $settle) : $settle}]
+        set edge [expr {$return + $init_ramp + $idle}]
         lappend returns $return
         lappend data [expr {$return + $init_ramp}]
         lappend edges $edge
@@ -64,7 +70,8 @@ proc ::isotau::measure::delay_deck {ctx arc edge slews loads windows} {
     set output [dict get $arc pin]
     set related_edge [dict get $arc edges $edge related]
     set span [dict get $ctx span]
-    set times [timeline $ctx $slews $windows [dict get $ctx settle]]
+    set times [timeline $ctx $slews $windows [dict get $ctx settle] \
+        [expr {[dict exists $arc timing_type] && [dict get $arc timing_type] eq "combinational"}]]
 
     # CLOCK LEVELS
     if {$related_edge eq "rise"} {
