@@ -101,7 +101,7 @@ The second round read the plan's changes after dfxtp_1 was built. Its findings s
    * - DR16
      - Six cells at tt do not fit CI on 2 cores.
      - high
-     - CI characterises dfxtp_1 and dlxtn_1 with their metastability; ``make cells`` does not exist yet (isotau:cell rows on signoff/pending). The CI wall times are in reports/ci_times.md. The seeded constraint search and reports/bench.md are not built yet (isotau:budget:seeded_search).
+     - CI characterises dfxtp_1 and dlxtn_1 with their metastability; ``make cells`` does not exist yet (isotau:cell rows on signoff/pending). The CI wall times are in reports/ci_times.md. The constraint search is seeded by measured neighbours, with the rule chosen from counts on the eight full-bisection tables of dfxtp_1 and dlxtn_1 (tests/search.test, doc/method.md, Seeded search). reports/bench.md is the run behind the search budget: from an empty cache, dfxtp_1 at tt took 16.00 transients a constraint point at commit 7ea2529 and 9.00 at commit e303a17 (largest 16, at the first point of each table), and 20.08 and 9.80 core-minutes without metastability.
    * - DR17
      - The kit-wide comparison chose its cells with the code under test.
      - medium

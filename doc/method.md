@@ -1,6 +1,6 @@
 # Measurement method
 
-These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and any flip-flop or plain latch that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md), those of the Metastability section from the `make check` run of commit 25aa45a on 8 cores (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md), those of the Latches, Arc sets, Mapping and Timed paths sections from the `make -j8 lib` and `make check` runs of the tree of commit 00750d0 on 8 cores, and those of the Time windows, Seeded search and Grid sections from the `make -j8 lib` run of the tree of commit 7ef513e.
+These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and any flip-flop or plain latch that discovery describes. Figures quoted here come from the CI run of commit 7e71b67 on 8 cores (reports/signoff_hd.md), those of the Metastability section from the `make check` run of commit 25aa45a on 8 cores (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md), those of the Latches, Arc sets, Mapping and Timed paths sections from the `make -j8 lib` and `make check` runs of the tree of commit 00750d0 on 8 cores, and those of the Time windows, Seeded search and Grid sections from the `make -j8 lib` runs of the trees of commits 7ef513e and e303a17.
 
 ## Decks
 
@@ -30,9 +30,9 @@ Before any rule runs, make calls `isotau inputs`, which stops on a missing corne
 
 ## Time windows
 
-Windows follow the corner's grid. Before the delay table, a probe at the largest shipped slew and the smallest and largest load runs with a window of eight largest slews, and the window of every point is then 1.5 times delay plus three transitions of the probe, interpolated in load. The clock stays active for one window after the writing edge, and idle for one window (at least half the largest ramp) before the measured edge.
+Windows follow the corner's grid. Before the delay table, a probe at the largest shipped slew and the smallest and largest load runs with a window of eight largest slews, and the window of every point is then 1.5 times delay plus three transitions of the probe, interpolated in load. The related input stays active for one window after the writing edge, so that the output settles at its old rail. A clock's return to idle moves only internal nodes, so the measured edge follows it by half the largest ramp whatever the load. A combinational arc's input moves the output when it returns, so it idles for another window (at least half the largest ramp). Against the flow of commit 7ea2529, whose clocks idled for a whole window, the delay and transition tables of dfxtp_1 and dlxtn_1 moved by 0.13% at most (`make -j8 lib` on the tree of commit e303a17).
 
-A constraint or pulse transient spans its own trial. The first point's bracket is the largest clock ramp plus the largest data ramp on either side of the edge (14 halvings to 1 ps at tt), and a later point's bracket holds its own two ramps and the window (half the largest ramp). Each trial starts its data edge a window after the inputs reach their levels, places its clock edge after that data edge and after the point's quiet gap (its own ramps and the window, so that the first data level and the side inputs settle before the edge), and ends a clock ramp and a window after it. A pulse trial ends a ramp and a window after its trailing edge, and its widest pulse holds its own ramp and the window.
+A constraint or pulse transient spans its own trial. The first point's bracket is the largest clock ramp plus the largest data ramp on either side of the edge (14 halvings to 1 ps at tt), and a later point's bracket holds its own two ramps and the window (half the largest ramp). Each trial starts its data edge a window after the inputs reach their levels, places its clock edge after that data edge and after the point's quiet gap (its own ramps and the window, so that the first data level and the side inputs settle before the edge), and ends a clock ramp and the point's own window (half its larger ramp, at least half the window) after it. The replay checks every point's own window against the settling of its reference pushed out to the limit. A pulse trial ends a ramp and a window after its trailing edge, and its widest pulse holds its own ramp and the window.
 
 The window before the data edge matters for a latch. In the flow of commit 7ea2529 the data edge of a reference run came right after the latch opened, and the dlxtn_1 setup reference (D to Q with D far before the closing edge) at a data slew of 0.01 ns was 343.7 ps (rise) and 228.3 ps (fall). A run of this change before the window was added gave 311.6 ps and 213.4 ps wherever a point's quiet gap had moved the data edge later, which showed the cause. With the window the reference is 311.6 ps and 213.4 ps in every row, beside 309.2 ps and 211.8 ps in our D to Q table at the same slew and a 0.5 fF load, and the written latch setup of the first column moved by 3.1 to 28.0 ps (`make -j8 lib` on the tree of commit 7ef513e). The flip-flop tables, whose references are clock to Q, did not move by more than 0.9 ps.
 

@@ -11,21 +11,21 @@ We characterise sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 with `make -j8 lib CELL
 
 ## Targets
 
-- Budget of 10 core-minutes for dfxtp_1 at tt without metastability: before (7ea2529) 21.10 core-minutes, missed; after (5aff8d1) 10.52 core-minutes, missed.
-- At most 10 transients a constraint table point on average: before (7ea2529) 16.00, missed; after (5aff8d1) 9.00, met.
+- Budget of 10 core-minutes for dfxtp_1 at tt without metastability: before (7ea2529) 20.08 core-minutes, missed; after (e303a17) 9.80 core-minutes, met.
+- At most 10 transients a constraint table point on average: before (7ea2529) 16.00, missed; after (e303a17) 9.00, met.
 
 ## Comparison
 
-| total | before (7ea2529) | after (5aff8d1) | after / before |
+| total | before (7ea2529) | after (e303a17) | after / before |
 |---|---|---|---|
 | ngspice runs | 22 | 24 | 1.09 |
 | transients | 1529 | 1140 | 0.75 |
 | transients without metastability | 1017 | 628 | 0.62 |
-| core-seconds | 1667.1 | 1002.1 | 0.60 |
-| core-seconds without metastability | 1266.1 | 631.1 | 0.50 |
-| core-minutes without metastability | 21.10 | 10.52 | 0.50 |
+| core-seconds | 1608.0 | 991.3 | 0.62 |
+| core-seconds without metastability | 1205.0 | 588.0 | 0.49 |
+| core-minutes without metastability | 20.08 | 9.80 | 0.49 |
 | constraint transients a point | 16.00 | 9.00 | 0.56 |
-| wall time of make (s) | 337 | 200 | 0.59 |
+| wall time of make (s) | 319 | 201 | 0.63 |
 
 ## Before: 7ea2529
 
@@ -36,44 +36,44 @@ We characterise sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 with `make -j8 lib CELL
 | run date | 2026-12-20 |
 | cores (nproc) | 8 |
 | make jobs | 8 |
-| wall time of make | 337 s |
+| wall time of make | 319 s |
 | ngspice runs | 22 |
 | transients | 1529 |
-| core-seconds, all analyses | 1667.1 |
-| core-minutes, all analyses | 27.78 |
-| core-seconds, without metastability | 1266.1 |
-| core-minutes, without metastability | 21.10 |
+| core-seconds, all analyses | 1608.0 |
+| core-minutes, all analyses | 26.80 |
+| core-seconds, without metastability | 1205.0 |
+| core-minutes, without metastability | 20.08 |
 
 | analysis | kind | ngspice runs | transients | core-seconds |
 |---|---|---|---|---|
-| delay_CLK_Q_fall | delay | 2 | 171 | 154.0 |
-| delay_CLK_Q_rise | delay | 2 | 171 | 229.7 |
-| hold_CLK_D_fall | constraint | 1 | 144 | 206.9 |
-| hold_CLK_D_rise | constraint | 1 | 144 | 200.7 |
-| setup_CLK_D_fall | constraint | 1 | 144 | 199.8 |
-| setup_CLK_D_rise | constraint | 1 | 144 | 196.3 |
-| pulse_CLK_high | pulse | 1 | 36 | 30.4 |
-| pulse_CLK_low | pulse | 1 | 36 | 29.9 |
-| meta_CLK_D_fall_base | metastability | 1 | 70 | 45.5 |
-| meta_CLK_D_fall_high | metastability | 1 | 70 | 46.8 |
-| meta_CLK_D_fall_reltol | metastability | 1 | 58 | 38.2 |
-| meta_CLK_D_fall_step | metastability | 1 | 58 | 71.7 |
-| meta_CLK_D_rise_base | metastability | 1 | 70 | 44.6 |
-| meta_CLK_D_rise_high | metastability | 1 | 70 | 44.9 |
-| meta_CLK_D_rise_reltol | metastability | 1 | 58 | 38.2 |
-| meta_CLK_D_rise_step | metastability | 1 | 58 | 71.0 |
-| capacitance | capacitance | 1 | 16 | 7.9 |
+| delay_CLK_Q_fall | delay | 2 | 171 | 150.2 |
+| delay_CLK_Q_rise | delay | 2 | 171 | 218.2 |
+| hold_CLK_D_fall | constraint | 1 | 144 | 190.2 |
+| hold_CLK_D_rise | constraint | 1 | 144 | 191.0 |
+| setup_CLK_D_fall | constraint | 1 | 144 | 190.6 |
+| setup_CLK_D_rise | constraint | 1 | 144 | 190.4 |
+| pulse_CLK_high | pulse | 1 | 36 | 28.1 |
+| pulse_CLK_low | pulse | 1 | 36 | 28.7 |
+| meta_CLK_D_fall_base | metastability | 1 | 70 | 45.8 |
+| meta_CLK_D_fall_high | metastability | 1 | 70 | 46.5 |
+| meta_CLK_D_fall_reltol | metastability | 1 | 58 | 38.1 |
+| meta_CLK_D_fall_step | metastability | 1 | 58 | 73.4 |
+| meta_CLK_D_rise_base | metastability | 1 | 70 | 43.9 |
+| meta_CLK_D_rise_high | metastability | 1 | 70 | 45.6 |
+| meta_CLK_D_rise_reltol | metastability | 1 | 58 | 39.0 |
+| meta_CLK_D_rise_step | metastability | 1 | 58 | 70.8 |
+| capacitance | capacitance | 1 | 16 | 7.1 |
 | leakage | leakage | 2 | 9 | 8.0 |
 | sensitise | sensitise | 1 | 2 | 2.5 |
-| all delay | delay | 4 | 342 | 383.7 |
-| all constraint | constraint | 4 | 576 | 803.7 |
-| all pulse | pulse | 2 | 72 | 60.3 |
-| all metastability | metastability | 8 | 512 | 400.9 |
-| all capacitance | capacitance | 1 | 16 | 7.9 |
+| all delay | delay | 4 | 342 | 368.4 |
+| all constraint | constraint | 4 | 576 | 762.2 |
+| all pulse | pulse | 2 | 72 | 56.9 |
+| all metastability | metastability | 8 | 512 | 403.1 |
+| all capacitance | capacitance | 1 | 16 | 7.1 |
 | all leakage | leakage | 2 | 9 | 8.0 |
 | all sensitise | sensitise | 1 | 2 | 2.5 |
-| all analyses |  | 22 | 1529 | 1667.1 |
-| all but metastability |  | 14 | 1017 | 1266.1 |
+| all analyses |  | 22 | 1529 | 1608.0 |
+| all but metastability |  | 14 | 1017 | 1205.0 |
 
 | constraint table | transients | a point (/ 9) | point_transients mean | point_transients largest |
 |---|---|---|---|---|
@@ -85,53 +85,53 @@ We characterise sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 with `make -j8 lib CELL
 
 A point is one entry of a 9-point constraint table. The point_transients columns come from the result.tcl of each table and cover 0 of 4 tables; a table whose result.tcl gives its total alone says not written.
 
-## After: 5aff8d1
+## After: e303a17
 
 | quantity | value |
 |---|---|
-| commit | 5aff8d1 |
+| commit | e303a17 |
 | commit date | 2026-12-20 |
 | run date | 2026-12-20 |
 | cores (nproc) | 8 |
 | make jobs | 8 |
-| wall time of make | 200 s |
+| wall time of make | 201 s |
 | ngspice runs | 24 |
 | transients | 1140 |
-| core-seconds, all analyses | 1002.1 |
-| core-minutes, all analyses | 16.70 |
-| core-seconds, without metastability | 631.1 |
-| core-minutes, without metastability | 10.52 |
+| core-seconds, all analyses | 991.3 |
+| core-minutes, all analyses | 16.52 |
+| core-seconds, without metastability | 588.0 |
+| core-minutes, without metastability | 9.80 |
 
 | analysis | kind | ngspice runs | transients | core-seconds |
 |---|---|---|---|---|
-| delay_CLK_Q_fall | delay | 3 | 106 | 96.1 |
-| delay_CLK_Q_rise | delay | 3 | 106 | 129.2 |
-| hold_CLK_D_fall | constraint | 1 | 85 | 88.0 |
-| hold_CLK_D_rise | constraint | 1 | 69 | 69.3 |
-| setup_CLK_D_fall | constraint | 1 | 86 | 90.8 |
-| setup_CLK_D_rise | constraint | 1 | 84 | 90.3 |
-| pulse_CLK_high | pulse | 1 | 33 | 26.0 |
-| pulse_CLK_low | pulse | 1 | 32 | 24.0 |
-| meta_CLK_D_fall_base | metastability | 1 | 70 | 43.5 |
-| meta_CLK_D_fall_high | metastability | 1 | 70 | 43.0 |
-| meta_CLK_D_fall_reltol | metastability | 1 | 58 | 40.0 |
-| meta_CLK_D_fall_step | metastability | 1 | 58 | 60.8 |
-| meta_CLK_D_rise_base | metastability | 1 | 70 | 43.0 |
-| meta_CLK_D_rise_high | metastability | 1 | 70 | 42.8 |
-| meta_CLK_D_rise_reltol | metastability | 1 | 58 | 38.2 |
-| meta_CLK_D_rise_step | metastability | 1 | 58 | 59.7 |
-| capacitance | capacitance | 1 | 16 | 7.4 |
-| leakage | leakage | 2 | 9 | 7.7 |
-| sensitise | sensitise | 1 | 2 | 2.3 |
-| all delay | delay | 6 | 212 | 225.3 |
-| all constraint | constraint | 4 | 324 | 338.4 |
-| all pulse | pulse | 2 | 65 | 50.0 |
-| all metastability | metastability | 8 | 512 | 371.0 |
-| all capacitance | capacitance | 1 | 16 | 7.4 |
-| all leakage | leakage | 2 | 9 | 7.7 |
-| all sensitise | sensitise | 1 | 2 | 2.3 |
-| all analyses |  | 24 | 1140 | 1002.1 |
-| all but metastability |  | 16 | 628 | 631.1 |
+| delay_CLK_Q_fall | delay | 3 | 106 | 84.8 |
+| delay_CLK_Q_rise | delay | 3 | 106 | 111.8 |
+| hold_CLK_D_fall | constraint | 1 | 85 | 85.2 |
+| hold_CLK_D_rise | constraint | 1 | 69 | 64.3 |
+| setup_CLK_D_fall | constraint | 1 | 86 | 89.8 |
+| setup_CLK_D_rise | constraint | 1 | 84 | 85.0 |
+| pulse_CLK_high | pulse | 1 | 33 | 25.1 |
+| pulse_CLK_low | pulse | 1 | 32 | 25.4 |
+| meta_CLK_D_fall_base | metastability | 1 | 70 | 45.8 |
+| meta_CLK_D_fall_high | metastability | 1 | 70 | 43.3 |
+| meta_CLK_D_fall_reltol | metastability | 1 | 58 | 38.3 |
+| meta_CLK_D_fall_step | metastability | 1 | 58 | 74.5 |
+| meta_CLK_D_rise_base | metastability | 1 | 70 | 45.3 |
+| meta_CLK_D_rise_high | metastability | 1 | 70 | 44.2 |
+| meta_CLK_D_rise_reltol | metastability | 1 | 58 | 40.1 |
+| meta_CLK_D_rise_step | metastability | 1 | 58 | 71.8 |
+| capacitance | capacitance | 1 | 16 | 6.8 |
+| leakage | leakage | 2 | 9 | 7.5 |
+| sensitise | sensitise | 1 | 2 | 2.5 |
+| all delay | delay | 6 | 212 | 196.6 |
+| all constraint | constraint | 4 | 324 | 324.2 |
+| all pulse | pulse | 2 | 65 | 50.4 |
+| all metastability | metastability | 8 | 512 | 403.3 |
+| all capacitance | capacitance | 1 | 16 | 6.8 |
+| all leakage | leakage | 2 | 9 | 7.5 |
+| all sensitise | sensitise | 1 | 2 | 2.5 |
+| all analyses |  | 24 | 1140 | 991.3 |
+| all but metastability |  | 16 | 628 | 588.0 |
 
 | constraint table | transients | a point (/ 9) | point_transients mean | point_transients largest |
 |---|---|---|---|---|
