@@ -58,7 +58,7 @@ test sim-latch-1 {latch hold: a trial that ends right but glitches past 10% of t
     set slews [list 1.5e-9]
     set times [::isotau::measure::constraint_timeline $ctx $slews $slews]
     set trials [lindex [::isotau::measure::constraint_runs $ctx $::latch_check::arc rise $slews $slews \
-        [list [dict get $times far] -89.95e-12 -97.45e-12] {{0 1} {0 0} {0 0}} 0 \
+        [list [dict get $times far] -89.95e-12 -97.45e-12] {{0 1} {0 0} {0 0}} 1 \
         [file join $::latch_check::scratch hold]] 0]
     set verdicts [::isotau::measure::verdicts $ctx $trials 0 point hold]
     lassign [lrange $trials 1 2] inside glitch
