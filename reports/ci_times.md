@@ -12,9 +12,14 @@ Each figure is the last line of `.ci/run` in a fresh clone of main with shared/ 
 | 5156fbc | 2 (`taskset -c 0,1 bash .ci/run`), shared/ read-only | 1073 s | SIGNOFF PASS |
 | 97f8ee5 | 8, HOME empty, shared/ read-only | 638 s | SIGNOFF PASS |
 | e89902b | 2 (`taskset -c 0,1 bash .ci/run`), HOME empty, shared/ read-only | 1914 s | SIGNOFF PASS |
+| 7ea2529 | 8, HOME empty, shared/ read-only | 553 s | SIGNOFF PASS |
+| 6f79973 | 8, HOME empty, shared/ read-only | 438 s | SIGNOFF PASS |
+| 6f79973 | 2 (`taskset -c 0,1 bash .ci/run`), HOME empty, shared/ read-only | 1246 s | SIGNOFF PASS |
 
 The limit is 60 minutes on 2 cores. The characterisation of dfxtp_1 at tt costs about 20 core-minutes, most of it in the two delay decks (171 transients each, about 3.5 minutes) and the four setup and hold decks (144 transients each, about 3.2 minutes). Sensitising sdfbbp_1 (72 cases) takes about 2.7 minutes.
 
 From 0b891d3 on, CI also characterises the metastability of dfxtp_1: eight sweep decks (two data directions, each with the base sweep, the halved step, the tighter reltol and the 0.5 ns high time) and four window-count decks, about 9.5 core-minutes in all by the wall times of the decks, each on its own core. The two runs of each commit went side by side, the 6-core one on cores 2 to 7.
 
 From 97f8ee5 on, CI also characterises dlxtn_1 with its metastability (delay, constraint, pulse, capacitance and leakage decks, and six sweep decks with no back-edge sweep and no window count) and runs the arc-set comparison, the Yosys mapping, the timed paths and the latch simulation test. The two runs went one after the other. Beside the 8-core run only a few short unit-test and OpenSTA runs took a core, and beside the 2-core run only four unit-test runs of a few seconds each. e89902b differs from 97f8ee5 only by a unit test and the method notes.
+
+From 7ef513e on, constraint and pulse tables use the seeded search and delay tables the shipped grid with cell centres (reports/bench.md: dfxtp_1 at tt from 20.08 to 9.80 core-minutes without metastability). The 8-core runs of 7ea2529 and 6f79973 ran with nothing else beside them. Beside the 2-core run of 6f79973, which ran after its 8-core run, only a discovery script (tclsh, one process at a time) ran on the other cores.
