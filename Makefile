@@ -21,7 +21,7 @@ RUN := commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --
 PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl lib/arcset.tcl lib/paths.tcl lib/inputs.tcl lib/runlock.tcl,$(wildcard lib/*.tcl lib/measure/*.tcl)) \
     $(wildcard templates/*.sp templates/*.inc)
 
-.PHONY: netlist extract discover sensitise sensitise-all lib merge meta check-meta mtbf mtbf-report arcset map paths \
+.PHONY: netlist extract discover sensitise sensitise-all lib merge meta check-meta mtbf mtbf-report arcset arcset-report map paths \
     check test test-sim gate sample summary bench clean
 .DELETE_ON_ERROR:
 # A deleted intermediate file is made again, and none is deleted after a build.
@@ -100,11 +100,14 @@ mtbf-report: mtbf
 	done
 
 # ARC SETS
-# Discovered arcs against the shipped Liberty. Phony, so that a failed pending
-# check keeps the report.
-ARCSET_CELLS ?= $(CELLS)
-arcset: $(addprefix $(B)/arcs/$(PREFIX),$(addsuffix .arcs,$(ARCSET_CELLS)))
-	$(ISOTAU) arcset "$(RUN)" $(ARCSET_CELLS)
+# Discovery on every sequential cell of the kit against the shipped Liberty,
+# into build/reports/arcset.txt and arcset.md. Phony, so that a failed pending
+# check keeps the reports. arcset-report copies the summary into reports/.
+arcset:
+	$(ISOTAU) arcset "$(RUN), make arcset"
+
+arcset-report: arcset
+	cp $(REPORTS)/arcset.md reports/arcset.md
 
 # MAPPING
 # sync2.v and sync3.v onto the written library; phony, so that a failing run

@@ -1,16 +1,25 @@
 package require Tcl 8.6
 package require isotau::liberty
 package require isotau::discover
+package require isotau::spice
 package provide isotau::arcset 1.0
 
 namespace eval ::isotau::arcset {
-    namespace export arc_file shipped discovered compare counts report pending_check
+    namespace export arc_file shipped discovered compare counts report pending_check kit pending_rows
 
     variable storage_types {ff latch ff_bank latch_bank statetable}
     variable compared_types {ff latch}
     variable functions {clocked_on clocked_on_also next_state enable enable_also data_in clear preset}
     variable variable_limit 12   ;# truth tables of up to 4096 rows
-    variable kinds {missing extra timing_type group function not_compared}
+    variable kinds {missing extra timing_type group function not_compared stopped discovery_only liberty_only}
+    variable one_side {stopped discovery_only liberty_only}
+    variable classes {equal differing stopped discovery_only liberty_only}
+    variable class_names {
+        found "cells found" equal equal differing differing stopped stopped
+        discovery_only "found only by discovery" liberty_only "missed by discovery"
+        unclocked "loops without a clocked element"
+    }
+    variable slowest 5           ;# cells named in the summary's timing line
 }
 
 # SHIPPED SIDE
@@ -91,7 +100,14 @@ proc ::isotau::arcset::shipped {liberty cell} {
         }
     }
 
-    dict create cell $cell source $liberty arcs [lsort [dict keys $arcs]] group $storage
+    set gating ""
+    if {[::isotau::liberty::has_attribute $group clock_gating_integrated_cell]} {
+        if {[catch {::isotau::liberty::attribute $group clock_gating_integrated_cell} gating]} {
+            error "$where: $gating"
+        }
+    }
+
+    dict create cell $cell source $liberty arcs [lsort [dict keys $arcs]] group $storage clock_gating $gating
 }
 
 # DISCOVERED SIDE
@@ -377,9 +393,11 @@ proc ::isotau::arcset::CellRows {rows cell} {
     return $found
 }
 
-# Text of build/reports/arcset.txt. CELLS maps each compared cell to its counts.
-proc ::isotau::arcset::report {rows cells run} {
+# Text of build/reports/arcset.txt. CELLS maps each compared cell to its
+# counts, and NOTES are lines for the end.
+proc ::isotau::arcset::report {rows cells run {notes {}}} {
     variable kinds
+    variable one_side
     if {[dict size $cells] == 0} {
         error "arcset: report of no cells"
     }
@@ -391,9 +409,22 @@ proc ::isotau::arcset::report {rows cells run} {
             error "arcset: row of [dict get $row cell] has kind '[dict get $row kind]'"
         }
     }
+
+    # A stopped cell or one found by one side only lacks a count
     dict for {cell figures} $cells {
-        if {![dict exists $figures shipped] || ![dict exists $figures discovered]} {
-            error "arcset: $cell has no counts of shipped and discovered arcs"
+        set excused 0
+        foreach row [CellRows $rows $cell] {
+            if {[dict get $row kind] in $one_side} {
+                set excused 1
+            }
+        }
+        foreach side {shipped discovered} {
+            if {![dict exists $figures $side] && !$excused} {
+                error "arcset: $cell has no counts of shipped and discovered arcs"
+            }
+            if {![dict exists $figures $side]} {
+                dict set cells $cell $side -
+            }
         }
     }
 
@@ -419,24 +450,30 @@ proc ::isotau::arcset::report {rows cells run} {
             }
             set verdict "[llength $own] rows ([join $parts {, }])"
         }
-        lappend lines [format "%-*s  %3d shipped arcs  %3d discovered  %s" $width $cell \
+        lappend lines [format "%-*s  %3s shipped arcs  %3s discovered  %s" $width $cell \
             [dict get $figures shipped] [dict get $figures discovered] $verdict]
     }
 
     # ROWS
     if {[llength $rows] > 0} {
         lappend lines ""
+        set width [tcl::mathfunc::max 12 {*}[lmap row $rows {string length [dict get $row kind]}]]
         foreach row $rows {
-            lappend lines [format "%-12s  %s" [dict get $row kind] [dict get $row text]]
+            lappend lines [format "%-*s  %s" $width [dict get $row kind] [dict get $row text]]
         }
+    }
+    if {[llength $notes] > 0} {
+        lappend lines "" {*}$notes
     }
     return "[join $lines \n]\n"
 }
 
 # PENDING LIST
 # A cell with rows must be listed on PENDING as isotau:arcset:CELL, and a
-# listed cell must still have rows. Returns the lines to print.
-proc ::isotau::arcset::pending_check {rows cells pending} {
+# listed cell must still have rows. With COMPLETE (the kit-wide run) a listed
+# cell that is no longer compared at all is stale as well. Returns the lines
+# to print.
+proc ::isotau::arcset::pending_check {rows cells pending {complete 0}} {
     package require isotau::report
     set lines {}
     set problems {}
@@ -444,8 +481,14 @@ proc ::isotau::arcset::pending_check {rows cells pending} {
         set key isotau:arcset:$cell
         set own [CellRows $rows $cell]
         set listed [::isotau::report::pending_listed $pending $key]
+        set first [expr {[llength $own] > 0 ? [dict get [lindex $own 0] text] : ""}]
+        set stopped [expr {[llength $own] > 0 && [dict get [lindex $own 0] kind] eq "stopped"}]
         if {[llength $own] > 0 && !$listed} {
-            lappend problems "$cell differs from the shipped Liberty and $pending has no row $key; first difference: [dict get [lindex $own 0] text]"
+            if {$stopped} {
+                lappend problems "discovery of $cell stops and $pending has no row $key; $first"
+            } else {
+                lappend problems "$cell differs from the shipped Liberty and $pending has no row $key; first difference: $first"
+            }
         } elseif {[llength $own] == 0 && $listed} {
             lappend problems "$cell now equals the shipped Liberty, yet $pending still lists $key"
         } elseif {[llength $own] > 0} {
@@ -454,8 +497,395 @@ proc ::isotau::arcset::pending_check {rows cells pending} {
             lappend lines "$cell: equal"
         }
     }
+    if {$complete} {
+        foreach cell [ListedCells $pending] {
+            if {![dict exists $cells $cell]} {
+                lappend problems "$cell is not among the cells compared (discovery finds no clocked loop in it and the shipped Liberty no storage group), yet $pending still lists isotau:arcset:$cell"
+            }
+        }
+    }
     if {[llength $problems] > 0} {
         error "arcset: [join $problems {; }]"
     }
     return $lines
+}
+
+# Cells of the isotau:arcset:CELL rows of PENDING
+proc ::isotau::arcset::ListedCells {pending} {
+    if {![file readable $pending]} {
+        error "cannot read the pending list $pending"
+    }
+    set channel [open $pending r]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach line [split $text \n] {
+        if {[regexp {^isotau:arcset:(\S+)} $line -> cell] && $cell ni $cells} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+# Rows of signoff/pending for the cells of RESULT (from kit) that differ or
+# stop, each with its first difference. Rows already on PENDING are left out
+# when PENDING is given.
+proc ::isotau::arcset::pending_rows {result {pending ""}} {
+    set listed {}
+    if {$pending ne ""} {
+        set listed [ListedCells $pending]
+    }
+    set lines {}
+    dict for {cell figures} [dict get $result cells] {
+        set own [CellRows [dict get $result rows] $cell]
+        if {[llength $own] == 0 || $cell in $listed} {
+            continue
+        }
+        set text [dict get [lindex $own 0] text]
+        if {[string first "$cell: " $text] == 0} {
+            set text [string range $text [string length "$cell: "] end]
+        }
+        if {[llength $own] > 1} {
+            append text " (first of [llength $own] rows)"
+        }
+        lappend lines [format "%-42s %s" isotau:arcset:$cell $text]
+    }
+    return $lines
+}
+
+# KIT
+# Every subcircuit of SPICE in which discovery finds a clocked storage loop,
+# and every cell that LIBERTY calls sequential, compared as above. Discovery
+# sees the netlist only. Returns the rows, the cells (each with its class,
+# arc counts and time), the counts by class, the cells with a loop but no
+# clocked element, the times slowest first, the report and the summary.
+proc ::isotau::arcset::kit {run spice liberty} {
+    variable classes
+    set started [clock microseconds]
+    set marked [ShippedCells $liberty]
+    set reading [expr {[clock microseconds] - $started}]
+    set subcircuits [Subcircuits $spice]
+    set channel [open $spice r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # DISCOVERY
+    set found {}
+    set unclocked {}
+    set bare {}
+    set spent 0.0
+    set scratch ""
+    set channel [file tempfile scratch isotau_arcset.spice]
+    try {
+        dict for {cell span} $subcircuits {
+            lassign $span first last
+            set begin [clock microseconds]
+            set entry [Discover $channel $scratch $spice [lrange $lines $first-1 $last-1] $cell $first]
+            dict set entry seconds [expr {([clock microseconds] - $begin) * 1e-6}]
+            set spent [expr {$spent + [dict get $entry seconds]}]
+            switch -- [dict get $entry class] {
+                bare {
+                    lappend bare $cell
+                }
+                none {}
+                unclocked {
+                    dict set unclocked $cell [dict get $entry loops]
+                }
+                default {
+                    dict set found $cell $entry
+                }
+            }
+        }
+    } finally {
+        close $channel
+        file delete -- $scratch
+    }
+
+    # CLASSES
+    set names [lsort -unique [concat [dict keys $found] [dict keys [dict filter $marked value 1]]]]
+    set rows {}
+    set cells {}
+    foreach cell $names {
+        set entry {}
+        set figures {}
+        if {[dict exists $found $cell]} {
+            set entry [dict get $found $cell]
+            dict set figures seconds [dict get $entry seconds]
+        }
+
+        # shipped side, parsed for the cells whose text holds a group
+        set group none
+        if {[dict exists $marked $cell] && [dict get $marked $cell]} {
+            set begin [clock microseconds]
+            set shipped [shipped $liberty $cell]
+            incr reading [expr {[clock microseconds] - $begin}]
+            set group [dict get $shipped group type]
+            if {$group eq "none" && [dict get $shipped clock_gating] ne ""} {
+                set group clock_gating_integrated_cell
+            }
+            dict set figures shipped [llength [dict get $shipped arcs]]
+        }
+        if {$group eq "none" && $entry eq ""} {
+            continue
+        }
+        set other [expr {[dict exists $marked $cell] ? "a cell without a storage group" : "no cell"}]
+
+        if {$entry eq ""} {
+            set own [list [Row $cell liberty_only "" "" $group "" \
+                "the shipped Liberty has a storage group ($group), [Unseen $cell $subcircuits $bare $unclocked $spice]"]]
+        } elseif {[dict get $entry class] eq "stopped"} {
+            set note [expr {$group eq "none" ? " (the shipped Liberty has $other)" : ""}]
+            set own [list [Row $cell stopped "" "" $group "" "discovery stops$note: [dict get $entry error]"]]
+        } else {
+            set arcs [dict get $entry arcs]
+            set shape [discovered $arcs]
+            dict set figures discovered [llength [dict get $shape arcs]]
+            if {$group eq "none"} {
+                set own [list [Row $cell discovery_only "" "" "" [dict get $arcs kind] \
+                    "discovery finds a [dict get $arcs kind] on [dict get $arcs clock pin] with [llength [dict get $shape arcs]] arcs, the shipped Liberty has $other"]]
+            } else {
+                set own [compare $cell $shape $shipped]
+            }
+        }
+        lappend rows {*}$own
+        dict set figures class [Class $own]
+        dict set cells $cell $figures
+    }
+    if {[dict size $cells] == 0} {
+        error "arcset: neither $spice nor $liberty holds a sequential cell"
+    }
+
+    # COUNTS AND TIMES
+    set counts [dict create scanned [dict size $subcircuits] found [dict size $cells]]
+    foreach class $classes {
+        dict set counts $class 0
+    }
+    set times {}
+    dict for {cell figures} $cells {
+        dict incr counts [dict get $figures class]
+        if {[dict exists $figures seconds]} {
+            lappend times [list $cell [dict get $figures seconds]]
+        }
+    }
+    dict set counts unclocked [dict size $unclocked]
+
+    set result [dict create run $run spice $spice liberty $liberty rows $rows cells $cells \
+        counts $counts unclocked $unclocked times [Slowest $times] \
+        seconds [expr {([clock microseconds] - $started) * 1e-6}] discovery_seconds $spent \
+        liberty_seconds [expr {$reading * 1e-6}]]
+    dict set result report [report $rows $cells \
+        "$run, kit [file tail $spice], shipped [file tail $liberty]" [KitNotes $result]]
+    dict set result summary [summary $result]
+    return $result
+}
+
+# Pairs of cell and seconds, slowest first
+proc ::isotau::arcset::Slowest {times} {
+    lsort -real -decreasing -index 1 $times
+}
+
+proc ::isotau::arcset::Class {rows} {
+    variable one_side
+    if {[llength $rows] == 0} {
+        return equal
+    }
+    set kind [dict get [lindex $rows 0] kind]
+    if {$kind in $one_side} {
+        return $kind
+    }
+    return differing
+}
+
+# Why discovery did not see CELL as sequential
+proc ::isotau::arcset::Unseen {cell subcircuits bare unclocked spice} {
+    if {[dict exists $unclocked $cell]} {
+        set loops [lmap nodes [dict get $unclocked $cell] {join $nodes {, }}]
+        return "discovery finds only a loop without a clocked element (through [join $loops {; }])"
+    }
+    if {$cell in $bare} {
+        return "its subcircuit has no transistors"
+    }
+    if {[dict exists $subcircuits $cell]} {
+        return "discovery finds no storage loop"
+    }
+    return "[file tail $spice] has no subcircuit $cell"
+}
+
+# Class and arcs or error of one subcircuit, read from a scratch copy that
+# holds its LINES at their own line numbers, so that the netlist and every
+# message name the kit file and line. spice::read parses the whole file for
+# each cell, which over the 437 subcircuits of the kit costs more than the
+# discovery itself.
+proc ::isotau::arcset::Discover {channel scratch spice lines cell first} {
+    chan truncate $channel 0
+    seek $channel 0
+    puts -nonewline $channel [string repeat \n [expr {$first - 1}]]
+    puts $channel [join $lines \n]
+    flush $channel
+
+    if {[catch {::isotau::spice::read $scratch $cell} netlist]} {
+        set message [string map [list $scratch $spice] $netlist]
+        if {[string match "*: subcircuit $cell has no transistors" $message]} {
+            return [dict create class bare]
+        }
+        return [Stopped $spice $message]
+    }
+    dict set netlist file $spice
+
+    if {[catch {::isotau::discover::loop_class $netlist} scan]} {
+        return [Stopped $spice $scan]
+    }
+    if {[dict get $scan class] ne "clocked"} {
+        return $scan
+    }
+    if {[catch {::isotau::discover::cell $netlist} arcs]} {
+        return [Stopped $spice $arcs]
+    }
+    dict create class clocked arcs $arcs
+}
+
+proc ::isotau::arcset::Stopped {spice message} {
+    set message [string map [list $spice [file tail $spice]] $message]
+    dict create class stopped error [regsub -all {\s+} [string trim $message] " "]
+}
+
+# First and last line of every subcircuit of SPICE by name, in file order
+proc ::isotau::arcset::Subcircuits {spice} {
+    if {![file readable $spice]} {
+        error "arcset: cannot read the kit SPICE $spice"
+    }
+    set found {}
+    set inside ""
+    foreach card [::isotau::spice::cards $spice] {
+        lassign $card number text
+        set words [::isotau::spice::words $text]
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt {
+                if {$inside ne ""} {
+                    error "arcset: $spice:$number: .subckt begins inside [lindex $inside 0], which has no .ends"
+                }
+                if {[llength $words] < 2} {
+                    error "arcset: $spice:$number: .subckt without a name"
+                }
+                set inside [list [lindex $words 1] $number]
+            }
+            .ends {
+                if {$inside eq ""} {
+                    error "arcset: $spice:$number: .ends without .subckt"
+                }
+                lassign $inside name first
+                if {[dict exists $found $name]} {
+                    error "arcset: $spice:$first: subcircuit $name appears twice"
+                }
+                dict set found $name [list $first $number]
+                set inside ""
+            }
+        }
+    }
+    if {$inside ne ""} {
+        error "arcset: $spice:[lindex $inside 1]: .subckt [lindex $inside 0] has no .ends"
+    }
+    if {[dict size $found] == 0} {
+        error "arcset: $spice holds no subcircuit"
+    }
+    return $found
+}
+
+# Every cell of LIBERTY, 1 where its text holds a storage group or the
+# clock_gating_integrated_cell attribute. The cells so marked are parsed
+# later, and a mark that the parse does not confirm counts for nothing.
+proc ::isotau::arcset::ShippedCells {liberty} {
+    if {![file readable $liberty]} {
+        error "arcset: cannot read the shipped Liberty $liberty"
+    }
+    set channel [open $liberty r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    set starts [regexp -all -indices -inline {(?:^|\n)[ \t]*cell[ \t]*\([ \t]*"?([^")\n]*)"?[ \t]*\)} $text]
+    if {[llength $starts] == 0} {
+        error "arcset: $liberty has no cell"
+    }
+    set cells {}
+    set count [expr {[llength $starts] / 2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set name [string trim [string range $text {*}[lindex $starts [expr {2 * $k + 1}]]]]
+        set begin [lindex $starts [expr {2 * $k}] 1]
+        set end [expr {$k + 1 < $count ? [lindex $starts [expr {2 * $k + 2}] 0] : [string length $text]}]
+        if {[dict exists $cells $name]} {
+            error "arcset: $liberty has cell $name twice"
+        }
+        set body [string range $text $begin $end]
+        dict set cells $name [regexp {(?:^|[\s;{}])(?:ff|latch|ff_bank|latch_bank|statetable)\s*\(|clock_gating_integrated_cell\s*:} $body]
+    }
+    return $cells
+}
+
+# Last lines of the report: counts, loops without a clocked element, times
+proc ::isotau::arcset::KitNotes {result} {
+    variable class_names
+    set counts [dict get $result counts]
+    set parts {}
+    foreach key {found equal differing stopped discovery_only liberty_only unclocked} {
+        lappend parts "[dict get $counts $key] [dict get $class_names $key]"
+    }
+    set lines [list "[dict get $counts scanned] subcircuits scanned: [join $parts {, }]"]
+    dict for {cell loops} [dict get $result unclocked] {
+        lappend lines "loop without a clocked element, not compared: $cell through [join [lmap nodes $loops {join $nodes {, }}] {; }]"
+    }
+    set times [dict get $result times]
+    if {[llength $times] > 0} {
+        lappend lines [format "whole kit %.1f s, subcircuits %.1f s, shipped Liberty %.1f s, slowest cell %s %.3f s" \
+            [dict get $result seconds] [dict get $result discovery_seconds] [dict get $result liberty_seconds] \
+            {*}[lindex $times 0]]
+    }
+    return $lines
+}
+
+# Markdown text of reports/arcset.md
+proc ::isotau::arcset::summary {result} {
+    variable class_names
+    variable slowest
+    set counts [dict get $result counts]
+    set spice [file tail [dict get $result spice]]
+    set liberty [file tail [dict get $result liberty]]
+    set lines [list "Generated by `::isotau::arcset::kit` (lib/arcset.tcl) from [dict get $result run]; do not edit." "" \
+        "# Arc sets of the kit against the shipped Liberty" "" \
+        "We run discovery on every subcircuit of $spice in which it finds a storage loop broken by a clocked element, and on every cell that $liberty calls sequential (an ff, latch, statetable or clock_gating_integrated_cell group). Discovery reads the netlist only. Each arc set is compared with the shipped cell by pin, related pin and timing_type, and the ff or latch group by function. Every row is in build/reports/arcset.txt, and every cell of the second table must stand on signoff/pending as `isotau:arcset:CELL`." "" \
+        "| class | cells |" "|---|---|" "| subcircuits scanned | [dict get $counts scanned] |"]
+    foreach key {found equal differing stopped discovery_only liberty_only unclocked} {
+        lappend lines "| [dict get $class_names $key] | [dict get $counts $key] |"
+    }
+    if {[dict size [dict get $result unclocked]] > 0} {
+        lappend lines "" "Cells with a loop but no clocked element are not compared: [join [dict keys [dict get $result unclocked]] {, }]."
+    }
+
+    # CELLS WITH ROWS
+    set table {}
+    dict for {cell figures} [dict get $result cells] {
+        set own [CellRows [dict get $result rows] $cell]
+        if {[llength $own] == 0} {
+            continue
+        }
+        set text [dict get [lindex $own 0] text]
+        if {[string first "$cell: " $text] == 0} {
+            set text [string range $text [string length "$cell: "] end]
+        }
+        lappend table "| $cell | [dict get $class_names [dict get $figures class]] | [llength $own] | [string map {| \\|} $text] |"
+    }
+    lappend lines "" "## Cells that differ or stop" ""
+    if {[llength $table] == 0} {
+        lappend lines "Every cell found is equal to the shipped cell."
+    } else {
+        lappend lines "| cell | class | rows | first difference |" "|---|---|---|---|" {*}$table
+    }
+
+    # TIMES
+    set times [dict get $result times]
+    set named [lmap pair [lrange $times 0 $slowest-1] {format "%s (%.3f s)" {*}$pair}]
+    lappend lines "" "## Discovery time" "" \
+        [format "The whole kit took %.1f s. The %d subcircuits took %.1f s to read, scan for loops and discover, and the shipped Liberty %.1f s to read. The slowest cells were %s." \
+            [dict get $result seconds] [dict get $counts scanned] [dict get $result discovery_seconds] \
+            [dict get $result liberty_seconds] [join $named {, }]]
+    return "[join $lines \n]\n"
 }

@@ -50,8 +50,13 @@ proc ::isotau::discover::model {graph} {
         dict set base $port X
     }
     set base [dict merge $base $fixed]
+    set order [topological [dict get $graph edges]]
+    set rank {}
+    foreach id $order {
+        dict set rank $id [dict size $rank]
+    }
     dict create components $components size $size fanout $fanout base $base \
-        order [topological [dict get $graph edges]] inputs [dict get $graph inputs] \
+        order $order rank $rank inputs [dict get $graph inputs] \
         limit [expr {$::isotau::discover::settle_factor * max(1, [dict size $components])}]
 }
 
@@ -209,17 +214,25 @@ proc ::isotau::discover::join_sets {array_name a b} {
     }
 }
 
+# The queued component earliest in topological order is evaluated first, so
+# that a clock and its inverted copy reach the latches they gate together.
+# Taken in arrival order, a clock edge reached the latches ahead of its own
+# inverter, and in that overlap of both phases the master fought its input
+# and the slave took an X it kept (dfstp_1 at the falling edge).
 proc ::isotau::discover::settle {model state_name queue} {
     upvar 1 $state_name state
     set limit [dict get $model limit]
     set fanout [dict get $model fanout]
+    set rank [dict get $model rank]
+    set pending {}
     foreach id $queue {
-        set queued($id) 1
+        dict set pending [dict get $rank $id] $id
     }
     set count 0
-    while {[llength $queue] > 0} {
-        set queue [lassign $queue id]
-        unset queued($id)
+    while {[dict size $pending] > 0} {
+        set first [tcl::mathfunc::min {*}[dict keys $pending]]
+        set id [dict get $pending $first]
+        dict unset pending $first
         incr count
         if {$count > 2 * $limit} {
             error "switch-level evaluation does not settle after $count component evaluations"
@@ -227,10 +240,7 @@ proc ::isotau::discover::settle {model state_name queue} {
         foreach node [evaluate $model $id state [expr {$count > $limit}]] {
             if {[dict exists $fanout $node]} {
                 foreach next [dict get $fanout $node] {
-                    if {![info exists queued($next)]} {
-                        set queued($next) 1
-                        lappend queue $next
-                    }
+                    dict set pending [dict get $rank $next] $next
                 }
             }
         }
@@ -258,13 +268,7 @@ proc ::isotau::discover::change {model state changes} {
             }
         }
     }
-    set queue {}
-    foreach id [dict get $model order] {
-        if {$id in $touched} {
-            lappend queue $id
-        }
-    }
-    settle $model state $queue
+    settle $model state [lsort -unique $touched]
     return $state
 }
 
@@ -357,7 +361,7 @@ proc ::isotau::discover::codes {model graph loop} {
             return [list $zero $one]
         }
     }
-    error "[where $graph]: storage loop through [join $nodes {, }] never holds a value"
+    error "[where $graph]: storage loop of [dict get $graph cell] through [join $nodes {, }] never holds a value"
 }
 
 # Bit held by a latch in STATE: 0, 1 or X.
@@ -472,10 +476,11 @@ proc ::isotau::discover::enable {graph table latch index} {
     }
     if {[llength $found] != 1} {
         set nodes [join [dict keys [lindex [dict get $latch codes] 0]] {, }]
+        set cell [dict get $graph cell]
         if {[llength $found] == 0} {
-            error "[where $graph]: storage loop through $nodes is opened by none of [join [dict get $latch candidates] {, }]"
+            error "[where $graph]: storage loop of $cell through $nodes is opened by none of [join [dict get $latch candidates] {, }]"
         }
-        error "[where $graph]: storage loop through $nodes is opened by more than one pin ([join $found {, }])"
+        error "[where $graph]: storage loop of $cell through $nodes is opened by more than one pin ([join $found {, }])"
     }
     lassign [lindex $found 0] pin level
     dict create enable $pin transparent $level \
@@ -646,6 +651,26 @@ proc ::isotau::discover::storage_report {context} {
     return $report
 }
 
+# LOOP SCAN
+# Class of a cell by its minimal loops, for any supply arrangement: none, a
+# loop that no transmission gate or clocked inverter controlled from outside
+# breaks (a level shifter's cross-coupled pull-ups), or clocked. Only a
+# clocked cell goes on to analyse, which has the last word.
+proc ::isotau::discover::loop_class {netlist} {
+    set found [::isotau::graph::loop_scan $netlist]
+    set loops [minimal_loops [dict get $found loops]]
+    set class none
+    if {[llength $loops] > 0} {
+        set class unclocked
+    }
+    foreach loop $loops {
+        if {[llength [dict get $loop controls]] > 0} {
+            set class clocked
+        }
+    }
+    dict create class $class loops [lmap loop $loops {dict get $loop nodes}]
+}
+
 # Storage found in NETLIST, for the report and for latch cells.
 proc ::isotau::discover::storage {netlist} {
     storage_report [analyse $netlist]
@@ -771,6 +796,13 @@ proc ::isotau::discover::flop {context} {
             set other [dict merge $assignment $quiet [list $clock $post]]
             set held [lindex [dict get [entry $context $other [stored_for $context $bit]] bits] $slave]
             set after [clocked_bit $context $other [stored_for $context $bit] $pre]
+            set edge [expr {$active eq "rise" ? "falling" : "rising"}]
+            if {$held eq "X"} {
+                error "[where $graph]: the slave of $cell holds no known bit while $clock is $post ([list $assignment], bit $bit)"
+            }
+            if {$after eq "X"} {
+                error "[where $graph]: the slave of $cell loses its bit to X at the $edge edge of $clock ([list $assignment], bit $bit)"
+            }
             if {$held ne $after} {
                 error "[where $graph]: $cell changes its stored bit at both edges of $clock ([list $assignment], bit $bit)"
             }

@@ -23,10 +23,7 @@ proc ::isotau::graph::devices {netlist} {
 }
 
 # PORTS AND RAILS
-# Supplies touch channels of one device type only and never a gate. Wells
-# are bulk terminals.
-proc ::isotau::graph::ports {netlist} {
-    set cell [dict get $netlist cell]
+proc ::isotau::graph::port_uses {netlist} {
     set usage {}
     foreach port [dict get $netlist ports] {
         dict set usage $port {}
@@ -46,6 +43,14 @@ proc ::isotau::graph::ports {netlist} {
             dict lappend usage [dict get $device b] bulk_$type
         }
     }
+    return $usage
+}
+
+# Supplies touch channels of one device type only and never a gate. Wells
+# are bulk terminals.
+proc ::isotau::graph::ports {netlist} {
+    set cell [dict get $netlist cell]
+    set usage [port_uses $netlist]
 
     set rails {}
     set inputs {}
@@ -501,4 +506,69 @@ proc ::isotau::graph::build {netlist} {
         inputs [dict get $ports inputs] outputs [dict get $ports outputs] \
         devices $devices components $components component_of $component_of edges $edges \
         inverters $inverters tgates $tgates clocked $clocked loops $loops
+}
+
+# LOOP SCAN
+# Loops of any cell, whatever its supplies (a level shifter has two, a
+# keep-alive buffer leaves VPWR unused). A port on channels of one type and
+# no gate is a supply, a port on bulks only is a well, and an unused port is
+# left out. Transistors with drain and source on one node (the decaps) carry
+# no current between nodes and are dropped.
+proc ::isotau::graph::loop_scan {netlist} {
+    dict set netlist devices [lmap device [dict get $netlist devices] {
+        if {[dict get $device d] eq [dict get $device s]} {
+            continue
+        }
+        set device
+    }]
+    set devices [devices $netlist]
+    set power {}
+    set ground {}
+    set wells {}
+    set inputs {}
+    dict for {port uses} [port_uses $netlist] {
+        set uses [lsort -unique $uses]
+        set channel [lsearch -all -inline $uses channel_*]
+        set gate [expr {"gate" in $uses}]
+        if {[llength $uses] == 0} {
+            continue
+        }
+        if {[llength $channel] == 0 && !$gate} {
+            lappend wells $port
+        } elseif {!$gate && $channel eq "channel_p"} {
+            lappend power $port
+        } elseif {!$gate && $channel eq "channel_n"} {
+            lappend ground $port
+        } elseif {[llength $channel] == 0} {
+            lappend inputs $port
+        }
+    }
+    set rails [concat $power $ground $wells]
+    lassign [components $netlist [concat $rails $inputs]] components component_of
+    set edges [edges $components $component_of]
+
+    # breakers against every pair of supplies
+    set inverters {}
+    set clocked {}
+    foreach up $power {
+        foreach down $ground {
+            foreach pair [inverters $devices $up $down] {
+                if {$pair ni $inverters} {
+                    lappend inverters $pair
+                }
+            }
+        }
+    }
+    foreach up $power {
+        foreach down $ground {
+            foreach stack [clocked_inverters $devices [concat [dict get $netlist ports] $rails] $up $down $inverters] {
+                if {$stack ni $clocked} {
+                    lappend clocked $stack
+                }
+            }
+        }
+    }
+    set tgates [transmission_gates $devices $rails $inverters]
+    dict create cell [dict get $netlist cell] power $power ground $ground wells $wells inputs $inputs \
+        loops [loops $components $component_of $edges $tgates $clocked]
 }

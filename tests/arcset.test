@@ -5,6 +5,7 @@ if {[lsearch $auto_path [file join $root lib]] < 0} {
     lappend auto_path [file join $root lib]
 }
 package require isotau::arcset
+package require isotau::spice
 
 set cases [file join $root tests cases]
 set library [file join $cases arcset_cells.lib]
@@ -376,6 +377,220 @@ test arcset-pending-3 {a listed cell that is now equal fails as stale} -body {
 test arcset-pending-4 {a missing pending list fails} -body {
     ::isotau::arcset::pending_check {} $both [file join $scratch no_such_pending]
 } -returnCodes error -result "cannot read the pending list [file join $scratch no_such_pending]"
+
+# KIT
+# arcset_kit.spice holds two flip-flops, a level shifter, a NAND, a latch
+# with a reset, a plain latch, an inverter, a decap and a filler.
+# arcset_kit.lib ships both flip-flops (kit_dff_odd with an extra
+# min_period), the shifter and the NAND without a group, the reset latch,
+# kit_ghost as a latch and kit_absent as a flip-flop without a subcircuit.
+set kit_spice [file join $cases arcset_kit.spice]
+set kit_liberty [file join $cases arcset_kit.lib]
+set kit_run "commit abc1234, make arcset"
+
+proc kit_result {} {
+    global kit_cache
+    if {![info exists kit_cache]} {
+        set kit_cache [::isotau::arcset::kit $::kit_run $::kit_spice $::kit_liberty]
+    }
+    return $kit_cache
+}
+
+proc kit_rows {cell} {
+    lmap row [dict get [kit_result] rows] {
+        if {[dict get $row cell] ne $cell} continue
+        list [dict get $row kind] [dict get $row text]
+    }
+}
+
+test arcset-kit-1 {every class is counted} -body {
+    dict get [kit_result] counts
+} -result {scanned 9 found 6 equal 1 differing 1 stopped 1 discovery_only 1 liberty_only 2 unclocked 1}
+
+test arcset-kit-2 {class of each cell found, and the found count is the sum of the classes} -body {
+    set counts [dict get [kit_result] counts]
+    set sum 0
+    foreach class {equal differing stopped discovery_only liberty_only} {
+        incr sum [dict get $counts $class]
+    }
+    list [dict map {cell figures} [dict get [kit_result] cells] {dict get $figures class}] \
+        [expr {$sum == [dict get $counts found]}]
+} -result {{kit_absent liberty_only kit_dff equal kit_dff_odd differing kit_dlrtp stopped kit_ghost liberty_only kit_latch discovery_only} 1}
+
+test arcset-kit-3 {the level shifter is a loop without a clocked element, not compared and not a stop} -body {
+    list [dict get [kit_result] unclocked] [dict exists [dict get [kit_result] cells] kit_shifter] [kit_rows kit_shifter]
+} -result {{kit_shifter {{x y}}} 0 {}}
+
+test arcset-kit-4 {a combinational cell, a decap and a filler are scanned and not found} -body {
+    set cells [dict get [kit_result] cells]
+    lmap cell {kit_nand kit_decap kit_fill} {dict exists $cells $cell}
+} -result {0 0 0}
+
+test arcset-kit-5 {a discovery error is a stopped row naming the cell, its line and what discovery found} -body {
+    kit_rows kit_dlrtp
+} -result {{stopped {kit_dlrtp: discovery stops: arcset_kit.spice:83: the latch of kit_dlrtp does not follow its inputs while E is 1 ({D 0 R_B 0} gives X)}}}
+
+test arcset-kit-6 {found only by discovery: a latch that the shipped Liberty does not hold} -body {
+    kit_rows kit_latch
+} -result {{discovery_only {kit_latch: discovery finds a latch on E with 5 arcs, the shipped Liberty has no cell}}}
+
+test arcset-kit-7 {missed by discovery: a latch group on an inverter, and a flip-flop without a subcircuit} -body {
+    concat [kit_rows kit_ghost] [kit_rows kit_absent]
+} -result {{liberty_only {kit_ghost: the shipped Liberty has a storage group (latch), discovery finds no storage loop}} {liberty_only {kit_absent: the shipped Liberty has a storage group (ff), arcset_kit.spice has no subcircuit kit_absent}}}
+
+test arcset-kit-8 {equal and differing cells are compared as one cell is} -body {
+    list [kit_rows kit_dff] [kit_rows kit_dff_odd]
+} -result {{} {{missing {kit_dff_odd: CLK->CLK min_period is in the shipped Liberty, not discovered}}}}
+
+test arcset-kit-9 {a level shifter shipped with a latch group is missed by discovery, which names its loop} -setup {
+    set text [::tcltest::viewFile $kit_liberty]
+    set group "\n        latch (\"IQ\", \"IQ_N\") \{\n            enable : \"A\";\n            data_in : \"A\";\n        \}"
+    set file [makeFile [string map [list "cell (kit_shifter) \{" "cell (kit_shifter) \{$group"] $text] shifter_latch.lib]
+} -body {
+    set result [::isotau::arcset::kit run $kit_spice $file]
+    list [dict get $result counts unclocked] [dict get [dict get $result cells] kit_shifter class] \
+        [lindex [lmap row [dict get $result rows] {if {[dict get $row cell] ne "kit_shifter"} continue; dict get $row text}] 0]
+} -cleanup {
+    removeFile shifter_latch.lib
+} -result {1 liberty_only {kit_shifter: the shipped Liberty has a storage group (latch), discovery finds only a loop without a clocked element (through x, y)}}
+
+test arcset-kit-10 {the report has a line for each cell and row, and the counts} -body {
+    set lines [split [dict get [kit_result] report] \n]
+    list [lindex $lines 0] [lindex $lines 2] [llength [lsearch -all $lines {kit_* shipped arcs *}]] \
+        [lsearch -inline $lines {stopped *}] [lsearch -inline $lines {*subcircuits scanned*}] \
+        [lsearch -inline $lines {loop without*}]
+} -result {{Arc sets discovered by isotau against the shipped Liberty, commit abc1234, make arcset, kit arcset_kit.spice, shipped arcset_kit.lib} {6 cells, 5 rows} 6 {stopped         kit_dlrtp: discovery stops: arcset_kit.spice:83: the latch of kit_dlrtp does not follow its inputs while E is 1 ({D 0 R_B 0} gives X)} {9 subcircuits scanned: 6 cells found, 1 equal, 1 differing, 1 stopped, 1 found only by discovery, 2 missed by discovery, 1 loops without a clocked element} {loop without a clocked element, not compared: kit_shifter through x, y}}
+
+test arcset-kit-11 {the summary names its generator and run, counts every class and lists every cell with rows} -body {
+    set lines [split [dict get [kit_result] summary] \n]
+    list [lindex $lines 0] [lsearch -all -inline -regexp $lines {^\| [a-z ]+ \| [0-9]+ \|$}] \
+        [lmap line [lsearch -all -inline $lines {| kit_* |}] {lindex [split $line |] 1}]
+} -result {{Generated by `::isotau::arcset::kit` (lib/arcset.tcl) from commit abc1234, make arcset; do not edit.} {{| subcircuits scanned | 9 |} {| cells found | 6 |} {| equal | 1 |} {| differing | 1 |} {| stopped | 1 |} {| found only by discovery | 1 |} {| missed by discovery | 2 |} {| loops without a clocked element | 1 |}} {{ kit_absent } { kit_dff_odd } { kit_dlrtp } { kit_ghost } { kit_latch }}}
+
+test arcset-kit-12 {each discovered cell is timed, slowest first} -body {
+    set times [dict get [kit_result] times]
+    set sorted [lsort -real -decreasing -index 1 $times]
+    set positive [llength [lmap pair $times {if {[lindex $pair 1] <= 0} continue; set pair}]]
+    list [lsort [lmap pair $times {lindex $pair 0}]] [expr {$sorted eq $times}] $positive
+} -result {{kit_dff kit_dff_odd kit_dlrtp kit_latch} 1 4}
+
+test arcset-kit-12.1 {the slowest cell leads in either order of the times, and the summary names five of six} -body {
+    set times {{a 0.25} {b 0.5} {c 0.125} {d 0.0625} {e 0.03125} {f 0.015625}}
+    set result [dict merge [kit_result] [dict create times [::isotau::arcset::Slowest $times]]]
+    set line [lindex [split [::isotau::arcset::summary $result] \n] end-1]
+    list [lindex [::isotau::arcset::Slowest $times] 0 0] [lindex [::isotau::arcset::Slowest [lreverse $times]] 0 0] \
+        [regexp -all -inline {\m[a-f] \(} $line]
+} -result {b b {{b (} {a (} {c (} {d (} {e (}}}
+
+test arcset-kit-13 {discovery through the scratch copy equals discovery of the subcircuit read alone} -body {
+    lassign [dict get [::isotau::arcset::Subcircuits $kit_spice] kit_latch] first last
+    set lines [split [::tcltest::viewFile $kit_spice] \n]
+    set channel [file tempfile copy]
+    set entry [::isotau::arcset::Discover $channel $copy $kit_spice [lrange $lines $first-1 $last-1] kit_latch $first]
+    close $channel
+    file delete $copy
+    set alone [::isotau::discover::cell [::isotau::spice::read $kit_spice kit_latch]]
+    list $first $last [dict get $entry class] [expr {[dict get $entry arcs] eq $alone}]
+} -result {103 118 clocked 1}
+
+test arcset-kit-14 {a garbled shipped cell fails, naming the cell} -body {
+    ::isotau::arcset::kit run $kit_spice [file join $cases arcset_kit_garbled.lib]
+} -returnCodes error -match glob -result {arcset: shipped Liberty of kit_dff: liberty: *arcset_kit_garbled.lib line *: file ends inside cell (kit_dff)*}
+
+test arcset-kit-15 {a missing shipped Liberty fails} -body {
+    ::isotau::arcset::kit run $kit_spice [file join $cases no_such.lib]
+} -returnCodes error -match glob -result {arcset: cannot read the shipped Liberty *no_such.lib}
+
+test arcset-kit-16 {a missing kit SPICE fails} -body {
+    ::isotau::arcset::kit run [file join $cases no_such.spice] $kit_liberty
+} -returnCodes error -match glob -result {arcset: cannot read the kit SPICE *no_such.spice}
+
+test arcset-kit-17 {a subcircuit without .ends fails, naming its line} -setup {
+    set file [makeFile ".subckt open A Y\nM0 Y A VGND VGND nfet_x\n" open_kit.spice]
+} -body {
+    ::isotau::arcset::kit run $file $kit_liberty
+} -cleanup {
+    removeFile open_kit.spice
+} -returnCodes error -match glob -result {arcset: *open_kit.spice:1: .subckt open has no .ends}
+
+test arcset-kit-18 {a subcircuit that does not read is a stopped row naming the cell and the kit line} -setup {
+    set text [::tcltest::viewFile $kit_spice]
+    set file [makeFile [string map {"M1 an A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" "M1 an A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=fast"} $text] bad_kit.spice]
+} -body {
+    set result [::isotau::arcset::kit run $file $kit_liberty]
+    list [dict get [dict get $result cells] kit_shifter class] \
+        [lindex [lmap row [dict get $result rows] {if {[dict get $row cell] ne "kit_shifter"} continue; dict get $row text}] 0]
+} -cleanup {
+    removeFile bad_kit.spice
+} -result {stopped {kit_shifter: discovery stops (the shipped Liberty has a cell without a storage group): bad_kit.spice:65: M1 parameter l: 'fast' is not a SPICE number}}
+
+test arcset-kit-19 {no sequential cell on either side fails} -setup {
+    set file [makeFile ".subckt lone A VGND VNB VPB VPWR Y\nM0 Y A VPWR VPB pfet_x\nM1 Y A VGND VNB nfet_x\n.ends\n" lone.spice]
+    set plain [makeFile "library (lone) \{\n    cell (lone) \{\n        pin (Y) \{\n            direction : output;\n        \}\n    \}\n\}\n" lone.lib]
+} -body {
+    ::isotau::arcset::kit run $file $plain
+} -cleanup {
+    removeFile lone.spice
+    removeFile lone.lib
+} -returnCodes error -match glob -result {arcset: neither *lone.spice nor *lone.lib holds a sequential cell}
+
+# KIT PENDING ROWS
+
+test arcset-kit-pending-1 {rows to add: one for each cell that differs or stops, with its first difference} -body {
+    ::isotau::arcset::pending_rows [kit_result]
+} -result {{isotau:arcset:kit_absent                   the shipped Liberty has a storage group (ff), arcset_kit.spice has no subcircuit kit_absent} {isotau:arcset:kit_dff_odd                  CLK->CLK min_period is in the shipped Liberty, not discovered} {isotau:arcset:kit_dlrtp                    discovery stops: arcset_kit.spice:83: the latch of kit_dlrtp does not follow its inputs while E is 1 ({D 0 R_B 0} gives X)} {isotau:arcset:kit_ghost                    the shipped Liberty has a storage group (latch), discovery finds no storage loop} {isotau:arcset:kit_latch                    discovery finds a latch on E with 5 arcs, the shipped Liberty has no cell}}
+
+test arcset-kit-pending-2 {rows already on the pending list are left out} -body {
+    set file [pending_file kit_some {
+        {isotau:arcset:kit_dlrtp     latch reset}
+        {isotau:arcset:kit_latch     not in the kit}}]
+    lmap line [::isotau::arcset::pending_rows [kit_result] $file] {lindex $line 0}
+} -result {isotau:arcset:kit_absent isotau:arcset:kit_dff_odd isotau:arcset:kit_ghost}
+
+proc kit_pending {name extra} {
+    set rows [::isotau::arcset::pending_rows [kit_result]]
+    pending_file $name [concat $rows $extra]
+}
+
+test arcset-kit-pending-3 {every row listed passes the kit-wide check} -body {
+    set lines [::isotau::arcset::pending_check [dict get [kit_result] rows] [dict get [kit_result] cells] [kit_pending kit_all {}] 1]
+    lsearch -all -inline $lines {*equal}
+} -result {{kit_dff: equal}}
+
+test arcset-kit-pending-4 {a stopped cell without its row fails, naming the cell and the stop} -body {
+    set file [pending_file kit_missing [lsearch -all -inline -not [::isotau::arcset::pending_rows [kit_result]] *kit_dlrtp*]]
+    ::isotau::arcset::pending_check [dict get [kit_result] rows] [dict get [kit_result] cells] $file 1
+} -returnCodes error -result "arcset: discovery of kit_dlrtp stops and [file join $scratch kit_missing] has no row isotau:arcset:kit_dlrtp; kit_dlrtp: discovery stops: arcset_kit.spice:83: the latch of kit_dlrtp does not follow its inputs while E is 1 (\{D 0 R_B 0\} gives X)"
+
+test arcset-kit-pending-5 {a cell found by one side only without its row fails} -body {
+    set file [pending_file kit_one_side [lsearch -all -inline -not [::isotau::arcset::pending_rows [kit_result]] *kit_latch*]]
+    ::isotau::arcset::pending_check [dict get [kit_result] rows] [dict get [kit_result] cells] $file 1
+} -returnCodes error -match glob -result "arcset: kit_latch differs from the shipped Liberty and * has no row isotau:arcset:kit_latch; first difference: kit_latch: discovery finds a latch*"
+
+test arcset-kit-pending-6 {a stale row of an equal cell fails} -body {
+    ::isotau::arcset::pending_check [dict get [kit_result] rows] [dict get [kit_result] cells] \
+        [kit_pending kit_stale {{isotau:arcset:kit_dff     once differed}}] 1
+} -returnCodes error -result "arcset: kit_dff now equals the shipped Liberty, yet [file join $scratch kit_stale] still lists isotau:arcset:kit_dff"
+
+test arcset-kit-pending-7 {a row of a cell no longer compared fails in the kit-wide check and passes in the sample check} -body {
+    set file [kit_pending kit_gone {{isotau:arcset:kit_shifter   level shifter}}]
+    set rows [dict get [kit_result] rows]
+    set cells [dict get [kit_result] cells]
+    set sample [catch {::isotau::arcset::pending_check $rows $cells $file} message]
+    set kit [catch {::isotau::arcset::pending_check $rows $cells $file 1} reason]
+    list $sample $kit $reason
+} -result [list 0 1 "arcset: kit_shifter is not among the cells compared (discovery finds no clocked loop in it and the shipped Liberty no storage group), yet [file join $scratch kit_gone] still lists isotau:arcset:kit_shifter"]
+
+test arcset-kit-pending-8 {a missing pending list fails the kit-wide check and the rows to add} -body {
+    list [catch {::isotau::arcset::pending_check {} {kit_dff {shipped 4 discovered 4}} [file join $scratch none] 1} first] $first \
+        [catch {::isotau::arcset::pending_rows [kit_result] [file join $scratch none]} second] $second
+} -result [list 1 "cannot read the pending list [file join $scratch none]" 1 "cannot read the pending list [file join $scratch none]"]
+
+test arcset-kit-report-1 {a cell without counts is allowed only with a stopped or one-side row} -body {
+    set stop [list [::isotau::arcset::Row ff_cell stopped "" "" ff "" "discovery stops: no loop"]]
+    list [lindex [split [::isotau::arcset::report $stop {ff_cell {shipped 4}} run] \n] 4] \
+        [catch {::isotau::arcset::report {} {ff_cell {shipped 4}} run} message] $message
+} -result {{ff_cell    4 shipped arcs    - discovered  1 rows (1 stopped)} 1 {arcset: ff_cell has no counts of shipped and discovered arcs}}
 
 file delete -force $scratch
 cleanupTests

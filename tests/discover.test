@@ -350,6 +350,104 @@ test sdfbbp-5 {sdfbbp_1: store picks the closest assignment for 1, and 80 leakag
     list [dict get $arcs store] [llength [dict get $arcs leakage_states]]
 } -result {{0 {D 0 SCD 0 SCE 0 RESET_B 1 SET_B 1} 1 {D 1 SCD 0 SCE 0 RESET_B 1 SET_B 1}} 80}
 
+# ASYNCHRONOUS SET
+# ms_set.spice lists its clock inverters last, as the kit does, so a clock
+# edge reaches the latches it gates before the edge of its inverted copy.
+test flop-set-1 {asynchronous set: the slave keeps its bit through the falling edge and takes D at the rising edge} -body {
+    set model [model_of ms_set.spice ms_set]
+    set found {}
+    foreach D {0 1} {
+        foreach bit {0 1} {
+            set forced [list m [expr {1 - $bit}] mf $bit s $bit sb [expr {1 - $bit}]]
+            set state [::isotau::discover::start $model [list CLK 1 D $D SET_B 1] $forced]
+            set fallen [::isotau::discover::change $model $state {CLK 0}]
+            set risen [::isotau::discover::change $model $fallen {CLK 1}]
+            lappend found [list $D $bit [dict get $state s] [dict get $fallen s] [dict get $fallen sb] \
+                [dict get $risen s] [dict get $risen Q]]
+        }
+    }
+    set found
+} -result {{0 0 0 0 1 0 0} {0 1 1 1 0 0 0} {1 0 0 0 1 1 1} {1 1 1 1 0 1 1}}
+
+test flop-set-2 {asynchronous set: preset arcs, recovery and removal, and the ff group} -body {
+    set arcs [::isotau::discover::cell [netlist_of ms_set.spice ms_set]]
+    list [dict get $arcs group] [arc_set $arcs] [dict get $arcs pins SET_B role]
+} -result {{type ff names {IQ IQ_N} clocked_on CLK next_state D preset !SET_B} {{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge} {Q SET_B preset} {SET_B CLK recovery_rising} {SET_B CLK removal_rising} {SET_B SET_B min_pulse_width}} set}
+
+test flop-set-3 {at the falling clock edge the inverted clock settles before the latches it gates} -body {
+    set graph [::isotau::graph::build [netlist_of ms_set.spice ms_set]]
+    set model [::isotau::discover::model $graph]
+    set of [dict get $graph component_of]
+    set state [::isotau::discover::start $model {CLK 1 D 0 SET_B 1} {m 1 mf 0 s 0 sb 1}]
+    set ::order {}
+    rename ::isotau::discover::evaluate ::isotau::discover::evaluate_traced
+    proc ::isotau::discover::evaluate {model id state_name damp} {
+        upvar 1 $state_name state
+        lappend ::order $id
+        ::isotau::discover::evaluate_traced $model $id state $damp
+    }
+    ::isotau::discover::change $model $state {CLK 0}
+    set inverter [lsearch $::order [dict get $of cp]]
+    list [expr {$inverter >= 0}] [expr {$inverter < [lsearch $::order [dict get $of m]]}] \
+        [expr {$inverter < [lsearch $::order [dict get $of s]]}]
+} -cleanup {
+    rename ::isotau::discover::evaluate {}
+    rename ::isotau::discover::evaluate_traced ::isotau::discover::evaluate
+} -result {1 1 1}
+
+test flop-set-4 {a slave bit lost to X at the other edge is named as such, not as a change at both edges} -setup {
+    rename ::isotau::discover::clocked_bit ::isotau::discover::clocked_bit_real
+    proc ::isotau::discover::clocked_bit {context assignment stored level} {
+        if {$level == [dict get [lindex [dict get $context latches] [dict get $context master]] transparent]} {
+            return X
+        }
+        ::isotau::discover::clocked_bit_real $context $assignment $stored $level
+    }
+} -body {
+    ::isotau::discover::cell [netlist_of ms_set.spice ms_set]
+} -cleanup {
+    rename ::isotau::discover::clocked_bit {}
+    rename ::isotau::discover::clocked_bit_real ::isotau::discover::clocked_bit
+} -returnCodes error -result "[file join $cases ms_set.spice]:2: the slave of ms_set loses its bit to X at the falling edge of CLK ({D 0}, bit 0)"
+
+test dfstp-1 {dfstp_1: the kit's flip-flop with asynchronous set discovers its preset arcs} -body {
+    set arcs [kit_arcs dfstp_1]
+    list [dict get $arcs group] [arc_set $arcs] [dict get [find_arc $arcs Q SET_B preset] timing_sense]
+} -result {{type ff names {IQ IQ_N} clocked_on CLK next_state D preset !SET_B} {{CLK CLK min_pulse_width} {D CLK hold_rising} {D CLK setup_rising} {Q CLK rising_edge} {Q SET_B preset} {SET_B CLK recovery_rising} {SET_B CLK removal_rising} {SET_B SET_B min_pulse_width}} negative_unate}
+
+test dfstp-2 {dfbbn_1 and sdfstp_1 discover as well, with their set pins} -body {
+    list [dict get [kit_arcs dfbbn_1] group clocked_on] [dict get [kit_arcs dfbbn_1] group preset] \
+        [dict get [kit_arcs sdfstp_1] group next_state] [dict get [kit_arcs sdfstp_1] group preset]
+} -result {!CLK_N !SET_B {(D&!SCE) | (SCD&SCE)} !SET_B}
+
+# LOOP CLASS
+# arcset_kit.spice: kit_dff a flip-flop, kit_shifter a level shifter on two
+# supplies, kit_nand a gate, kit_decap two transistors with drain on source.
+test loop-class-1 {flip-flop clocked, level shifter unclocked, gate and decap without a loop} -body {
+    lmap cell {kit_dff kit_shifter kit_nand kit_decap} {
+        ::isotau::discover::loop_class [netlist_of arcset_kit.spice $cell]
+    }
+} -result {{class clocked loops {{m mb} {s sb}}} {class unclocked loops {{x y}}} {class none loops {}} {class none loops {}}}
+
+test loop-class-2 {the level shifter's two supplies are rails, and strict discovery still refuses them} -body {
+    set netlist [netlist_of arcset_kit.spice kit_shifter]
+    set scan [::isotau::graph::loop_scan $netlist]
+    list [dict get $scan power] [dict get $scan ground] [dict get $scan inputs] \
+        [catch {::isotau::discover::cell $netlist} message] $message
+} -result [list {VLOW VPWR} VGND A 1 "[file join $cases arcset_kit.spice]:63: kit_shifter has 2 power rails (VLOW VPWR), not one"]
+
+test loop-class-3 {the kit's level shifter and a keep-alive buffer} -body {
+    lmap cell {lpflow_lsbuf_lh_isowell_4 lpflow_clkbufkapwr_1} {
+        dict get [::isotau::discover::loop_class [kit_netlist $cell]] class
+    }
+} -result {unclocked none}
+
+test loop-class-4 {xor3_1: a component gated by its own node is a clocked loop, and discovery stops naming the cell and the loop} -body {
+    set netlist [kit_netlist xor3_1]
+    list [::isotau::discover::loop_class $netlist] [catch {::isotau::discover::cell $netlist} message] \
+        [regsub {^.*:[0-9]+: } $message ""]
+} -result {{class clocked loops a_931_365} 1 {storage loop of sky130_fd_sc_hd__xor3_1 through a_931_365 never holds a value}}
+
 # EXPRESSIONS
 test expression-1 {single literals, plain and inverted} -body {
     list [::isotau::discover::expression {D IQ} {10 11}] [::isotau::discover::expression {D IQ} {00 01}]

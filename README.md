@@ -13,7 +13,7 @@ The flow is a chain of make targets:
 | `lib` | build/runs/CORNER/CELL/ANALYSIS/, build/meta/CORNER/CELL.meta, build/cells/CORNER/CELL.lib, build/lib/CORNER/isotau_hd_CORNER.lib | ngspice, lib/measure, lib/fit.tcl, lib/liberty.tcl |
 | `check-meta` | build/reports/meta_CORNER.txt, the unseen-point gate | lib/fit.tcl, lib/report.tcl |
 | `mtbf` | build/reports/mtbf_CELL_CORNER.md and meta_CELL_CORNER.png for each flip-flop (window counts, MTBF, picture) | ngspice, lib/mtbf.tcl, gnuplot |
-| `arcset` | build/reports/arcset.txt, discovered arcs against the shipped Liberty | lib/arcset.tcl |
+| `arcset` | build/reports/arcset.txt and arcset.md, discovered arcs of every sequential cell of the kit against the shipped Liberty (`arcset-report` copies the summary into reports/) | lib/arcset.tcl |
 | `map` | build/synth/, build/reports/mapping.txt (sync2.v and sync3.v mapped onto the written library) | Yosys, lib/synth.tcl |
 | `paths` | build/sta/, build/reports/paths.txt, the timed-path gate | OpenSTA, ngspice, lib/paths.tcl |
 | `check` | build/signoff/hd/, the clock-to-Q gate, `check-meta`, `mtbf`, `arcset`, `map` and `paths` | `signoff`, lib/report.tcl |
