@@ -16,7 +16,7 @@ proc ::isotau::costs::kind {analysis} {
     variable kinds
     switch -glob -- $analysis {
         delay_* { return delay }
-        setup_* - hold_* { return constraint }
+        setup_* - hold_* - recovery_* - removal_* { return constraint }
         pulse_* { return pulse }
         meta_* { return metastability }
         capacitance - leakage - sensitise { return $analysis }

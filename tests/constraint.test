@@ -51,6 +51,34 @@ set dff [context $dff_arcs]
 set edff [context $edff_arcs]
 set latch [context $latch_arcs]
 dict set latch ports {D GATE_N VGND VNB VPB VPWR Q}
+set clear_arcs {
+    cell dffr kind flip_flop
+    rails {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
+    pins {CLK {direction input role clock pg {VPWR VGND}} D {direction input role data pg {VPWR VGND}}
+          RESET_B {direction input role reset pg {VPWR VGND}} Q {direction output function IQ pg {VPWR VGND}}}
+    group {type ff names {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B}
+    store {0 {D 0 RESET_B 1} 1 {D 1 RESET_B 1}}
+    clock {pin CLK active rise}
+    arcs {}
+}
+set preset_arcs {
+    cell dffs kind flip_flop
+    rails {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
+    pins {CLK {direction input role clock pg {VPWR VGND}} D {direction input role data pg {VPWR VGND}}
+          SET_B {direction input role set pg {VPWR VGND}} Q {direction output function IQ pg {VPWR VGND}}}
+    group {type ff names {IQ IQ_N} clocked_on CLK next_state D preset !SET_B}
+    store {0 {D 0 SET_B 1} 1 {D 1 SET_B 1}}
+    clock {pin CLK active rise}
+    arcs {}
+}
+set dffr [context $clear_arcs]
+dict set dffr ports {CLK D RESET_B VGND VNB VPB VPWR Q}
+set dffs [context $preset_arcs]
+dict set dffs ports {CLK D SET_B VGND VNB VPB VPWR Q}
+set recovery {pin RESET_B related_pin CLK timing_type recovery_rising sides {{D 1}}}
+set removal {pin RESET_B related_pin CLK timing_type removal_rising sides {{D 1}}}
+set set_recovery {pin SET_B related_pin CLK timing_type recovery_rising sides {{D 0}}}
+set set_removal {pin SET_B related_pin CLK timing_type removal_rising sides {{D 0}}}
 set latch_setup {pin D related_pin GATE_N timing_type setup_rising sides {{}}}
 set latch_hold {pin D related_pin GATE_N timing_type hold_rising sides {{}}}
 set setup {pin D related_pin CLK timing_type setup_rising sides {{}}}
@@ -156,6 +184,97 @@ test levels-15 {latch function naming an unknown pin fails} -body {
     ::isotau::measure::constraint_levels $broken $latch_setup rise
 } -returnCodes error -match glob -result {*names SLEEP_B, which has no level*}
 
+# STATE AFTER THE EDGE
+# Groups over next_state D with a clear, a preset or both, D at 1 unless given.
+proc after_edge {extra levels} {
+    ::isotau::measure::state_after [dict merge {type ff names {IQ IQ_N} clocked_on CLK next_state D} $extra] \
+        [dict merge {D 1 IQ 0 IQ_N 1} $levels]
+}
+test after-1 {an asserted clear wins over next_state, a released one leaves it} -body {
+    list [after_edge {clear !RESET_B} {RESET_B 0}] [after_edge {clear !RESET_B} {RESET_B 1}]
+} -result {0 1}
+test after-2 {an asserted preset wins over next_state} -body {
+    list [after_edge {preset !SET_B} {SET_B 0 D 0}] [after_edge {preset !SET_B} {SET_B 1 D 0}]
+} -result {1 0}
+test after-3 {both asserted follow clear_preset_var1, L and H} -body {
+    list [after_edge {clear !RESET_B preset !SET_B clear_preset_var1 L} {RESET_B 0 SET_B 0}] \
+        [after_edge {clear !RESET_B preset !SET_B clear_preset_var1 H} {RESET_B 0 SET_B 0 D 0}]
+} -result {0 1}
+test after-4 {both asserted without clear_preset_var1 fails} -body {
+    after_edge {clear !RESET_B preset !SET_B} {RESET_B 0 SET_B 0}
+} -returnCodes error -match glob -result {*both asserted and the group has no clear_preset_var1}
+test after-5 {both asserted with an unknown clear_preset_var1 fails} -body {
+    after_edge {clear !RESET_B preset !SET_B clear_preset_var1 X} {RESET_B 0 SET_B 0}
+} -returnCodes error -match glob -result {*clear_preset_var1 'X' is not L or H}
+test after-6 {one asserted with the other released ignores clear_preset_var1} -body {
+    list [after_edge {clear !RESET_B preset !SET_B} {RESET_B 0 SET_B 1}] \
+        [after_edge {clear !RESET_B preset !SET_B} {RESET_B 1 SET_B 0 D 0}]
+} -result {0 1}
+
+# LEVELS AROUND A RELEASE
+# The pin is asserted at the phase change and released at the data edge.
+test release-1 {recovery of a clear: the released flop takes D 1 over the cleared 0} -body {
+    pick [::isotau::measure::constraint_levels $dffr $recovery rise] {kind edge old new init phase first second expected}
+} -result {recovery rise 0 1 {D 0 RESET_B 1} {D 1 RESET_B 0} 0 1 1}
+test release-2 {removal of a clear: the output must keep the cleared 0} -body {
+    pick [::isotau::measure::constraint_levels $dffr $removal rise] {kind edge old new init phase first second expected}
+} -result {removal rise 0 0 {D 0 RESET_B 1} {D 1 RESET_B 0} 0 1 0}
+test release-3 {recovery of a preset: the released flop takes D 0 over the preset 1} -body {
+    pick [::isotau::measure::constraint_levels $dffs $set_recovery rise] {old new init phase first second expected}
+} -result {1 0 {D 1 SET_B 1} {D 0 SET_B 0} 0 1 0}
+test release-4 {removal of a preset on an inverted output keeps 0} -body {
+    set inverted $dffs
+    dict set inverted arcs pins Q function IQ_N
+    pick [::isotau::measure::constraint_levels $inverted $set_removal rise] {old new expected}
+} -result {1 1 0}
+test release-5 {a falling release of an active-low clear is refused, both kinds} -body {
+    set found {}
+    foreach arc [list $recovery $removal] {
+        catch {::isotau::measure::constraint_levels $dffr $arc fall} message
+        lappend found $message
+    }
+    return $found
+} -result {{arc CLK->RESET_B recovery_rising: RESET_B is released on a rise, so recovery has no fall table}\
+ {arc CLK->RESET_B removal_rising: RESET_B is released on a rise, so removal has no fall table}}
+test release-6 {an active-high clear is released on a fall} -body {
+    set high $dffr
+    dict set high arcs group clear RESET_B
+    dict set high arcs store {0 {D 0 RESET_B 0} 1 {D 1 RESET_B 0}}
+    list [::isotau::measure::constraint_directions [dict get $high arcs] $recovery] \
+        [pick [::isotau::measure::constraint_levels $high $recovery fall] {old new phase first second}]
+} -result {fall {0 1 {D 1 RESET_B 1} 1 0}}
+test release-7 {setup and hold have both tables, recovery and removal the release alone} -body {
+    set arcs [dict get $dffr arcs]
+    list [::isotau::measure::constraint_directions $arcs {pin D related_pin CLK timing_type setup_rising sides {{RESET_B 1}}}] \
+        [::isotau::measure::constraint_directions $arcs $recovery] \
+        [::isotau::measure::constraint_directions $arcs $removal]
+} -result {{rise fall} rise rise}
+test release-8 {data equal to the cleared value gives nothing to time} -body {
+    ::isotau::measure::constraint_levels $dffr {pin RESET_B related_pin CLK timing_type recovery_rising sides {{D 0}}} rise
+} -returnCodes error -match glob -result {*0 stored states suit the release, not one}
+test release-9 {a pin that forces nothing has no release} -body {
+    ::isotau::measure::constraint_levels $dffr {pin D related_pin CLK timing_type recovery_rising sides {{RESET_B 1}}} rise
+} -returnCodes error -match glob -result {*D asserts neither the clear nor the preset of the group with side {RESET_B 1}}
+test release-10 {a clear naming an unknown pin fails recovery, removal and setup} -body {
+    set garbled $dffr
+    dict set garbled arcs group clear !RST_B
+    set found {}
+    foreach arc [list $recovery $removal {pin D related_pin CLK timing_type setup_rising sides {{RESET_B 1}}}] {
+        lappend found [catch {::isotau::measure::constraint_levels $garbled $arc rise} message] \
+            [string match {*names RST_B, which has no level*} $message]
+    }
+    return $found
+} -result {1 1 1 1 1 1}
+test release-11 {setup of D on the clear flop runs with the clear released} -body {
+    pick [::isotau::measure::constraint_levels $dffr {pin D related_pin CLK timing_type setup_rising sides {{RESET_B 1}}} rise] \
+        {old new init phase expected}
+} -result {0 1 {D 0 RESET_B 1} {D 0 RESET_B 1} 1}
+test release-12 {recovery of a latch group is refused} -body {
+    set closed $latch
+    dict set closed arcs group clear !RESET_B
+    ::isotau::measure::constraint_levels $closed {pin RESET_B related_pin GATE_N timing_type recovery_rising sides {{D 1}}} rise
+} -returnCodes error -match glob -result {*recovery of a latch group is not built}
+
 # LATCH JUDGEMENT
 # A latch output that keeps its level may leave it by 10% of 1.8 V (0.18 V).
 # Setup also holds the data to output delay within 10% of the reference.
@@ -190,9 +309,66 @@ test latch-judge-7 {hold: the deck and the replay must agree} -body {
 test latch-judge-8 {setup room runs from the data edge at the found value} -body {
     list [::isotau::measure::settle_room setup 1e-10 2e-10 1e-9] [::isotau::measure::settle_room "" 1e-10 2e-10 1e-9]
 } -result {1.3e-9 1.2e-9}
+
+# RELEASE JUDGEMENT
+# Recovery takes the flip-flop setup rule: the captured level within 10% of
+# the reference clock to Q. Removal takes the latch hold rule at the cleared
+# level: end under 5% of 1.8 V and never rise past 0.18 V after the clock.
+proc release_trial {offset final before departure pass} {
+    dict create offset $offset final $final delay -1 settle -1 before $before pass $pass departure $departure
+}
+proc removal_verdicts {trials} {
+    set levels [::isotau::measure::constraint_levels $::dffr $::removal rise]
+    ::isotau::measure::verdicts $::dffr $trials [dict get $levels expected] point \
+        [::isotau::measure::latch_rule $levels]
+}
+proc recovery_verdicts {trials} {
+    set levels [::isotau::measure::constraint_levels $::dffr $::recovery rise]
+    ::isotau::measure::verdicts $::dffr $trials [dict get $levels expected] point \
+        [::isotau::measure::latch_rule $levels]
+}
+test release-judge-1 {removal takes the latch hold rule, recovery the flip-flop rule} -body {
+    list [::isotau::measure::latch_rule [::isotau::measure::constraint_levels $dffr $removal rise]] \
+        [::isotau::measure::latch_rule [::isotau::measure::constraint_levels $dffr $recovery rise]]
+} -result {hold {}}
+test release-judge-2 {removal: a rise just inside 0.18 V passes, just past fails} -body {
+    removal_verdicts [list [release_trial 5e-9 0.001 0.001 0.002 1] [release_trial 3e-10 0.001 0.001 0.1799 1] \
+        [release_trial 2.9e-10 0.001 0.001 0.1801 0]]
+} -result {1 1 0}
+test release-judge-3 {removal: the output must end under 5% of the supply} -body {
+    removal_verdicts [list [release_trial 5e-9 0.001 0.001 0.002 1] [release_trial 3e-10 0.0899 0.001 0.0899 1] \
+        [release_trial 2.9e-10 0.0901 0.001 -1 0] [release_trial 2.8e-10 1.79 0.001 -1 0]]
+} -result {1 1 0 0}
+test release-judge-4 {removal: the output is judged at the cleared level before the edges} -body {
+    removal_verdicts [list [release_trial 5e-9 0.001 0.001 0.002 1] [release_trial 2.9e-10 0.001 1.79 0.002 1]]
+} -returnCodes error -result {point trial 1: the output is at 1.79 V before the data edge, not at the level it keeps}
+test release-judge-5 {removal: a reference run that glitches past 0.18 V names its rise} -body {
+    removal_verdicts [list [release_trial 5e-9 0.001 0.001 0.25 0]]
+} -returnCodes error -result {point: the reference run leaves the level it keeps by 0.25 V}
+test release-judge-6 {recovery: push-out just inside and just past 10%} -body {
+    set trials {}
+    foreach delay [list 3e-10 [expr {1.0999 * 3e-10}] [expr {1.1001 * 3e-10}]] pass {1 1 0} {
+        lappend trials [dict create offset 1e-10 final 1.79 delay $delay settle 4e-10 before 0.001 pass $pass]
+    }
+    recovery_verdicts $trials
+} -result {1 1 0}
+test release-judge-7 {recovery: an output not at the cleared level before the clock fails} -body {
+    recovery_verdicts [list [dict create offset 5e-9 final 1.79 delay 3e-10 settle 4e-10 before 1.79 pass 1]]
+} -returnCodes error -result {point trial 0: the output is at 1.79 V before the edge, not at its old level}
+test release-judge-8 {removal check: the inside value must let the clock through} -body {
+    set reference [release_trial 5e-9 0.001 0.001 0.002 1]
+    set written [release_trial 3e-10 0.001 0.001 0.01 1]
+    set found {}
+    foreach inside [list [release_trial 2.1e-10 1.79 0.001 -1 0] [release_trial 2.1e-10 0.001 0.001 0.05 1]] {
+        set result [::isotau::measure::check_verdict $dffr [list $reference $written $inside] 0 1e-9 point hold]
+        lappend found [dict get $result verdict] [dict get $result reference] [dict get $result reasons]
+    }
+    return $found
+} -result {pass {} {} fail {} {{30% inside the written value the output still keeps its level}}}
+
 test levels-10 {a delay arc is no constraint} -body {
     ::isotau::measure::constraint_levels $dff {pin Q related_pin CLK timing_type rising_edge sides {{}}} rise
-} -returnCodes error -match glob -result {*not a setup or hold arc*}
+} -returnCodes error -match glob -result {*not a setup, hold, recovery or removal arc*}
 
 # BRACKET AND TIMELINE
 # The bracket is the full clock and data ramps at the largest slews,
@@ -503,6 +679,49 @@ test deck-latch-3 {the flip-flop deck keeps its own judgement} -body {
         {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 1]
     list [regexp {departure} $text] [regexp -line {^      meas tran delay trig v\(clk\) val=0.9\d* rise=1 td=clock_start} $text]
 } -result {0 1}
+
+test deck-release-1 {removal deck: release after the clock, the cleared 0 kept as a maximum, the run past the release} -body {
+    set text [::isotau::measure::constraint_deck $dffr $removal rise {1e-11 1.5e-9} {5e-10 5e-10} \
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 1]
+    list [regexp -line {^    let data_cross = cross \+ x$} $text] \
+        [regexp -line {^    let data\[5\] = 0$} $text] [regexp -line {^    let data\[9\] = 1.8$} $text] \
+        [regexp -line {^    alter @vin_reset_b\[pwl\] = data$} $text] \
+        [regexp -line {^      meas tran kept max v\(q\) from=clock_start to=stop$} $text] \
+        [regexp -line {^      let departure = -1 \* \(0 - kept\)$} $text] \
+        [regexp -line {^    if stop < data_start \+ data_ramp$} $text] \
+        [regexp {meas tran delay} $text] [regexp {@[A-Z_]+@} $text]
+} -result {1 1 1 1 1 1 1 0 0}
+test deck-release-2 {recovery deck: release before the clock, judged by clock to Q, the run ends after the clock} -body {
+    set text [::isotau::measure::constraint_deck $dffr $recovery rise {1e-11 1.5e-9} {5e-10 5e-10} \
+        {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 1]
+    list [regexp -line {^    let data_cross = cross - x$} $text] \
+        [regexp -line {^      meas tran delay trig v\(clk\) val=0.9\d* rise=1 td=clock_start targ v\(q\) val=0.9\d* cross=last td=clock_start$} $text] \
+        [regexp -line {^    let stop = cross \+ clock_ramp \+ windows\[k\]$} $text] \
+        [regexp {departure} $text] [regexp {@[A-Z_]+@} $text]
+} -result {1 1 1 0 0}
+test deck-release-3 {a removal trial ends the point's own window after the release or after the clock} -body {
+    set times [timeline {1e-11 1e-11} {1e-11 1e-11}]
+    set found [list [format %.4g [lindex [dict get $times windows] 1]]]
+    foreach offset {2e-9 -2e-9} {
+        lassign [::isotau::measure::trial_times $::dffr $times removal 1 1e-11 1e-11 $offset] cross stop
+        set release [expr {$cross + $offset + 0.5 * 1e-11 / 0.6}]
+        lappend found [format %.4g [expr {$stop - max($release, $cross + 1e-11 / 0.6)}]]
+    }
+    return $found
+} -result {8.333e-12 8.333e-12 8.333e-12}
+
+test deck-release-4 {recovery runs its reference at every point, removal once a row} -body {
+    set found {}
+    foreach {ctx arc} [list $dffr $recovery $dffr $removal $dff $setup $latch $latch_setup] {
+        lappend found [::isotau::measure::reference_each [::isotau::measure::constraint_levels $ctx $arc rise]]
+    }
+    set text [::isotau::measure::constraint_deck $dffr $recovery rise {1e-11 1e-11} {1e-11 5e-10} {} {} 2]
+    lappend found [regexp -line {^let refs\[1\] = 1$} $text]
+} -result {1 0 0 1 1}
+
+test deck-release-5 {a template without its stop line fails the removal deck} -body {
+    ::isotau::measure::removal_stop "    tran 2e-12 \$&stop 0 2e-12\n"
+} -returnCodes error -result {constraint template holds its stop line 0 times, where a removal deck replaces exactly one}
 
 test deck-1 {offsets as 17-digit vector elements} -body {
     regexp -line {^let fixed\[1\] = -1\.2345678901234566e-09$} [deck_text $setup rise]

@@ -301,6 +301,23 @@ test liberty-write-7 {unlike kit reason goes into a comment} -body {
     regexp {/\* isotau unlike_kit: no kit library at 1.60 V \*/} [read_text [file join $scratch unlike.lib]]
 } -result 1
 
+test liberty-write-12 {a recovery group with its release table alone reads back} -body {
+    set changed $results
+    dict lappend changed timing [dict create pin RESET_B related_pin CLK timing_type recovery_rising \
+        tables [dict create rise_constraint [dict create index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5} \
+            values {{-0.183 -0.051 0.361} {-0.317 -0.207 0.159} {-0.416 -0.318 0.024}}]]]
+    dict set changed pins RESET_B [dict get $changed pins D]
+    set path [isotau::liberty::write_cell $changed $header [file join $scratch recovery.lib]]
+    set found {}
+    foreach entry [isotau::liberty::tables $path sky130_fd_sc_hd__dfxtp_1] {
+        if {[dict get $entry timing_type] eq "recovery_rising"} {
+            lappend found [dict get $entry pin] [dict get $entry related_pin] [lsort [dict keys [dict get $entry tables]]] \
+                [dict get $entry tables rise_constraint values]
+        }
+    }
+    return $found
+} -result {RESET_B CLK rise_constraint {{-0.183 -0.051 0.361} {-0.317 -0.207 0.159} {-0.416 -0.318 0.024}}}
+
 proc broken_timing {index table key value} {
     set changed $::results
     set timing [dict get $changed timing]

@@ -162,9 +162,9 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
                     dict set tables ${edge}_transition $transition
                 }
             }
-            setup_* - hold_* {
+            setup_* - hold_* - recovery_* - removal_* {
                 set kind [lindex [split $type _] 0]
-                foreach direction {rise fall} {
+                foreach direction [constraint_directions $arcs $arc] {
                     set result [result_of $root $corner $cell ${kind}_${related}_${pin}_$direction]
                     dict set tables ${direction}_constraint [dict create index_1 [dict get $result index_1] \
                         index_2 [dict get $result index_2] values [dict get $result values]]

@@ -93,17 +93,63 @@ proc ::isotau::measure::logic_not {tokens position_name levels text} {
     return $result
 }
 
+# STATE AFTER A CLOCK EDGE
+# {clear 0|1 preset 0|1}: which asynchronous functions of GROUP are asserted
+proc ::isotau::measure::forcing {group levels} {
+    set found {}
+    foreach name {clear preset} {
+        set asserted 0
+        if {[dict exists $group $name]} {
+            set asserted [logic [dict get $group $name] $levels]
+        }
+        dict set found $name $asserted
+    }
+    return $found
+}
+
+# An asserted clear or preset wins over next_state. With both asserted the
+# group's clear_preset_var1 decides, and a group without a fixed level there
+# is refused.
+proc ::isotau::measure::state_after {group levels} {
+    set force [forcing $group $levels]
+    if {[dict get $force clear] && [dict get $force preset]} {
+        if {![dict exists $group clear_preset_var1]} {
+            error "clear '[dict get $group clear]' and preset '[dict get $group preset]' are both asserted\
+                and the group has no clear_preset_var1"
+        }
+        set both [dict get $group clear_preset_var1]
+        if {$both ni {L H}} {
+            error "clear and preset are both asserted and clear_preset_var1 '$both' is not L or H"
+        }
+        return [expr {$both eq "H"}]
+    }
+    if {[dict get $force clear]} {
+        return 0
+    }
+    if {[dict get $force preset]} {
+        return 1
+    }
+    logic [dict get $group next_state] $levels
+}
+
 # ARC
 proc ::isotau::measure::arc_label {arc} {
     return "[dict get $arc related_pin]->[dict get $arc pin] [dict get $arc timing_type]"
 }
 
-# {setup|hold rise|fall}: the kind and the clock edge the arc is timed to.
+# {KIND rise|fall}: the kind and the clock edge the arc is timed to. Recovery
+# and removal time the release of an asynchronous pin as the data edge.
 proc ::isotau::measure::constraint_kind {arc} {
-    if {![regexp {^(setup|hold)_(rising|falling)$} [dict get $arc timing_type] -> kind edge]} {
-        error "arc [arc_label $arc] is not a setup or hold arc"
+    if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} [dict get $arc timing_type] -> kind edge]} {
+        error "arc [arc_label $arc] is not a setup, hold, recovery or removal arc"
     }
     list $kind [dict get {rising rise falling fall} $edge]
+}
+
+# Recovery is placed as a setup (data edge before the clock edge), removal
+# as a hold.
+proc ::isotau::measure::leads_clock {kind} {
+    expr {$kind in {setup recovery}}
 }
 
 proc ::isotau::measure::arc_side {arc} {
@@ -132,6 +178,34 @@ proc ::isotau::measure::stored_output {ctx} {
     error "[dict get $ctx cell]: no output shows the stored state [lindex $names 0]"
 }
 
+# Store assignment of state OLD and the levels of every input but the clock
+# once the arc's side state is applied: {init phase}.
+proc ::isotau::measure::phase_levels {ctx arc old} {
+    set pin [dict get $arc pin]
+    set clock [dict get $arc related_pin]
+    set init [dict get $ctx arcs store $old]
+    set phase {}
+    foreach input [inputs $ctx] {
+        if {$input eq $clock} {
+            continue
+        }
+        if {![dict exists $init $input]} {
+            error "arc [arc_label $arc]: the store assignment of state $old sets no level for $input"
+        }
+        dict set phase $input [dict get $init $input]
+    }
+    dict for {input level} [arc_side $arc] {
+        if {![dict exists $phase $input]} {
+            error "arc [arc_label $arc]: side input $input is not a data input of the cell"
+        }
+        dict set phase $input $level
+    }
+    if {![dict exists $phase $pin]} {
+        error "arc [arc_label $arc]: constrained pin $pin is not a data input of the cell"
+    }
+    list $init $phase
+}
+
 # Levels of every input but the clock around one constrained data edge.
 # The pin moves from its first level to its second at the data edge. The
 # captured level is the one it must hold at the clock edge (the second for
@@ -144,6 +218,12 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
     set group [dict get $ctx arcs group]
     if {$direction ni {rise fall}} {
         error "data direction '$direction' is neither rise nor fall"
+    }
+    if {$kind in {recovery removal}} {
+        if {[dict get $group type] ne "ff"} {
+            error "[dict get $ctx cell]: $kind of a [dict get $group type] group is not built"
+        }
+        return [release_levels $ctx $arc $direction $kind $edge]
     }
     if {[dict get $group type] eq "latch"} {
         return [latch_levels $ctx $arc $direction $kind $edge]
@@ -164,31 +244,12 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
 
     set found {}
     foreach old {0 1} {
-        set init [dict get $ctx arcs store $old]
-        set phase {}
-        foreach input [inputs $ctx] {
-            if {$input eq $clock} {
-                continue
-            }
-            if {![dict exists $init $input]} {
-                error "arc [arc_label $arc]: the store assignment of state $old sets no level for $input"
-            }
-            dict set phase $input [dict get $init $input]
-        }
-        dict for {input level} $side {
-            if {![dict exists $phase $input]} {
-                error "arc [arc_label $arc]: side input $input is not a data input of the cell"
-            }
-            dict set phase $input $level
-        }
-        if {![dict exists $phase $pin]} {
-            error "arc [arc_label $arc]: constrained pin $pin is not a data input of the cell"
-        }
+        lassign [phase_levels $ctx $arc $old] init phase
         set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
         dict set levels $pin $kept
-        set stays [logic [dict get $group next_state] $levels]
+        set stays [state_after $group $levels]
         dict set levels $pin $captured
-        set changes [logic [dict get $group next_state] $levels]
+        set changes [state_after $group $levels]
         if {$stays == $old && $changes != $old} {
             dict set phase $pin $first
             lappend found [dict create old $old new $changes init $init phase $phase]
@@ -208,6 +269,85 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
     dict set levels output $output
     dict set levels expected [expr {[dict get $levels new] ^ $inverted}]
     return $levels
+}
+
+# RELEASE OF AN ASYNCHRONOUS PIN
+# Direction in which the arc's pin releases the clear or preset that it
+# asserts, the same under every side state of the arc.
+proc ::isotau::measure::release_direction {arcs arc} {
+    set pin [dict get $arc pin]
+    set sides [expr {[dict exists $arc side] ? [list [dict get $arc side]] : [dict get $arc sides]}]
+    set found {}
+    foreach side $sides {
+        set asserting {}
+        foreach level {0 1} {
+            set force [forcing [dict get $arcs group] [dict merge $side [list $pin $level]]]
+            lappend asserting [expr {[dict get $force clear] || [dict get $force preset]}]
+        }
+        switch -- $asserting {
+            {1 0} { lappend found rise }
+            {0 1} { lappend found fall }
+            {0 0} { error "arc [arc_label $arc]: $pin asserts neither the clear nor the preset of the group with side [list $side]" }
+            default { error "arc [arc_label $arc]: the group is cleared or preset at both levels of $pin with side [list $side]" }
+        }
+    }
+    set found [lsort -unique $found]
+    if {[llength $found] != 1} {
+        error "arc [arc_label $arc]: $pin is released on a rise under one side state and on a fall under another"
+    }
+    return $found
+}
+
+# Data directions with a table: both for setup and hold, the release alone
+# for recovery and removal.
+proc ::isotau::measure::constraint_directions {arcs arc} {
+    lassign [constraint_kind $arc] kind
+    if {$kind in {recovery removal}} {
+        return [list [release_direction $arcs $arc]]
+    }
+    list rise fall
+}
+
+# The pin is asserted (its first level) with the side inputs and released
+# at the data edge. The state is forced from the assertion on, so the old
+# state is the forced one and the store writes it beforehand. A recovery
+# trial must end at the state that the clock takes once the pin is
+# released, and a removal trial at the forced state, because its clock edge
+# must stay blocked.
+proc ::isotau::measure::release_levels {ctx arc direction kind edge} {
+    set pin [dict get $arc pin]
+    set clock [dict get $arc related_pin]
+    set group [dict get $ctx arcs group]
+    set side [arc_side $arc]
+    set release [release_direction [dict get $ctx arcs] $arc]
+    if {$direction ne $release} {
+        error "arc [arc_label $arc]: $pin is released on a $release, so $kind has no $direction table"
+    }
+    set second [expr {$direction eq "rise" ? 1 : 0}]
+    set first [expr {1 - $second}]
+    lassign [dict get $group names] state_name inverse_name
+
+    set found {}
+    foreach old {0 1} {
+        lassign [phase_levels $ctx $arc $old] init phase
+        set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
+        dict set levels $pin $first
+        set forced [state_after $group $levels]
+        dict set levels $pin $second
+        set taken [state_after $group $levels]
+        if {$forced == $old && $taken != $old} {
+            dict set phase $pin $first
+            set new [expr {$kind eq "recovery" ? $taken : $old}]
+            lappend found [dict create old $old new $new init $init phase $phase]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "arc [arc_label $arc] $direction with side [list $side]: [llength $found] stored states suit the release, not one"
+    }
+    set levels [lindex $found 0]
+    lassign [stored_output $ctx] output inverted
+    dict merge $levels [dict create kind $kind edge $edge pin $pin clock $clock first $first second $second \
+        output $output expected [expr {[dict get $levels new] ^ $inverted}]]
 }
 
 # A latch stores what its data function gives at the closing edge, and its
@@ -337,14 +477,20 @@ proc ::isotau::measure::constraint_timeline {ctx clock_slews data_slews} {
 }
 
 # Clock crossing and stop time of one trial at OFFSET of point K, as the deck
-# places them.
-proc ::isotau::measure::trial_times {ctx times kind k clock_slew data_slew offset} {
+# places them. A removal trial runs on until the release has ended as well.
+proc ::isotau::measure::trial_times {ctx times kind k clock_slew data_slew offset {direction rise}} {
     set span [dict get $ctx span]
     set clock_ramp [expr {$clock_slew / $span}]
-    set lead [expr {$kind eq "setup" ? $offset : -$offset}]
-    set cross [expr {[dict get $times base] + max([dict get $times window] + $lead + $data_slew / $span,
+    set data_ramp [expr {$data_slew / $span}]
+    set lead [expr {[leads_clock $kind] ? $offset : -$offset}]
+    set cross [expr {[dict get $times base] + max([dict get $times window] + $lead + $data_ramp,
         [lindex [dict get $times gaps] $k] + $clock_ramp)}]
-    list $cross [expr {$cross + $clock_ramp + [lindex [dict get $times windows] $k]}]
+    set end [expr {$cross + $clock_ramp}]
+    if {$kind eq "removal"} {
+        set data_end [expr {$cross + $offset + (1.0 - [crossing_fraction $ctx $direction]) * $data_ramp}]
+        set end [expr {max($end, $data_end)}]
+    }
+    list $cross [expr {$end + [lindex [dict get $times windows] $k]}]
 }
 
 # Clock levels {idle active} for an active EDGE.
@@ -403,7 +549,8 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     if {$npoint % $ncol != 0} {
         error "$npoint points do not fill rows of $ncol"
     }
-    set plans [table_plans $ncol [dict get $times fars] [expr {[latch_kind $levels] eq "setup"}]]
+    set rule [latch_rule $levels]
+    set plans [table_plans $ncol [dict get $times fars] [reference_each $levels]]
     if {[llength $fixed] == 0} {
         set fixed 0
         set ends {{0 0}}
@@ -415,12 +562,17 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     lassign [clock_levels $ctx $edge] idle active
     set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
     set template [::isotau::deck::load constraint]
-    if {[dict exists $levels latch]} {
+    if {[dict get $levels kind] eq "removal"} {
+        set values [dict merge [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK V_OUT] [removal_judgement $ctx $levels]]
+        set judgement constraint_removal
+        set template [removal_stop $template]
+    } elseif {[dict exists $levels latch]} {
         set values [dict merge [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK V_OUT] [latch_judgement $ctx $levels]]
-        set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment constraint_latch]] $template]
+        set judgement constraint_latch
     } else {
-        set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment constraint_ff]] $template]
+        set judgement constraint_ff
     }
+    set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment $judgement]] $template]
     set template [search_fragments $template]
     dict set values ARC "[arc_label $arc] $direction"
     dict set values LOADS [output_loads $ctx]
@@ -444,12 +596,12 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     dict set values CLOCK_ACTIVE [$number $active]
     dict set values T_INIT [$number [dict get $times start]]
     dict set values T_RETURN [$number [dict get $times return]]
-    dict set values DATA_SIGN [expr {[dict get $levels kind] eq "setup" ? "-" : "+"}]
-    dict set values LEAD_SIGN [expr {[dict get $levels kind] eq "setup" ? "" : "-1 * "}]
+    dict set values DATA_SIGN [expr {[leads_clock [dict get $levels kind]] ? "-" : "+"}]
+    dict set values LEAD_SIGN [expr {[leads_clock [dict get $levels kind]] ? "" : "-1 * "}]
     dict set values T_BASE [$number [dict get $times base]]
     dict set values WINDOW [$number [dict get $times window]]
     dict set values FINAL_LEVEL [$number [final_level $ctx [dict get $levels expected]]]
-    if {![dict exists $levels latch]} {
+    if {$rule eq ""} {
         dict set values DEGRADE [$number [degrade_factor]]
     }
     ::isotau::deck::fill $template $values
@@ -485,6 +637,30 @@ proc ::isotau::measure::latch_judgement {ctx levels} {
         set push [list "      * the output makes no edge, so only its level is judged"]
     }
     dict create KEEP [join $keep \n] PUSH_OUT [join $push \n] \
+        RAIL [$number [expr {$expected ? [dict get $ctx vdd] : 0.0}]] \
+        KEEP_LIMIT [$number [expr {$keep_pct / 100.0 * [dict get $ctx vdd]}]]
+}
+
+# A removal trial must run past the end of a release that comes after the
+# clock edge. The template's stop line is swapped for the removal fragment
+# here, so that every other constraint deck keeps its text and its cache
+# entries.
+proc ::isotau::measure::removal_stop {template} {
+    set line "    let stop = cross + clock_ramp + windows\[k\]\n"
+    set count [regexp -all "***=$line" $template]
+    if {$count != 1} {
+        error "constraint template holds its stop line $count times, where a removal deck replaces exactly one"
+    }
+    string map [list $line "[::isotau::deck::fragment constraint_stop_removal]\n"] $template
+}
+
+# Values of a removal trial's judgement: the output must stay at the forced
+# level from the clock edge on.
+proc ::isotau::measure::removal_judgement {ctx levels} {
+    variable keep_pct
+    set number ::isotau::deck::number
+    set expected [dict get $levels expected]
+    dict create EXTREME [expr {$expected ? "min" : "max"}] \
         RAIL [$number [expr {$expected ? [dict get $ctx vdd] : 0.0}]] \
         KEEP_LIMIT [$number [expr {$keep_pct / 100.0 * [dict get $ctx vdd]}]]
 }
@@ -582,8 +758,9 @@ proc ::isotau::measure::point_trials {results npoint folder {names {offset final
 # REFERENCE when given, and returns the verdicts. The deck's own verdict must
 # agree, and the output
 # must sit at its old level just before the measured edge in every trial.
-# LATCH names a latch's constraint kind; its hold trials start at the
-# captured level instead, because their output makes no edge.
+# LATCH names the latch rule of the trials (latch_rule). Under the hold rule
+# the output makes no edge, so it must start at the level it keeps: the
+# captured level of a latch hold, the forced level of a removal.
 proc ::isotau::measure::verdicts {ctx trials expected where {latch ""} {reference ""}} {
     if {[llength $trials] == 0} {
         error "$where: no trials"
@@ -651,18 +828,32 @@ proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slew
     }
     set results [::isotau::ngspice::run $folder $text -expect $keys]
     set names {offset final delay settle before pass}
-    if {[dict exists [constraint_levels $ctx $arc $direction] latch]} {
+    if {[latch_rule [constraint_levels $ctx $arc $direction]] ne ""} {
         lappend names departure
     }
     point_trials $results [llength $clock_slews] $folder $names
 }
 
-# Constraint kind of a latch's levels, empty for a flip-flop
-proc ::isotau::measure::latch_kind {levels} {
+# Latch rule that judges a trial: setup or hold for a latch, empty for the
+# flip-flop's clock to output rule. A removal trial's output makes no edge
+# either, so it takes the latch hold rule.
+proc ::isotau::measure::latch_rule {levels} {
     if {[dict exists $levels latch]} {
         return [dict get $levels latch]
     }
+    if {[dict get $levels kind] eq "removal"} {
+        return hold
+    }
     return ""
+}
+
+# Whether every point runs its own reference. A latch setup's reference (D to
+# Q) depends on the data slew, and so does a recovery reference. At the
+# middle clock slew of dfrtp_4 at tt its clock to Q is 1.0 ps shorter after
+# a release slew of 0.5 ns than after 0.01 ns, and a row reference taken at
+# 0.01 ns left the middle value 0.16% past the push-out limit in its check.
+proc ::isotau::measure::reference_each {levels} {
+    expr {[latch_rule $levels] eq "setup" || [dict get $levels kind] eq "recovery"}
 }
 
 # Time the output has after the data edge at OFFSET (latch setup, where
@@ -684,7 +875,7 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
     set span [dict get $ctx span]
     dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
     set levels [constraint_levels $ctx $arc $direction]
-    set latch [latch_kind $levels]
+    set latch [latch_rule $levels]
     set expected [dict get $levels expected]
     set ncol [llength $index_2]
 
@@ -700,7 +891,7 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
     set points [constraint_runs $ctx $arc $direction $clock_slews $data_slews {} {} $ncol $folder]
 
     # REPLAY, POINT BY POINT
-    set plans [table_plans $ncol [dict get $times fars] [expr {$latch eq "setup"}]]
+    set plans [table_plans $ncol [dict get $times fars] [reference_each $levels]]
     set found {}
     set searches {}
     set reference ""
@@ -786,7 +977,7 @@ proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew
     set trials [lindex [constraint_runs $ctx $arc $direction $clock_slews $data_slews \
         [list $far $outer $inner] {{0 1} {0 0} {0 0}} 1 $folder] 0]
     set where [point_label $folder 0 $clock_slew $data_slew]
-    set latch [latch_kind $levels]
+    set latch [latch_rule $levels]
     set room [settle_room $latch $value [expr {[lindex $clock_slews 0] / $span}] [lindex [dict get $times windows] 0]]
     check_verdict $ctx $trials [dict get $levels expected] $room $where $latch
 }
