@@ -14,9 +14,16 @@ Every deck is filled from a template in templates/ and run once by `ngspice::run
 | min_pulse_width | pulse.sp | 3 shipped slews, high and low | seeded search, the same criterion, both stored values, the wider width written |
 | capacitance | capacitance.sp | each input, every state of the other inputs and the stored bit, rising and falling, at the middle slew | charge over the swing; the largest of each direction |
 | leakage | leakage_state.sp, leakage.sp | each state of the arc file | supply power at an operating point seeded from a transient that wrote the state |
+| recovery, removal | constraint.sp with constraint_ff.inc (recovery) or constraint_removal.inc (removal) | 3 x 3 shipped grid, the release direction only | seeded search to 1 ps on the release offset; recovery as setup, with a reference at every point; removal ends at the forced state and never leaves it by more than 10% of the supply |
 | latch setup, hold | constraint.sp with constraint_latch.inc | 3 x 3 shipped grid, one deck a data direction | seeded search to 1 ps; Q ends right, never leaves the level it keeps by more than 10% of the supply, and (setup) D to Q stays within 110% of the reference |
 
 A flip-flop trial's judgement is templates/constraint_ff.inc and a latch trial's constraint_latch.inc; both are filled into constraint.sp, so the flip-flop decks are the same text as before the latch was added and hit the same cache entries.
+
+## Recovery and removal
+
+Recovery and removal time the release of an asynchronous clear or preset against the clock edge, with the release as the data edge. The state after each edge follows the group's clear and preset before its next state (clear_preset_var1 decides where both are asserted), so the pin is asserted with the side inputs, the output sits at the forced level, and only the release direction has a table. A recovery trial passes when the clock captures D within the 10% push-out, as a setup trial does. Its reference runs at every point, because clock to Q after a release depends on the release slew (499.66, 498.63 and 498.51 ps at release slews of 0.01, 0.5 and 1.5 ns on dfrtp_4), and one reference a row failed the written-value check at 10.16% push-out. A removal trial passes when the clock edge is still blocked: the output ends at the forced level and never leaves it by more than 10% of the supply, in a run that lasts until the release has ended and the point's window after it.
+
+The first run on dfrtp_4 at tt (RESET_B to CLK, a copy of the tree of commit cb304af, 104 and 86 transients) gave, ours minus shipped, a recovery from -4.6 to +78.6 ps and a removal from -143.2 to -75.1 ps. At the middle point the second simulation passes both: recovery at the written -0.20703 ns plus 1 ps pushes out by 9.86% and 30% inside by 17.84%, and removal at the written 0.48288 ns plus 1 ps moves Q by 0.5 mV while 30% inside Q is captured at 1.80 V. The cause of the removal gap is not found yet, and dfrtp_4 is not written to a library (signoff/pending).
 
 ## Run cache and run folders
 
