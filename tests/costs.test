@@ -86,8 +86,11 @@ test costs-kind-1 {analysis folders fall into their kinds} -body {
 } -result {delay constraint constraint pulse metastability capacitance leakage sensitise}
 
 test costs-kind-2 {an unknown analysis folder fails naming it} -body {
-    costs_test::failure {::isotau::costs::kind removal_RESET_B_CLK}
-} -match glob -result {analysis folder removal_RESET_B_CLK is of no known kind*}
+    costs_test::failure {::isotau::costs::kind nonseq_SET_B_RESET_B_rise}
+} -match glob -result {analysis folder nonseq_SET_B_RESET_B_rise is of no known kind*}
+test costs-kind-3 {recovery and removal count as constraint tables} -body {
+    list [::isotau::costs::kind recovery_CLK_RESET_B_rise] [::isotau::costs::kind removal_CLK_RESET_B_rise]
+} -result {constraint constraint}
 
 # TRANSIENTS
 test costs-transients-1 {data row lines are counted, the operating point too} -body {
