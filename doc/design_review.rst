@@ -105,7 +105,7 @@ The second round read the plan's changes after dfxtp_1 was built. Its findings s
    * - DR17
      - The kit-wide comparison chose its cells with the code under test.
      - medium
-     - ``make arcset`` (in CI) compares the union of cells in which discovery finds a clocked loop and cells whose shipped Liberty has a storage group, with rows for cells found by one side only. Level shifters with a loop but no clocked element are counted and not compared. tests/arcset.test holds a fake kit with each class, both one-sided rows, a stopped cell and missing and stale pending rows. reports/arcset.md counts the run on the kit: 78 cells, 48 equal, 30 stopped (each on signoff/pending), no one-sided rows and 7 loops without a clocked element.
+     - ``make arcset`` (in CI) compares the union of cells in which discovery finds a clocked loop and cells whose shipped Liberty has a storage group, with rows for cells found by one side only. Level shifters with a loop but no clocked element are counted and not compared. tests/arcset.test holds a fake kit with each class, both one-sided rows, a stopped cell and missing and stale pending rows. A loop that never holds a value (full adders, three-input xor and xnor) is counted apart and not compared; tests/arcset.test runs the kit's xor3_1, and a Liberty that calls it sequential gives a miss naming the loop. reports/arcset.md counts the run on the kit: 69 cells, 48 equal, 21 stopped (each on signoff/pending), no one-sided rows, 7 loops without a clocked element and 9 loops that never hold a value.
 
 Second review of the plan
 -------------------------

@@ -18,6 +18,7 @@ namespace eval ::isotau::arcset {
         found "cells found" equal equal differing differing stopped stopped
         discovery_only "found only by discovery" liberty_only "missed by discovery"
         unclocked "loops without a clocked element"
+        unheld "loops that never hold a value"
     }
     variable slowest 5           ;# cells named in the summary's timing line
 }
@@ -572,6 +573,7 @@ proc ::isotau::arcset::kit {run spice liberty} {
     # DISCOVERY
     set found {}
     set unclocked {}
+    set unheld {}
     set bare {}
     set spent 0.0
     set scratch ""
@@ -590,6 +592,9 @@ proc ::isotau::arcset::kit {run spice liberty} {
                 none {}
                 unclocked {
                     dict set unclocked $cell [dict get $entry loops]
+                }
+                unheld {
+                    dict set unheld $cell [dict get $entry loops]
                 }
                 default {
                     dict set found $cell $entry
@@ -632,7 +637,7 @@ proc ::isotau::arcset::kit {run spice liberty} {
 
         if {$entry eq ""} {
             set own [list [Row $cell liberty_only "" "" $group "" \
-                "the shipped Liberty has a storage group ($group), [Unseen $cell $subcircuits $bare $unclocked $spice]"]]
+                "the shipped Liberty has a storage group ($group), [Unseen $cell $subcircuits $bare $unclocked $unheld $spice]"]]
         } elseif {[dict get $entry class] eq "stopped"} {
             set note [expr {$group eq "none" ? " (the shipped Liberty has $other)" : ""}]
             set own [list [Row $cell stopped "" "" $group "" "discovery stops$note: [dict get $entry error]"]]
@@ -668,9 +673,10 @@ proc ::isotau::arcset::kit {run spice liberty} {
         }
     }
     dict set counts unclocked [dict size $unclocked]
+    dict set counts unheld [dict size $unheld]
 
     set result [dict create run $run spice $spice liberty $liberty rows $rows cells $cells \
-        counts $counts unclocked $unclocked times [Slowest $times] \
+        counts $counts unclocked $unclocked unheld $unheld times [Slowest $times] \
         seconds [expr {([clock microseconds] - $started) * 1e-6}] discovery_seconds $spent \
         liberty_seconds [expr {$reading * 1e-6}]]
     dict set result report [report $rows $cells \
@@ -697,10 +703,14 @@ proc ::isotau::arcset::Class {rows} {
 }
 
 # Why discovery did not see CELL as sequential
-proc ::isotau::arcset::Unseen {cell subcircuits bare unclocked spice} {
+proc ::isotau::arcset::Unseen {cell subcircuits bare unclocked unheld spice} {
     if {[dict exists $unclocked $cell]} {
         set loops [lmap nodes [dict get $unclocked $cell] {join $nodes {, }}]
         return "discovery finds only a loop without a clocked element (through [join $loops {; }])"
+    }
+    if {[dict exists $unheld $cell]} {
+        set loops [lmap nodes [dict get $unheld $cell] {join $nodes {, }}]
+        return "discovery finds only a loop that never holds a value (through [join $loops {; }])"
     }
     if {$cell in $bare} {
         return "its subcircuit has no transistors"
@@ -738,7 +748,13 @@ proc ::isotau::arcset::Discover {channel scratch spice lines cell first} {
     if {[dict get $scan class] ne "clocked"} {
         return $scan
     }
+    # A loop whose node never holds a value stores nothing (full adders and
+    # three-input xor cells gate a node through its own loop), so the cell is
+    # not sequential by discovery's own finding.
     if {[catch {::isotau::discover::cell $netlist} arcs]} {
+        if {[regexp {storage loop of \S+ through (.+) never holds a value$} $arcs -> nodes]} {
+            return [dict create class unheld loops [list [split [string map {", " ,} $nodes] ,]]]
+        }
         return [Stopped $spice $arcs]
     }
     dict create class clocked arcs $arcs
@@ -826,12 +842,15 @@ proc ::isotau::arcset::KitNotes {result} {
     variable class_names
     set counts [dict get $result counts]
     set parts {}
-    foreach key {found equal differing stopped discovery_only liberty_only unclocked} {
+    foreach key {found equal differing stopped discovery_only liberty_only unclocked unheld} {
         lappend parts "[dict get $counts $key] [dict get $class_names $key]"
     }
     set lines [list "[dict get $counts scanned] subcircuits scanned: [join $parts {, }]"]
     dict for {cell loops} [dict get $result unclocked] {
         lappend lines "loop without a clocked element, not compared: $cell through [join [lmap nodes $loops {join $nodes {, }}] {; }]"
+    }
+    dict for {cell loops} [dict get $result unheld] {
+        lappend lines "loop that never holds a value, not compared: $cell through [join [lmap nodes $loops {join $nodes {, }}] {; }]"
     }
     set times [dict get $result times]
     if {[llength $times] > 0} {
@@ -853,11 +872,14 @@ proc ::isotau::arcset::summary {result} {
         "# Arc sets of the kit against the shipped Liberty" "" \
         "We run discovery on every subcircuit of $spice in which it finds a storage loop broken by a clocked element, and on every cell that $liberty calls sequential (an ff, latch, statetable or clock_gating_integrated_cell group). Discovery reads the netlist only. Each arc set is compared with the shipped cell by pin, related pin and timing_type, and the ff or latch group by function. Every row is in build/reports/arcset.txt, and every cell of the second table must stand on signoff/pending as `isotau:arcset:CELL`." "" \
         "| class | cells |" "|---|---|" "| subcircuits scanned | [dict get $counts scanned] |"]
-    foreach key {found equal differing stopped discovery_only liberty_only unclocked} {
+    foreach key {found equal differing stopped discovery_only liberty_only unclocked unheld} {
         lappend lines "| [dict get $class_names $key] | [dict get $counts $key] |"
     }
     if {[dict size [dict get $result unclocked]] > 0} {
         lappend lines "" "Cells with a loop but no clocked element are not compared: [join [dict keys [dict get $result unclocked]] {, }]."
+    }
+    if {[dict size [dict get $result unheld]] > 0} {
+        lappend lines "" "Cells whose only loop never holds a value are not compared: [join [dict keys [dict get $result unheld]] {, }]."
     }
 
     # CELLS WITH ROWS

@@ -403,9 +403,41 @@ proc kit_rows {cell} {
     }
 }
 
+# KIT XOR3
+# The kit's xor3_1 gates a node through its own loop, which never holds a
+# value. Its subcircuit is copied from the kit at test time into a scratch
+# SPICE beside dfxtp_1 (found by discovery alone, so the kit is not empty),
+# with one Liberty that ships no storage group for xor3_1 and one that
+# claims a latch.
+proc xor3_result {claim} {
+    set kit [::isotau::inputs::kit_netlist]
+    set channel [open $kit r]
+    set text [read $channel]
+    close $channel
+    set subcircuits {}
+    foreach cell {xor3_1 dfxtp_1} {
+        if {![regexp -nocase "\n(\\.subckt sky130_fd_sc_hd__$cell .*?\n\\.ends\[^\n\]*)" $text -> subcircuit]} {
+            error "no $cell in $kit"
+        }
+        lappend subcircuits $subcircuit
+    }
+    set folder [file join [::tcltest::temporaryDirectory] arcset_xor3]
+    file mkdir $folder
+    set spice [file join $folder xor3.spice]
+    set channel [open $spice w]
+    puts $channel "* xor3_1 and dfxtp_1 of the kit, copied at test time\n[join $subcircuits \n]"
+    close $channel
+    set group [expr {$claim ? "latch (\"IQ\", \"IQ_N\") { enable : \"A\"; data_in : \"B\"; }" : ""}]
+    set liberty [file join $folder xor3.lib]
+    set channel [open $liberty w]
+    puts $channel "library (xor3_only) {\n    time_unit : \"1ns\";\n    cell (sky130_fd_sc_hd__xor3_1) {\n        $group\n        pin (X) {\n            direction : output;\n            timing () {\n                related_pin : \"A\";\n            }\n        }\n    }\n}"
+    close $channel
+    ::isotau::arcset::kit {xor3 test} $spice $liberty
+}
+
 test arcset-kit-1 {every class is counted} -body {
     dict get [kit_result] counts
-} -result {scanned 9 found 6 equal 1 differing 1 stopped 1 discovery_only 1 liberty_only 2 unclocked 1}
+} -result {scanned 9 found 6 equal 1 differing 1 stopped 1 discovery_only 1 liberty_only 2 unclocked 1 unheld 0}
 
 test arcset-kit-2 {class of each cell found, and the found count is the sum of the classes} -body {
     set counts [dict get [kit_result] counts]
@@ -416,6 +448,25 @@ test arcset-kit-2 {class of each cell found, and the found count is the sum of t
     list [dict map {cell figures} [dict get [kit_result] cells] {dict get $figures class}] \
         [expr {$sum == [dict get $counts found]}]
 } -result {{kit_absent liberty_only kit_dff equal kit_dff_odd differing kit_dlrtp stopped kit_ghost liberty_only kit_latch discovery_only} 1}
+
+test arcset-kit-3.1 {a loop that never holds a value is counted, not compared and not a stop} -setup {
+    package require isotau::inputs
+} -body {
+    catch {xor3_result 0} result
+    if {[catch {dict get $result counts} counts]} {
+        return $result
+    }
+    list [dict get $counts unheld] [dict get $counts stopped] [dict keys [dict get $result unheld]] \
+        [lmap row [dict get $result rows] {list [dict get $row cell] [dict get $row kind]}]
+} -result {1 0 sky130_fd_sc_hd__xor3_1 {{sky130_fd_sc_hd__dfxtp_1 discovery_only}}}
+
+test arcset-kit-3.2 {a Liberty that calls such a cell sequential gives a miss naming the loop} -body {
+    set result [xor3_result 1]
+    lmap row [dict get $result rows] {
+        if {[dict get $row cell] ne "sky130_fd_sc_hd__xor3_1"} continue
+        list [dict get $row kind] [string match "*a loop that never holds a value*" [dict get $row text]]
+    }
+} -result {{liberty_only 1}}
 
 test arcset-kit-3 {the level shifter is a loop without a clocked element, not compared and not a stop} -body {
     list [dict get [kit_result] unclocked] [dict exists [dict get [kit_result] cells] kit_shifter] [kit_rows kit_shifter]
@@ -459,13 +510,13 @@ test arcset-kit-10 {the report has a line for each cell and row, and the counts}
     list [lindex $lines 0] [lindex $lines 2] [llength [lsearch -all $lines {kit_* shipped arcs *}]] \
         [lsearch -inline $lines {stopped *}] [lsearch -inline $lines {*subcircuits scanned*}] \
         [lsearch -inline $lines {loop without*}]
-} -result {{Arc sets discovered by isotau against the shipped Liberty, commit abc1234, make arcset, kit arcset_kit.spice, shipped arcset_kit.lib} {6 cells, 5 rows} 6 {stopped         kit_dlrtp: discovery stops: arcset_kit.spice:83: the latch of kit_dlrtp does not follow its inputs while E is 1 ({D 0 R_B 0} gives X)} {9 subcircuits scanned: 6 cells found, 1 equal, 1 differing, 1 stopped, 1 found only by discovery, 2 missed by discovery, 1 loops without a clocked element} {loop without a clocked element, not compared: kit_shifter through x, y}}
+} -result {{Arc sets discovered by isotau against the shipped Liberty, commit abc1234, make arcset, kit arcset_kit.spice, shipped arcset_kit.lib} {6 cells, 5 rows} 6 {stopped         kit_dlrtp: discovery stops: arcset_kit.spice:83: the latch of kit_dlrtp does not follow its inputs while E is 1 ({D 0 R_B 0} gives X)} {9 subcircuits scanned: 6 cells found, 1 equal, 1 differing, 1 stopped, 1 found only by discovery, 2 missed by discovery, 1 loops without a clocked element, 0 loops that never hold a value} {loop without a clocked element, not compared: kit_shifter through x, y}}
 
 test arcset-kit-11 {the summary names its generator and run, counts every class and lists every cell with rows} -body {
     set lines [split [dict get [kit_result] summary] \n]
     list [lindex $lines 0] [lsearch -all -inline -regexp $lines {^\| [a-z ]+ \| [0-9]+ \|$}] \
         [lmap line [lsearch -all -inline $lines {| kit_* |}] {lindex [split $line |] 1}]
-} -result {{Generated by `::isotau::arcset::kit` (lib/arcset.tcl) from commit abc1234, make arcset; do not edit.} {{| subcircuits scanned | 9 |} {| cells found | 6 |} {| equal | 1 |} {| differing | 1 |} {| stopped | 1 |} {| found only by discovery | 1 |} {| missed by discovery | 2 |} {| loops without a clocked element | 1 |}} {{ kit_absent } { kit_dff_odd } { kit_dlrtp } { kit_ghost } { kit_latch }}}
+} -result {{Generated by `::isotau::arcset::kit` (lib/arcset.tcl) from commit abc1234, make arcset; do not edit.} {{| subcircuits scanned | 9 |} {| cells found | 6 |} {| equal | 1 |} {| differing | 1 |} {| stopped | 1 |} {| found only by discovery | 1 |} {| missed by discovery | 2 |} {| loops without a clocked element | 1 |} {| loops that never hold a value | 0 |}} {{ kit_absent } { kit_dff_odd } { kit_dlrtp } { kit_ghost } { kit_latch }}}
 
 test arcset-kit-12 {each discovered cell is timed, slowest first} -body {
     set times [dict get [kit_result] times]

@@ -109,7 +109,7 @@ The delay tables of dlxtn_1 sit above the shipped ones at the median: 9.2% (GATE
 
 `make arcset` compares the arcs of each arc file with those of the shipped tt Liberty before any deck runs (lib/arcset.tcl). An arc is the triple of pin, related pin and timing_type. Every timing group under every pin of the shipped cell counts, a group without timing_type as combinational, and a triple found twice on one side counts once. A triple on one side only is a missing or an extra row, and an arc between the same two pins with another type on the other side is one row naming both types. The ff or latch group is compared by function, with truth tables over the union of both sides' variables, and a statetable is a row of its own because it is not compared. Every cell with a row must stand on signoff/pending as `isotau:arcset:CELL`, and such a row whose cell has become equal fails as stale. dfxtp_1 (4 arcs) and dlxtn_1 (5 arcs) are equal to the shipped cells, groups included, so build/reports/arcset.txt has no rows.
 
-The comparison runs over the whole kit. Discovery runs on every subcircuit of sky130_fd_sc_hd.spice in which it finds a storage loop broken by a clocked element, and on every cell whose shipped tt Liberty has an ff, latch, statetable or clock_gating_integrated_cell group, so a cell found by one side only is a row of its own. A loop without a clocked element (the seven lpflow_lsbuf level shifters, whose cross-coupled pull-ups hold a loop) is counted and not compared. A cell whose discovery stops is a row that names the cell and the cause. reports/arcset.md is the summary of the run named in its first line (`make arcset-report`). In the run at the commit it names, 78 cells were found: 48 equal to the shipped Liberty, none differing and 30 stopped, each on signoff/pending. The stopped cells are the six clock gates (not built yet), the ten latches with reset (asynchronous pins of latches are not built yet), the five scan flip-flops with data enable (sedfxbp and sedfxtp, whose next state discovery cannot yet split into scan select and data enable), and the nine full adders and three-input xor and xnor cells, in which discovery takes a node gated through its own loop for storage and stops because the loop never holds a value. The kit takes about 47 s in one process, 26 s of it reading the shipped Liberty.
+The comparison runs over the whole kit. Discovery runs on every subcircuit of sky130_fd_sc_hd.spice in which it finds a storage loop broken by a clocked element, and on every cell whose shipped tt Liberty has an ff, latch, statetable or clock_gating_integrated_cell group, so a cell found by one side only is a row of its own. A loop without a clocked element (the seven lpflow_lsbuf level shifters, whose cross-coupled pull-ups hold a loop) is counted and not compared, and so is a loop that never holds a value (the full adders and three-input xor and xnor cells gate a node through its own loop). A cell whose discovery stops is a row that names the cell and the cause. reports/arcset.md is the summary of the run named in its first line (`make arcset-report`). In the run at the commit it names, 69 cells were found: 48 equal to the shipped Liberty, none differing and 21 stopped, each on signoff/pending. The stopped cells are the six clock gates (not built yet), the ten latches with reset (asynchronous pins of latches are not built yet) and the five scan flip-flops with data enable (sedfxbp and sedfxtp, whose next state discovery cannot yet split into scan select and data enable). Nine cells hold only a loop that never holds a value and seven only a loop without a clocked element. The kit takes about 47 s in one process, 26 s of it reading the shipped Liberty.
 
 The switch-level evaluation settles the queued channel-connected components in topological order. Before, a falling clock could reach the master and slave through the first clock inverter while the second still held its old value. For that moment both phases were high, and a flip-flop with asynchronous set (dfstp_1) lost its slave bit to X, which discovery reported as a bit changed at both edges. tests/cases/ms_set.spice keeps that case, and dfstp, dfsbp, sdfstp, sdfsbp and six scan flip-flops with reset now discover and equal the shipped cells.
 
