@@ -536,11 +536,13 @@ proc ::isotau::measure::end_vectors {ends} {
 # of one clock slew. Otherwise FIXED holds the fixed offsets of every point in
 # turn, as many a point as ENDS has entries, and ENDS holds {on_pass on_fail}
 # for each fixed trial, where 1 ends the point after that trial.
-proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slews fixed ends ncol} {
+proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slews fixed ends ncol {times ""}} {
     variable seed_doublings
     set number ::isotau::deck::number
     set levels [constraint_levels $ctx $arc $direction]
-    set times [constraint_timeline $ctx $clock_slews $data_slews]
+    if {$times eq ""} {
+        set times [constraint_timeline $ctx $clock_slews $data_slews]
+    }
     set edge [dict get $levels edge]
     set npoint [llength $clock_slews]
     if {[llength $fixed] > 0 && [llength $fixed] != [llength $ends] * $npoint} {
@@ -820,8 +822,8 @@ proc ::isotau::measure::point_label {folder index clock_slew data_slew} {
     format "%s point %d (clock slew %.6g ns, data slew %.6g ns)" $folder $index $clock_slew $data_slew
 }
 
-proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slews fixed ends ncol folder} {
-    set text [constraint_deck $ctx $arc $direction $clock_slews $data_slews $fixed $ends $ncol]
+proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slews fixed ends ncol folder {times ""}} {
+    set text [constraint_deck $ctx $arc $direction $clock_slews $data_slews $fixed $ends $ncol $times]
     set keys {}
     for {set k 0} {$k < [llength $clock_slews]} {incr k} {
         lappend keys "point $k trial 0"
@@ -870,7 +872,7 @@ proc ::isotau::measure::settle_room {latch offset clock_ramp window} {
 # One deck searches every point, in rows of one clock slew. Values and
 # references come back in library units, a row for each clock slew, with the
 # transients of each point.
-proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 folder} {
+proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 folder {only ""}} {
     set time [dict get $ctx time]
     set span [dict get $ctx span]
     dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
@@ -888,7 +890,27 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
         }
     }
     set times [constraint_timeline $ctx $clock_slews $data_slews]
-    set points [constraint_runs $ctx $arc $direction $clock_slews $data_slews {} {} $ncol $folder]
+
+    # ONE POINT
+    # A point {i j} alone runs with the timeline of the whole grid and the
+    # full bracket, as a screen of a side state does.
+    if {$only ne ""} {
+        lassign $only i j
+        set k [expr {$i * $ncol + $j}]
+        if {$i < 0 || $j < 0 || $i >= [llength $index_1] || $j >= $ncol} {
+            error "point $only is not on the $index_1 by $index_2 grid"
+        }
+        foreach key {gaps windows} {
+            dict set times $key [list [lindex [dict get $times $key] $k]]
+        }
+        dict set times fars [list [dict get $times far]]
+        set clock_slews [list [lindex $clock_slews $k]]
+        set data_slews [list [lindex $data_slews $k]]
+        set index_1 [list [lindex $index_1 $i]]
+        set index_2 [list [lindex $index_2 $j]]
+        set ncol 1
+    }
+    set points [constraint_runs $ctx $arc $direction $clock_slews $data_slews {} {} $ncol $folder $times]
 
     # REPLAY, POINT BY POINT
     set plans [table_plans $ncol [dict get $times fars] [reference_each $levels]]

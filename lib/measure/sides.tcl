@@ -1,0 +1,88 @@
+# Side states. Where an arc has several sensitising states of its other
+# inputs, every state runs at two opposite corners of the grid, the largest
+# (constraint) or slowest (delay) state runs on the whole grid, and its lead
+# is confirmed at a third point. A state that beats it there runs in full as
+# well, and the written table takes the larger value at each point.
+
+namespace eval ::isotau::measure {}
+
+# SIDES is a list of side states. RUN_POINT is a command prefix called with a
+# state, a point name (low, high or third) and the point {i j}; it returns the
+# value there. RUN_FULL is called with a state and returns the table dict
+# (values as rows). LOW, HIGH and THIRD are the grid positions {i j}. Returns
+# {table report}, the report a dict of what ran and why.
+proc ::isotau::measure::side_table {sides run_point run_full low high third} {
+    if {[llength $sides] < 2} {
+        error "side_table wants at least two side states, got [llength $sides]"
+    }
+
+    # SCREEN AT TWO CORNERS
+    set screen {}
+    foreach side $sides {
+        set values {}
+        foreach name {low high} position [list $low $high] {
+            set value [{*}$run_point $side $name $position]
+            if {![string is double -strict $value]} {
+                error "side state [list $side] at the $name corner gave '$value', not a number"
+            }
+            lappend values $value
+        }
+        dict set screen $side $values
+    }
+
+    # LARGEST STATE
+    # The state with the larger value at both corners leads. When the corners
+    # disagree, the larger sum leads and the other runs in full too.
+    set order [lsort -real -decreasing -index 1 [lmap side $sides {
+        list $side [tcl::mathop::+ {*}[dict get $screen $side]]
+    }]]
+    set chosen [lindex $order 0 0]
+    set full [list $chosen]
+    set leads {}
+    foreach entry [lrange $order 1 end] {
+        set side [lindex $entry 0]
+        set lead [tcl::mathfunc::min {*}[lmap a [dict get $screen $chosen] b [dict get $screen $side] {expr {$a - $b}}]]
+        dict set leads $side $lead
+        if {$lead < 0} {
+            lappend full $side
+        }
+    }
+
+    # FULL TABLES AND THE THIRD POINT
+    set tables {}
+    foreach side $full {
+        dict set tables $side [{*}$run_full $side]
+    }
+    lassign $third i j
+    set confirm {}
+    set table [dict get $tables $chosen]
+    set written [lindex [dict get $table values] $i $j]
+    foreach side $sides {
+        if {$side in $full} {
+            continue
+        }
+        set value [{*}$run_point $side third $third]
+        if {![string is double -strict $value]} {
+            error "side state [list $side] at the third point gave '$value', not a number"
+        }
+        dict set confirm $side $value
+        if {$value > $written} {
+            lappend full $side
+            dict set tables $side [{*}$run_full $side]
+        }
+    }
+
+    # LARGER VALUE AT EACH POINT
+    set values [dict get $table values]
+    foreach side [lrange $full 1 end] {
+        set other [dict get $tables $side values]
+        if {[llength $other] != [llength $values] || [llength [lindex $other 0]] != [llength [lindex $values 0]]} {
+            error "full tables of side states [list $chosen] and [list $side] differ in size"
+        }
+        set values [lmap row $values row_other $other {
+            lmap a $row b $row_other {expr {max($a, $b)}}
+        }]
+    }
+    dict set table values $values
+    list $table [dict create screen $screen chosen $chosen leads $leads confirm $confirm full $full]
+}
