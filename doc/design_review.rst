@@ -61,7 +61,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - sdfbbp_1 costs about 2000 transients at one side state.
      - medium
      - Budgets in transients, side states screened at two grid corners, decks split under 5 minutes.
-     - Not built yet (isotau:cell:sky130_fd_sc_hd__sdfbbp_1, isotau:side_states).
+     - Constraint arcs screen their side states at two opposite corners, run the largest in full and confirm it at the middle point (lib/measure/sides.tcl, tests/sides.test with two unequal states in both orders, a failed confirmation and corners that disagree); doc/method.md (Side states) gives the edfxtp_1 DE figures. Delay and pulse-width side states and sdfbbp_1 are not built yet (isotau:side_states, isotau:cell:sky130_fd_sc_hd__sdfbbp_1).
    * - DR11
      - The clock-gated path needs dlclkp_2's Liberty, which CI does not build.
      - medium

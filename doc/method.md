@@ -19,6 +19,12 @@ Every deck is filled from a template in templates/ and run once by `ngspice::run
 
 A flip-flop trial's judgement is templates/constraint_ff.inc and a latch trial's constraint_latch.inc; both are filled into constraint.sp, so the flip-flop decks are the same text as before the latch was added and hit the same cache entries.
 
+## Side states
+
+Where a constraint arc has several sensitising states of its other inputs (edfxtp_1: DE with D at 0 and with D at 1), every state runs at the two opposite corners of the grid as a one-point table with the whole grid's timeline and the full bracket (lib/measure/sides.tcl, `constraint_sides` in bin/isotau). The state whose values are larger at both corners runs on the whole grid. The smaller margin of the two corners is its lead, and the others run at the middle point to confirm it. A state that beats it there, or whose corners disagree with it, runs in full as well, and the written table takes the larger value at each point. result.tcl keeps the screen, the chosen state, the leads and the confirmation (key `sides`), and the run prints them.
+
+On edfxtp_1 at tt (`isotau characterise` at commit 588c5e9), the DE setup for a rising DE screened 349.2 and 258.0 ps with D at 0 against 119.3 and 294.2 ps with D at 1. The corners disagree, so both states ran in full, in 206 transients. The DE hold for a falling DE chose D at 0 with a lead of 28.7 ps, and D at 1 beat it at the middle point, so both ran in full as well. The other two DE tables stop in `constraint_levels` with "0 stored states suit the data edge", because a passing trial keeps the old state there. They need the kept-level judgement of removal, which is not built for them yet. Side states of delay and pulse-width arcs are not built either.
+
 ## Recovery and removal
 
 Recovery and removal time the release of an asynchronous clear or preset against the clock edge, with the release as the data edge. The state after each edge follows the group's clear and preset before its next state (clear_preset_var1 decides where both are asserted), so the pin is asserted with the side inputs, the output sits at the forced level, and only the release direction has a table. A recovery trial passes when the clock captures D within the 10% push-out, as a setup trial does. Its reference runs at every point, because clock to Q after a release depends on the release slew (499.66, 498.63 and 498.51 ps at release slews of 0.01, 0.5 and 1.5 ns on dfrtp_4), and one reference a row failed the written-value check at 10.16% push-out. A removal trial passes when the clock edge is still blocked: the output ends at the forced level and never leaves it by more than 10% of the supply, in a run that lasts until the release has ended and the point's window after it.
