@@ -144,6 +144,21 @@ test levels-5 {enable arc: state from the store, hold while disabled} -body {
     set arc {pin DE related_pin CLK timing_type setup_rising sides {{D 1}}}
     pick [::isotau::measure::constraint_levels $edff $arc rise] {old new init phase}
 } -result {0 1 {D 0 DE 1} {D 1 DE 0}}
+test levels-5.1 {enable going inactive before the clock keeps the old state} -body {
+    set arc {pin DE related_pin CLK timing_type setup_rising sides {{D 0}}}
+    set levels [::isotau::measure::constraint_levels $edff $arc fall]
+    list {*}[pick $levels {old new keep phase expected}] [::isotau::measure::latch_rule $levels]
+} -result {1 1 1 {D 0 DE 1} 0 hold}
+test levels-5.2 {enable coming back in hold keeps the old state} -body {
+    set arc {pin DE related_pin CLK timing_type hold_rising sides {{D 1}}}
+    set levels [::isotau::measure::constraint_levels $edff $arc rise]
+    list {*}[pick $levels {old new keep phase}] [::isotau::measure::latch_rule $levels]
+} -result {0 0 1 {D 1 DE 0} hold}
+test levels-5.3 {an enable that loads D keeps the flip-flop rule} -body {
+    set arc {pin DE related_pin CLK timing_type setup_rising sides {{D 1}}}
+    set levels [::isotau::measure::constraint_levels $edff $arc rise]
+    list [dict exists $levels keep] [::isotau::measure::latch_rule $levels]
+} -result {0 {}}
 test levels-6 {side state that makes the edge harmless fails} -body {
     set arc {pin D related_pin CLK timing_type setup_rising sides {{DE 0}}}
     ::isotau::measure::constraint_levels $edff $arc rise

@@ -255,10 +255,34 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
             lappend found [dict create old $old new $changes init $init phase $phase]
         }
     }
+
+    # KEPT STATE
+    # A data enable that goes inactive, or comes back in hold, keeps the old
+    # state in a passing trial, and the uncaptured level would load D. Such
+    # a trial is judged by the kept level, as removal is.
+    set keep 0
+    if {[llength $found] == 0} {
+        foreach old {0 1} {
+            lassign [phase_levels $ctx $arc $old] init phase
+            set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
+            dict set levels $pin $captured
+            set stays [state_after $group $levels]
+            dict set levels $pin $kept
+            set changes [state_after $group $levels]
+            if {$stays == $old && $changes != $old} {
+                dict set phase $pin $first
+                lappend found [dict create old $old new $old init $init phase $phase]
+                set keep 1
+            }
+        }
+    }
     if {[llength $found] != 1} {
         error "arc [arc_label $arc] $direction with side [list $side]: [llength $found] stored states suit the data edge, not one"
     }
     set levels [lindex $found 0]
+    if {$keep} {
+        dict set levels keep 1
+    }
     lassign [stored_output $ctx] output inverted
     dict set levels kind $kind
     dict set levels edge $edge
@@ -564,7 +588,7 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     lassign [clock_levels $ctx $edge] idle active
     set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
     set template [::isotau::deck::load constraint]
-    if {[dict get $levels kind] eq "removal"} {
+    if {[dict get $levels kind] eq "removal" || [dict exists $levels keep]} {
         set values [dict merge [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK V_OUT] [removal_judgement $ctx $levels]]
         set judgement constraint_removal
         set template [removal_stop $template]
@@ -843,7 +867,7 @@ proc ::isotau::measure::latch_rule {levels} {
     if {[dict exists $levels latch]} {
         return [dict get $levels latch]
     }
-    if {[dict get $levels kind] eq "removal"} {
+    if {[dict get $levels kind] eq "removal" || [dict exists $levels keep]} {
         return hold
     }
     return ""
