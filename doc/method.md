@@ -23,7 +23,18 @@ A flip-flop trial's judgement is templates/constraint_ff.inc and a latch trial's
 
 Where a constraint arc has several sensitising states of its other inputs (edfxtp_1: DE with D at 0 and with D at 1), every state runs at the two opposite corners of the grid as a one-point table with the whole grid's timeline and the full bracket (lib/measure/sides.tcl, `constraint_sides` in bin/isotau). The state whose values are larger at both corners runs on the whole grid. The smaller margin of the two corners is its lead, and the others run at the middle point to confirm it. A state that beats it there, or whose corners disagree with it, runs in full as well, and the written table takes the larger value at each point. result.tcl keeps the screen, the chosen state, the leads and the confirmation (key `sides`), and the run prints them.
 
-On edfxtp_1 at tt (`isotau characterise` at commit 588c5e9), the DE setup for a rising DE screened 349.2 and 258.0 ps with D at 0 against 119.3 and 294.2 ps with D at 1. The corners disagree, so both states ran in full, in 206 transients. The DE hold for a falling DE chose D at 0 with a lead of 28.7 ps, and D at 1 beat it at the middle point, so both ran in full as well. The other two DE tables stop in `constraint_levels` with "0 stored states suit the data edge", because a passing trial keeps the old state there. They need the kept-level judgement of removal, which is not built for them yet. Side states of delay and pulse-width arcs are not built either.
+A data enable that goes inactive before the clock, or comes back active in hold, keeps the old state in a passing trial, and the level it must not take would load D. Such a trial is judged by the kept level, as removal is: the output ends at the old state and never leaves it by more than 10% of the supply.
+
+The four DE tables of edfxtp_1 at tt (`isotau characterise` at commit 856deab, which adds the kept-level judgement), ours against the shipped values:
+
+| table | states run in full | transients | ours (ps) | ours minus shipped (ps) |
+|---|---|---|---|---|
+| setup, DE rising | D 0 and D 1 (corners disagree) | 206 | 159.2 to 449.2 | +43.4 to +114.1 |
+| setup, DE falling | D 1 (lead 33.1 ps, D 0 at the middle point 304.2 ps) | 156 | 49.6 to 714.6 | -8.6 to +25.4 |
+| hold, DE rising | D 1 and D 0 (corners disagree) | 201 | -353.6 to -60.6 | -33.1 to +97.3 |
+| hold, DE falling | D 0 and D 1 (D 1 beat D 0 at the middle point) | 231 | -563.5 to -42.0 | -85.6 to +23.4 |
+
+Where two states run in full, the written table is the larger value of both at each point, so it lies above a table of either state alone. The shipped tables are read for this comparison only. The other arcs of edfxtp_1 are not run yet, and side states of delay and pulse-width arcs are not built.
 
 ## Recovery and removal
 
