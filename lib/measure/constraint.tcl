@@ -240,21 +240,7 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
     }
     set kept [expr {1 - $captured}]
     set side [arc_side $arc]
-    lassign [dict get $group names] state_name inverse_name
-
-    set found {}
-    foreach old {0 1} {
-        lassign [phase_levels $ctx $arc $old] init phase
-        set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
-        dict set levels $pin $kept
-        set stays [state_after $group $levels]
-        dict set levels $pin $captured
-        set changes [state_after $group $levels]
-        if {$stays == $old && $changes != $old} {
-            dict set phase $pin $first
-            lappend found [dict create old $old new $changes init $init phase $phase]
-        }
-    }
+    set found [suited_states $ctx $arc $kept $captured $first 0]
 
     # KEPT STATE
     # A data enable that goes inactive, or comes back in hold, keeps the old
@@ -262,19 +248,8 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
     # a trial is judged by the kept level, as removal is.
     set keep 0
     if {[llength $found] == 0} {
-        foreach old {0 1} {
-            lassign [phase_levels $ctx $arc $old] init phase
-            set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
-            dict set levels $pin $captured
-            set stays [state_after $group $levels]
-            dict set levels $pin $kept
-            set changes [state_after $group $levels]
-            if {$stays == $old && $changes != $old} {
-                dict set phase $pin $first
-                lappend found [dict create old $old new $old init $init phase $phase]
-                set keep 1
-            }
-        }
+        set found [suited_states $ctx $arc $captured $kept $first 1]
+        set keep [expr {[llength $found] > 0}]
     }
     if {[llength $found] != 1} {
         error "arc [arc_label $arc] $direction with side [list $side]: [llength $found] stored states suit the data edge, not one"
@@ -293,6 +268,29 @@ proc ::isotau::measure::constraint_levels {ctx arc direction} {
     dict set levels output $output
     dict set levels expected [expr {[dict get $levels new] ^ $inverted}]
     return $levels
+}
+
+# Stored states OLD for which the pin at STAYS keeps OLD and the pin at
+# CHANGES does not, each as {old new init phase}. NEW is the state the pin at
+# CHANGES gives, or OLD itself with KEEP, where a passing trial keeps it.
+proc ::isotau::measure::suited_states {ctx arc stays_level changes_level first keep} {
+    set pin [dict get $arc pin]
+    set group [dict get $ctx arcs group]
+    lassign [dict get $group names] state_name inverse_name
+    set found {}
+    foreach old {0 1} {
+        lassign [phase_levels $ctx $arc $old] init phase
+        set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
+        dict set levels $pin $stays_level
+        set stays [state_after $group $levels]
+        dict set levels $pin $changes_level
+        set changes [state_after $group $levels]
+        if {$stays == $old && $changes != $old} {
+            dict set phase $pin $first
+            lappend found [dict create old $old new [expr {$keep ? $old : $changes}] init $init phase $phase]
+        }
+    }
+    return $found
 }
 
 # RELEASE OF AN ASYNCHRONOUS PIN
@@ -341,7 +339,6 @@ proc ::isotau::measure::constraint_directions {arcs arc} {
 proc ::isotau::measure::release_levels {ctx arc direction kind edge} {
     set pin [dict get $arc pin]
     set clock [dict get $arc related_pin]
-    set group [dict get $ctx arcs group]
     set side [arc_side $arc]
     set release [release_direction [dict get $ctx arcs] $arc]
     if {$direction ne $release} {
@@ -349,22 +346,10 @@ proc ::isotau::measure::release_levels {ctx arc direction kind edge} {
     }
     set second [expr {$direction eq "rise" ? 1 : 0}]
     set first [expr {1 - $second}]
-    lassign [dict get $group names] state_name inverse_name
 
-    set found {}
-    foreach old {0 1} {
-        lassign [phase_levels $ctx $arc $old] init phase
-        set levels [dict merge $phase [dict create $state_name $old $inverse_name [expr {1 - $old}]]]
-        dict set levels $pin $first
-        set forced [state_after $group $levels]
-        dict set levels $pin $second
-        set taken [state_after $group $levels]
-        if {$forced == $old && $taken != $old} {
-            dict set phase $pin $first
-            set new [expr {$kind eq "recovery" ? $taken : $old}]
-            lappend found [dict create old $old new $new init $init phase $phase]
-        }
-    }
+    # The asserted pin forces the old state and the released one lets the
+    # clock take another; removal passes when that never happens.
+    set found [suited_states $ctx $arc $first $second $first [expr {$kind ne "recovery"}]]
     if {[llength $found] != 1} {
         error "arc [arc_label $arc] $direction with side [list $side]: [llength $found] stored states suit the release, not one"
     }
