@@ -811,13 +811,9 @@ proc ::isotau::arcset::Subcircuits {spice} {
 # clock_gating_integrated_cell attribute. The cells so marked are parsed
 # later, and a mark that the parse does not confirm counts for nothing.
 proc ::isotau::arcset::ShippedCells {liberty} {
-    if {![file readable $liberty]} {
+    if {[catch {::isotau::liberty::Slurp $liberty} text]} {
         error "arcset: cannot read the shipped Liberty $liberty"
     }
-    set channel [open $liberty r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
     set starts [regexp -all -indices -inline {(?:^|\n)[ \t]*cell[ \t]*\([ \t]*"?([^")\n]*)"?[ \t]*\)} $text]
     if {[llength $starts] == 0} {
         error "arcset: $liberty has no cell"

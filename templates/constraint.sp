@@ -111,7 +111,7 @@ while k < npoint
     let data[8] = data_start + data_ramp
     let data[9] = @DATA_SECOND@
     alter @@DATA_SOURCE@[pwl] = data
-    let stop = cross + clock_ramp + windows[k]
+@STOP@
     tran @STEP@ $&stop 0 @STEP@
 
 @JUDGEMENT@

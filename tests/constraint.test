@@ -734,9 +734,13 @@ test deck-release-4 {recovery runs its reference at every point, removal once a 
     lappend found [regexp -line {^let refs\[1\] = 1$} $text]
 } -result {1 0 0 1 1}
 
-test deck-release-5 {a template without its stop line fails the removal deck} -body {
-    ::isotau::measure::removal_stop "    tran 2e-12 \$&stop 0 2e-12\n"
-} -returnCodes error -result {constraint template holds its stop line 0 times, where a removal deck replaces exactly one}
+test deck-release-5 {only a kept-level deck runs past the end of its data edge} -body {
+    set plain [::isotau::measure::constraint_deck $::dff $setup rise {1e-11} {5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 1]
+    set kept [::isotau::measure::constraint_deck $dffr $removal rise {1e-11} {5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 1]
+    list [regexp -line {^    let stop = cross \+ clock_ramp \+ windows\[k\]$} $plain] \
+        [regexp {if stop < data_start} $plain] [regexp -line {^    let stop = stop \+ windows\[k\]$} $kept] \
+        [regexp {@STOP@} $plain$kept]
+} -result {1 0 1 0}
 
 test deck-1 {offsets as 17-digit vector elements} -body {
     regexp -line {^let fixed\[1\] = -1\.2345678901234566e-09$} [deck_text $setup rise]

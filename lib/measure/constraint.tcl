@@ -573,17 +573,21 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     lassign [clock_levels $ctx $edge] idle active
     set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
     set template [::isotau::deck::load constraint]
+    set stop constraint_stop
     if {[dict get $levels kind] eq "removal" || [dict exists $levels keep]} {
         set values [dict merge [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK V_OUT] [removal_judgement $ctx $levels]]
         set judgement constraint_removal
-        set template [removal_stop $template]
+        set stop constraint_stop_removal
     } elseif {[dict exists $levels latch]} {
         set values [dict merge [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK V_OUT] [latch_judgement $ctx $levels]]
         set judgement constraint_latch
     } else {
         set judgement constraint_ff
     }
-    set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment $judgement]] $template]
+    # A kept-level trial runs on until its data edge has ended as well, because
+    # an edge after the clock can still let the clock through.
+    set template [string map [list @JUDGEMENT@ [::isotau::deck::fragment $judgement] \
+        @STOP@ [::isotau::deck::fragment $stop]] $template]
     set template [search_fragments $template]
     dict set values ARC "[arc_label $arc] $direction"
     dict set values LOADS [output_loads $ctx]
@@ -652,18 +656,6 @@ proc ::isotau::measure::latch_judgement {ctx levels} {
         KEEP_LIMIT [$number [expr {$keep_pct / 100.0 * [dict get $ctx vdd]}]]
 }
 
-# A removal trial must run past the end of a release that comes after the
-# clock edge. The template's stop line is swapped for the removal fragment
-# here, so that every other constraint deck keeps its text and its cache
-# entries.
-proc ::isotau::measure::removal_stop {template} {
-    set line "    let stop = cross + clock_ramp + windows\[k\]\n"
-    set count [regexp -all "***=$line" $template]
-    if {$count != 1} {
-        error "constraint template holds its stop line $count times, where a removal deck replaces exactly one"
-    }
-    string map [list $line "[::isotau::deck::fragment constraint_stop_removal]\n"] $template
-}
 
 # Values of a removal trial's judgement: the output must stay at the forced
 # level from the clock edge on.

@@ -1,0 +1,1 @@
+    let stop = cross + clock_ramp + windows[k]
