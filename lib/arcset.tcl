@@ -88,9 +88,16 @@ proc ::isotau::arcset::shipped {liberty cell} {
     if {[llength $found] == 0} {
         set storage [dict create type none]
     } else {
+        variable compared_types
         set item [lindex $found 0]
         set storage [dict create type [dict get $item name] \
             names [lmap name [dict get $item args] {::isotau::liberty::unquote [string trim $name]}]]
+        if {[dict get $item name] in $compared_types} {
+            set problem [RoleProblem [dict get $storage names]]
+            if {$problem ne ""} {
+                error "$where line [dict get $item line]: [dict get $item name] group $problem"
+            }
+        }
         foreach statement [dict get $item body] {
             if {[dict get $statement kind] ne "simple"} continue
             set name [dict get $statement name]
@@ -300,16 +307,21 @@ proc ::isotau::arcset::CompareGroups {cell discovered shipped} {
             "$type group is not compared, by function or otherwise" type]]
     }
 
-    set rows {}
-    set names [dict get $shipped names]
-    set found [expr {[dict exists $discovered names] ? [dict get $discovered names] : ""}]
-    if {$names ne $found} {
-        lappend rows [Row $cell group "" "" $names $found \
-            "$type variables are ($names) in the shipped Liberty, ($found) discovered" names]
+    # State variables are matched by position, which is their role in Liberty
+    # (stored bit, then its complement), so their names never make a row.
+    set roles {}
+    foreach {side group} [list shipped $shipped discovered $discovered] {
+        set names [expr {[dict exists $group names] ? [dict get $group names] : ""}]
+        set problem [RoleProblem $names]
+        if {$problem ne ""} {
+            error "arcset: $cell $side $type group $problem"
+        }
+        lappend roles $names
     }
 
     # Attributes other than functions (clear_preset_var1 is L, H, N, T or X) are
     # compared as text, and one found on a single side is a row.
+    set rows {}
     set attributes [lsort -unique [concat [dict keys $shipped] [dict keys $discovered]]]
     foreach attribute $attributes {
         if {$attribute in {type names}} continue
@@ -330,7 +342,7 @@ proc ::isotau::arcset::CompareGroups {cell discovered shipped} {
             }
             continue
         }
-        set witness [Differ $kit $own "$cell $type $attribute"]
+        set witness [Differ $kit $own $roles "$cell $type $attribute"]
         if {$witness ne ""} {
             set levels [join [lmap {name level} $witness {string cat $name = $level}] " "]
             lappend rows [Row $cell function "" "" $kit $own \
@@ -347,30 +359,80 @@ proc ::isotau::arcset::Variables {text} {
     lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]
 }
 
+# Empty when NAMES are two distinct identifiers, else what is wrong with them
+proc ::isotau::arcset::RoleProblem {names} {
+    if {[catch {llength $names} count]} {
+        return "has variables ($names), which are not a list"
+    }
+    set shown "([join $names {, }])"
+    if {$count != 2} {
+        return "has variables $shown, not a stored bit and its complement"
+    }
+    foreach name $names {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            return "has variables $shown, and '$name' is not a variable name"
+        }
+    }
+    if {[lindex $names 0] eq [lindex $names 1]} {
+        return "has variables $shown, one name for both the stored bit and its complement"
+    }
+    return ""
+}
+
 # {} when the two functions agree on every assignment of the union of their
-# variables, else the first assignment on which they differ
-proc ::isotau::arcset::Differ {first second what} {
+# variables, else the first assignment on which they differ. ROLES holds the
+# state variables of each side, stored bit first. Both sides read one stored
+# bit, and each complement is its inverse, so IQN on one side equals !IQ on
+# the other. The stored bit is named in an assignment by the shipped name, or
+# by both names when they differ.
+proc ::isotau::arcset::Differ {first second roles what} {
     package require isotau::measure
     variable variable_limit
-    set names [lsort -unique [concat [Variables $first] [Variables $second]]]
-    if {[llength $names] > $variable_limit} {
-        error "arcset: $what: [llength $names] variables, more than the $variable_limit a truth table is built for"
+    lassign $roles kit_state own_state
+    set free {}
+    set stateful 0
+    foreach text [list $first $second] state [list $kit_state $own_state] {
+        foreach name [Variables $text] {
+            if {$name in $state} {
+                set stateful 1
+            } else {
+                lappend free $name
+            }
+        }
     }
-    set count [llength $names]
+    set free [lsort -unique $free]
+    set count [expr {[llength $free] + $stateful}]
+    if {$count > $variable_limit} {
+        error "arcset: $what: $count variables, more than the $variable_limit a truth table is built for"
+    }
+    set stored [lindex $kit_state 0]
+    if {$stored ne [lindex $own_state 0]} {
+        append stored /[lindex $own_state 0]
+    }
+
     for {set row 0} {$row < (1 << $count)} {incr row} {
         set levels {}
         set bit [expr {$count - 1}]
-        foreach name $names {
+        foreach name $free {
             dict set levels $name [expr {($row >> $bit) & 1}]
             incr bit -1
         }
-        foreach {side text} [list shipped $first discovered $second] {
-            if {[catch {::isotau::measure::logic $text $levels} value]} {
+        set bit [expr {$row & 1}]
+        foreach {side text state} [list shipped $first $kit_state discovered $second $own_state] {
+            set assignment $levels
+            if {$stateful} {
+                dict set assignment [lindex $state 0] $bit
+                dict set assignment [lindex $state 1] [expr {1 - $bit}]
+            }
+            if {[catch {::isotau::measure::logic $text $assignment} value]} {
                 error "arcset: $what, $side \"$text\": $value"
             }
             set $side $value
         }
         if {$shipped != $discovered} {
+            if {$stateful} {
+                dict set levels $stored $bit
+            }
             return $levels
         }
     }
@@ -866,7 +928,7 @@ proc ::isotau::arcset::summary {result} {
     set liberty [file tail [dict get $result liberty]]
     set lines [list "Generated by `::isotau::arcset::kit` (lib/arcset.tcl) from [dict get $result run]; do not edit." "" \
         "# Arc sets of the kit against the shipped Liberty" "" \
-        "We run discovery on every subcircuit of $spice in which it finds a storage loop broken by a clocked element, and on every cell that $liberty calls sequential (an ff, latch, statetable or clock_gating_integrated_cell group). Discovery reads the netlist only. Each arc set is compared with the shipped cell by pin, related pin and timing_type, and the ff or latch group by function. Every row is in build/reports/arcset.txt, and every cell of the second table must stand on signoff/pending as `isotau:arcset:CELL`." "" \
+        "We run discovery on every subcircuit of $spice in which it finds a storage loop broken by a clocked element, and on every cell that $liberty calls sequential (an ff, latch, statetable or clock_gating_integrated_cell group). Discovery reads the netlist only. Each arc set is compared with the shipped cell by pin, related pin and timing_type, and the ff or latch group by function, with its state variables matched by position (stored bit, then its complement) and not by name. The group inside a scan cell's test_cell is not compared. Every row is in build/reports/arcset.txt, and every cell of the second table must stand on signoff/pending as `isotau:arcset:CELL`." "" \
         "| class | cells |" "|---|---|" "| subcircuits scanned | [dict get $counts scanned] |"]
     foreach key {found equal differing stopped discovery_only liberty_only unclocked unheld} {
         lappend lines "| [dict get $class_names $key] | [dict get $counts $key] |"

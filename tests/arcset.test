@@ -292,9 +292,12 @@ test arcset-group-12 {statetable on both sides is a not-compared row} -body {
     digest [::isotau::arcset::compare gate_cell $discovered $shipped]
 } -result {{not_compared {} {} type statetable statetable}}
 
-test arcset-group-13 {other state variable names are a row} -body {
-    digest [::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ1 IQ1_N} clocked_on CLK next_state D}] $ff_kit]
-} -result {{group {} {} names {IQ IQ_N} {IQ1 IQ1_N}}}
+test arcset-group-13 {other state variable names alone are no row} -body {
+    set shipped $ff_kit
+    dict set shipped group next_state {(D&DE) | (IQ&!DE)}
+    list [::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ1 IQ1_N} clocked_on CLK next_state D}] $ff_kit] \
+        [::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ1 IQ1_N} clocked_on CLK next_state {(D&DE) | (IQ1&!DE)}}] $shipped]
+} -result {{} {}}
 
 test arcset-group-14 {a function that does not parse fails, naming the cell} -body {
     ::isotau::arcset::compare ff_cell [group_of $ff_arcs {type ff names {IQ IQ_N} clocked_on CLK next_state {D &}}] $ff_kit
@@ -308,6 +311,151 @@ test arcset-group-15 {12 variables are compared, 13 fail} -body {
     set failed [catch {::isotau::arcset::compare ff_cell [group_of $ff_arcs [list type ff names {IQ IQ_N} clocked_on CLK next_state "$twelve|D|A12"]] $shipped} message]
     list $equal $failed $message
 } -result {{} 1 {arcset: ff_cell ff next_state: 13 variables, more than the 12 a truth table is built for}}
+
+# STATE VARIABLES
+# arcset_roles.lib names the complement IQN where discovery writes IQ_N, and
+# some of its cells put the complement first. Liberty gives the roles by
+# position, so the first variable is the stored bit whatever its name.
+set roles_library [file join $cases arcset_roles.lib]
+set edff_group {type ff names {IQ IQ_N} clocked_on CLK next_state {(D&DE) | (IQ&!DE)}}
+set scan_group {type ff names {IQ IQ_N} clocked_on CLK next_state {(D&!SCE) | (SCD&SCE)}}
+set roles_latch_group {type latch names {IQ IQ_N} enable !GATE_N data_in D}
+
+# Rows of CELL of arcset_roles.lib against a discovered GROUP with the shipped arcs
+proc roles_rows {cell group} {
+    set shipped [::isotau::arcset::shipped $::roles_library $cell]
+    set discovered [dict create cell $cell source discovery arcs [dict get $shipped arcs] group $group]
+    set rows [::isotau::arcset::compare $cell $discovered $shipped]
+    list [digest $rows] [lmap row $rows {dict get $row text}]
+}
+
+test arcset-roles-1 {ff variables (IQ IQN) against discovery's (IQ IQ_N) are equal} -body {
+    list [dict get [::isotau::arcset::shipped $roles_library roles_ff] group names] \
+        [roles_rows roles_ff {type ff names {IQ IQ_N} clocked_on CLK next_state D}]
+} -result {{IQ IQN} {{} {}}}
+
+test arcset-roles-2 {a next_state that feeds back the stored bit is equal under other complement names} -body {
+    roles_rows roles_edff $edff_group
+} -result {{} {}}
+
+test arcset-roles-3 {feedback through the inverted complement equals feedback of the stored bit} -body {
+    roles_rows roles_edff_complement $edff_group
+} -result {{} {}}
+
+test arcset-roles-4 {a next_state that differs is still a row, naming the stored bit} -body {
+    roles_rows roles_edff_next $edff_group
+} -result {{{function {} {} next_state D&DE {(D&DE) | (IQ&!DE)}}} {{roles_edff_next: ff next_state is "D&DE" in the shipped Liberty, "(D&DE) | (IQ&!DE)" discovered (they differ at D=0 DE=0 IQ=1)}}}
+
+test arcset-roles-5 {complement listed first by name: the first variable is the stored bit, so feedback of it is equal} -body {
+    list [dict get [::isotau::arcset::shipped $roles_library roles_edff_swapped] group names] \
+        [roles_rows roles_edff_swapped $edff_group]
+} -result {{IQN IQ} {{} {}}}
+
+test arcset-roles-6 {complement listed first by name: feedback of the second variable is a row, though its name is IQ} -body {
+    roles_rows roles_edff_swapped_complement $edff_group
+} -result {{{function {} {} next_state {(D&DE) | (IQ&!DE)} {(D&DE) | (IQ&!DE)}}} {{roles_edff_swapped_complement: ff next_state is "(D&DE) | (IQ&!DE)" in the shipped Liberty, "(D&DE) | (IQ&!DE)" discovered (they differ at D=0 DE=0 IQN/IQ=0)}}}
+
+test arcset-roles-7 {names swapped on either side give the same verdicts} -body {
+    set straight $ff_kit
+    dict set straight group next_state {(D&DE) | (IQ&!DE)}
+    set inverted $ff_kit
+    dict set inverted group next_state {(D&DE) | (!IQ&!DE)}
+    set swapped {type ff names {IQN IQ} clocked_on CLK next_state {(D&DE) | (IQN&!DE)}}
+    list [::isotau::arcset::compare ff_cell [group_of $ff_arcs $swapped] $straight] \
+        [digest [::isotau::arcset::compare ff_cell [group_of $ff_arcs $swapped] $inverted]] \
+        [lindex [roles_rows roles_edff_swapped $edff_group] 0] \
+        [lindex [roles_rows roles_edff_swapped [dict replace $edff_group next_state {(D&DE) | (!IQ&!DE)}]] 0]
+} -result {{} {{function {} {} next_state {(D&DE) | (!IQ&!DE)} {(D&DE) | (IQN&!DE)}}} {} {{function {} {} next_state {(D&DE) | (IQN&!DE)} {(D&DE) | (!IQ&!DE)}}}}
+
+test arcset-roles-8 {latch variables (IQ IQN) are equal, and so are (IQN IQ) by role} -body {
+    list [roles_rows roles_latch $roles_latch_group] [roles_rows roles_latch_swapped $roles_latch_group]
+} -result {{{} {}} {{} {}}}
+
+test arcset-roles-9 {a latch data_in that differs is still a row} -body {
+    lindex [roles_rows roles_latch_data $roles_latch_group] 0
+} -result {{function {} {} data_in !D D}}
+
+test arcset-roles-10 {the stored bit counts toward the 12 variables of a truth table} -body {
+    set ten [join [lmap i {1 2 3 4 5 6 7 8 9 10} {string cat A$i}] |]
+    set shipped $ff_kit
+    dict set shipped group next_state "D|$ten|IQ"
+    set equal [::isotau::arcset::compare ff_cell [group_of $ff_arcs [list type ff names {IQ IQ_N} clocked_on CLK next_state "!IQ_N|$ten|D"]] $shipped]
+    set failed [catch {::isotau::arcset::compare ff_cell [group_of $ff_arcs [list type ff names {IQ IQ_N} clocked_on CLK next_state "IQ|$ten|D|A11"]] $shipped} message]
+    list $equal $failed $message
+} -result {{} 1 {arcset: ff_cell ff next_state: 13 variables, more than the 12 a truth table is built for}}
+
+test arcset-roles-11 {a statetable group is counted as not compared, with or without variables} -body {
+    set shipped [::isotau::arcset::shipped $library gate_cell]
+    set discovered [dict create cell gate_cell source discovery arcs {{GCLK CLK combinational}} group {type statetable}]
+    list [dict get $shipped group names] [digest [::isotau::arcset::compare gate_cell $discovered $shipped]]
+} -result {{{CLK GATE} M0} {{not_compared {} {} type statetable statetable}}}
+
+# TEST_CELL
+# A scan cell's test_cell holds a second ff group whose next_state is D. Only
+# the cell-level group is compared, whichever comes first in the file.
+
+test arcset-test-cell-1 {the cell-level ff group is read, before or after the test_cell} -body {
+    lmap cell {roles_scan_before roles_scan_after} {
+        set shipped [::isotau::arcset::shipped $roles_library $cell]
+        list [dict get $shipped arcs] [dict get $shipped group next_state]
+    }
+} -result {{{{Q CLK rising_edge}} {(D&!SCE) | (SCD&SCE)}} {{{Q CLK rising_edge}} {(D&!SCE) | (SCD&SCE)}}}
+
+test arcset-test-cell-2 {the scan function is equal, before or after the test_cell} -body {
+    list [roles_rows roles_scan_before $scan_group] [roles_rows roles_scan_after $scan_group]
+} -result {{{} {}} {{} {}}}
+
+test arcset-test-cell-3 {next_state D, which only the test_cell holds, is a row, before or after the test_cell} -body {
+    set plain [dict replace $scan_group next_state D]
+    list [lindex [roles_rows roles_scan_before $plain] 1] [lindex [roles_rows roles_scan_after $plain] 1]
+} -result {{{roles_scan_before: ff next_state is "(D&!SCE) | (SCD&SCE)" in the shipped Liberty, "D" discovered (they differ at D=0 SCD=1 SCE=1)}} {{roles_scan_after: ff next_state is "(D&!SCE) | (SCD&SCE)" in the shipped Liberty, "D" discovered (they differ at D=0 SCD=1 SCE=1)}}}
+
+test arcset-test-cell-4 {an ff group inside test_cell alone is no storage group} -body {
+    lindex [roles_rows roles_scan_test_cell_only $scan_group] 0
+} -result {{group {} {} type none ff}}
+
+test arcset-test-cell-5 {kit sdfbbp_1: the cell-level scan function is equal, and D alone is a row} -body {
+    set shipped [::isotau::arcset::shipped $kit sky130_fd_sc_hd__sdfbbp_1]
+    set group [dict replace [dict get $shipped group] names {IQ IQ_N}]
+    set discovered [dict create cell sky130_fd_sc_hd__sdfbbp_1 source discovery arcs [dict get $shipped arcs] group $group]
+    set equal [::isotau::arcset::compare sky130_fd_sc_hd__sdfbbp_1 $discovered $shipped]
+    dict set discovered group next_state D
+    list $equal [lmap row [::isotau::arcset::compare sky130_fd_sc_hd__sdfbbp_1 $discovered $shipped] {dict get $row attribute}]
+} -result {{} next_state}
+
+# GARBLED STATE VARIABLES
+
+test arcset-roles-garbled-1 {an ff group with one variable fails, naming the line} -body {
+    ::isotau::arcset::shipped $roles_library roles_one_variable
+} -returnCodes error -match glob -result "arcset: $roles_library cell roles_one_variable line *: ff group has variables (IQ), not a stored bit and its complement"
+
+test arcset-roles-garbled-2 {an ff group with one name for both variables fails} -body {
+    ::isotau::arcset::shipped $roles_library roles_same_variable
+} -returnCodes error -match glob -result "arcset: $roles_library cell roles_same_variable line *: ff group has variables (IQ, IQ), one name for both the stored bit and its complement"
+
+test arcset-roles-garbled-3 {an ff group whose variables are one quoted string fails} -body {
+    ::isotau::arcset::shipped $roles_library roles_spaced_variable
+} -returnCodes error -match glob -result "arcset: $roles_library cell roles_spaced_variable line *: ff group has variables (IQ IQN), not a stored bit and its complement"
+
+test arcset-roles-garbled-4 {a shipped next_state that does not parse fails, naming the cell} -body {
+    roles_rows roles_open_function $edff_group
+} -returnCodes error -result {arcset: roles_open_function ff next_state, shipped "(D&DE) | (IQ&!DE": function '(D&DE) | (IQ&!DE': unclosed parenthesis}
+
+test arcset-roles-garbled-5 {discovered groups without two variable names fail} -body {
+    set messages {}
+    foreach names {{} IQ {IQ IQ} {IQ IQ_N IQ2} {IQ {}} {IQ 1Q}} {
+        catch {::isotau::arcset::compare ff_cell [group_of $ff_arcs [list type ff names $names clocked_on CLK next_state D]] $ff_kit} message
+        lappend messages $message
+    }
+    set latch [catch {::isotau::arcset::compare latch_cell [group_of $latch_arcs {type latch enable !GATE_N data_in D}] $latch_kit} message]
+    lappend messages $latch $message
+} -result {{arcset: ff_cell discovered ff group has variables (), not a stored bit and its complement} {arcset: ff_cell discovered ff group has variables (IQ), not a stored bit and its complement} {arcset: ff_cell discovered ff group has variables (IQ, IQ), one name for both the stored bit and its complement} {arcset: ff_cell discovered ff group has variables (IQ, IQ_N, IQ2), not a stored bit and its complement} {arcset: ff_cell discovered ff group has variables (IQ, ), and '' is not a variable name} {arcset: ff_cell discovered ff group has variables (IQ, 1Q), and '1Q' is not a variable name} 1 {arcset: latch_cell discovered latch group has variables (), not a stored bit and its complement}}
+
+test arcset-roles-garbled-6 {a shipped group built without variables fails} -body {
+    set shipped $ff_kit
+    dict unset shipped group names
+    ::isotau::arcset::compare ff_cell [::isotau::arcset::discovered $ff_arcs] $shipped
+} -returnCodes error -result {arcset: ff_cell shipped ff group has variables (), not a stored bit and its complement}
 
 # REPORT
 
