@@ -8,7 +8,11 @@ namespace eval ::isotau::costs {
     variable budget 10.0        ;# core-minutes, metastability left out
     variable point_limit 10.0   ;# mean transients a constraint table point
     variable table_points 9     ;# constraint tables at tt are 3 x 3
-    namespace export kind read_cpu transients measure totals verdicts report wrapper
+    variable parse_repeats 3    ;# reads of the Liberty file by each reader
+    variable parse_heading "## Liberty parse"
+    variable folder [file dirname [file normalize [info script]]]
+    namespace export kind read_cpu transients measure totals verdicts report wrapper \
+        parse_bench parse_line parse_section replace_section median
 }
 
 # KINDS
@@ -307,7 +311,7 @@ proc ::isotau::costs::verdicts {totals} {
 # RUNS is a list of run dictionaries, before first when there is one: label,
 # described (the commit and whether the tree had changes), commit_date,
 # run_date, wall, cores, jobs and analyses (from measure).
-proc ::isotau::costs::report {runs} {
+proc ::isotau::costs::report {runs {parse {}}} {
     variable cell
     variable corner
     variable budget
@@ -387,6 +391,9 @@ proc ::isotau::costs::report {runs} {
     # RUNS
     foreach run $runs total $totals {
         append text [run_text $run $total]
+    }
+    if {$parse ne ""} {
+        append text [parse_section $parse]
     }
     return $text
 }
@@ -486,6 +493,239 @@ proc ::isotau::costs::ratio {before after} {
         return "none (before is 0)"
     }
     format %.2f [expr {double($after) / $before}]
+}
+
+# LIBERTY PARSE
+# Our reader and OpenSTA's read_liberty on the same file, each read in a
+# process of its own and the two readers in turn. The reading process times
+# the read alone and prints one line: reader, cells read, wall milliseconds
+# and CPU ticks (user and system, from /proc/self/stat).
+proc ::isotau::costs::parse_script {reader file} {
+    variable folder
+    switch -- $reader {
+        isotau {
+            set setup "[list lappend auto_path $folder]\n[list package require isotau::liberty]"
+            set read {set library [lindex [isotau::liberty::parse $path] 0]}
+            set count {llength [isotau::liberty::groups $library cell]}
+        }
+        opensta {
+            set setup ""
+            set read {read_liberty $path}
+            set count {llength [get_lib_cells */*]}
+        }
+        default {
+            error "no Liberty reader '$reader'"
+        }
+    }
+    string map [list @SETUP@ $setup @PATH@ [list $file] @READ@ $read @COUNT@ $count @READER@ $reader] {@SETUP@
+proc ticks {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [string range $text [string last ")" $text]+2 end]
+    expr {[lindex $fields 11] + [lindex $fields 12]}
+}
+set path @PATH@
+set cpu [ticks]
+set start [clock milliseconds]
+@READ@
+set wall [expr {[clock milliseconds] - $start}]
+set cpu [expr {[ticks] - $cpu}]
+puts "parse @READER@ [@COUNT@] $wall $cpu"
+}
+}
+
+# The lookup is not cached, so a PATH changed since the last call counts.
+proc ::isotau::costs::tool {name} {
+    unset -nocomplain ::auto_execs($name)
+    set program [auto_execok $name]
+    if {$program eq ""} {
+        error "$name not found on PATH, so the Liberty parse has no figure for it"
+    }
+    return [lindex $program 0]
+}
+
+proc ::isotau::costs::parse_once {reader command file ticks work} {
+    set script [file join $work parse_$reader.tcl]
+    set channel [open $script w]
+    puts -nonewline $channel [parse_script $reader $file]
+    close $channel
+    if {[catch {exec {*}$command $script 2>@1} output]} {
+        error "$reader failed to read $file: [string trim $output]"
+    }
+    set lines [regexp -all -inline -line "^parse $reader .*\$" $output]
+    if {[llength $lines] != 1} {
+        error "$reader printed [llength $lines] parse lines for $file, not 1: [string trim $output]"
+    }
+    set line [lindex $lines 0]
+    if {![regexp "^parse $reader (\[0-9\]+) (\[0-9\]+) (\[0-9\]+)\$" $line -> cells wall cpu]} {
+        error "$reader parse line '$line' does not parse"
+    }
+    dict create cells $cells wall [expr {$wall / 1000.0}] cpu [expr {double($cpu) / $ticks}]
+}
+
+proc ::isotau::costs::load_average {} {
+    set channel [open /proc/loadavg r]
+    set text [read $channel]
+    close $channel
+    set load [lrange $text 0 2]
+    foreach value $load {
+        if {![string is double -strict $value]} {
+            error "/proc/loadavg '[string trim $text]' does not parse"
+        }
+    }
+    return $load
+}
+
+proc ::isotau::costs::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
+}
+
+# FILE is read REPEATS times by each reader. WORK is a folder for the reading
+# scripts. Both readers must find the same number of cells, and more than none.
+proc ::isotau::costs::parse_bench {file work {repeats ""}} {
+    variable parse_repeats
+    if {$repeats eq ""} {
+        set repeats $parse_repeats
+    }
+    if {![string is integer -strict $repeats] || $repeats < 1} {
+        error "'$repeats' reads of each reader is not a count"
+    }
+    set sta [tool sta]
+    if {![file isfile $file] || ![file readable $file]} {
+        error "Liberty file $file is missing or unreadable"
+    }
+    set ticks [exec getconf CLK_TCK]
+    if {![string is integer -strict $ticks] || $ticks < 1} {
+        error "getconf CLK_TCK gave '$ticks'"
+    }
+    file mkdir $work
+    set commands [dict create isotau [list [info nameofexecutable]] \
+        opensta [list $sta -no_init -no_splash -exit]]
+
+    set load_before [load_average]
+    set readers {}
+    for {set round 0} {$round < $repeats} {incr round} {
+        dict for {reader command} $commands {
+            set read [parse_once $reader $command $file $ticks $work]
+            foreach key {cells wall cpu} {
+                set values {}
+                if {[dict exists $readers $reader $key]} {
+                    set values [dict get $readers $reader $key]
+                }
+                lappend values [dict get $read $key]
+                dict set readers $reader $key $values
+            }
+        }
+    }
+    set load_after [load_average]
+
+    set counts [lsort -unique [concat {*}[lmap {reader read} $readers {dict get $read cells}]]]
+    if {[llength $counts] != 1} {
+        error "the readers found different numbers of cells in $file ([join $counts {, }])"
+    }
+    if {$counts == 0} {
+        error "no cell was read from $file"
+    }
+    dict create file $file bytes [file size $file] cells $counts repeats $repeats readers $readers \
+        load_before $load_before load_after $load_after \
+        sta_version [string trim [exec $sta -version]] tcl_version [info patchlevel]
+}
+
+proc ::isotau::costs::parse_ratio {figure key} {
+    set ours [median [dict get $figure readers isotau $key]]
+    set theirs [median [dict get $figure readers opensta $key]]
+    if {$theirs == 0} {
+        return "none (OpenSTA 0 s)"
+    }
+    format %.2f [expr {$ours / $theirs}]
+}
+
+# One line for the bench's output
+proc ::isotau::costs::parse_line {figure} {
+    set words {}
+    foreach reader {isotau opensta} name {isotau OpenSTA} {
+        lappend words [format "%s %.2f CPU-s, %.2f s wall" $name \
+            [median [dict get $figure readers $reader cpu]] [median [dict get $figure readers $reader wall]]]
+    }
+    format "Liberty parse of %s (%d cells, medians of %d): %s; isotau / OpenSTA %s in CPU time" \
+        [file tail [dict get $figure file]] [dict get $figure cells] [dict get $figure repeats] \
+        [join $words "; "] [parse_ratio $figure cpu]
+}
+
+# FIGURE is parse_bench's dictionary with described, run_date, cores and
+# command added.
+proc ::isotau::costs::parse_section {figure} {
+    variable parse_heading
+    foreach key {described run_date cores command} {
+        if {![dict exists $figure $key]} {
+            error "Liberty parse figure has no $key"
+        }
+    }
+    set repeats [dict get $figure repeats]
+    set text "$parse_heading\n\n"
+    append text "We read [dict get $figure file] ([dict get $figure bytes] bytes,\
+        [dict get $figure cells] cells) with our reader, isotau::liberty::parse of lib/liberty.tcl\
+        in tclsh [dict get $figure tcl_version], and with read_liberty of OpenSTA\
+        [dict get $figure sta_version]. Each read runs in a process of its own, $repeats times for\
+        each reader and the readers in turn, and is timed inside that process around the read alone.\
+        CPU seconds are the user and system time of the process from /proc/self/stat, and wall seconds\
+        come from clock milliseconds. Our reader stops at a tree of statements, while OpenSTA also\
+        builds its library. The table gives medians.\n\n"
+    append text "| reader | cells | CPU seconds | wall seconds | CPU seconds of each read |\n|---|---|---|---|---|\n"
+    foreach reader {isotau opensta} name {"isotau::liberty::parse" "OpenSTA read_liberty"} {
+        set read [dict get $figure readers $reader]
+        append text [row $name [dict get $figure cells] [format %.2f [median [dict get $read cpu]]] \
+            [format %.2f [median [dict get $read wall]]] \
+            [join [lmap value [dict get $read cpu] {format %.2f $value}] ", "]]
+    }
+    append text [row "isotau / OpenSTA" "" [parse_ratio $figure cpu] [parse_ratio $figure wall] ""]
+    append text \n
+    append text "| quantity | value |\n|---|---|\n"
+    append text [row "ran on" [dict get $figure described]]
+    append text [row command [dict get $figure command]]
+    append text [row "run date" [dict get $figure run_date]]
+    append text [row "cores (nproc)" [dict get $figure cores]]
+    append text [row "load average before (1, 5, 15 min)" [join [dict get $figure load_before] ", "]]
+    append text [row "load average after (1, 5, 15 min)" [join [dict get $figure load_after] ", "]]
+    append text \n
+    return $text
+}
+
+# TEXT with its Liberty parse section, up to the next heading of the same
+# level, replaced by SECTION, or SECTION added at the end.
+proc ::isotau::costs::replace_section {text section} {
+    variable parse_heading
+    set lines [split $text \n]
+    set start [lsearch -exact $lines $parse_heading]
+    if {$start < 0} {
+        if {$text ne "" && [string range $text end-1 end] ne "\n\n"} {
+            append text [expr {[string index $text end] eq "\n" ? "\n" : "\n\n"}]
+        }
+        return $text$section
+    }
+    set end [llength $lines]
+    for {set index [expr {$start + 1}]} {$index < [llength $lines]} {incr index} {
+        if {[string match "## *" [lindex $lines $index]]} {
+            set end $index
+            break
+        }
+    }
+    set before [join [lrange $lines 0 $start-1] \n]
+    if {$start > 0} {
+        append before \n
+    }
+    set after [join [lrange $lines $end end] \n]
+    return $before$section$after
 }
 
 # WRAPPER

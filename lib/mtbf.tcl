@@ -292,6 +292,17 @@ proc ::isotau::mtbf::gnuplot {} {
     return [lindex $program 0]
 }
 
+# Exit status or signal of a failed child, from its error code
+proc ::isotau::mtbf::failure {options} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS { return "exit status [lindex $code 2]" }
+        CHILDKILLED { return "killed by [lindex $code 2]" }
+        POSIX { return "[lindex $code 1], [lindex $code 2]" }
+    }
+    return "error code '$code'"
+}
+
 # Single-quoted gnuplot string, where a quote is written twice.
 proc ::isotau::mtbf::quoted {text} {
     return '[string map {' ''} $text]'
@@ -387,8 +398,14 @@ proc ::isotau::mtbf::picture {file title series} {
     # Any old picture is removed first, so a gnuplot that writes nothing is
     # caught by the size check.
     file delete -force $file
-    if {[catch {exec $program $script 2>@1} output]} {
-        error "mtbf: gnuplot failed on $script: [string trim $output]"
+    # gnuplot 6.0 crashes on an empty HOME while it looks for its start-up
+    # file, and a ~/.gnuplot would change the picture, so it gets a HOME of
+    # its own.
+    set home $root.home
+    file mkdir $home
+    if {[catch {exec env HOME=$home $program $script 2>@1} output options]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        error "mtbf: gnuplot failed on $script ([failure $options], HOME $home): [string trim $output]"
     }
     if {![file isfile $file] || [file size $file] == 0} {
         error "mtbf: gnuplot wrote no picture to $file"

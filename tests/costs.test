@@ -316,5 +316,114 @@ test costs-wrapper-1 {the wrapper keeps streams, folder and status and logs CPU 
 } -result {{ngspice-45 fake} {out -b deck.sp input} 3 {err
 } 1 1 3 1 3}
 
+# LIBERTY PARSE
+# Both readers on a small Liberty file of ours; the bench reads the kit's.
+namespace eval costs_test {
+    variable liberty [file join $::root tests cases arcset_kit.lib]
+
+    # Fake sta, first on PATH, that prints LINE for a read.
+    proc fake_sta {name line} {
+        variable work
+        set folder [file join $work fake_sta_$name]
+        write [file join $folder sta] "#!/bin/sh\nif \[ \"\$1\" = -version \]; then echo fake; exit 0; fi\necho '$line'\n"
+        file attributes [file join $folder sta] -permissions 0755
+        return $folder
+    }
+
+    proc with_path {path script} {
+        set saved $::env(PATH)
+        set ::env(PATH) $path
+        try {
+            uplevel 1 $script
+        } finally {
+            set ::env(PATH) $saved
+            unset -nocomplain ::auto_execs(sta)
+        }
+    }
+
+    proc figure {} {
+        dict create file /kit/x.lib bytes 100 cells 7 repeats 3 \
+            readers {isotau {cells {7 7 7} wall {5.4 5.2 5.9} cpu {5.3 5.1 5.8}}
+                     opensta {cells {7 7 7} wall {0.9 0.8 0.8} cpu {0.8 0.8 0.7}}} \
+            load_before {7.11 2.99 1.17} load_after {6.50 3.10 1.20} sta_version 3.1.0 tcl_version 8.6.16 \
+            described "tree of commit abc1234 with local changes" run_date 2000-01-02 cores 8 \
+            command "tclsh bin/bench -parse"
+    }
+}
+
+test costs-parse-1 {both readers give a well-formed figure line with the cell count} -body {
+    set figure [::isotau::costs::parse_bench $costs_test::liberty [file join $costs_test::work parse] 1]
+    set line [::isotau::costs::parse_line $figure]
+    list [dict get $figure cells] [regexp {^Liberty parse of arcset_kit\.lib \(7 cells, medians of 1\): isotau [0-9]+\.[0-9]{2} CPU-s, [0-9]+\.[0-9]{2} s wall; OpenSTA [0-9]+\.[0-9]{2} CPU-s, [0-9]+\.[0-9]{2} s wall; isotau / OpenSTA ([0-9]+\.[0-9]{2}|none \(OpenSTA 0 s\)) in CPU time$} $line]
+} -result {7 1}
+test costs-parse-2 {sta missing from PATH fails naming it} -body {
+    set empty [file join $costs_test::work empty_path]
+    file mkdir $empty
+    costs_test::with_path $empty {
+        costs_test::failure {::isotau::costs::parse_bench $costs_test::liberty [file join $costs_test::work parse] 1}
+    }
+} -result {sta not found on PATH, so the Liberty parse has no figure for it}
+test costs-parse-3 {a missing Liberty file fails naming it} -body {
+    costs_test::failure {::isotau::costs::parse_bench [file join $costs_test::work nokit.lib] [file join $costs_test::work parse] 1}
+} -match glob -result {Liberty file */nokit.lib is missing or unreadable}
+test costs-parse-4 {a garbled Liberty file fails} -body {
+    costs_test::failure {::isotau::costs::parse_bench [file join $::root tests cases arcset_kit_garbled.lib] \
+        [file join $costs_test::work parse] 1}
+} -match glob -result {isotau failed to read */arcset_kit_garbled.lib:*}
+test costs-parse-5 {a figure line that does not parse fails} -body {
+    costs_test::with_path [costs_test::fake_sta garbled {parse opensta seven 1 1}]:$env(PATH) {
+        costs_test::failure {::isotau::costs::parse_bench $costs_test::liberty [file join $costs_test::work parse] 1}
+    }
+} -result {opensta parse line 'parse opensta seven 1 1' does not parse}
+test costs-parse-6 {a reader that prints no figure line fails} -body {
+    costs_test::with_path [costs_test::fake_sta silent {read}]:$env(PATH) {
+        costs_test::failure {::isotau::costs::parse_bench $costs_test::liberty [file join $costs_test::work parse] 1}
+    }
+} -match glob -result {opensta printed 0 parse lines for *, not 1: read}
+test costs-parse-7 {readers that count different cells fail} -body {
+    costs_test::with_path [costs_test::fake_sta six {parse opensta 6 10 1}]:$env(PATH) {
+        costs_test::failure {::isotau::costs::parse_bench $costs_test::liberty [file join $costs_test::work parse] 1}
+    }
+} -match glob -result {the readers found different numbers of cells in * (6, 7)}
+test costs-parse-8 {no repeat is not a count} -body {
+    costs_test::failure {::isotau::costs::parse_bench $costs_test::liberty [file join $costs_test::work parse] 0}
+} -result {'0' reads of each reader is not a count}
+
+test costs-median-1 {the middle value in either order} -body {
+    list [::isotau::costs::median {3 1 2}] [::isotau::costs::median {1 2 3}] [::isotau::costs::median {2 3 1}]
+} -result {2 2 2}
+test costs-median-2 {an even count gives the mean of the middle two in either order} -body {
+    list [::isotau::costs::median {4 1}] [::isotau::costs::median {1 4}]
+} -result {2.5 2.5}
+test costs-median-3 {no value fails} -body {
+    costs_test::failure {::isotau::costs::median {}}
+} -result {median of no values}
+
+test costs-parse-section-1 {the section gives medians, their ratio, tree and load} -body {
+    set text [::isotau::costs::parse_section [costs_test::figure]]
+    list [lindex [split $text \n] 0] \
+        [regexp -line {^\| isotau::liberty::parse \| 7 \| 5\.30 \| 5\.40 \| 5\.30, 5\.10, 5\.80 \|$} $text] \
+        [regexp -line {^\| OpenSTA read_liberty \| 7 \| 0\.80 \| 0\.80 \| 0\.80, 0\.80, 0\.70 \|$} $text] \
+        [regexp -line {^\| isotau / OpenSTA \|  \| 6\.62 \| 6\.75 \|  \|$} $text] \
+        [regexp -line {^\| ran on \| tree of commit abc1234 with local changes \|$} $text] \
+        [regexp -line {^\| load average before \(1, 5, 15 min\) \| 7\.11, 2\.99, 1\.17 \|$} $text]
+} -result {{## Liberty parse} 1 1 1 1 1}
+test costs-parse-section-2 {a figure without its tree writes no section} -body {
+    costs_test::failure {::isotau::costs::parse_section [dict remove [costs_test::figure] described]}
+} -result {Liberty parse figure has no described}
+test costs-parse-section-3 {the section replaces the old one and keeps the next} -body {
+    ::isotau::costs::replace_section "head\n\n## Liberty parse\n\nold\n\n## Next\n\nkept\n" "## Liberty parse\n\nnew\n\n"
+} -result "head\n\n## Liberty parse\n\nnew\n\n## Next\n\nkept\n"
+test costs-parse-section-4 {a report without the section gets it at the end} -body {
+    list [::isotau::costs::replace_section "head\n\nlast.\n\n" "## Liberty parse\n\nnew\n\n"] \
+        [::isotau::costs::replace_section "head\n\nlast.\n" "## Liberty parse\n\nnew\n\n"]
+} -result [list "head\n\nlast.\n\n## Liberty parse\n\nnew\n\n" "head\n\nlast.\n\n## Liberty parse\n\nnew\n\n"]
+test costs-parse-section-5 {the full report ends with the parse section} -body {
+    lassign [costs_test::tree] runs cpu
+    set text [::isotau::costs::report [list [costs_test::run after abc [::isotau::costs::measure $runs $cpu]]] \
+        [costs_test::figure]]
+    expr {[string first "\n## Liberty parse\n" $text] > [string first "\n## After: abc\n" $text]}
+} -result 1
+
 file delete -force $costs_test::work
 cleanupTests

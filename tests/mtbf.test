@@ -359,6 +359,72 @@ test picture-6 {garbled point fails} -body {
         [list [dict replace [lindex $picture_series 0] unseen {{0 880e-12}}]]
 } -returnCodes error -match glob -result {*unseen point 0 dt '0' is not a positive number*}
 
+# HOME
+# gnuplot 6.0 crashes when HOME is empty, so the picture gives it a HOME of
+# its own and puts the caller's back.
+proc picture_with_home {home name} {
+    global env
+    set had [info exists env(HOME)]
+    set saved [expr {$had ? $env(HOME) : ""}]
+    if {$home eq "unset"} {
+        unset -nocomplain env(HOME)
+    } else {
+        set env(HOME) $home
+    }
+    try {
+        set file [file join $::scratch $name.png]
+        ::isotau::mtbf::picture $file title $::picture_series
+        set channel [open $file rb]
+        set magic [read $channel 4]
+        close $channel
+        set after [expr {[info exists env(HOME)] ? [list $env(HOME)] : "unset"}]
+    } finally {
+        if {$had} {
+            set env(HOME) $saved
+        } else {
+            unset -nocomplain env(HOME)
+        }
+    }
+    list [string range $magic 1 3] $after
+}
+
+# Fake gnuplot that runs the shell lines BODY.
+proc fake_gnuplot_body {name body} {
+    set folder [file join $::scratch fake_$name]
+    file mkdir $folder
+    set channel [open [file join $folder gnuplot] w]
+    puts $channel "#!/bin/sh\n$body"
+    close $channel
+    file attributes [file join $folder gnuplot] -permissions 0755
+    return $folder
+}
+
+test picture-7 {an empty HOME writes the picture and stays empty} -body {
+    picture_with_home "" empty_home
+} -result {PNG {{}}}
+test picture-8 {a HOME that does not exist writes the picture} -body {
+    picture_with_home /nonexistent missing_home
+} -result {PNG /nonexistent}
+test picture-9 {no HOME writes the picture and leaves HOME unset} -body {
+    picture_with_home unset unset_home
+} -result {PNG unset}
+test picture-10 {gnuplot runs with a HOME of its own beside the picture} -setup {
+    set saved $env(PATH)
+} -body {
+    set env(PATH) [fake_gnuplot_body home {echo "home $HOME" >&2; exit 1}]:$saved
+    ::isotau::mtbf::picture [file join $scratch home.png] title $picture_series
+} -cleanup {
+    set env(PATH) $saved
+} -returnCodes error -match glob -result "*exit status 1, HOME [file join $scratch home.home]*home [file join $scratch home.home]"
+test picture-11 {gnuplot killed by a signal fails naming the signal and HOME} -setup {
+    set saved $env(PATH)
+} -body {
+    set env(PATH) [fake_gnuplot_body segv {kill -SEGV $$}]:$saved
+    ::isotau::mtbf::picture [file join $scratch segv.png] title $picture_series
+} -cleanup {
+    set env(PATH) $saved
+} -returnCodes error -match glob -result "*gnuplot failed*killed by SIGSEGV, HOME [file join $scratch segv.home]*"
+
 # STRICTER COUNT
 # Q at S on a five point grid against a 1.8 V supply and 30% (0.54 V): the
 # distances from the final level are 0.1, 0.6, 1.0, 0.55 and 0.2 V, so three

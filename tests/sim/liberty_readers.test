@@ -106,14 +106,13 @@ test readers-yosys-2 {the check sees a syntax error when there is one} -body {
 } -result 1
 
 # OUR OWN READER ON THE WHOLE KIT FILE
+# Its parse time is a figure of make bench (tclsh bin/bench -parse), not a test.
 
-test readers-kit-1 {the whole shipped tt library parses in a few seconds} -body {
+test readers-kit-1 {the whole shipped tt library parses into its 428 cells} -body {
     set path [isotau::corner::liberty_path tt_025C_1v80]
-    set start [clock milliseconds]
     set library [lindex [isotau::liberty::parse $path] 0]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    list [llength [isotau::liberty::groups $library cell]] [expr {$seconds < 10.0}]
-} -result {428 1}
+    llength [isotau::liberty::groups $library cell]
+} -result 428
 
 file delete -force $scratch
 cleanupTests

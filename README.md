@@ -17,7 +17,7 @@ The flow is a chain of make targets:
 | `map` | build/synth/, build/reports/mapping.txt (sync2.v and sync3.v mapped onto the written library) | Yosys, lib/synth.tcl |
 | `paths` | build/sta/, build/reports/paths.txt, the timed-path gate | OpenSTA, ngspice, lib/paths.tcl |
 | `check` | build/signoff/hd/, the clock-to-Q gate, `check-meta`, `mtbf`, `arcset`, `map` and `paths` | `signoff`, lib/report.tcl |
-| `bench` | reports/bench.md: ngspice core-seconds and transients per analysis of dfxtp_1 at tt from an empty cache, for HEAD and for the commit BENCH_BEFORE names (not run in CI) | bin/bench, lib/costs.tcl |
+| `bench` | reports/bench.md: ngspice core-seconds and transients per analysis of dfxtp_1 at tt from an empty cache, for HEAD and for the commit BENCH_BEFORE names, and the time our reader and OpenSTA take to parse the kit's tt Liberty (`tclsh bin/bench -parse` runs that part alone; not run in CI) | bin/bench, lib/costs.tcl, OpenSTA |
 
 Each analysis is one ngspice process that loops over its points in a `.control` block. Runs are cached under build/cache by the SHA-256 of the deck, the ngspice version and every file that ngspice reads. An entry is the run's log with its checksum, and an entry that fails the checksum is reported, deleted and run again. Each run folder is locked while it runs, so a second make on the same checkout stops at a held folder and names the holder. Make checks the corner, PDK_ROOT and the cells before any rule runs (doc/method.md, Run cache and run folders).
 

@@ -143,3 +143,22 @@ A point is one entry of a 9-point constraint table. The point_transients columns
 
 A point is one entry of a 9-point constraint table. The point_transients columns come from the result.tcl of each table and cover 4 of 4 tables; a table whose result.tcl gives its total alone says not written.
 
+## Liberty parse
+
+We read /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib (12841637 bytes, 428 cells) with our reader, isotau::liberty::parse of lib/liberty.tcl in tclsh 8.6.16, and with read_liberty of OpenSTA 3.1.0. Each read runs in a process of its own, 3 times for each reader and the readers in turn, and is timed inside that process around the read alone. CPU seconds are the user and system time of the process from /proc/self/stat, and wall seconds come from clock milliseconds. Our reader stops at a tree of statements, while OpenSTA also builds its library. The table gives medians.
+
+| reader | cells | CPU seconds | wall seconds | CPU seconds of each read |
+|---|---|---|---|---|
+| isotau::liberty::parse | 428 | 4.62 | 4.61 | 4.62, 3.70, 5.04 |
+| OpenSTA read_liberty | 428 | 0.81 | 0.80 | 0.76, 0.81, 0.82 |
+| isotau / OpenSTA |  | 5.70 | 5.76 |  |
+
+| quantity | value |
+|---|---|
+| ran on | tree of commit e76414e with local changes |
+| command | tclsh bin/bench -parse |
+| run date | 2026-12-20 |
+| cores (nproc) | 8 |
+| load average before (1, 5, 15 min) | 3.24, 4.40, 2.54 |
+| load average after (1, 5, 15 min) | 3.19, 4.33, 2.55 |
+
