@@ -1,4 +1,5 @@
 package require isotau::graph
+package require isotau::spice
 package provide isotau::discover 1.0
 
 namespace eval ::isotau::discover {
@@ -512,10 +513,135 @@ proc ::isotau::discover::follows {table clock level a b} {
     return $count
 }
 
+# DEVICES
+# The netlist as discovery switches it. An element whose model reaches no
+# primitive stops discovery. A resistor between two signal nodes conducts,
+# so its nodes become one, named after the first port among them, or else
+# after the first name in sort order. A resistor on a rail ties its other
+# node to a constant, which the switch-level model cannot hold. It is left
+# open, so a loop scan still sees every loop, and full discovery refuses it.
+# Diodes and capacitors do not switch. Returns the netlist, the ports joined
+# to an earlier port and the ties.
+proc ::isotau::discover::switching {netlist} {
+    foreach other [dict get $netlist others] {
+        if {[dict get $other kind] eq "x"} {
+            set name [dict get $other name]
+            error "[Line $netlist $name]: [::isotau::spice::unresolved $name [dict get $other model]]"
+        }
+    }
+
+    # rails as the loop scan finds them
+    set rails {}
+    dict for {port uses} [::isotau::graph::port_uses $netlist] {
+        set uses [lsort -unique $uses]
+        set channels [llength [lsearch -all $uses channel_*]]
+        if {[llength $uses] > 0 && "gate" ni $uses && $channels <= 1} {
+            lappend rails $port
+        }
+    }
+
+    # resistor nodes joined, a port as the root
+    set ports [dict get $netlist ports]
+    set parent {}
+    set ties {}
+    foreach other [dict get $netlist others] {
+        if {[dict get $other kind] ne "r"} {
+            continue
+        }
+        set a [Root parent [dict get $other a]]
+        set b [Root parent [dict get $other b]]
+        if {$a in $rails || $b in $rails} {
+            lappend ties [dict get $other name]
+            continue
+        }
+        if {$a eq $b} {
+            continue
+        }
+        set rank_a [lsearch -exact $ports $a]
+        set rank_b [lsearch -exact $ports $b]
+        if {$rank_a < 0 && $rank_b < 0} {
+            set first [lindex [lsort [list $a $b]] 0]
+        } elseif {$rank_b >= 0 && ($rank_a < 0 || $rank_b < $rank_a)} {
+            set first $b
+        } else {
+            set first $a
+        }
+        if {$first eq $a} {
+            dict set parent $b $a
+        } else {
+            dict set parent $a $b
+        }
+    }
+    set joined {}
+    foreach port $ports {
+        set root [Root parent $port]
+        if {$root ne $port} {
+            lappend joined $port $root
+        }
+    }
+    if {[dict size $parent] > 0} {
+        dict set netlist devices [lmap device [dict get $netlist devices] {
+            foreach terminal {d g s b} {
+                dict set device $terminal [Root parent [dict get $device $terminal]]
+            }
+            set device
+        }]
+    }
+    list $netlist $joined $ties
+}
+
+proc ::isotau::discover::Root {parent_name node} {
+    upvar 1 $parent_name parent
+    while {[dict exists $parent $node]} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
+proc ::isotau::discover::Line {netlist name} {
+    set line [dict get $netlist line]
+    if {[dict exists $netlist lines $name]} {
+        set line [dict get $netlist lines $name]
+    }
+    return "[dict get $netlist file]:$line"
+}
+
+# Resistors, capacitors and diodes for the arc file
+proc ::isotau::discover::passive {netlist} {
+    set found {}
+    foreach cap [dict get $netlist caps] {
+        lappend found [dict create name [dict get $cap name] kind capacitor \
+            nodes [list [dict get $cap a] [dict get $cap b]]]
+    }
+    foreach other [dict get $netlist others] {
+        set kind [dict get $other kind]
+        set entry [dict create name [dict get $other name] \
+            kind [dict get {r resistor c capacitor d diode} $kind]]
+        if {$kind eq "d"} {
+            dict set entry nodes [dict get $other nodes]
+        } else {
+            dict set entry nodes [list [dict get $other a] [dict get $other b]]
+        }
+        if {[dict exists $other model]} {
+            dict set entry model [dict get $other model]
+        }
+        lappend found $entry
+    }
+    return $found
+}
+
 # CLASSIFICATION
 proc ::isotau::discover::analyse {netlist} {
     variable input_limit
     variable loop_node_limit
+    lassign [switching $netlist] netlist joined ties
+    if {[llength $joined] > 0} {
+        set pairs [lmap {port root} $joined {string cat "$port to $root"}]
+        error "[where $netlist]: resistors join ports of [dict get $netlist cell] ([join $pairs {, }]); discovery keeps each port a pin of its own"
+    }
+    if {[llength $ties] > 0} {
+        error "[where $netlist]: resistor [join $ties {, }] of [dict get $netlist cell] ties a node to a rail; discovery does not hold constant nodes"
+    }
     set graph [::isotau::graph::build $netlist]
     set cell [dict get $graph cell]
     set inputs [dict get $graph inputs]
@@ -647,6 +773,13 @@ proc ::isotau::discover::storage_report {context} {
         set names [dict keys $latches]
         dict set report master [lindex $names [dict get $context master]]
         dict set report slave [lindex $names [dict get $context slave]]
+
+        # Slave codes of IQ 0 and 1, which a DC start sets on the slave
+        if {[dict exists $context polarity]} {
+            set codes [dict get [lindex [dict get $context latches] [dict get $context slave]] codes]
+            set polarity [dict get $context polarity]
+            dict set report state_codes [dict create 0 [lindex $codes $polarity] 1 [lindex $codes [expr {1 - $polarity}]]]
+        }
     }
     return $report
 }
@@ -657,7 +790,7 @@ proc ::isotau::discover::storage_report {context} {
 # breaks (a level shifter's cross-coupled pull-ups), or clocked. Only a
 # clocked cell goes on to analyse, which has the last word.
 proc ::isotau::discover::loop_class {netlist} {
-    set found [::isotau::graph::loop_scan $netlist]
+    set found [::isotau::graph::loop_scan [lindex [switching $netlist] 0]]
     set loops [minimal_loops [dict get $found loops]]
     set class none
     if {[llength $loops] > 0} {
@@ -1778,20 +1911,35 @@ proc ::isotau::discover::latch_arcs {context} {
 }
 
 # PUBLIC
+# The reader types a model found in no card by its name (nfet, pfet) only,
+# which serves hand-written netlists but never an arc file.
 proc ::isotau::discover::cell {netlist} {
+    if {[dict exists $netlist guessed]} {
+        foreach device [dict get $netlist devices] {
+            set name [dict get $device name]
+            if {$name in [dict get $netlist guessed]} {
+                error "[Line $netlist $name]: [::isotau::spice::unresolved $name [dict get $device model]]"
+            }
+        }
+    }
     set context [analyse $netlist]
     set cell [dict get $context graph cell]
     switch -- [dict get $context kind] {
         flip_flop {
-            return [flop_arcs [flop $context]]
+            set arcs [flop_arcs [flop $context]]
         }
         latch {
-            return [latch_arcs $context]
+            set arcs [latch_arcs $context]
         }
         default {
             error "not built yet: [dict get $context kind] arcs of $cell (on [dict get $context clock])"
         }
     }
+    set passive [passive $netlist]
+    if {[llength $passive] > 0} {
+        dict set arcs passive $passive
+    }
+    return $arcs
 }
 
 # ARC FILES
@@ -1813,7 +1961,7 @@ proc ::isotau::discover::write {arcs file} {
                 }
                 lappend lines "\}"
             }
-            arcs - leakage_states {
+            arcs - leakage_states - passive {
                 lappend lines "$key \{"
                 foreach item $value {
                     lappend lines "    [list $item]"

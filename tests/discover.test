@@ -533,4 +533,128 @@ test file-8 {an arc naming an unknown pin fails} -setup {
     file delete $file
 } -returnCodes error -result "[file join [temporaryDirectory] badpin.arcs]: arc 0 names pin E, which is not in pins"
 
+
+# MODEL CARDS
+# Copies of small netlists with one line changed. The kit's own models type
+# every device.
+proc kit_text {cell} {
+    set file [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    ::isotau::spice::text $file sky130_fd_sc_hd__$cell
+}
+
+proc changed_case {name from to} {
+    set text [::tcltest::viewFile [file join $::cases $name]]
+    if {[string first $from $text] < 0} {
+        error "no '$from' in $name"
+    }
+    makeFile [string map [list $from $to] $text] changed_$name
+}
+
+set tg_arcs [::isotau::discover::cell [netlist_of tg_latch.spice tg_latch]]
+
+test models-1 {dfxtp_1 with X5 on nokit_mystery: discovery stops naming the line, the device and the model} -setup {
+    set text [kit_text dfxtp_1]
+    if {![regsub -line {^(X5 .*) sky130_fd_pr__\S+} $text {\1 nokit_mystery} changed]} {
+        error "no device X5 in dfxtp_1"
+    }
+    set file [makeFile $changed mystery.spice]
+} -body {
+    set netlist [::isotau::spice::read $file sky130_fd_sc_hd__dfxtp_1]
+    list [catch {::isotau::discover::cell $netlist} message] $message \
+        [catch {::isotau::discover::loop_class $netlist} scan] $scan
+} -cleanup {
+    removeFile mystery.spice
+} -result [list 1 "[file join [temporaryDirectory] mystery.spice]:7: X5: model nokit_mystery resolves to no primitive (no subcircuit or model card of that name in the tt section, the netlist or the kit's cells)" \
+    1 "[file join [temporaryDirectory] mystery.spice]:7: X5: model nokit_mystery resolves to no primitive (no subcircuit or model card of that name in the tt section, the netlist or the kit's cells)"]
+
+test models-2 {a device typed by its name only is switched, but never reaches an arc file} -setup {
+    set file [changed_case tg_latch.spice "M5 dn eb m VPB sky130_fd_pr__pfet_01v8_hvt" "M5 dn eb m VPB nokit_pfet_guess"]
+} -body {
+    set netlist [::isotau::spice::read $file tg_latch]
+    list [dict get $netlist guessed] [dict get [::isotau::discover::storage $netlist] kind] \
+        [catch {::isotau::discover::cell $netlist} message] $message
+} -cleanup {
+    removeFile changed_tg_latch.spice
+} -result [list M5 latch 1 "[file join [temporaryDirectory] changed_tg_latch.spice]:11: M5: model nokit_pfet_guess resolves to no primitive (no subcircuit or model card of that name in the tt section, the netlist or the kit's cells)"]
+
+test models-3 {a resistor inside the latch conducts, and it, a diode and a capacitor are recorded} -setup {
+    set file [changed_case tg_latch.spice "M6 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\nM7 mb m" \
+        "M6 split m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\nXR20 split mb sky130_fd_pr__res_generic_po w=0.48 l=0.045\nXD21 VNB D sky130_fd_pr__diode_pw2nd_05v5 perim=2.64 area=0.4347\nC22 Q VGND 1f\nM7 split m"]
+} -body {
+    set arcs [::isotau::discover::cell [::isotau::spice::read $file tg_latch]]
+    list [expr {[dict remove $arcs passive] eq $tg_arcs}] [dict exists $tg_arcs passive] [dict get $arcs passive]
+} -cleanup {
+    removeFile changed_tg_latch.spice
+} -result {1 0 {{name C22 kind capacitor nodes {Q VGND}} {name XR20 kind resistor nodes {split mb} model sky130_fd_pr__res_generic_po} {name XD21 kind diode nodes {VNB D} model sky130_fd_pr__diode_pw2nd_05v5}}}
+
+test models-3.1 {the recorded resistors, diodes and capacitors read back from the arc file} -setup {
+    set arcs $tg_arcs
+    dict set arcs passive {{name XR20 kind resistor nodes {split mb} model sky130_fd_pr__res_generic_po} {name C22 kind capacitor nodes {Q VGND}}}
+    set file [file join [temporaryDirectory] passive.arcs]
+    ::isotau::discover::write $arcs $file
+} -body {
+    lrange [dict get [::isotau::discover::read $file] passive] 0 end
+} -cleanup {
+    file delete $file
+} -result {{name XR20 kind resistor nodes {split mb} model sky130_fd_pr__res_generic_po} {name C22 kind capacitor nodes {Q VGND}}}
+
+test models-4 {a resistor that ties a node to a rail: the loop scan goes on, discovery stops naming it} -setup {
+    set file [changed_case tg_latch.spice "* output\n" "* output\nXR20 mb VPWR sky130_fd_pr__res_generic_po w=0.48 l=0.045\n"]
+} -body {
+    set netlist [::isotau::spice::read $file tg_latch]
+    list [dict get [::isotau::discover::loop_class $netlist] class] \
+        [catch {::isotau::discover::cell $netlist} message] $message
+} -cleanup {
+    removeFile changed_tg_latch.spice
+} -result [list clocked 1 "[file join [temporaryDirectory] changed_tg_latch.spice]:2: resistor XR20 of tg_latch ties a node to a rail; discovery does not hold constant nodes"]
+
+test models-5 {a resistor between two ports: the loop scan goes on, discovery stops naming the ports} -setup {
+    set file [changed_case tg_latch.spice "* output\n" "* output\nXR20 Q D sky130_fd_pr__res_generic_po w=0.48 l=0.045\n"]
+} -body {
+    set netlist [::isotau::spice::read $file tg_latch]
+    list [dict get [::isotau::discover::loop_class $netlist] class] \
+        [catch {::isotau::discover::cell $netlist} message] $message
+} -cleanup {
+    removeFile changed_tg_latch.spice
+} -result [list clocked 1 "[file join [temporaryDirectory] changed_tg_latch.spice]:2: resistors join ports of tg_latch (Q to D); discovery keeps each port a pin of its own"]
+
+test models-6 {conb_1, diode_2 and macro_sparecell do not stop the kit-wide comparison} -setup {
+    package require isotau::arcset
+    set cells {dfxtp_1 conb_1 diode_2 macro_sparecell}
+    set spice [makeFile [join [lmap cell $cells {kit_text $cell}] \n] four_cells.spice]
+    set liberty [makeFile "library (nokit_plain) \{\n    cell (nokit_plain) \{\n        pin (Y) \{\n            direction : output;\n        \}\n    \}\n\}\n" nokit_plain.lib]
+} -body {
+    set result [::isotau::arcset::kit run $spice $liberty]
+    list [dict get $result counts scanned] [dict get $result counts stopped] [dict keys [dict get $result cells]]
+} -cleanup {
+    removeFile four_cells.spice
+    removeFile nokit_plain.lib
+} -result {4 0 sky130_fd_sc_hd__dfxtp_1}
+
+# SLAVE CODES OF EACH STORED STATE
+# A DC start of a constraint trial sets these on the slave. On dfxtp_1 at tt an
+# ngspice operating point with CLK low and a_891_413 set high gives Q at
+# 1.80 V, for D at either level.
+test state-codes-1 {dfxtp_1: IQ 1 holds a_891_413 high} -body {
+    dict get [kit_arcs dfxtp_1] storage state_codes
+} -result {0 {a_891_413 0 a_1059_315 1} 1 {a_891_413 1 a_1059_315 0}}
+test state-codes-2 {sdfbbp_1, whose IQ is the slave bit inverted: IQ 1 holds a_1714_47 low} -body {
+    dict get [kit_arcs sdfbbp_1] storage state_codes
+} -result {0 {a_1714_47 1 a_1887_21 0} 1 {a_1714_47 0 a_1887_21 1}}
+test state-codes-3 {the codes of IQ 0 and 1 differ on every slave node, for either clock edge} -body {
+    lmap case {{ms_rise.spice ms_rise} {ms_fall.spice ms_fall}} {
+        set codes [dict get [::isotau::discover::cell [netlist_of {*}$case]] storage state_codes]
+        set apart 1
+        dict for {node bit} [dict get $codes 0] {
+            if {[dict get $codes 1 $node] == $bit} {
+                set apart 0
+            }
+        }
+        list [dict size [dict get $codes 0]] $apart
+    }
+} -result {{2 1} {2 1}}
+test state-codes-4 {a latch has no slave codes} -body {
+    dict exists [kit_arcs dlxtn_1] storage state_codes
+} -result 0
+
 cleanupTests
