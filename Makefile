@@ -28,15 +28,21 @@ PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl l
 .NOTINTERMEDIATE:
 
 # INPUTS
-# Corner, kit and cells are checked before any rule runs. The check also keeps
-# two stamps: the kit netlist's path and checksum, and the library's cell set,
-# whose change deletes the merged library.
+# Corner, kit and cells are checked, and each cell's netlist is read, before
+# any rule runs. The check also keeps two stamps: the kit netlist's path and
+# checksum, and request.txt, the cell set asked for. The merge writes cells.txt
+# with the library, so the library of the last good run stays until a new one
+# replaces it.
 KIT_STAMP := $(B)/netlists/kit.txt
 CELL_SET := $(B)/lib/$(CORNER)/cells.txt
+CELL_REQUEST := $(B)/lib/$(CORNER)/request.txt
 ifneq ($(filter-out test clean summary bench,$(or $(MAKECMDGOALS),lib)),)
-INPUT_ERROR := $(shell $(ISOTAU) inputs $(B) $(CORNER) $(FULL) 2>&1)
+INPUT_REPORT := $(shell $(ISOTAU) inputs $(B) $(CORNER) $(FULL) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
-$(error $(INPUT_ERROR))
+$(error $(INPUT_REPORT))
+endif
+ifneq ($(INPUT_REPORT),)
+$(info $(INPUT_REPORT))
 endif
 endif
 
@@ -51,7 +57,11 @@ $(B)/extracted/%.spice: $(CONFIG) $(KIT_STAMP)
 
 # ARCS
 discover: $(FULL:%=$(B)/arcs/%.arcs)
-$(B)/arcs/%.arcs: $(B)/netlists/%.spice lib/spice.tcl lib/graph.tcl lib/discover.tcl
+# Devices are typed by the model cards of the tt section, so every file that
+# the section reads is a prerequisite. The list is read when make starts.
+$(B)/arcs/%.arcs: $(B)/netlists/%.spice lib/spice.tcl lib/graph.tcl lib/discover.tcl lib/deck.tcl \
+    $(if $(filter-out test clean summary bench,$(or $(MAKECMDGOALS),lib)),$(shell tclsh lib/spice.tcl model-files)$(if \
+    $(filter 0,$(.SHELLSTATUS)),,$(error the files of the tt section cannot be listed; see above)))
 	$(ISOTAU) discover $*
 
 sensitise: $(FULL:%=$(B)/runs/$(CORNER)/%/sensitise/report.txt)
@@ -66,8 +76,10 @@ $(B)/mk/$(CORNER)/%.mk: $(B)/arcs/%.arcs bin/isotau lib/measure/meta.tcl
 	@mkdir -p $(dir $@)
 	$(ISOTAU) makefile $* $(CORNER) > $@
 
+# A failure while these are made must stop make. With -include, GNU make drops
+# it and later reports "No rule to make target" for the arc file.
 ifneq ($(filter lib merge meta check-meta mtbf mtbf-report map paths check sample gate $(B)/%,$(or $(MAKECMDGOALS),lib)),)
--include $(FULL:%=$(B)/mk/$(CORNER)/%.mk)
+include $(FULL:%=$(B)/mk/$(CORNER)/%.mk)
 endif
 
 $(B)/runs/$(CORNER)/%/result.tcl: $(PACKAGES) bin/isotau corners/$(CORNER).tcl
@@ -122,10 +134,16 @@ paths: $(LIBRARY) $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)
 	$(ISOTAU) paths $(CORNER)
 
 # LIBRARY
+# The merge replaces the library and cells.txt together, so neither is
+# deleted on an error or interrupt. A request dropped by the merge of another
+# set is made again here, which merges this set again.
 lib: merge
-merge: $(LIBRARY)
-$(LIBRARY): $(FULL:%=$(B)/cells/$(CORNER)/%.lib) $(CELL_SET)
+merge: $(LIBRARY) $(CELL_SET)
+$(LIBRARY): $(FULL:%=$(B)/cells/$(CORNER)/%.lib) $(CELL_REQUEST)
 	$(ISOTAU) merge $(CORNER) $(filter %.lib,$^)
+$(CELL_SET): $(LIBRARY) ;
+$(CELL_REQUEST): ;
+.PRECIOUS: $(LIBRARY) $(CELL_SET)
 
 # The committed sample names the commit whose flow wrote it.
 sample: $(LIBRARY)
@@ -139,9 +157,10 @@ test:
 	tclsh tests/all.tcl
 
 # The simulation tests run on the extracted dfxtp_1 and dlxtn_1; the cache
-# test reads the sensitise deck of dfxtp_1 at tt.
+# test reads the sensitise deck of dfxtp_1 at tt, and the history test the
+# written dlxtn_1 tables.
 test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)dlxtn_1.spice $(B)/arcs/$(PREFIX)dlxtn_1.arcs \
-    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sensitise/report.txt
+    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sensitise/report.txt $(LIBRARY)
 	tclsh tests/all.tcl tests/sim
 
 gate:

@@ -136,3 +136,49 @@ A second reading of the plan and the specification raised four cases. Nothing wa
      - dlxtn_1 setup has no push-out reference at the closing edge, so it falls back to the bare capture limit, where D to Q stretches without bound.
      - built
      - Probe (doc/probes/case4): with D 2 ns before GATE_N rises, D to Q is 311.66 ps (rise) and 213.11 ps (fall). It is 10% higher at offsets of 176.886 ps and 118.709 ps, which is 12.3 ps and 8.1 ps before the capture limits of 164.5933 ps and 110.6228 ps, where D to Q grows without bound. For D rising near the limit, Q crosses 50% before the latch decides, so a D to Q measurement without the final-state check would report about 0.7 ns for a failed capture. Latch setup must be judged by a 10% push-out of D to Q against its delay with D well before the closing edge, as well as by the stored value, as a row of its own. The latch setup deck now judges so (templates/constraint_latch.inc, doc/method.md, Latches); its written setup at the smallest clock and data slews is 174.9 ps (rise) and 116.2 ps (fall) at tt, beside the probe's 176.886 ps and 118.709 ps at the same 0.01 ns slews and 0.5 fF load (the probe's maximum step was 1 ps, the tables' is 2 ps).
+
+Third round
+-----------
+
+The third round read the plan after four changes: device types from model cards, ff and latch groups compared by function, two stimulus histories for constraints, and a tail tau for the design MTBF. Its findings stand in design-review.md, which marks three of them serious and gives no severity to the others. DR21 goes with the clock gate, and DR22 and DR23 with the MTBF tail figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - #
+     - finding
+     - severity
+     - covered by
+   * - DR18
+     - Device types behind wrappers: a kit device is an X instance of a wrapper subcircuit, and no ``.model`` of that name exists.
+     - serious
+     - lib/spice.tcl types every X or M element from the tt section of sky130.lib.spice: the wrapper subcircuit, its primitive element and that model's bin cards, which must all agree, with includes followed relative to the file that names them. tests/spice.test model-1 to model-19 run on a made-up model library (tests/cases/nokit_models): wrappers of wrappers, relative includes, bins that disagree in both orders, two primitives, and ``nokit_mystery``, which reaches no primitive and stops naming the line, device and model. kit-3 types every fet of dfxtp_1 from the kit's cards, special_nfet through the relative include. tests/discover.test models-1 puts ``nokit_mystery`` on X5 of dfxtp_1, and discovery stops at its line. The 48 arc files that discovery writes for the kit are byte-identical before and after. A model found in no library is still typed by its name in the reader, for the synthetic netlists of graph.test and discover.test, and never reaches an arc file (models-2).
+   * - DR19
+     - conb_1, diode_2 and macro_sparecell have no nmos or pmos device and would stop for good.
+     - —
+     - A resistor is a conductor, a diode or capacitor does not switch, and both are recorded in the arc file's ``passive`` entry; an instance of another kit cell is flattened first. tests/spice.test kit-4 and kit-5, model-9 to model-11, and tests/discover.test models-3 to models-6. ``make arcset`` counts none of the three as stopped (69 cells, 48 equal, 21 stopped, as before).
+   * - DR20
+     - A scan cell's test_cell holds a second ff group, with next_state D.
+     - —
+     - Only the cell-level group is read, and the ff or latch group is compared by function with its two variables matched by role (stored bit first, then its complement), so IQ and IQN equal IQ and IQ_N. tests/arcset.test arcset-roles-1 to arcset-roles-11 on tests/cases/arcset_roles.lib, arcset-test-cell-1 to arcset-test-cell-5 (the test_cell before and after the cell-level group, and the kit's sdfbbp_1), and arcset-roles-garbled-1 to -6.
+   * - DR21
+     - The history pulse drives GCLK through a clock gate whose enable is high.
+     - —
+     - Not built yet, with the clock gate (isotau:cell:sky130_fd_sc_hd__dlclkp_2).
+   * - DR22
+     - The tail tau is biased upward and had no convergence rule.
+     - serious
+     - Not built yet, with the MTBF tail figure (isotau:release:hd_release).
+   * - DR23
+     - A tail master tau put into e^(S/tau) ignores the piecewise model.
+     - serious
+     - Not built yet, with the MTBF tail figure (isotau:release:hd_release).
+   * - DR24
+     - The second history ran at two corners only, so a lead that flips inside the grid was not seen.
+     - —
+     - Every constraint table runs the close-and-reopen history on the whole grid and the DC start at both opposite corners and the centre, and the DC start runs in full where it leads at any of them, the larger value written at each point (doc/method.md, Stimulus histories). tests/sides.test history-1 to history-9 (the larger of two unequal histories in both orders, a lead at the centre alone, a lead that changes sign, ties, garbled and short screens) and tests/constraint.test deck-history-1 to -8 (the DC-start deck, the slave codes of both old states, a missing code, an unknown history). tests/sim/history.test reruns the middle of each written dlxtn_1 table from both histories, and ``isotau check-constraints`` does so for every table in CI. The dlxtn_1 D-rise hold of the review now holds from the DC start.
+   * - DR25
+     - Arcs carry no corner, so a changed model file would not rebuild them.
+     - —
+     - Types come from the tt section alone, and its 119 files are prerequisites of the arcs target (``tclsh lib/spice.tcl model-files``). tests/make.test make-8.0: a changed tt model file remakes the arcs, and a file of the ss section alone does not.

@@ -279,10 +279,16 @@ proc ::isotau::ngspice::RunLocked {folder text args} {
 
     # FRESH RUN
     # stdbuf keeps stdout line buffered, so that stderr lines cannot land in
-    # the middle of a printed number.
+    # the middle of a printed number. Make passes SIGTERM to this process
+    # alone, so setpriv has the kernel kill ngspice when this process ends,
+    # whatever ends it. The shell stops if this process ended before the
+    # signal was armed.
     set status 0
     set program [executable]
-    if {[catch {exec env -C $folder stdbuf -oL $program -b deck.sp >& $log} message options]} {
+    set guard {[ "$PPID" = "$1" ] || exit 125; shift; exec "$@"}
+    set command [list setpriv --pdeathsig KILL -- sh -c $guard sh [pid] \
+        env -C $folder stdbuf -oL $program -b deck.sp]
+    if {[catch {exec {*}$command >& $log} message options]} {
         set code [dict get $options -errorcode]
         switch -- [lindex $code 0] {
             CHILDSTATUS { set status [lindex $code 2] }

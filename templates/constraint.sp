@@ -10,6 +10,7 @@
 xdut @PORTS@ @CELL@
 @SOURCES@
 @LOADS@
+@NODESETS@
 
 .option klu method=gear reltol=@RELTOL@
 .control
@@ -79,15 +80,18 @@ while k < npoint
     end
     let cross = @T_BASE@ + cross
     let clock_start = cross - @CLOCK_FRACTION@ * clock_ramp
+    * A close-and-reopen trial pulses the clock from T_INIT to T_RETURN. A
+    * DC-start trial holds it idle there, so the loop that the trial edge
+    * closes stays open from the operating point on.
     let clock = vector(14)
     let clock[0] = 0
     let clock[1] = @CLOCK_IDLE@
     let clock[2] = @T_INIT@
     let clock[3] = @CLOCK_IDLE@
     let clock[4] = @T_INIT@ + @INIT_RAMP@
-    let clock[5] = @CLOCK_ACTIVE@
+    let clock[5] = @HISTORY_LEVEL@
     let clock[6] = @T_RETURN@
-    let clock[7] = @CLOCK_ACTIVE@
+    let clock[7] = @HISTORY_LEVEL@
     let clock[8] = @T_RETURN@ + @INIT_RAMP@
     let clock[9] = @CLOCK_IDLE@
     let clock[10] = clock_start

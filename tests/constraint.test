@@ -695,6 +695,53 @@ test deck-latch-3 {the flip-flop deck keeps its own judgement} -body {
     list [regexp {departure} $text] [regexp -line {^      meas tran delay trig v\(clk\) val=0.9\d* rise=1 td=clock_start} $text]
 } -result {0 1}
 
+# STIMULUS HISTORIES
+# A DC-start deck holds the clock idle where the close-and-reopen deck
+# pulses it, starts every input at its trial level, and sets a flip-flop's
+# slave to the old state's code.
+set dff_stored $dff
+dict set dff_stored arcs storage {kind flip_flop clock CLK latches {} master L0 slave L1
+    state_codes {0 {n_slave 0 n_other 1} 1 {n_slave 1 n_other 0}}}
+proc history_deck {ctx arc direction history} {
+    dict set ctx history $history
+    ::isotau::measure::constraint_deck $ctx $arc $direction {1e-11} {5e-10} {1e-9 -1e-9} {{0 1} {1 0}} 1
+}
+proc history_lines {text} {
+    list [regexp -inline -line {^    let clock\[5\] = .*$} $text] [regexp -inline -line {^    let clock\[7\] = .*$} $text] \
+        [regexp -inline -line {^    let data\[1\] = .*$} $text] [regexp -inline -line {^(?:\.nodeset|\* close|\* latch).*$} $text]
+}
+test deck-history-1 {close and reopen: the clock pulses and the data starts at the old state's level} -body {
+    string map {"    " ""} [history_lines [history_deck $dff_stored $hold rise reopen]]
+} -result {{{let clock[5] = 1.8}} {{let clock[7] = 1.8}} {{let data[1] = 1.8}} {{* close and reopen before each trial}}}
+test deck-history-2 {DC start of a flip-flop: no pulse, data at its first level, the slave set to the old state} -body {
+    string map {"    " ""} [history_lines [history_deck $dff_stored $hold rise dc]]
+} -result {{{let clock[5] = 0}} {{let clock[7] = 0}} {{let data[1] = 0}} {{.nodeset v(xdut.n_slave)=1.8 v(xdut.n_other)=0}}}
+test deck-history-3 {DC start sets the code of the old state in both directions} -body {
+    list [lindex [history_lines [history_deck $dff_stored $setup rise dc]] 3] \
+        [lindex [history_lines [history_deck $dff_stored $setup fall dc]] 3]
+} -result {{{.nodeset v(xdut.n_slave)=0 v(xdut.n_other)=1.8}} {{.nodeset v(xdut.n_slave)=1.8 v(xdut.n_other)=0}}}
+test deck-history-4 {DC start of a latch: the gate stays open from the operating point, nothing is set} -body {
+    set stored $latch
+    dict set stored arcs storage {kind latch clock GATE_N latches {}}
+    string map {"    " ""} [history_lines [history_deck $stored $latch_hold rise dc]]
+} -result {{{let clock[5] = 0}} {{let clock[7] = 0}} {{let data[1] = 0}} {{* latch open from the operating point}}}
+test deck-history-5 {a flip-flop arc file without state codes cannot start from DC} -body {
+    set stored $dff
+    dict set stored arcs storage {kind flip_flop clock CLK latches {} master L0 slave L1}
+    history_deck $stored $setup rise dc
+} -returnCodes error -result {dff: the arc file gives no slave code for each stored state, so no DC start can hold the old state}
+test deck-history-6 {an unknown history fails} -body {
+    history_deck $dff_stored $setup rise warm
+} -returnCodes error -result {stimulus history 'warm' is none of reopen, dc}
+test deck-history-7 {screened points each run alone on the full bracket with a reference} -body {
+    lmap plan [::isotau::measure::screen_plans {3e-9 3e-9 3e-9}] {
+        list [dict get $plan full] [dict get $plan reference] [dict get $plan near_first] [dict get $plan left] [dict get $plan near]
+    }
+} -result {{1 1 1 -1 -3e-9} {1 1 1 -1 -3e-9} {1 1 1 -1 -3e-9}}
+test deck-history-8 {a screened point off the grid fails before any run} -body {
+    ::isotau::measure::constraint_table $dff_stored $setup rise {0.01 0.5 1.5} {0.01 0.5 1.5} /nonexistent {{0 0} {3 2}}
+} -returnCodes error -result {point 3 2 is not on the 0.01 0.5 1.5 by 0.01 0.5 1.5 grid}
+
 test deck-release-1 {removal deck: release after the clock, the cleared 0 kept as a maximum, the run past the release} -body {
     set text [::isotau::measure::constraint_deck $dffr $removal rise {1e-11 1.5e-9} {5e-10 5e-10} \
         {1e-9 -1e-9 1e-9 -1e-9} {{0 1} {1 0}} 1]

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require isotau::inputs
+package require isotau::spice
 
 namespace eval inputs_test {
     variable cases [file join $::root tests cases]
@@ -41,13 +42,82 @@ namespace eval inputs_test {
     proc stamps {} {
         variable build
         variable corner
-        list [file join $build netlists kit.txt] [file join $build lib $corner cells.txt]
+        list [file join $build netlists kit.txt] [file join $build lib $corner request.txt]
     }
 
     proc library {} {
         variable build
         variable corner
         file join $build lib $corner isotau_hd_$corner.lib
+    }
+
+    proc cell_set {} {
+        variable build
+        variable corner
+        file join $build lib $corner cells.txt
+    }
+
+    # A merged library of CELLS with its cells.txt, as the merge leaves them
+    proc library_text {cells} {
+        set text "library (\"isotau_hd_tt_025C_1v80\") {\n    delay_model : \"table_lookup\";\n"
+        foreach cell $cells {
+            append text "    cell (\"$cell\") {\n        area : 1.0;\n    }\n"
+        }
+        append text "}\n"
+    }
+
+    proc merged {cells} {
+        file mkdir [file dirname [library]]
+        write_text [library] [library_text $cells]
+        write_text [cell_set] [join $cells \n]\n
+    }
+
+    proc snapshot {files} {
+        lmap file $files {list [file mtime $file] [read_text $file]}
+    }
+
+    # A copy of the kit's subcircuit of CELL in build/netlists, as make writes it
+    proc make_copy {cell} {
+        variable build
+        set copy [file join $build netlists $cell.spice]
+        write_text $copy [::isotau::spice::text [kit_file $::env(PDK_ROOT)] $cell]
+        return $copy
+    }
+
+    # Keeps the first LINES lines of FILE
+    proc cut {file lines} {
+        write_text $file [join [lrange [split [read_text $file] \n] 0 [expr {$lines - 1}]] \n]\n
+    }
+
+    # Lock text of a live holder on this host (pid 1 always runs)
+    proc hold {folder} {
+        file mkdir $folder
+        write_text [file join $folder lock] \
+            "pid 1\nhost [info hostname]\nsince 2020-01-01T00:00:00Z\ncommand tclsh bin/isotau merge tt_025C_1v80\n"
+    }
+
+    # STDERR CAPTURE
+    variable captured ""
+    proc capture_transform {command channel args} {
+        variable captured
+        switch -- $command {
+            initialize { return {initialize finalize write} }
+            write {
+                append captured [lindex $args 0]
+                return ""
+            }
+            finalize { return }
+        }
+    }
+    proc capture {script} {
+        variable captured ""
+        chan push stderr [namespace code capture_transform]
+        try {
+            uplevel 1 $script
+        } finally {
+            chan pop stderr
+        }
+        return $captured
     }
 
     # Moves a file an hour into the past and returns the new time, so that a
@@ -133,25 +203,51 @@ test inputs-2.3 {upper-case .SUBCKT card is found} -setup inputs_test::begin -bo
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_12}
 } -cleanup inputs_test::end -result {}
 
-test inputs-2.4 {missing cell keeps the stamps and the library of the old set} -setup {
+test inputs-2.4 {missing cell keeps the stamps, the library and its cells.txt} -setup {
     inputs_test::begin
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
-    inputs_test::write_text [inputs_test::library] "library (isotau_hd_tt_025C_1v80) {}\n"
-    set times [lmap file [list {*}[inputs_test::stamps] [inputs_test::library]] {inputs_test::age $file}]
+    inputs_test::merged $inputs_test::cells
+    set files [list {*}[inputs_test::stamps] [inputs_test::library] [inputs_test::cell_set]]
+    foreach file $files {inputs_test::age $file}
+    set before [inputs_test::snapshot $files]
 } -body {
     catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_9}}
-    list [expr {[lmap file [list {*}[inputs_test::stamps] [inputs_test::library]] {file mtime $file}] eq $times}] \
-        [inputs_test::read_text [lindex [inputs_test::stamps] 1]]
-} -cleanup inputs_test::end -result [list 1 "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n"]
+    expr {[inputs_test::snapshot $files] eq $before}
+} -cleanup inputs_test::end -result 1
+
+test inputs-2.5 {a kit name in another case is missing, and the kit's spelling is named} -setup inputs_test::begin -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__DFXTP_1}
+} -cleanup inputs_test::end -returnCodes error -match glob \
+    -result {no subcircuit sky130_fd_sc_hd__DFXTP_1 (names match exactly; the kit has sky130_fd_sc_hd__dfxtp_1) in */sky130_fd_sc_hd.spice}
+
+test inputs-2.6 {the name under an upper-case card is matched exactly too} -setup inputs_test::begin -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__DFXTP_12}
+} -cleanup inputs_test::end -returnCodes error -match glob \
+    -result {no subcircuit sky130_fd_sc_hd__DFXTP_12 (names match exactly; the kit has sky130_fd_sc_hd__dfxtp_12) in *}
+
+test inputs-2.7 {a name in another case writes no stamp and keeps the library} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::merged $inputs_test::cells
+    set files [list {*}[inputs_test::stamps] [inputs_test::library] [inputs_test::cell_set]]
+    foreach file $files {inputs_test::age $file}
+    set before [inputs_test::snapshot $files]
+} -body {
+    catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__DFXTP_1}}
+    list [expr {[inputs_test::snapshot $files] eq $before}] \
+        [file exists [file join $inputs_test::build netlists sky130_fd_sc_hd__DFXTP_1.spice]]
+} -cleanup inputs_test::end -result {1 0}
 
 # STAMPS
-test inputs-3.0 {good call writes the kit and cell stamps} -setup inputs_test::begin -body {
+test inputs-3.0 {good call writes the kit stamp and the request} -setup inputs_test::begin -body {
     set result [::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells]
     set netlist [inputs_test::kit_file $::env(PDK_ROOT)]
     set sum [lindex [exec sha256sum $netlist] 0]
-    lassign [inputs_test::stamps] kit cells
-    list $result [expr {[inputs_test::read_text $kit] eq "$netlist\nsha256 $sum\n"}] [inputs_test::read_text $cells]
-} -cleanup inputs_test::end -result [list {} 1 "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n"]
+    lassign [inputs_test::stamps] kit request
+    list $result [expr {[inputs_test::read_text $kit] eq "$netlist\nsha256 $sum\n"}] [inputs_test::read_text $request] \
+        [file exists [inputs_test::cell_set]] [file exists [inputs_test::library]] \
+        [file exists [file join [file dirname $request] lock]]
+} -cleanup inputs_test::end -result [list {} 1 "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n" 0 0 0]
 
 test inputs-3.1 {second good call rewrites neither stamp} -setup {
     inputs_test::begin
@@ -172,11 +268,11 @@ test inputs-3.2 {one changed character of the kit rewrites kit.txt only} -setup 
     set text [inputs_test::read_text $netlist]
     inputs_test::write_text $netlist [string map {stand-in Stand-in} $text]
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
-    lassign $times kit_time cells_time
-    lassign [inputs_test::stamps] kit cells
+    lassign $times kit_time request_time
+    lassign [inputs_test::stamps] kit request
     list [expr {[file size $netlist] == [string length $text]}] \
         [expr {[file mtime $kit] != $kit_time}] [expr {[inputs_test::read_text $kit] ne $before}] \
-        [expr {[file mtime $cells] == $cells_time}]
+        [expr {[file mtime $request] == $request_time}]
 } -cleanup {
     inputs_test::make_kit [file join $inputs_test::work kit]
     inputs_test::end
@@ -194,33 +290,236 @@ test inputs-3.3 {same kit content under another PDK_ROOT rewrites kit.txt} -setu
         [expr {[lindex [split [inputs_test::read_text $kit] \n] 0] eq [inputs_test::kit_file $::env(PDK_ROOT)]}]
 } -cleanup inputs_test::end -result {1 1}
 
-test inputs-3.4 {changed cell set rewrites cells.txt and deletes the library} -setup {
+test inputs-3.4 {changed cell set rewrites the request and keeps the library and its cells.txt} -setup {
     inputs_test::begin
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
-    inputs_test::write_text [inputs_test::library] "library (isotau_hd_tt_025C_1v80) {}\n"
+    inputs_test::merged $inputs_test::cells
+    set kept [list [inputs_test::library] [inputs_test::cell_set]]
+    foreach file $kept {inputs_test::age $file}
+    set before [inputs_test::snapshot $kept]
 } -body {
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_1}
-    list [file exists [inputs_test::library]] [inputs_test::read_text [lindex [inputs_test::stamps] 1]]
-} -cleanup inputs_test::end -result [list 0 "sky130_fd_sc_hd__dfxtp_1\n"]
+    list [expr {[inputs_test::snapshot $kept] eq $before}] [inputs_test::read_text [lindex [inputs_test::stamps] 1]]
+} -cleanup inputs_test::end -result [list 1 "sky130_fd_sc_hd__dfxtp_1\n"]
 
 test inputs-3.5 {reordered cell set counts as a change} -setup {
     inputs_test::begin
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
-    inputs_test::write_text [inputs_test::library] "library (isotau_hd_tt_025C_1v80) {}\n"
+    inputs_test::merged $inputs_test::cells
+    set time [inputs_test::age [lindex [inputs_test::stamps] 1]]
 } -body {
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner [lreverse $inputs_test::cells]
-    file exists [inputs_test::library]
-} -cleanup inputs_test::end -result 0
+    set request [lindex [inputs_test::stamps] 1]
+    list [file exists [inputs_test::library]] [expr {[file mtime $request] != $time}] [inputs_test::read_text $request]
+} -cleanup inputs_test::end -result [list 1 1 "sky130_fd_sc_hd__dlxtn_1\nsky130_fd_sc_hd__dfxtp_1\n"]
 
-test inputs-3.6 {unchanged cell set keeps the library} -setup {
+test inputs-3.6 {unchanged cell set keeps the library and the request} -setup {
     inputs_test::begin
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
-    inputs_test::write_text [inputs_test::library] "library (isotau_hd_tt_025C_1v80) {}\n"
-    set time [inputs_test::age [inputs_test::library]]
+    inputs_test::merged $inputs_test::cells
+    set files [list [inputs_test::library] [lindex [inputs_test::stamps] 1]]
+    set times [lmap file $files {inputs_test::age $file}]
 } -body {
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
-    list [file exists [inputs_test::library]] [expr {[file mtime [inputs_test::library]] == $time}]
+    expr {[lmap file $files {file mtime $file}] eq $times}
+} -cleanup inputs_test::end -result 1
+
+test inputs-3.7 {a library whose cells differ from its cells.txt is reported and its request written anew} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::merged $inputs_test::cells
+    inputs_test::write_text [inputs_test::library] [inputs_test::library_text {sky130_fd_sc_hd__dfxtp_1}]
+    set time [inputs_test::age [lindex [inputs_test::stamps] 1]]
+} -body {
+    set report [inputs_test::capture {
+        ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    }]
+    list [expr {[file mtime [lindex [inputs_test::stamps] 1]] != $time}] [file exists [inputs_test::library]] \
+        [string match "*isotau_hd_tt_025C_1v80.lib holds sky130_fd_sc_hd__dfxtp_1 but cells.txt names\
+            sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtn_1; merged again\n" $report]
+} -cleanup inputs_test::end -result {1 1 1}
+
+test inputs-3.8 {the same mismatch the other way round is reported too} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::merged {sky130_fd_sc_hd__dfxtp_1}
+    inputs_test::write_text [inputs_test::library] [inputs_test::library_text $inputs_test::cells]
+    set time [inputs_test::age [lindex [inputs_test::stamps] 1]]
+} -body {
+    set report [inputs_test::capture {
+        ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    }]
+    list [expr {[file mtime [lindex [inputs_test::stamps] 1]] != $time}] \
+        [string match "*holds sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtn_1 but cells.txt names sky130_fd_sc_hd__dfxtp_1;*" $report]
 } -cleanup inputs_test::end -result {1 1}
+
+test inputs-3.9 {a library without cells.txt is reported and its request written anew} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::write_text [inputs_test::library] [inputs_test::library_text $inputs_test::cells]
+    set time [inputs_test::age [lindex [inputs_test::stamps] 1]]
+} -body {
+    set report [inputs_test::capture {
+        ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    }]
+    list [expr {[file mtime [lindex [inputs_test::stamps] 1]] != $time}] [string match "*has no cells.txt beside it*" $report]
+} -cleanup inputs_test::end -result {1 1}
+
+test inputs-3.10 {a library folder held by a live process stops the check, naming the holder} -setup {
+    inputs_test::begin
+    inputs_test::hold [file dirname [inputs_test::library]]
+} -body {
+    list [catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells} message] \
+        [string match "*held by pid 1 (tclsh bin/isotau merge tt_025C_1v80)*" $message] \
+        [file exists [lindex [inputs_test::stamps] 1]]
+} -cleanup inputs_test::end -result {1 1 0}
+
+# NETLISTS
+test inputs-5.0 {a kit subcircuit cut before its .ends stops the check with the kit file and line} -setup {
+    inputs_test::begin
+    inputs_test::cut [inputs_test::kit_file $::env(PDK_ROOT)] 7
+} -body {
+    list [catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells} message] \
+        [string match "*/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:7: .subckt sky130_fd_sc_hd__dlxtn_1 has no .ends" $message] \
+        [file exists $inputs_test::build]
+} -cleanup {
+    inputs_test::make_kit [file join $inputs_test::work kit]
+    inputs_test::end
+} -result {1 1 0}
+
+test inputs-5.1 {a kit cut after the cells asked for passes} -setup {
+    inputs_test::begin
+    inputs_test::cut [inputs_test::kit_file $::env(PDK_ROOT)] 8
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_1}
+} -cleanup {
+    inputs_test::make_kit [file join $inputs_test::work kit]
+    inputs_test::end
+} -result {}
+
+test inputs-5.2 {a cut copy that make keeps stops the check with the copy's file and line} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::age [lindex [inputs_test::stamps] 0]
+    set copy [inputs_test::make_copy sky130_fd_sc_hd__dfxtp_1]
+    inputs_test::cut $copy 1
+} -body {
+    list [catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells} message] \
+        [string match "*/build/netlists/sky130_fd_sc_hd__dfxtp_1.spice:1: .subckt sky130_fd_sc_hd__dfxtp_1 has no .ends" $message]
+} -cleanup inputs_test::end -result {1 1}
+
+test inputs-5.3 {a cut copy older than the kit stamp is made again, so the kit is read and passes} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    set copy [inputs_test::make_copy sky130_fd_sc_hd__dfxtp_1]
+    inputs_test::cut $copy 1
+    file mtime $copy [expr {[file mtime [lindex [inputs_test::stamps] 0]] - 10}]
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+} -cleanup inputs_test::end -result {}
+
+test inputs-5.4 {a cut copy beside a changed kit is made again, so the kit is read and passes} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::age [lindex [inputs_test::stamps] 0]
+    set copy [inputs_test::make_copy sky130_fd_sc_hd__dfxtp_1]
+    inputs_test::cut $copy 1
+} -body {
+    set ::env(PDK_ROOT) [file join $inputs_test::work other]
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+} -cleanup inputs_test::end -result {}
+
+test inputs-5.5 {a whole copy that make keeps passes} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::age [lindex [inputs_test::stamps] 0]
+    inputs_test::make_copy sky130_fd_sc_hd__dfxtp_1
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+} -cleanup inputs_test::end -result {}
+
+# MERGED LIBRARY
+test inputs-6.0 {publish replaces the library and cells.txt and leaves no lock or temporary file} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::merged {sky130_fd_sc_hd__dfxtp_1}
+    set written [inputs_test::library].1.2
+    inputs_test::write_text $written [inputs_test::library_text $inputs_test::cells]
+} -body {
+    list [::isotau::inputs::publish $inputs_test::build $inputs_test::corner $written] \
+        [expr {[inputs_test::read_text [inputs_test::library]] eq [inputs_test::library_text $inputs_test::cells]}] \
+        [inputs_test::read_text [inputs_test::cell_set]] \
+        [lsort [glob -tails -directory [file dirname [inputs_test::library]] *]]
+} -cleanup inputs_test::end -result [list $inputs_test::cells 1 "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n" \
+    {cells.txt isotau_hd_tt_025C_1v80.lib request.txt}]
+
+test inputs-6.1 {publish drops a request for another set} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_1}
+    set written [inputs_test::library].1.2
+    inputs_test::write_text $written [inputs_test::library_text $inputs_test::cells]
+} -body {
+    ::isotau::inputs::publish $inputs_test::build $inputs_test::corner $written
+    list [file exists [lindex [inputs_test::stamps] 1]] [inputs_test::read_text [inputs_test::cell_set]]
+} -cleanup inputs_test::end -result [list 0 "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n"]
+
+test inputs-6.2 {publish drops a request for the same cells in another order} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner [lreverse $inputs_test::cells]
+    set written [inputs_test::library].1.2
+    inputs_test::write_text $written [inputs_test::library_text $inputs_test::cells]
+} -body {
+    ::isotau::inputs::publish $inputs_test::build $inputs_test::corner $written
+    file exists [lindex [inputs_test::stamps] 1]
+} -cleanup inputs_test::end -result 0
+
+test inputs-6.3 {a merged library with no cell fails and leaves the library and cells.txt} -setup {
+    inputs_test::begin
+    inputs_test::merged $inputs_test::cells
+    set files [list [inputs_test::library] [inputs_test::cell_set]]
+    foreach file $files {inputs_test::age $file}
+    set before [inputs_test::snapshot $files]
+    set written [inputs_test::library].1.2
+    inputs_test::write_text $written "library (\"isotau_hd_tt_025C_1v80\") {\n}\n"
+} -body {
+    list [catch {::isotau::inputs::publish $inputs_test::build $inputs_test::corner $written} message] \
+        [string match {merged library */isotau_hd_tt_025C_1v80.lib.1.2 holds no cell} $message] \
+        [expr {[inputs_test::snapshot $files] eq $before}]
+} -cleanup inputs_test::end -result {1 1 1}
+
+test inputs-6.4 {publish into a folder held by a live process fails and leaves the library and cells.txt} -setup {
+    inputs_test::begin
+    inputs_test::merged {sky130_fd_sc_hd__dfxtp_1}
+    set files [list [inputs_test::library] [inputs_test::cell_set]]
+    set before [inputs_test::snapshot $files]
+    set written [inputs_test::library].1.2
+    inputs_test::write_text $written [inputs_test::library_text $inputs_test::cells]
+    inputs_test::hold [file dirname [inputs_test::library]]
+} -body {
+    list [catch {::isotau::inputs::publish $inputs_test::build $inputs_test::corner $written} message] \
+        [string match "*held by pid 1*" $message] [expr {[inputs_test::snapshot $files] eq $before}]
+} -cleanup inputs_test::end -result {1 1 1}
+
+# Two makes on one checkout: the check of one, the merge of the other, then
+# the check of the first again.
+test inputs-6.5 {a merge of another set between check and merge makes the next check ask again} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_1}
+    set written [inputs_test::library].1.2
+    inputs_test::write_text $written [inputs_test::library_text $inputs_test::cells]
+    ::isotau::inputs::publish $inputs_test::build $inputs_test::corner $written
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_1}
+    list [inputs_test::read_text [lindex [inputs_test::stamps] 1]] \
+        [::isotau::inputs::library_cells [inputs_test::library]] [inputs_test::read_text [inputs_test::cell_set]]
+} -cleanup inputs_test::end -result [list "sky130_fd_sc_hd__dfxtp_1\n" $inputs_test::cells \
+    "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n"]
+
+test inputs-6.6 {cells of a merged library are read in their order} -setup inputs_test::begin -body {
+    set file [file join $inputs_test::work cells.lib]
+    inputs_test::write_text $file [inputs_test::library_text [lreverse $inputs_test::cells]]
+    ::isotau::inputs::library_cells $file
+} -cleanup inputs_test::end -result [lreverse $inputs_test::cells]
 
 # STAMP WRITER
 test inputs-4.0 {new stamp is written with its folder} -setup inputs_test::begin -body {

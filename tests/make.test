@@ -187,11 +187,13 @@ test make-5.1 {missing cell beside a good one stops make and keeps the library} 
         [make_test::status {} -q lib]
 } -result {1 1 1 0}
 
-test make-5.2 {another valid cell set removes the library when make reads the Makefile} -body {
+test make-5.2 {another valid cell set keeps the library and its cells.txt and makes the library stale} -setup {
+    set before [list [make_test::snapshot $make_test::library] [make_test::snapshot $make_test::cell_set]]
+} -body {
     set dry [make_test::status {} -n lib CELLS=dfxtp_1]
-    list $dry [file exists $make_test::library] [make_test::read_text $make_test::cell_set] \
+    list $dry [expr {[list [make_test::snapshot $make_test::library] [make_test::snapshot $make_test::cell_set]] eq $before}] \
         [make_test::status {} -q lib CELLS=dfxtp_1]
-} -result [list 0 0 "sky130_fd_sc_hd__dfxtp_1\n" 1]
+} -result {0 1 1}
 
 # KIT CHANGES
 test make-6.0 {tree is brought up to date on a scratch kit} -setup {
@@ -233,6 +235,54 @@ test make-7.0 {no make run started ngspice or signoff} -body {
         make_test::read_text $make_test::started
     }
 } -result {}
+
+# MODEL FILES
+# A scratch kit whose libs.tech/combined/continuous holds copies of two
+# parameter files, one read by the tt section and one by ss only. Every other
+# entry links to the real kit.
+test make-8.0 {a changed model file of the tt section remakes the arcs, one of another section does not} -setup {
+    set models_kit [file join $make_test::work models_kit]
+    set from [file join $::env(PDK_ROOT) sky130A]
+    set to [file join $models_kit sky130A]
+    foreach step {libs.tech combined continuous} {
+        file mkdir $to
+        foreach name [glob -nocomplain -tails -directory $from * .*] {
+            if {$name ni [list . .. $step]} {
+                file link -symbolic [file join $to $name] [file join $from $name]
+            }
+        }
+        set from [file join $from $step]
+        set to [file join $to $step]
+    }
+    file mkdir $to
+    foreach name [glob -tails -directory $from *] {
+        if {$name in {parameters_fet_tt.spice parameters_fet_ss.spice}} {
+            file copy [file join $from $name] $to
+        } else {
+            file link -symbolic [file join $to $name] [file join $from $name]
+        }
+    }
+    set environment [list PDK_ROOT=$models_kit]
+    set arcs [file join $make_test::tree build arcs sky130_fd_sc_hd__dfxtp_1.arcs]
+
+    # a comment line appended, dated after the arc file
+    proc make_test::change {file arcs} {
+        write_text $file "[read_text $file]* changed by make.test\n"
+        file mtime $file [expr {[file mtime $arcs] + 10}]
+    }
+} -body {
+    set touch [make_test::status $environment -t discover]
+    set fresh [make_test::status $environment -q discover]
+    make_test::change [file join $to parameters_fet_ss.spice] $arcs
+    set other [make_test::status $environment -q discover]
+    make_test::change [file join $to parameters_fet_tt.spice] $arcs
+    set question [make_test::status $environment -q discover]
+    lassign [make_test::run $environment -n discover] status output
+    list $touch $fresh $other $question $status \
+        [string match {*tclsh bin/isotau discover sky130_fd_sc_hd__dfxtp_1*} $output] \
+        [string match {*tclsh bin/isotau discover sky130_fd_sc_hd__dlxtn_1*} $output] \
+        [file exists $make_test::started]
+} -result {0 0 0 1 0 1 1 0}
 
 file delete -force $make_test::work
 cleanupTests

@@ -5,6 +5,7 @@ namespace eval ::isotau::measure {
     variable final_pct 5.0            ;# output must end this close to its rail, % of supply
     variable constraint_load 0.5e-15  ;# on every output, F
     variable keep_pct 10.0            ;# a latch output that keeps its level may move this far, % of supply
+    variable histories {reopen dc}    ;# stimulus histories of a constraint trial
 
     # Bracket ends are stretched by an odd factor so that no offset is a round
     # time. ngspice 45 stops with "timestep too small" when a quiet stretch
@@ -561,7 +562,7 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
         error "$npoint points do not fill rows of $ncol"
     }
     set rule [latch_rule $levels]
-    set plans [table_plans $ncol [dict get $times fars] [reference_each $levels]]
+    set plans [point_plans $ncol $times $levels]
     if {[llength $fixed] == 0} {
         set fixed 0
         set ends {{0 0}}
@@ -571,7 +572,13 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     }
 
     lassign [clock_levels $ctx $edge] idle active
+    set history [history_of $ctx]
+    if {$history eq "dc"} {
+        dict set levels init [dict get $levels phase]
+    }
     set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
+    dict set values HISTORY_LEVEL [$number [expr {$history eq "dc" ? $idle : $active}]]
+    dict set values NODESETS [history_nodesets $ctx $levels $history]
     set template [::isotau::deck::load constraint]
     set stop constraint_stop
     if {[dict get $levels kind] eq "removal" || [dict exists $levels keep]} {
@@ -620,6 +627,51 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
         dict set values DEGRADE [$number [degrade_factor]]
     }
     ::isotau::deck::fill $template $values
+}
+
+# STIMULUS HISTORY
+# A trial starts either from a close and reopen of the loop that its edge
+# closes (reopen) or from the DC operating point with that loop open (dc).
+proc ::isotau::measure::history_of {ctx} {
+    variable histories
+    if {![dict exists $ctx history]} {
+        return reopen
+    }
+    set history [dict get $ctx history]
+    if {$history ni $histories} {
+        error "stimulus history '$history' is none of [join $histories {, }]"
+    }
+    return $history
+}
+
+# Node sets of a DC-start trial. A latch is open at the operating point and
+# takes its first data level. A flip-flop's slave is closed there, so its
+# loop nodes are set to the code of the old state; the master stays open and
+# is left to the operating point.
+proc ::isotau::measure::history_nodesets {ctx levels history} {
+    if {$history ne "dc"} {
+        return "* close and reopen before each trial"
+    }
+    set storage [dict get $ctx arcs storage]
+    switch -- [dict get $storage kind] {
+        latch {
+            return "* latch open from the operating point"
+        }
+        flip_flop {
+            if {![dict exists $storage state_codes]} {
+                error "[dict get $ctx cell]: the arc file gives no slave code for each stored state, so no DC start can hold the old state"
+            }
+            set code [dict get $storage state_codes [dict get $levels old]]
+            set sets {}
+            dict for {node bit} $code {
+                lappend sets "v(xdut.$node)=[::isotau::deck::number [expr {$bit ? [dict get $ctx vdd] : 0.0}]]"
+            }
+            return ".nodeset [join $sets]"
+        }
+        default {
+            error "[dict get $ctx cell]: no DC start for storage of kind [dict get $storage kind]"
+        }
+    }
 }
 
 # Control lines of a latch trial: the extreme of the output over the span it
@@ -837,6 +889,15 @@ proc ::isotau::measure::constraint_runs {ctx arc direction clock_slews data_slew
     point_trials $results [llength $clock_slews] $folder $names
 }
 
+# Search plans of the points of a deck: the seeded table, or screened points
+# each on its own.
+proc ::isotau::measure::point_plans {ncol times levels} {
+    if {[dict exists $times alone]} {
+        return [screen_plans [dict get $times fars]]
+    }
+    table_plans $ncol [dict get $times fars] [reference_each $levels]
+}
+
 # Latch rule that judges a trial: setup or hold for a latch, empty for the
 # flip-flop's clock to output rule. A removal trial's output makes no edge
 # either, so it takes the latch hold rule.
@@ -892,29 +953,36 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
     }
     set times [constraint_timeline $ctx $clock_slews $data_slews]
 
-    # ONE POINT
-    # A point {i j} alone runs with the timeline of the whole grid and the
-    # full bracket, as a screen of a side state does.
+    # SCREENED POINTS
+    # A point {i j}, or a list of them, runs with the timeline of the whole
+    # grid, each point alone on the full bracket, as a screen does. The
+    # values come back as one column in the order given.
     if {$only ne ""} {
-        lassign $only i j
-        set k [expr {$i * $ncol + $j}]
-        if {$i < 0 || $j < 0 || $i >= [llength $index_1] || $j >= $ncol} {
-            error "point $only is not on the $index_1 by $index_2 grid"
+        set positions [expr {[llength [lindex $only 0]] == 2 ? $only : [list $only]}]
+        set picked {}
+        foreach position $positions {
+            lassign $position i j
+            if {[llength $position] != 2 || ![string is integer -strict $i] || ![string is integer -strict $j]
+                    || $i < 0 || $j < 0 || $i >= [llength $index_1] || $j >= $ncol} {
+                error "point $position is not on the $index_1 by $index_2 grid"
+            }
+            lappend picked [expr {$i * $ncol + $j}]
         }
         foreach key {gaps windows} {
-            dict set times $key [list [lindex [dict get $times $key] $k]]
+            dict set times $key [lmap k $picked {lindex [dict get $times $key] $k}]
         }
-        dict set times fars [list [dict get $times far]]
-        set clock_slews [list [lindex $clock_slews $k]]
-        set data_slews [list [lindex $data_slews $k]]
-        set index_1 [list [lindex $index_1 $i]]
-        set index_2 [list [lindex $index_2 $j]]
+        dict set times fars [lmap k $picked {dict get $times far}]
+        dict set times alone 1
+        set clock_slews [lmap k $picked {lindex $clock_slews $k}]
+        set data_slews [lmap k $picked {lindex $data_slews $k}]
+        set index_1 [lmap position $positions {lindex $index_1 [lindex $position 0]}]
+        set index_2 [lmap position $positions {lindex $index_2 [lindex $position 1]}]
         set ncol 1
     }
     set points [constraint_runs $ctx $arc $direction $clock_slews $data_slews {} {} $ncol $folder $times]
 
     # REPLAY, POINT BY POINT
-    set plans [table_plans $ncol [dict get $times fars] [reference_each $levels]]
+    set plans [point_plans $ncol $times $levels]
     set found {}
     set searches {}
     set reference ""
@@ -948,22 +1016,23 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
     set references {}
     set counts {}
     set fallbacks {}
+    set row {}
+    set reference_row {}
     set k 0
-    foreach clock $index_1 {
-        set row {}
-        set reference_row {}
-        foreach data $index_2 {
-            set search [lindex $searches $k]
-            lappend row [expr {[dict get $search value] / $time}]
-            lappend reference_row [expr {[dict get $search reference] / $time}]
-            lappend counts [dict get $search transients]
-            if {[dict get $search fallback]} {
-                lappend fallbacks $k
-            }
-            incr k
+    foreach search $searches {
+        lappend row [expr {[dict get $search value] / $time}]
+        lappend reference_row [expr {[dict get $search reference] / $time}]
+        lappend counts [dict get $search transients]
+        if {[dict get $search fallback]} {
+            lappend fallbacks $k
         }
-        lappend rows $row
-        lappend references $reference_row
+        incr k
+        if {[llength $row] == $ncol} {
+            lappend rows $row
+            lappend references $reference_row
+            set row {}
+            set reference_row {}
+        }
     }
     dict create index_1 $index_1 index_2 $index_2 values $rows reference $references \
         bracket [list [expr {[dict get $times near] / $time}] [expr {[dict get $times far] / $time}]] \

@@ -50,6 +50,14 @@ proc ::isotau::measure::table_plans {ncol fars ref_each} {
     return $plans
 }
 
+# Plans of screened points, each alone on its full bracket with its own
+# reference, as a one-point table would run it.
+proc ::isotau::measure::screen_plans {fars} {
+    lmap far $fars {
+        plan $far [expr {-$far}] full 1 near_first 1
+    }
+}
+
 # Plans of a pulse table, points in pairs (storing 1, storing 0) a slew. Every
 # point runs its reference and then its narrowest pulse, which is the answer
 # when it passes. The second point is predicted from the first, and a later

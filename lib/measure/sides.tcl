@@ -86,3 +86,61 @@ proc ::isotau::measure::side_table {sides run_point run_full low high third} {
     dict set table values $values
     list $table [dict create screen $screen chosen $chosen leads $leads confirm $confirm full $full]
 }
+
+# STIMULUS HISTORIES
+# The close-and-reopen table REOPEN has run in full. The DC start runs at the
+# screened POSITIONS ({i j} each) through RUN_POINTS, which takes the list and
+# returns a value for each, and where it leads there anywhere, RUN_FULL runs
+# it on the whole grid and the larger value is written at each point. Returns
+# {table report}.
+proc ::isotau::measure::history_table {reopen run_points run_full positions} {
+    set values [dict get $reopen values]
+    set screen_reopen {}
+    foreach position $positions {
+        lassign $position i j
+        set value [lindex $values $i $j]
+        if {![string is double -strict $value]} {
+            error "the close-and-reopen table has no value at point $position"
+        }
+        lappend screen_reopen $value
+    }
+
+    # SCREEN
+    set screen_dc [{*}$run_points $positions]
+    if {[llength $screen_dc] != [llength $positions]} {
+        error "the DC-start screen gave [llength $screen_dc] values for [llength $positions] points"
+    }
+    set leads {}
+    foreach position $positions a $screen_reopen b $screen_dc {
+        if {![string is double -strict $b]} {
+            error "the DC-start screen at point $position gave '$b', not a number"
+        }
+        lappend leads [expr {$a - $b}]
+    }
+
+    # FULL TABLES
+    # A lead of the DC start at any screened point, whatever the others say,
+    # runs it on the whole grid.
+    set full {reopen}
+    set table $reopen
+    if {[tcl::mathfunc::min {*}$leads] < 0} {
+        lappend full dc
+        set dc [{*}$run_full]
+        set other [dict get $dc values]
+        if {[llength $other] != [llength $values] || [llength [lindex $other 0]] != [llength [lindex $values 0]]} {
+            error "the DC-start table is [llength $other] by [llength [lindex $other 0]],\
+                the close-and-reopen table [llength $values] by [llength [lindex $values 0]]"
+        }
+        dict set table values [lmap row $values row_other $other {
+            lmap a $row b $row_other {expr {max($a, $b)}}
+        }]
+    }
+    set report [dict create positions $positions reopen $screen_reopen dc $screen_dc leads $leads full $full]
+    if {"dc" in $full} {
+        dict set report dc_values $other
+        if {[dict exists $dc transients]} {
+            dict set report transients [dict get $dc transients]
+        }
+    }
+    list $table $report
+}

@@ -4,13 +4,13 @@ These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and 
 
 ## Decks
 
-Every deck is filled from a template in templates/ and run once by `ngspice::run` in its own folder under build/runs/CORNER/CELL/. It includes the model files of the corner's section of sky130A/libs.tech/combined/sky130.lib.spice (section tt at tt_025C_1v80), written out one file at a time, and the cell's C-extracted view from `signoff extract`. The models under sky130A/libs.tech/ngspice are not used. The header comment of each written library names the model library and its section beside the netlist view, the commit and the ngspice version. The stored state is always written by a clock edge in the same transient, never by `.ic`, and every input edge is a straight ramp of slew / 0.6 (20% to 80% thresholds, derate 1.0). Edge times reach the sources as control vectors, so no time passes through six-digit text.
+Every deck is filled from a template in templates/ and run once by `ngspice::run` in its own folder under build/runs/CORNER/CELL/. It includes the model files of the corner's section of sky130A/libs.tech/combined/sky130.lib.spice (section tt at tt_025C_1v80), written out one file at a time, and the cell's C-extracted view from `signoff extract`. The models under sky130A/libs.tech/ngspice are not used. The header comment of each written library names the model library and its section beside the netlist view, the commit and the ngspice version. The stored state is written by a clock edge in the same transient and never by `.ic`. The one exception is the DC start of a constraint trial, where `.nodeset` gives a flip-flop's slave the old state as a starting guess that the operating point then solves (Stimulus histories). Every input edge is a straight ramp of slew / 0.6 (20% to 80% thresholds, derate 1.0). Edge times reach the sources as control vectors, so no time passes through six-digit text.
 
 | analysis | deck | points | judged by |
 |---|---|---|---|
 | sensitise | sensitise.sp | every delay, clear and preset arc, each side state, each output edge | output starts within 10% of the supply of its old rail and ends within 10% of the new one |
 | delay and transition | delay.sp | shipped grid and the centre of every grid cell (85 points at tt), edge midpoints where a centre or the curvature asks, one deck an output edge | trig/targ at the library's thresholds; the output must settle within 5% of its rail |
-| setup, hold | constraint.sp | 3 x 3 shipped grid, one deck a data direction | seeded search to 1 ps on the offset; a trial passes when Q ends right and clock to Q is within 110% of the reference |
+| setup, hold | constraint.sp | 3 x 3 shipped grid, one deck a data direction and history (Stimulus histories) | seeded search to 1 ps on the offset; a trial passes when Q ends right and clock to Q is within 110% of the reference |
 | min_pulse_width | pulse.sp | 3 shipped slews, high and low | seeded search, the same criterion, both stored values, the wider width written |
 | capacitance | capacitance.sp | each input, every state of the other inputs and the stored bit, rising and falling, at the middle slew | charge over the swing; the largest of each direction |
 | leakage | leakage_state.sp, leakage.sp | each state of the arc file | supply power at an operating point seeded from a transient that wrote the state |
@@ -36,6 +36,36 @@ The four DE tables of edfxtp_1 at tt (`isotau characterise` at commit 856deab, w
 
 Where two states run in full, the written table is the larger value of both at each point, so it lies above a table of either state alone. The shipped tables are read for this comparison only. The other arcs of edfxtp_1 are not run yet, and side states of delay and pulse-width arcs are not built.
 
+## Stimulus histories
+
+A node of a storage loop that floats while the loop is open keeps the charge its history left there. In dlxtn_1 the node a_644_413 between the keeper pfets floats while the latch is open. It sits at 1.80 V after a DC start with the latch open and at 1.01 V after a close and reopen, and the D-rise hold boundary moves by more than 2 ps between the two. Every constraint table is therefore measured under two histories:
+
+| history | before the trial | how the old state is held |
+|---|---|---|
+| close and reopen | the clock pulses once (T_INIT to T_RETURN), then every input steps to its trial level | written by the pulse |
+| DC start | the clock stays idle from the operating point, so the loop that the trial edge closes is open from the start, and every input starts at its trial level | a latch takes it through its open gate; a flip-flop's slave, closed at the operating point, gets the old state's code by `.nodeset` on its two loop nodes |
+
+The codes come from discovery (`state_codes` in the storage entry of a flip-flop's arc file), and ngspice agrees with them on dfxtp_1 at tt: an operating point with CLK low and a_891_413 set high gives Q at 1.80 V for D at either level. Every trial of both histories checks that the output sits at its old level just before the edge, so a DC start that holds the wrong state stops the run.
+
+The close-and-reopen table runs on the whole grid first (lib/measure/sides.tcl `history_table`, `constraint_histories` in bin/isotau). The DC start then runs at the two opposite corners and the centre, in one deck in which each point is searched alone on its full bracket with its own reference. If the DC start gives the larger value at any of the three points, it also runs on the whole grid and the written table takes the larger value at each point. This covers a lead that changes sign or place between the screened points. A lead of the DC start that shows at none of the three points is not seen. result.tcl keeps the screen under the key `histories`, and the run prints it.
+
+`isotau check-constraints` runs the written value plus the stop width and the value 30% inside it under both histories, at the middle of every written table. tests/sim/history.test does the same for the four dlxtn_1 tables in `make test-sim`. The D-rise hold was the failing case: the close-and-reopen table alone held -134.3 ps at the middle point, and from the DC start Q took the new value at that value plus 1 ps.
+
+In the run of the tree of commit e76414e with this change applied (`make -j6 check` on a copy of its CI build), the screen gave:
+
+| table | close and reopen minus DC start, corners and centre (ps) | run in full | transients | written table moved |
+|---|---|---|---|---|
+| dfxtp_1 setup, D rise | 0.0, +1.2, +1.0 | close and reopen | 132 | no |
+| dfxtp_1 setup, D fall | +6.2, +7.4, +6.1 | close and reopen | 134 | no |
+| dfxtp_1 hold, D rise | +0.6, +1.1, +0.7 | close and reopen | 117 | no |
+| dfxtp_1 hold, D fall | +3.1, +9.8, +5.4 | close and reopen | 133 | no |
+| dlxtn_1 setup, D rise | +6.9, +4.7, +6.0 | close and reopen | 122 | no |
+| dlxtn_1 setup, D fall | 0.0, +0.1, +0.1 | close and reopen | 139 | no |
+| dlxtn_1 hold, D rise | -5.6, -4.5, -4.4 | both | 180 | +4.6 to +5.6 ps at all 9 points |
+| dlxtn_1 hold, D fall | -1.2, -0.7, -0.3 | both | 190 | +0.2 to +1.2 ps at all 9 points |
+
+The screen costs 48 transients a table and a full DC-start table 66 to 71, so the eight tables took 1147 transients against 626 for the close-and-reopen tables alone. The 16 checks at the middle points all pass, and every run 30% inside ends in the wrong state or pushes out past 10%.
+
 ## Recovery and removal
 
 Recovery and removal time the release of an asynchronous clear or preset against the clock edge, with the release as the data edge. The state after each edge follows the group's clear and preset before its next state (clear_preset_var1 decides where both are asserted), so the pin is asserted with the side inputs, the output sits at the forced level, and only the release direction has a table. A recovery trial passes when the clock captures D within the 10% push-out, as a setup trial does. Its reference runs at every point, because clock to Q after a release depends on the release slew (499.66, 498.63 and 498.51 ps at release slews of 0.01, 0.5 and 1.5 ns on dfrtp_4), and one reference a row failed the written-value check at 10.16% push-out. A removal trial passes when the clock edge is still blocked: the output ends at the forced level and never leaves it by more than 10% of the supply, in a run that lasts until the release has ended and the point's window after it.
@@ -48,9 +78,11 @@ A run's cache key is the SHA-256 of the deck, the ngspice version and the conten
 
 An entry whose first line, size or checksum fails (a number edited by hand, a file cut short, an entry written by an older isotau) is reported on stderr by name, deleted and run again, so it can never reach a table. tests/ngspice.test holds both cases: one number edited in an entry, which returned the edited value before the checksum was added, and an entry cut in half.
 
-Before its deck is written, a run folder is locked with build/runs/CORNER/CELL/ANALYSIS/lock, which names the holding process, its host, its command and the time it took the lock. A second make that reaches a held folder stops at once with an error that names the holder. A lock whose process no longer runs on this host is reported and taken over. Every file that isotau writes goes through a temporary name of its own (the process id and a microsecond count) and a rename, so two processes never share a temporary file.
+Before its deck is written, a run folder is locked with build/runs/CORNER/CELL/ANALYSIS/lock, which names the holding process, its host, its command and the time it took the lock. A second make that reaches a held folder stops at once with an error that names the holder. A lock whose process no longer runs on this host is reported and taken over. ngspice is started under `setpriv --pdeathsig KILL`, so the kernel kills it when the isotau process that started it ends. This matters because make passes SIGTERM to its running recipe alone, and a killed make would otherwise leave ngspice writing into a folder whose lock already looks stale. tests/interrupt.test stops a real make with SIGTERM and with SIGINT during an analysis and reruns it. Every file that isotau writes goes through a temporary name of its own (the process id and a microsecond count) and a rename, so two processes never share a temporary file.
 
-Before any rule runs, make calls `isotau inputs`, which stops on a missing corner file, an empty or unset PDK_ROOT, or a cell without a subcircuit in the kit's SPICE, naming each. It also keeps two stamps. build/netlists/kit.txt holds the kit SPICE file's path and SHA-256, and the netlist copies and extracted views depend on it, because every file of the installed kit carries the same 1970 time. build/lib/CORNER/cells.txt holds the cell set, and a new set deletes the merged library, so a failed build never leaves the library of the old set in place. Make keeps no file as an intermediate (`.NOTINTERMEDIATE:`), so a deleted cell library or result is made again, from the cache where its key hits.
+Before any rule runs, make calls `isotau inputs`, which stops on a missing corner file, an empty or unset PDK_ROOT, or a cell without a subcircuit in the kit's SPICE, naming each. Cell names are matched exactly, and a name that differs from a kit cell only in case is refused with the kit's spelling. The check then finds each cell's subcircuit with the netlist reader, in the copy under build/netlists while make keeps it and in the kit's SPICE otherwise, so a cut netlist stops make with its file and line as make's last line. The generated makefiles are included with `include`, not `-include`, because GNU make drops a failure while it makes an `-include`d file and later reports "No rule to make target" for the arc file instead.
+
+The check also keeps two stamps. build/netlists/kit.txt holds the kit SPICE file's path and SHA-256, and the netlist copies and extracted views depend on it, because every file of the installed kit carries the same 1970 time. build/lib/CORNER/request.txt holds the cell set that make was asked for and is a prerequisite of the merged library, so a new set merges again. build/lib/CORNER/cells.txt names the cells of the merged library. The merge writes the library beside its final name and then, under the lock of build/lib/CORNER, renames the library and cells.txt into place and drops a request for another set, so the make that asked for that set merges again. The check reads the request and compares the library's cells with cells.txt under the same lock, and a library that disagrees with its cells.txt is reported and merged again. The library of the last good run therefore stays in place until a complete one replaces it, and it always holds exactly the cells that cells.txt names. Make keeps no file as an intermediate (`.NOTINTERMEDIATE:`), so a deleted cell library or result is made again, from the cache where its key hits.
 
 ## Time windows
 
@@ -96,7 +128,7 @@ The operating point is taken at gmin = 1e-15 S. At the default 1e-12 S the curre
 
 ## Written constraints
 
-signoff compares setup, hold and pulse width only at one point and roughly, so `make check` runs `isotau check-constraints` on every written setup and hold at the middle of its grid. The written value plus the 1 ps stop width must end in the right state within the 10% push-out, and the value 30% inside must end in the wrong state or push out by more than 10%. The report is build/reports/constraints_CELL.txt.
+signoff compares setup, hold and pulse width only at one point and roughly, so `make check` runs `isotau check-constraints` on every written setup and hold at the middle of its grid, under both stimulus histories. The written value plus the 1 ps stop width must end in the right state within the 10% push-out, and the value 30% inside must end in the wrong state or push out by more than 10%. The report is build/reports/constraints_CELL.txt.
 
 ## Latches
 
