@@ -78,30 +78,30 @@ test sides-7 {full tables of another size fail} -body {
 } -returnCodes error -result {full tables of side states {D 0} and {D 1} differ in size}
 
 # STIMULUS HISTORIES
-# The close-and-reopen table has run; the DC start reads its own table at the
-# screened points and in full, and every run is counted.
+# The close-and-reopen table has run; each other history reads its own table
+# at the screened points and in full, and every run is counted.
 namespace eval history_test {
-    variable dc {}
+    variable tables {}
     variable calls {}
 
-    proc points {positions} {
-        variable dc
+    proc points {history positions} {
+        variable tables
         variable calls
-        lappend calls [list points $positions]
-        lmap position $positions {lindex $dc {*}$position}
+        lappend calls [list points $history]
+        lmap position $positions {lindex [dict get $tables $history] {*}$position}
     }
 
-    proc full {} {
-        variable dc
+    proc full {history} {
+        variable tables
         variable calls
-        lappend calls full
-        dict create values $dc transients 77
+        lappend calls [list full $history]
+        dict create values [dict get $tables $history] transients 77
     }
 
     proc run {reopen given} {
-        variable dc $given
+        variable tables $given
         variable calls {}
-        ::isotau::measure::history_table [dict create values $reopen transients 80] \
+        ::isotau::measure::history_table [dict create values $reopen transients 80] [dict keys $given] \
             ::history_test::points ::history_test::full {{0 0} {2 2} {1 1}}
     }
 
@@ -114,54 +114,157 @@ namespace eval history_test {
     variable centre {{0.08 0.18 0.28} {0.09 0.25 0.29} {0.10 0.20 0.31}}
     variable crossed {{0.12 0.18 0.28} {0.09 0.19 0.29} {0.10 0.20 0.30}}
     variable equal {{0.10 0.18 0.28} {0.09 0.21 0.29} {0.10 0.20 0.33}}
+    variable corner {{0.10 0.20 0.30} {0.11 0.21 0.31} {0.12 0.22 0.36}}
+    variable between {{0.09 0.19 0.29} {0.10 0.20 0.30} {0.11 0.21 0.32}}
 }
 
 test history-1 {the larger of two unequal histories is written, in both orders} -body {
-    lassign [history_test::run $history_test::larger $history_test::smaller] reopen_leads report_one
+    lassign [history_test::run $history_test::larger [dict create dc $history_test::smaller]] reopen_leads report_one
     set calls_one $history_test::calls
-    lassign [history_test::run $history_test::smaller $history_test::larger] dc_leads report_two
+    lassign [history_test::run $history_test::smaller [dict create dc $history_test::larger]] dc_leads report_two
     list [history_test::same [dict get $reopen_leads values] $history_test::larger] [dict get $report_one full] $calls_one \
         [history_test::same [dict get $dc_leads values] $history_test::larger] [dict get $report_two full] $history_test::calls \
         [dict get $report_two transients]
-} -result {1 reopen {{points {{0 0} {2 2} {1 1}}}} 1 {reopen dc} {{points {{0 0} {2 2} {1 1}}} full} 77}
+} -result {1 reopen {{points dc}} 1 {reopen dc} {{points dc} {full dc}} 77}
 
-test history-2 {the screen gives both histories and the lead at each point} -body {
-    lassign [history_test::run $history_test::larger $history_test::smaller] table report
-    list [dict get $report reopen] [dict get $report dc] [lmap lead [dict get $report leads] {format %.2f $lead}]
+test history-2 {the screen gives each history and its lead at each point} -body {
+    lassign [history_test::run $history_test::larger [dict create dc $history_test::smaller]] table report
+    list [dict get $report reopen] [dict get $report screens dc] [lmap lead [dict get $report leads dc] {format %.2f $lead}]
 } -result {{0.10 0.33 0.21} {0.08 0.31 0.19} {0.02 0.02 0.02}}
 
-test history-3 {a DC lead at the centre alone runs it in full, the larger value at each point} -body {
-    lassign [history_test::run $history_test::larger $history_test::centre] table report
+test history-3 {a lead at the centre alone runs the history in full, the larger value at each point} -body {
+    lassign [history_test::run $history_test::larger [dict create dc $history_test::centre]] table report
     list [dict get $report full] [lindex [dict get $table values] 1 1] [lindex [dict get $table values] 0 0] \
         [lindex [dict get $table values] 2 2] [lindex [dict get $table values] 0 1]
 } -result {{reopen dc} 0.25 0.1 0.33 0.2}
 
 test history-4 {a lead that changes sign between the corners runs both in full} -body {
-    lassign [history_test::run $history_test::larger $history_test::crossed] table report
+    lassign [history_test::run $history_test::larger [dict create dc $history_test::crossed]] table report
     list [dict get $report full] [lindex [dict get $table values] 0 0] [lindex [dict get $table values] 2 2]
 } -result {{reopen dc} 0.12 0.33}
 
-test history-5 {equal values at the screened points leave the DC start to the screen} -body {
-    lassign [history_test::run $history_test::larger $history_test::equal] table report
-    list [dict get $report full] [dict get $report leads]
+test history-5 {equal values at the screened points leave the history to the screen} -body {
+    lassign [history_test::run $history_test::larger [dict create dc $history_test::equal]] table report
+    list [dict get $report full] [dict get $report leads dc]
 } -result {reopen {0.0 0.0 0.0}}
 
-test history-6 {a DC-start point that gives no number fails naming it} -body {
-    history_test::run $history_test::larger {{0.1 0.1 0.1} {0.1 garbled 0.1} {0.1 0.1 0.1}}
-} -returnCodes error -result {the DC-start screen at point 1 1 gave 'garbled', not a number}
+test history-6 {a screened point that gives no number fails naming the history and point} -body {
+    history_test::run $history_test::larger [dict create dc {{0.1 0.1 0.1} {0.1 garbled 0.1} {0.1 0.1 0.1}}]
+} -returnCodes error -result {the dc screen at point 1 1 gave 'garbled', not a number}
 
-test history-7 {a DC-start table of another size fails} -body {
-    history_test::run $history_test::larger {{0.12 0.18 0.28 0.3} {0.09 0.19 0.29 0.3} {0.10 0.20 0.30 0.3}}
-} -returnCodes error -result {the DC-start table is 3 by 4, the close-and-reopen table 3 by 3}
+test history-7 {a full table of another size fails} -body {
+    history_test::run $history_test::larger [dict create dc {{0.12 0.18 0.28 0.3} {0.09 0.19 0.29 0.3} {0.10 0.20 0.30 0.3}}]
+} -returnCodes error -result {the dc table is 3 by 4, the close-and-reopen table 3 by 3}
 
 test history-8 {a screen that returns too few values fails} -body {
-    ::isotau::measure::history_table [dict create values $history_test::larger] \
-        {apply {{positions} {list 0.1 0.2}}} {apply {{} {error unreachable}}} {{0 0} {2 2} {1 1}}
-} -returnCodes error -result {the DC-start screen gave 2 values for 3 points}
+    ::isotau::measure::history_table [dict create values $history_test::larger] dc \
+        {apply {{history positions} {list 0.1 0.2}}} {apply {{history} {error unreachable}}} {{0 0} {2 2} {1 1}}
+} -returnCodes error -result {the dc screen gave 2 values for 3 points}
 
 test history-9 {a screened point off the close-and-reopen table fails} -body {
-    ::isotau::measure::history_table [dict create values $history_test::larger] \
+    ::isotau::measure::history_table [dict create values $history_test::larger] dc \
         ::history_test::points ::history_test::full {{0 0} {3 3}}
 } -returnCodes error -result {the close-and-reopen table has no value at point 3 3}
+
+test history-10 {of three histories, each that leads somewhere runs in full and the largest is written, in both orders} -body {
+    lassign [history_test::run $history_test::smaller [dict create other $history_test::larger dc $history_test::corner]] one report_one
+    set calls_one $history_test::calls
+    lassign [history_test::run $history_test::smaller [dict create dc $history_test::corner other $history_test::larger]] two report_two
+    list [dict get $report_one full] $calls_one [dict get $report_two full] \
+        [history_test::same [dict get $one values] [dict get $two values]] \
+        [lindex [dict get $one values] 2 2] [lindex [dict get $one values] 0 0] [dict get $report_one transients]
+} -result {{reopen other dc} {{points other} {points dc} {full other} {full dc}} {reopen dc other} 1 0.36 0.1 154}
+
+test history-11 {a history that leads nowhere stays at its screen beside one that leads} -body {
+    lassign [history_test::run $history_test::larger [dict create other $history_test::smaller dc $history_test::centre]] table report
+    list [dict get $report full] $history_test::calls [lindex [dict get $table values] 1 1]
+} -result {{reopen dc} {{points other} {points dc} {full dc}} 0.25}
+
+test history-12 {a history that leads the close and reopen but never the largest stays at its screen, in both orders} -body {
+    lassign [history_test::run $history_test::smaller [dict create dc $history_test::between other $history_test::larger]] one report_one
+    set calls_one $history_test::calls
+    lassign [history_test::run $history_test::smaller [dict create other $history_test::larger dc $history_test::between]] two report_two
+    list [dict get $report_one full] $calls_one [dict get $report_two full] [lindex [dict get $one values] 1 1] \
+        [history_test::same [dict get $one values] $history_test::larger]
+} -result {{reopen other} {{points dc} {points other} {full other}} {reopen other} 0.21 1}
+
+test history-13 {two histories tied at the largest value of a point both run in full} -body {
+    lassign [history_test::run $history_test::smaller [dict create dc $history_test::corner other $history_test::larger]] table report
+    lassign [history_test::run $history_test::smaller [dict create dc $history_test::larger other $history_test::larger]] tied report_tied
+    list [dict get $report full] [dict get $report_tied full]
+} -result {{reopen dc other} {reopen dc other}}
+
+# RUNS OF A CONSTRAINT ARC
+# A stub stands in for the constraint table runner. Each side state and
+# history has its own 3 x 3 table; a screened run returns the listed points
+# as one column, and every run is logged with its folder.
+namespace eval arc_test {
+    variable log {}
+    variable base {{0.10 0.20 0.30} {0.11 0.21 0.31} {0.12 0.22 0.33}}
+    # added to the base table: side {D 1} lies below {D 0}; the other history
+    # leads at the centre alone, the DC start nowhere
+    variable shift {{D 0} 0.0 {D 1} -0.05}
+    variable lift {reopen {{0 0 0} {0 0 0} {0 0 0}} other {{0 0 0} {0 0.02 0} {0 0 0}} dc {{-0.01 -0.01 -0.01} {-0.01 -0.01 -0.01} {-0.01 -0.01 -0.01}}}
+
+    proc table {side history} {
+        variable base
+        variable shift
+        variable lift
+        lmap row $base lift_row [dict get $lift $history] {
+            lmap value $row up $lift_row {expr {$value + [dict get $shift $side] + $up}}
+        }
+    }
+
+    proc runner {ctx arc direction index_1 index_2 folder {only ""}} {
+        variable log
+        set history [expr {[dict exists $ctx history] ? [dict get $ctx history] : "reopen"}]
+        set side [dict get $arc side]
+        set values [table $side $history]
+        lappend log [list [file tail $folder] $history [llength $only]]
+        if {$only eq ""} {
+            return [dict create values $values transients 80]
+        }
+        set positions [expr {[llength [lindex $only 0]] == 2 ? $only : [list $only]}]
+        dict create values [lmap position $positions {list [lindex $values {*}$position]}] \
+            transients [expr {16 * [llength $positions]}]
+    }
+
+    proc run {} {
+        variable log {}
+        set saved $::isotau::measure::table_runner
+        set ::isotau::measure::table_runner ::arc_test::runner
+        set ctx [dict create cell latch arcs {group {type latch}}]
+        set arc {pin D related_pin GATE_N timing_type setup_rising sides {{D 0} {D 1}}}
+        try {
+            ::isotau::measure::constraint_sides $ctx $arc rise {0.01 0.5 1.5} {0.01 0.5 1.5} /runs/setup
+        } finally {
+            set ::isotau::measure::table_runner $saved
+        }
+    }
+}
+
+test arc-runs-1 {two side states under three histories: the larger state is written with its leading history merged} -body {
+    set table [arc_test::run]
+    list [dict get $table sides chosen] [dict get $table histories full] \
+        {*}[lmap position {{1 1} {0 0} {2 2}} {format %.2f [lindex [dict get $table values] {*}$position]}]
+} -result {{D 0} {reopen other} 0.23 0.10 0.33}
+
+test arc-runs-2 {every run goes to its own folder, and the transients of all of them are counted} -body {
+    set table [arc_test::run]
+    list $arc_test::log [dict get $table transients]
+} -result {{{side_D0_low reopen 2} {side_D0_high reopen 2} {side_D1_low reopen 2} {side_D1_high reopen 2} {side_D0_full reopen 0} {history_other_screen other 3} {history_dc_screen dc 3} {history_other_full other 0} {side_D1_third reopen 2}} 336}
+
+test arc-runs-3 {a flip-flop's setup runs no other-state history} -body {
+    set arc_test::log {}
+    set saved $::isotau::measure::table_runner
+    set ::isotau::measure::table_runner ::arc_test::runner
+    try {
+        ::isotau::measure::constraint_histories [dict create cell dff arcs {group {type ff}}] \
+            {pin D related_pin CLK timing_type setup_rising side {D 0}} rise {0.01 0.5 1.5} {0.01 0.5 1.5} /runs/setup
+    } finally {
+        set ::isotau::measure::table_runner $saved
+    }
+    set arc_test::log
+} -result {{setup reopen 0} {history_dc_screen dc 3}}
 
 cleanupTests

@@ -5,7 +5,7 @@ namespace eval ::isotau::measure {
     variable final_pct 5.0            ;# output must end this close to its rail, % of supply
     variable constraint_load 0.5e-15  ;# on every output, F
     variable keep_pct 10.0            ;# a latch output that keeps its level may move this far, % of supply
-    variable histories {reopen dc}    ;# stimulus histories of a constraint trial
+    variable histories {reopen other dc} ;# stimulus histories of a constraint trial
 
     # Bracket ends are stretched by an odd factor so that no offset is a round
     # time. ngspice 45 stops with "timestep too small" when a quiet stretch
@@ -572,9 +572,14 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     }
 
     lassign [clock_levels $ctx $edge] idle active
-    set history [history_of $ctx]
-    if {$history eq "dc"} {
-        dict set levels init [dict get $levels phase]
+    set history [history_of $ctx $arc]
+    switch -- $history {
+        dc {
+            dict set levels init [dict get $levels phase]
+        }
+        other {
+            dict set levels init [dict get $ctx arcs store [expr {1 - [dict get $levels old]}]]
+        }
     }
     set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
     dict set values HISTORY_LEVEL [$number [expr {$history eq "dc" ? $idle : $active}]]
@@ -630,18 +635,30 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
 }
 
 # STIMULUS HISTORY
-# A trial starts either from a close and reopen of the loop that its edge
-# closes (reopen) or from the DC operating point with that loop open (dc).
-proc ::isotau::measure::history_of {ctx} {
-    variable histories
+# A trial starts from a close and reopen of the loop that its edge closes,
+# holding the old state (reopen) or the other one (other), or from the DC
+# operating point with that loop open (dc). A flip-flop's pulse also writes
+# its slave, which must hold the old state when the trial starts, so only a
+# latch, or a flip-flop whose asserted clear or preset forces the old state
+# again (recovery, removal), takes the other.
+proc ::isotau::measure::history_of {ctx arc} {
     if {![dict exists $ctx history]} {
         return reopen
     }
     set history [dict get $ctx history]
-    if {$history ni $histories} {
-        error "stimulus history '$history' is none of [join $histories {, }]"
+    set known [histories_of $ctx $arc]
+    if {$history ni $known} {
+        error "stimulus history '$history' is none of [join $known {, }] for [arc_label $arc] of [dict get $ctx cell]"
     }
     return $history
+}
+
+proc ::isotau::measure::histories_of {ctx arc} {
+    variable histories
+    if {[dict get $ctx arcs group type] eq "latch" || [lindex [constraint_kind $arc] 0] in {recovery removal}} {
+        return $histories
+    }
+    lsearch -all -inline -not -exact $histories other
 }
 
 # Node sets of a DC-start trial. A latch is open at the operating point and
@@ -649,8 +666,13 @@ proc ::isotau::measure::history_of {ctx} {
 # loop nodes are set to the code of the old state; the master stays open and
 # is left to the operating point.
 proc ::isotau::measure::history_nodesets {ctx levels history} {
-    if {$history ne "dc"} {
-        return "* close and reopen before each trial"
+    switch -- $history {
+        reopen {
+            return "* close and reopen before each trial"
+        }
+        other {
+            return "* close on the other state and reopen before each trial"
+        }
     }
     set storage [dict get $ctx arcs storage]
     switch -- [dict get $storage kind] {
@@ -1044,7 +1066,9 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
 # value moved inside by inside_pct (toward less margin) must fail, by the
 # wrong final state or by excess push-out. WRITTEN and the returned times
 # are in library units.
-proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew written folder} {
+# With GRID ({index_1 index_2} of the written table) the trials take the
+# history pulse, bracket and windows of the table's own runs.
+proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew written folder {grid ""}} {
     variable stop_width
     variable inside_pct
     if {![string is double -strict $written]} {
@@ -1052,11 +1076,35 @@ proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew
     }
     set time [dict get $ctx time]
     set span [dict get $ctx span]
-    dict set ctx init_ramp [expr {$clock_slew * $time / $span}]
-    set levels [constraint_levels $ctx $arc $direction]
     set clock_slews [list [expr {$clock_slew * $time}]]
     set data_slews [list [expr {$data_slew * $time}]]
-    set times [constraint_timeline $ctx $clock_slews $data_slews]
+    if {$grid eq ""} {
+        dict set ctx init_ramp [expr {$clock_slew * $time / $span}]
+        set times [constraint_timeline $ctx $clock_slews $data_slews]
+    } else {
+        lassign $grid index_1 index_2
+        set i [lsearch -exact -real $index_1 $clock_slew]
+        set j [lsearch -exact -real $index_2 $data_slew]
+        if {$i < 0 || $j < 0} {
+            error "point ($clock_slew, $data_slew) is not on the $index_1 by $index_2 grid"
+        }
+        dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
+        set all_clock {}
+        set all_data {}
+        foreach clock $index_1 {
+            foreach data $index_2 {
+                lappend all_clock [expr {$clock * $time}]
+                lappend all_data [expr {$data * $time}]
+            }
+        }
+        set times [constraint_timeline $ctx $all_clock $all_data]
+        set k [expr {$i * [llength $index_2] + $j}]
+        foreach key {gaps windows} {
+            dict set times $key [list [lindex [dict get $times $key] $k]]
+        }
+        dict set times fars [list [dict get $times far]]
+    }
+    set levels [constraint_levels $ctx $arc $direction]
     set far [dict get $times far]
     set near [dict get $times near]
 
@@ -1067,7 +1115,7 @@ proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew
         error "written constraint $written lies outside the bracket [expr {$near / $time}] to [expr {$far / $time}]"
     }
     set trials [lindex [constraint_runs $ctx $arc $direction $clock_slews $data_slews \
-        [list $far $outer $inner] {{0 1} {0 0} {0 0}} 1 $folder] 0]
+        [list $far $outer $inner] {{0 1} {0 0} {0 0}} 1 $folder $times] 0]
     set where [point_label $folder 0 $clock_slew $data_slew]
     set latch [latch_rule $levels]
     set room [settle_room $latch $value [expr {[lindex $clock_slews 0] / $span}] [lindex [dict get $times windows] 0]]

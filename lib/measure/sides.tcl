@@ -4,7 +4,11 @@
 # is confirmed at a third point. A state that beats it there runs in full as
 # well, and the written table takes the larger value at each point.
 
-namespace eval ::isotau::measure {}
+namespace eval ::isotau::measure {
+    variable table_runner ::isotau::measure::constraint_table  ;# runs one constraint table, or screened points
+    variable side_transients 0
+    variable screen_transients 0
+}
 
 # SIDES is a list of side states. RUN_POINT is a command prefix called with a
 # state, a point name (low, high or third) and the point {i j}; it returns the
@@ -88,12 +92,14 @@ proc ::isotau::measure::side_table {sides run_point run_full low high third} {
 }
 
 # STIMULUS HISTORIES
-# The close-and-reopen table REOPEN has run in full. The DC start runs at the
-# screened POSITIONS ({i j} each) through RUN_POINTS, which takes the list and
-# returns a value for each, and where it leads there anywhere, RUN_FULL runs
-# it on the whole grid and the larger value is written at each point. Returns
+# The close-and-reopen table REOPEN has run in full. Each history of OTHERS
+# runs at the screened POSITIONS ({i j} each) through RUN_POINTS, called with
+# the history and the list, which returns a value for each point. A history
+# whose value is the largest of all at any screened point, and larger than
+# the close and reopen there, runs on the whole grid through RUN_FULL, called
+# with the history, and the largest value is written at each point. Returns
 # {table report}.
-proc ::isotau::measure::history_table {reopen run_points run_full positions} {
+proc ::isotau::measure::history_table {reopen others run_points run_full positions} {
     set values [dict get $reopen values]
     set screen_reopen {}
     foreach position $positions {
@@ -104,43 +110,145 @@ proc ::isotau::measure::history_table {reopen run_points run_full positions} {
         }
         lappend screen_reopen $value
     }
+    set report [dict create positions $positions reopen $screen_reopen screens {} leads {} full {reopen} transients 0]
 
     # SCREEN
-    set screen_dc [{*}$run_points $positions]
-    if {[llength $screen_dc] != [llength $positions]} {
-        error "the DC-start screen gave [llength $screen_dc] values for [llength $positions] points"
-    }
-    set leads {}
-    foreach position $positions a $screen_reopen b $screen_dc {
-        if {![string is double -strict $b]} {
-            error "the DC-start screen at point $position gave '$b', not a number"
+    set largest $screen_reopen
+    foreach history $others {
+        set screen [{*}$run_points $history $positions]
+        if {[llength $screen] != [llength $positions]} {
+            error "the $history screen gave [llength $screen] values for [llength $positions] points"
         }
-        lappend leads [expr {$a - $b}]
+        foreach position $positions value $screen {
+            if {![string is double -strict $value]} {
+                error "the $history screen at point $position gave '$value', not a number"
+            }
+        }
+        dict set report screens $history $screen
+        dict set report leads $history [lmap a $screen_reopen b $screen {expr {$a - $b}}]
+        set largest [lmap a $largest b $screen {expr {max($a, $b)}}]
     }
 
     # FULL TABLES
-    # A lead of the DC start at any screened point, whatever the others say,
-    # runs it on the whole grid.
-    set full {reopen}
+    # A lead at any screened point, whatever the others say, runs the
+    # history on the whole grid.
     set table $reopen
-    if {[tcl::mathfunc::min {*}$leads] < 0} {
-        lappend full dc
-        set dc [{*}$run_full]
-        set other [dict get $dc values]
-        if {[llength $other] != [llength $values] || [llength [lindex $other 0]] != [llength [lindex $values 0]]} {
-            error "the DC-start table is [llength $other] by [llength [lindex $other 0]],\
-                the close-and-reopen table [llength $values] by [llength [lindex $values 0]]"
+    foreach history $others {
+        set leads 0
+        foreach value [dict get $report screens $history] top $largest own $screen_reopen {
+            if {$value >= $top && $value > $own} {
+                set leads 1
+            }
         }
-        dict set table values [lmap row $values row_other $other {
+        if {!$leads} {
+            continue
+        }
+        set full [{*}$run_full $history]
+        set other [dict get $full values]
+        set written [dict get $table values]
+        if {[llength $other] != [llength $written] || [llength [lindex $other 0]] != [llength [lindex $written 0]]} {
+            error "the $history table is [llength $other] by [llength [lindex $other 0]],\
+                the close-and-reopen table [llength $written] by [llength [lindex $written 0]]"
+        }
+        dict set table values [lmap row $written row_other $other {
             lmap a $row b $row_other {expr {max($a, $b)}}
         }]
-    }
-    set report [dict create positions $positions reopen $screen_reopen dc $screen_dc leads $leads full $full]
-    if {"dc" in $full} {
-        dict set report dc_values $other
-        if {[dict exists $dc transients]} {
-            dict set report transients [dict get $dc transients]
+        dict lappend report full $history
+        dict set report tables $history $other
+        if {[dict exists $full transients]} {
+            dict incr report transients [dict get $full transients]
         }
     }
     list $table $report
+}
+
+# RUNS OF A CONSTRAINT ARC
+# Side states first, each side's full table under every history. Each state's
+# corners and third point run as one-point tables in folders of their own,
+# with the full bracket.
+proc ::isotau::measure::side_folder {folder side name} {
+    file join $folder side_[join [lmap {pin level} $side {string cat $pin $level}] _]_$name
+}
+
+proc ::isotau::measure::constraint_side_point {ctx arc direction index_1 index_2 folder side name position} {
+    variable table_runner
+    variable side_transients
+    dict set arc side $side
+    set table [{*}$table_runner $ctx $arc $direction $index_1 $index_2 [side_folder $folder $side $name] $position]
+    incr side_transients [dict get $table transients]
+    lindex [dict get $table values] 0 0
+}
+
+proc ::isotau::measure::constraint_side_full {ctx arc direction index_1 index_2 folder side} {
+    variable side_transients
+    dict set arc side $side
+    set saved $side_transients
+    set table [constraint_histories $ctx $arc $direction $index_1 $index_2 [side_folder $folder $side full]]
+    set side_transients [expr {$saved + [dict get $table transients]}]
+    return $table
+}
+
+proc ::isotau::measure::constraint_sides {ctx arc direction index_1 index_2 folder} {
+    variable side_transients
+    set side_transients 0
+    set last [list [expr {[llength $index_1] - 1}] [expr {[llength $index_2] - 1}]]
+    set third [list [expr {[llength $index_1] / 2}] [expr {[llength $index_2] / 2}]]
+    lassign [side_table [dict get $arc sides] \
+        [list ::isotau::measure::constraint_side_point $ctx $arc $direction $index_1 $index_2 $folder] \
+        [list ::isotau::measure::constraint_side_full $ctx $arc $direction $index_1 $index_2 $folder] \
+        {0 0} $last $third] table report
+    puts "[arc_label $arc] $direction: side state [list [dict get $report chosen]] written,\
+        leads [dict get $report leads], third point [dict get $report confirm], run in full [dict get $report full]"
+    dict set table sides $report
+    dict set table transients $side_transients
+    return $table
+}
+
+# The close-and-reopen table runs in full in FOLDER. Every other history of
+# the arc runs at the two opposite corners and the centre in one deck, and on
+# the whole grid where it is the largest at any of them.
+proc ::isotau::measure::constraint_histories {ctx arc direction index_1 index_2 folder} {
+    variable table_runner
+    variable screen_transients
+    set table [{*}$table_runner $ctx $arc $direction $index_1 $index_2 $folder]
+    set transients [dict get $table transients]
+    set others [lrange [histories_of $ctx $arc] 1 end]
+    if {[llength $others] == 0} {
+        return $table
+    }
+    set last [list [expr {[llength $index_1] - 1}] [expr {[llength $index_2] - 1}]]
+    set centre [list [expr {[llength $index_1] / 2}] [expr {[llength $index_2] / 2}]]
+    set screen_transients 0
+    lassign [history_table $table $others \
+        [list ::isotau::measure::history_screen $ctx $arc $direction $index_1 $index_2 $folder] \
+        [list ::isotau::measure::history_full $ctx $arc $direction $index_1 $index_2 $folder] \
+        [list {0 0} $last $centre]] table report
+    set screens {}
+    dict for {history values} [dict get $report screens] {
+        lappend screens "$history [join $values { }]"
+    }
+    puts "[arc_label $arc] $direction: histories at [join [dict get $report positions] {, }]:\
+        reopen [dict get $report reopen], [join $screens {, }], run in full [dict get $report full]"
+    dict set table histories $report
+    dict set table transients [expr {$transients + [dict get $report transients] + $screen_transients}]
+    return $table
+}
+
+proc ::isotau::measure::history_screen {ctx arc direction index_1 index_2 folder history positions} {
+    variable table_runner
+    variable screen_transients
+    dict set ctx history $history
+    set screen [{*}$table_runner $ctx $arc $direction $index_1 $index_2 \
+        [file join $folder history_${history}_screen] $positions]
+    incr screen_transients [dict get $screen transients]
+    if {[llength [dict get $screen values]] != [llength $positions]} {
+        error "the $history screen holds [llength [dict get $screen values]] points, not [llength $positions]"
+    }
+    lmap row [dict get $screen values] {lindex $row 0}
+}
+
+proc ::isotau::measure::history_full {ctx arc direction index_1 index_2 folder history} {
+    variable table_runner
+    dict set ctx history $history
+    {*}$table_runner $ctx $arc $direction $index_1 $index_2 [file join $folder history_${history}_full]
 }
