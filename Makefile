@@ -8,6 +8,12 @@ PREFIX := sky130_fd_sc_hd__
 FULL := $(addprefix $(PREFIX),$(CELLS))
 B := build
 ISOTAU := tclsh bin/isotau
+# On SIGTERM make signals only the shell of a running recipe, and a command
+# that the shell started would live on. Every isotau, make and signoff command
+# that make runs through a shell is therefore tied to that shell: it gets
+# SIGTERM when the shell dies, and exits at once if the shell died before the
+# signal was armed.
+GUARD = setpriv --pdeathsig TERM -- sh -c '[ "$$PPID" = "$$1" ] || exit 125; shift; exec "$$@"' sh $$$$
 CONFIG := signoff/hd.toml
 LIBRARY := $(B)/lib/$(CORNER)/isotau_hd_$(CORNER).lib
 REFERENCE := $(B)/signoff/hd/models/reference.$(CORNER).csv
@@ -28,15 +34,24 @@ PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl l
 .NOTINTERMEDIATE:
 
 # INPUTS
-# Corner, kit and cells are checked, and each cell's netlist is read, before
-# any rule runs. The check also keeps two stamps: the kit netlist's path and
-# checksum, and request.txt, the cell set asked for. The merge writes cells.txt
-# with the library, so the library of the last good run stays until a new one
-# replaces it.
+# Corner, kit and cells are checked, and each cell's netlist is read by
+# discovery's reader, before any rule runs. The check also keeps three stamps:
+# kit.txt, the kit netlist's path and checksum; models.txt, the path and
+# checksum of every file of the tt section; and request.txt, the cell set asked
+# for. The merge writes cells.txt with the library, so the library of the last
+# good run stays until a new one replaces it.
 KIT_STAMP := $(B)/netlists/kit.txt
+MODEL_STAMP := $(B)/arcs/models.txt
 CELL_SET := $(B)/lib/$(CORNER)/cells.txt
 CELL_REQUEST := $(B)/lib/$(CORNER)/request.txt
 ifneq ($(filter-out test clean summary bench,$(or $(MAKECMDGOALS),lib)),)
+# An empty CORNER would drop out of the check's arguments.
+ifeq ($(strip $(CORNER)),)
+$(error CORNER is empty; name one corner of corners/, such as CORNER=tt_025C_1v80)
+endif
+ifneq ($(words $(CORNER)),1)
+$(error CORNER names more than one corner ($(CORNER)); name one corner of corners/)
+endif
 INPUT_REPORT := $(shell $(ISOTAU) inputs $(B) $(CORNER) $(FULL) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 $(error $(INPUT_REPORT))
@@ -57,11 +72,9 @@ $(B)/extracted/%.spice: $(CONFIG) $(KIT_STAMP)
 
 # ARCS
 discover: $(FULL:%=$(B)/arcs/%.arcs)
-# Devices are typed by the model cards of the tt section, so every file that
-# the section reads is a prerequisite. The list is read when make starts.
-$(B)/arcs/%.arcs: $(B)/netlists/%.spice lib/spice.tcl lib/graph.tcl lib/discover.tcl lib/deck.tcl \
-    $(if $(filter-out test clean summary bench,$(or $(MAKECMDGOALS),lib)),$(shell tclsh lib/spice.tcl model-files)$(if \
-    $(filter 0,$(.SHELLSTATUS)),,$(error the files of the tt section cannot be listed; see above)))
+# Devices are typed by the model cards of the tt section, whose files the
+# model stamp follows.
+$(B)/arcs/%.arcs: $(B)/netlists/%.spice lib/spice.tcl lib/graph.tcl lib/discover.tcl lib/deck.tcl $(MODEL_STAMP)
 	$(ISOTAU) discover $*
 
 sensitise: $(FULL:%=$(B)/runs/$(CORNER)/%/sensitise/report.txt)
@@ -74,7 +87,7 @@ sensitise-all: $(addprefix $(B)/runs/$(CORNER)/$(PREFIX),$(addsuffix /sensitise/
 # The analyses of a cell follow from its arc file.
 $(B)/mk/$(CORNER)/%.mk: $(B)/arcs/%.arcs bin/isotau lib/measure/meta.tcl
 	@mkdir -p $(dir $@)
-	$(ISOTAU) makefile $* $(CORNER) > $@
+	$(GUARD) $(ISOTAU) makefile $* $(CORNER) > $@
 
 # A failure while these are made must stop make. With -include, GNU make drops
 # it and later reports "No rule to make target" for the arc file.
@@ -102,7 +115,7 @@ check-meta: $(LIBRARY)
 # Flip-flops only; each cell's makefile adds its report to MTBF_REPORTS.
 mtbf: $(MTBF_REPORTS)
 $(REPORTS)/mtbf_%_$(CORNER).md: $(LIBRARY) lib/mtbf.tcl lib/fit.tcl lib/report.tcl bin/isotau
-	$(ISOTAU) mtbf $* $(CORNER) "$(RUN), make mtbf on $$(nproc) cores" $(REPORTS)
+	$(GUARD) $(ISOTAU) mtbf $* $(CORNER) "$(RUN), make mtbf on $$(nproc) cores" $(REPORTS)
 
 # The committed copies in reports/ name the commit whose flow wrote them.
 mtbf-report: mtbf
@@ -116,7 +129,7 @@ mtbf-report: mtbf
 # into build/reports/arcset.txt and arcset.md. Phony, so that a failed pending
 # check keeps the reports. arcset-report copies the summary into reports/.
 arcset:
-	$(ISOTAU) arcset "$(RUN), make arcset"
+	$(GUARD) $(ISOTAU) arcset "$(RUN), make arcset"
 
 arcset-report: arcset
 	cp $(REPORTS)/arcset.md reports/arcset.md
@@ -169,19 +182,19 @@ gate:
 # signoff judges the library; the clock-to-Q gate reads its reference CSV.
 check: lib test-sim sensitise-all
 	status=0; \
-	for cell in $(FULL); do $(ISOTAU) check-constraints $$cell $(CORNER) || status=1; done; \
-	$(MAKE) check-meta || status=1; \
-	$(MAKE) mtbf || status=1; \
-	$(MAKE) arcset || status=1; \
-	$(MAKE) map || status=1; \
-	$(MAKE) paths || status=1; \
-	signoff run $(CONFIG) || status=1; \
-	$(ISOTAU) gate $(REFERENCE) 10 $(FULL) || status=1; \
+	for cell in $(FULL); do $(GUARD) $(ISOTAU) check-constraints $$cell $(CORNER) || status=1; done; \
+	$(GUARD) $(MAKE) check-meta || status=1; \
+	$(GUARD) $(MAKE) mtbf || status=1; \
+	$(GUARD) $(MAKE) arcset || status=1; \
+	$(GUARD) $(MAKE) map || status=1; \
+	$(GUARD) $(MAKE) paths || status=1; \
+	$(GUARD) signoff run $(CONFIG) || status=1; \
+	$(GUARD) $(ISOTAU) gate $(REFERENCE) 10 $(FULL) || status=1; \
 	exit $$status
 
 # Summary of the last signoff run, for reports/; names the commit it ran on.
 summary:
-	$(ISOTAU) summary $(B)/signoff/hd/report.json $(REFERENCE) \
+	$(GUARD) $(ISOTAU) summary $(B)/signoff/hd/report.json $(REFERENCE) \
 	    "commit $$(git rev-parse --short HEAD), make check on $$(nproc) cores" reports/signoff_hd.md
 
 # BENCHMARK

@@ -45,33 +45,74 @@ proc ::isotau::inputs::check {build corner cells} {
         error "no subcircuit [join $missing {, no subcircuit }] in $netlist"
     }
 
-    # SUBCIRCUITS
-    # The reader's subcircuit lookup runs here on the netlist that discovery
-    # will read: the copy in build/netlists while make keeps it, otherwise the
-    # kit's subcircuit that make copies. A cut netlist then stops make with
-    # its file and line before the generated makefiles are made. The model
-    # library is not read, because that would cost seconds on every make.
+    # NETLISTS
+    # Discovery's reader runs here on the netlist that discovery will read:
+    # the copy in build/netlists while make keeps it, otherwise the kit's
+    # subcircuit that make copies. A cut or garbled netlist then stops make
+    # with its file and line before the generated makefiles are made.
     set kit_stamp [file join $build netlists kit.txt]
-    set kit_text "$netlist\nsha256 [::sha2::sha256 -hex -filename $netlist]\n"
+    set kit_text "$netlist\nsha256 [sum $netlist]\n"
     set kit_kept [expr {[file isfile $kit_stamp] && [read_text $kit_stamp] eq $kit_text}]
     foreach cell $cells {
         set copy [file join $build netlists $cell.spice]
         if {$kit_kept && [current $copy [list $kit_stamp $::isotau::inputs::reader]]} {
-            ::isotau::spice::locate $copy $cell
+            devices $copy $cell
         } else {
-            ::isotau::spice::locate $netlist $cell
+            devices $netlist $cell
         }
     }
 
     # STAMPS
     # The kit's files carry no useful time, so the netlist copies depend on a
-    # stamp of the kit file's path and content.
+    # stamp of the kit file's path and content, and the arc files on one of
+    # every file that the tt section reads.
+    set model_text [model_sums]
     stamp $kit_stamp $kit_text
+    stamp [file join $build arcs models.txt] $model_text
     set folder [file join $build lib $corner]
     ::isotau::runlock::with $folder {
         request $folder $corner $cells
     }
     return
+}
+
+# The cell as discovery reads it, refused where discovery refuses its devices:
+# a model reached by no card, or one typed by its name alone.
+proc ::isotau::inputs::devices {file cell} {
+    set netlist [::isotau::spice::read $file $cell]
+    set refused {}
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device name] in [dict get $netlist guessed]} {
+            lappend refused $device
+        }
+    }
+    foreach other [dict get $netlist others] {
+        if {[dict get $other kind] eq "x"} {
+            lappend refused $other
+        }
+    }
+    foreach element $refused {
+        set name [dict get $element name]
+        error "$file:[dict get $netlist lines $name]: [::isotau::spice::unresolved $name [dict get $element model]]"
+    }
+    return $netlist
+}
+
+# Files of the tt section with their SHA-256, as sha256sum prints them
+proc ::isotau::inputs::model_sums {} {
+    set text ""
+    foreach file [::isotau::spice::model_files] {
+        append text "[sum $file]  $file\n"
+    }
+    return $text
+}
+
+# SHA-256 of a file read whole, which takes a third of the time of -filename
+proc ::isotau::inputs::sum {file} {
+    set channel [open $file rb]
+    set data [read $channel]
+    close $channel
+    ::sha2::sha256 -hex -- $data
 }
 
 # Subcircuit names of a SPICE text, as a dict keyed by name.

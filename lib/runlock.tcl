@@ -69,7 +69,7 @@ proc ::isotau::runlock::take {folder} {
         # Live holder on this host
         # Our own pid in a lock this process does not hold was left by an
         # earlier process that had the same pid, so it is stale.
-        if {$pid != [pid] && [file exists /proc/$pid]} {
+        if {$pid != [pid] && [running $pid]} {
             return -code error -errorcode [list ISOTAU LOCK HELD $folder] \
                 "run folder $folder is held by pid $pid ([dict get $holder command])\
                 since [dict get $holder since]; wait for that process to end or stop it"
@@ -89,6 +89,22 @@ proc ::isotau::runlock::take {folder} {
 }
 
 # RELEASE
+# A zombie has ended, though its /proc entry stays until its parent reaps
+# it; an orphan left by a stopped make can wait a second or more for that.
+proc ::isotau::runlock::running {pid} {
+    if {[catch {
+        set channel [open /proc/$pid/stat r]
+        set stat [read $channel]
+        close $channel
+    }]} {
+        return 0
+    }
+    if {![regexp {.*\)\s+(\S)} $stat -> state]} {
+        return 1
+    }
+    expr {$state ne "Z"}
+}
+
 proc ::isotau::runlock::release {folder} {
     variable held
     set folder [file normalize $folder]

@@ -862,25 +862,3 @@ proc ::isotau::spice::write {netlist file} {
     puts $channel [join $lines \n]
     close $channel
 }
-
-# MAIN
-# `tclsh lib/spice.tcl model-files` prints the files of the tt section, which
-# make takes as prerequisites of the arcs.
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    lappend auto_path [file dirname [file normalize [info script]]]
-    if {$::argv ne "model-files"} {
-        puts stderr "usage: tclsh lib/spice.tcl model-files"
-        exit 2
-    }
-    if {[catch {::isotau::spice::model_files} files]} {
-        puts stderr "model files of the tt section: $files"
-        exit 1
-    }
-    foreach file $files {
-        if {[regexp {[\s:#%]} $file]} {
-            puts stderr "model file $file has a character that make cannot take in a prerequisite"
-            exit 1
-        }
-    }
-    puts [join $files \n]
-}

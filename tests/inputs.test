@@ -13,6 +13,8 @@ namespace eval inputs_test {
     variable corner tt_025C_1v80
     variable cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtn_1}
     variable saved {}
+    # a copy of the made-up model library, read in place of the kit's
+    variable models [file join $work models]
 
     proc kit_file {kit} {
         file join $kit sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice
@@ -42,7 +44,23 @@ namespace eval inputs_test {
     proc stamps {} {
         variable build
         variable corner
-        list [file join $build netlists kit.txt] [file join $build lib $corner request.txt]
+        list [file join $build netlists kit.txt] [file join $build lib $corner request.txt] \
+            [file join $build arcs models.txt]
+    }
+
+    # Files of the tt section of the model library at FOLDER, in the order
+    # the reader follows them
+    proc model_files {folder} {
+        lmap name {models.lib.spice fets/wrappers.spice cards/pmos.spice fets/passive.spice} {
+            file join $folder $name
+        }
+    }
+
+    proc use_models {folder} {
+        variable cases
+        file delete -force $folder
+        file copy [file join $cases nokit_models] $folder
+        set ::isotau::spice::model_file [file join $folder models.lib.spice]
     }
 
     proc library {} {
@@ -128,19 +146,23 @@ namespace eval inputs_test {
         return $time
     }
 
-    # The tests point PDK_ROOT at their own kits and put the caller's value
-    # back afterwards, set or unset as it was.
+    # The tests point PDK_ROOT at their own kits and the reader at a copy of
+    # nokit_models, and put the caller's settings back afterwards, PDK_ROOT
+    # set or unset as it was.
     proc begin {} {
         variable saved
         variable work
         variable build
+        variable models
         set saved [array get ::env PDK_ROOT]
         file delete -force $build
         set ::env(PDK_ROOT) [file join $work kit]
+        use_models $models
     }
 
     proc end {} {
         variable saved
+        set ::isotau::spice::model_file ""
         unset -nocomplain ::env(PDK_ROOT)
         array set ::env $saved
     }
@@ -243,11 +265,12 @@ test inputs-3.0 {good call writes the kit stamp and the request} -setup inputs_t
     set result [::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells]
     set netlist [inputs_test::kit_file $::env(PDK_ROOT)]
     set sum [lindex [exec sha256sum $netlist] 0]
-    lassign [inputs_test::stamps] kit request
+    lassign [inputs_test::stamps] kit request models
     list $result [expr {[inputs_test::read_text $kit] eq "$netlist\nsha256 $sum\n"}] [inputs_test::read_text $request] \
         [file exists [inputs_test::cell_set]] [file exists [inputs_test::library]] \
-        [file exists [file join [file dirname $request] lock]]
-} -cleanup inputs_test::end -result [list {} 1 "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n" 0 0 0]
+        [file exists [file join [file dirname $request] lock]] \
+        [expr {[inputs_test::read_text $models] eq "[exec sha256sum {*}[inputs_test::model_files $inputs_test::models]]\n"}]
+} -cleanup inputs_test::end -result [list {} 1 "sky130_fd_sc_hd__dfxtp_1\nsky130_fd_sc_hd__dlxtn_1\n" 0 0 0 1]
 
 test inputs-3.1 {second good call rewrites neither stamp} -setup {
     inputs_test::begin
@@ -268,15 +291,15 @@ test inputs-3.2 {one changed character of the kit rewrites kit.txt only} -setup 
     set text [inputs_test::read_text $netlist]
     inputs_test::write_text $netlist [string map {stand-in Stand-in} $text]
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
-    lassign $times kit_time request_time
-    lassign [inputs_test::stamps] kit request
+    lassign $times kit_time request_time models_time
+    lassign [inputs_test::stamps] kit request models
     list [expr {[file size $netlist] == [string length $text]}] \
         [expr {[file mtime $kit] != $kit_time}] [expr {[inputs_test::read_text $kit] ne $before}] \
-        [expr {[file mtime $request] == $request_time}]
+        [expr {[file mtime $request] == $request_time}] [expr {[file mtime $models] == $models_time}]
 } -cleanup {
     inputs_test::make_kit [file join $inputs_test::work kit]
     inputs_test::end
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test inputs-3.3 {same kit content under another PDK_ROOT rewrites kit.txt} -setup {
     inputs_test::begin
@@ -377,10 +400,10 @@ test inputs-3.10 {a library folder held by a live process stops the check, namin
 # NETLISTS
 test inputs-5.0 {a kit subcircuit cut before its .ends stops the check with the kit file and line} -setup {
     inputs_test::begin
-    inputs_test::cut [inputs_test::kit_file $::env(PDK_ROOT)] 7
+    inputs_test::cut [inputs_test::kit_file $::env(PDK_ROOT)] 10
 } -body {
     list [catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells} message] \
-        [string match "*/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:7: .subckt sky130_fd_sc_hd__dlxtn_1 has no .ends" $message] \
+        [string match "*/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:9: .subckt sky130_fd_sc_hd__dlxtn_1 has no .ends" $message] \
         [file exists $inputs_test::build]
 } -cleanup {
     inputs_test::make_kit [file join $inputs_test::work kit]
@@ -389,7 +412,7 @@ test inputs-5.0 {a kit subcircuit cut before its .ends stops the check with the 
 
 test inputs-5.1 {a kit cut after the cells asked for passes} -setup {
     inputs_test::begin
-    inputs_test::cut [inputs_test::kit_file $::env(PDK_ROOT)] 8
+    inputs_test::cut [inputs_test::kit_file $::env(PDK_ROOT)] 12
 } -body {
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner {sky130_fd_sc_hd__dfxtp_1}
 } -cleanup {
@@ -437,6 +460,118 @@ test inputs-5.5 {a whole copy that make keeps passes} -setup {
 } -body {
     ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
 } -cleanup inputs_test::end -result {}
+
+# DEVICES
+# Discovery's reader reads each netlist in full, and the check refuses what
+# discovery refuses after it.
+test inputs-5.6 {a copy whose device is cut in its model name stops the check naming the device} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::age [lindex [inputs_test::stamps] 0]
+    set copy [inputs_test::make_copy sky130_fd_sc_hd__dfxtp_1]
+    inputs_test::write_text $copy [string map {nokit_pfet nokit_pf} [inputs_test::read_text $copy]]
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+} -cleanup inputs_test::end -returnCodes error -match glob \
+    -result {*/build/netlists/sky130_fd_sc_hd__dfxtp_1.spice:3: X1: model nokit_pf resolves to no primitive (*}
+
+test inputs-5.7 {a copy whose device is typed by its model's name alone stops the check naming the device} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::age [lindex [inputs_test::stamps] 0]
+    set copy [inputs_test::make_copy sky130_fd_sc_hd__dlxtn_1]
+    inputs_test::write_text $copy [string map {nokit_nfet nokit_nfet_cut} [inputs_test::read_text $copy]]
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+} -cleanup inputs_test::end -returnCodes error -match glob \
+    -result {*/build/netlists/sky130_fd_sc_hd__dlxtn_1.spice:2: X0: model nokit_nfet_cut resolves to no primitive (*}
+
+test inputs-5.8 {a copy cut inside a parameter stops the check naming the device} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::age [lindex [inputs_test::stamps] 0]
+    set copy [inputs_test::make_copy sky130_fd_sc_hd__dfxtp_1]
+    inputs_test::write_text $copy [string map {nokit_pfet "nokit_pfet w="} [inputs_test::read_text $copy]]
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+} -cleanup inputs_test::end -returnCodes error -match glob \
+    -result {*/build/netlists/sky130_fd_sc_hd__dfxtp_1.spice:3: X1 parameter w: '' is not a SPICE number}
+
+test inputs-5.9 {a kit cell cut inside a device line stops the check with the kit file and line and writes no stamp} -setup {
+    inputs_test::begin
+    set netlist [inputs_test::kit_file $::env(PDK_ROOT)]
+    inputs_test::write_text $netlist [string map {"X1 Q D VPWR VPB nokit_pfet" "X1 Q D VPWR"} [inputs_test::read_text $netlist]]
+} -body {
+    list [catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells} message] \
+        [string match "*/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:6: X1: model VPWR resolves to no primitive (*" $message] \
+        [file exists $inputs_test::build]
+} -cleanup {
+    inputs_test::make_kit [file join $inputs_test::work kit]
+    inputs_test::end
+} -result {1 1 0}
+
+test inputs-5.10 {a copy of a cell that flattens a kit cell passes} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    inputs_test::age [lindex [inputs_test::stamps] 0]
+    set copy [inputs_test::make_copy sky130_fd_sc_hd__dfxtp_1]
+    inputs_test::write_text $copy [join {
+        {.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q}
+        {Xinner D Q VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtn_1}
+        .ends {}
+    } \n]
+} -body {
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+} -cleanup inputs_test::end -result {}
+
+# MODEL STAMP
+# The files of the tt section carry no useful time either, so models.txt
+# follows their content.
+test inputs-7.0 {a model file changed at the same size and time rewrites models.txt alone} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    set times [lmap file [inputs_test::stamps] {inputs_test::age $file}]
+    set before [inputs_test::read_text [lindex [inputs_test::stamps] 2]]
+    set changed [file join $inputs_test::models cards pmos.spice]
+    set time [file mtime $changed]
+    set text [inputs_test::read_text $changed]
+} -body {
+    inputs_test::write_text $changed [string map {{pmos bins} {PMOS bins}} $text]
+    file mtime $changed $time
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    lassign $times kit_time request_time models_time
+    lassign [inputs_test::stamps] kit request models
+    set after [inputs_test::read_text $models]
+    list [expr {[file size $changed] == [string length $text]}] [expr {[file mtime $changed] == $time}] \
+        [expr {[file mtime $models] != $models_time}] \
+        [expr {$after eq "[exec sha256sum {*}[inputs_test::model_files $inputs_test::models]]\n"}] \
+        [llength [lmap old [split $before \n] new [split $after \n] {if {$old ne $new} {set new} continue}]] \
+        [expr {[file mtime $kit] == $kit_time}] [expr {[file mtime $request] == $request_time}]
+} -cleanup inputs_test::end -result {1 1 1 1 1 1 1}
+
+test inputs-7.1 {the same models at another path rewrite models.txt} -setup {
+    inputs_test::begin
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    set time [inputs_test::age [lindex [inputs_test::stamps] 2]]
+} -body {
+    set other [file join $inputs_test::work other_models]
+    inputs_test::use_models $other
+    ::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells
+    set models [lindex [inputs_test::stamps] 2]
+    list [expr {[file mtime $models] != $time}] \
+        [expr {[inputs_test::read_text $models] eq "[exec sha256sum {*}[inputs_test::model_files $other]]\n"}]
+} -cleanup inputs_test::end -result {1 1}
+
+test inputs-7.2 {a missing model file stops the check naming it and writes no stamp} -setup {
+    inputs_test::begin
+    set missing [file join $inputs_test::work missing_models]
+    inputs_test::use_models $missing
+    file delete [file join $missing fets passive.spice]
+} -body {
+    list [catch {::isotau::inputs::check $inputs_test::build $inputs_test::corner $inputs_test::cells} message] \
+        [string match "model library file not found: $missing/fets/passive.spice (included from $missing/models.lib.spice line 5)" $message] \
+        [file exists $inputs_test::build]
+} -cleanup inputs_test::end -result {1 1 0}
 
 # MERGED LIBRARY
 test inputs-6.0 {publish replaces the library and cells.txt and leaves no lock or temporary file} -setup {

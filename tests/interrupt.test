@@ -5,17 +5,25 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 # A real make of a scratch tree is stopped while ngspice runs an analysis.
 # The stand-in for ngspice hangs and ignores SIGINT and SIGHUP, so that only
-# the runner can end it. On a rerun it answers each RESULT of the deck.
+# the runner can end it: every run in mode hang, and a run in a folder whose
+# name matches GLOB in mode hang-in-GLOB. Otherwise it answers each RESULT of
+# the deck.
 namespace eval interrupt_test {
     variable work /tmp/isotau_interrupt.[pid]
     variable tree [file join $work tree]
     variable tools [file join $work bin]
     variable started [file join $work started]
+    variable hung [file join $work hung]
     variable log [file join $work make.log]
     variable corner tt_025C_1v80
     variable cell sky130_fd_sc_hd__dfxtp_1
     variable folder [file join $tree build runs $corner $cell leakage]
     variable target build/runs/$corner/$cell/leakage/result.tcl
+    # make check with its recipe alone: the library, the simulation tests and
+    # the sensitised cells count as made
+    variable check {-o lib -o test-sim -o sensitise-all check}
+    variable seen {}
+    variable stopped {}
 
     proc read_text {file} {
         set channel [open $file r]
@@ -93,6 +101,13 @@ namespace eval interrupt_test {
         expr {[lindex [string range $stat [string last ")" $stat]+2 end] 0] ne "Z"}
     }
 
+    proc zombie {pid} {
+        if {[catch {read_text /proc/$pid/stat} stat]} {
+            return 0
+        }
+        expr {[lindex [string range $stat [string last ")" $stat]+2 end] 0] eq "Z"}
+    }
+
     proc command_of {pid} {
         if {[catch {read_text /proc/$pid/cmdline} text]} {
             return ""
@@ -112,26 +127,32 @@ namespace eval interrupt_test {
     }
 
     # STOPPED RUN
-    # Starts COMMAND in the background, waits for the stand-in to start,
+    # Starts COMMAND in the background, waits for the stand-in to hang,
     # sends SIGNAL to the command's process alone (TARGET process) or to its
     # process group (TARGET group, as a terminal does), and gives whether the
-    # process ended and every process under it still running.
+    # process ended and every process under it still running. The command
+    # lines of the run at the signal are kept in seen.
     proc stopped_run {command signal target} {
         variable started
+        variable hung
         variable log
         variable tree
         variable folder
-        file delete -force [file join $tree build cache] $started [file join $folder result.tcl]
+        variable seen
+        variable stopped
+        file delete -force [file join $tree build cache] $started $hung [file join $folder result.tcl]
         set top [lindex [exec {*}$command >& $log &] end]
         set survivors {}
         set run {}
         set commands {}
         try {
-            if {![wait_until {[file exists $started]}]} {
-                error "the stand-in ngspice never started: [read_text $log]"
+            if {![wait_until {[file exists $hung]}]} {
+                error "the stand-in ngspice never hung: [read_text $log]"
             }
             set run [descendants $top]
             set commands [lmap pid $run {command_of $pid}]
+            set seen $commands
+            set stopped $run
             if {$target eq "group"} {
                 exec kill -$signal -- -$top
             } else {
@@ -175,12 +196,19 @@ namespace eval interrupt_test {
         file copy [file join $::root $entry] $tree
     }
 
-    write_text [file join $tools ngspice] [string map [list @STARTED@ $started] {#!/bin/sh
+    write_text [file join $tools ngspice] [string map [list @STARTED@ $started @HUNG@ $hung] {#!/bin/sh
 case "$1" in
     -v) echo "ngspice-45 stand-in of interrupt.test"; exit 0 ;;
 esac
-echo $$ >> '@STARTED@'
-if [ "$ISOTAU_TEST_NGSPICE" = hang ]; then
+folder=$(pwd)
+echo "$$ $folder" >> '@STARTED@'
+hang=
+case "$ISOTAU_TEST_NGSPICE" in
+    hang) hang=1 ;;
+    hang-in-*) case "${folder##*/}" in ${ISOTAU_TEST_NGSPICE#hang-in-}) hang=1 ;; esac ;;
+esac
+if [ -n "$hang" ]; then
+    echo $$ >> '@HUNG@'
     trap '' INT HUP
     exec sleep 100000
 fi
@@ -194,7 +222,8 @@ awk '/^echo RESULT/ { sub(/^echo /, ""); print; want = 1; next }
     # TREE UP TO DATE
     # make -n makes the generated makefiles for real. The plain netlist
     # stands in for the extracted view, which the stand-in never reads. make
-    # -t then marks every target made, and the leakage result is deleted.
+    # -t then marks every target made, and the committed sample, merged for
+    # real, gives the library that make check reads.
     variable ready [catch {
         lassign [run answer -n lib] status output
         if {$status != 0} {
@@ -210,6 +239,13 @@ awk '/^echo RESULT/ { sub(/^echo /, ""); print; want = 1; next }
         lassign [run answer -t lib] status output
         if {$status != 0} {
             error "make -t lib: $output"
+        }
+        set cell_library [file join $tree build cells $corner $cell.lib]
+        file copy -force [file join $::root samples ${cell}__$corner.lib] $cell_library
+        exec touch $cell_library
+        lassign [run answer lib] status output
+        if {$status != 0} {
+            error "make lib: $output"
         }
     } setup_error]
 }
@@ -254,6 +290,43 @@ test interrupt-4.0 {ngspice ends when the isotau process that started it is kill
     interrupt_test::stopped_run [list env PATH=$interrupt_test::tools:$::env(PATH) ISOTAU_TEST_NGSPICE=hang \
         ISOTAU_CACHE=[file join $interrupt_test::work cache] [info nameofexecutable] $script \
         [file join $interrupt_test::tree lib] [file join $interrupt_test::work direct]] KILL process
+} -result {1 {}}
+
+# MAKE CHECK
+# make check runs its steps from one shell, which is all that make signals.
+# The check of the written constraints is stopped first. The rerun passes
+# that check's run folder and is stopped in the sub-make of check-meta, while
+# it makes the leakage result again (its states run).
+test interrupt-5.0 {SIGTERM to make check during the constraint check leaves no process of the run} -body {
+    interrupt_test::stopped_run [interrupt_test::make_command hang-in-check_* {*}$interrupt_test::check] TERM process
+} -result {1 {}}
+
+# The constraint check, orphaned when the recipe's shell died, ends as a
+# zombie of pid 1, which this machine's init reaps only about every 1.5 s.
+# runlock counts a zombie holder as live, so the rerun waits for the reaping.
+test interrupt-5.1 {a rerun of make check takes the stopped check's run folder, and SIGTERM in its sub-make leaves no process} -setup {
+    interrupt_test::wait_until {[llength [lmap pid $interrupt_test::stopped {
+        if {[interrupt_test::zombie $pid]} {set pid} continue
+    }]] == 0}
+} -body {
+    set rerun [interrupt_test::stopped_run [interrupt_test::make_command hang-in-states {*}$interrupt_test::check] TERM process]
+    set folder [file join $interrupt_test::tree build runs $interrupt_test::corner $interrupt_test::cell check_setup_rising_D_rise]
+    list {*}$rerun [string match {*held by*} [interrupt_test::read_text $interrupt_test::log]] \
+        [expr {"$folder" in [lmap line [split [interrupt_test::read_text $interrupt_test::started] \n] {lrange $line 1 end}]}] \
+        [file exists [file join $folder lock]] \
+        [expr {"make check-meta" in $interrupt_test::seen}] \
+        [llength [lsearch -all -glob $interrupt_test::seen {tclsh bin/isotau characterise * leakage}]]
+} -result {1 {} 0 1 0 1 1}
+
+test interrupt-5.2 {a rerun after SIGTERM in the sub-make needs no cleanup} -body {
+    lassign [interrupt_test::run answer $interrupt_test::target] status output
+    list $status [file exists [file join $interrupt_test::folder result.tcl]] [interrupt_test::locks] \
+        [string match {*held by*} $output]
+} -result {0 1 {} 0}
+
+# SIGINT
+test interrupt-5.3 {SIGINT to the process group of make check during the constraint check leaves no process of the run} -body {
+    interrupt_test::stopped_run [interrupt_test::make_command hang-in-check_* {*}$interrupt_test::check] INT group
 } -result {1 {}}
 
 file delete -force $interrupt_test::work

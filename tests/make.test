@@ -284,5 +284,33 @@ test make-8.0 {a changed model file of the tt section remakes the arcs, one of a
         [file exists $make_test::started]
 } -result {0 0 0 1 0 1 1 0}
 
+# The copied tt file of make-8.0 is dated 1970, as the kit's own files are,
+# and changed in one character at the same size and date.
+test make-8.1 {a model file of the tt section changed at the same size and date remakes the arcs} -setup {
+    set models_kit [file join $make_test::work models_kit]
+    set copied [file join $models_kit sky130A libs.tech combined continuous parameters_fet_tt.spice]
+    set shipped [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_fet_tt.spice]
+    set environment [list PDK_ROOT=$models_kit]
+    exec touch -r $shipped $copied
+} -body {
+    set touch [make_test::status $environment -t discover]
+    set fresh [make_test::status $environment -q discover]
+    set text [make_test::read_text $copied]
+    if {![regsub -line {^\* Copyright} $text {* copyright} changed]} {
+        error "no Copyright comment line in $copied"
+    }
+    make_test::write_text $copied $changed
+    exec touch -r $shipped $copied
+    set question [make_test::status $environment -q discover]
+    lassign [make_test::run $environment -n discover] status output
+    set sum [lindex [exec sha256sum $copied] 0]
+    list $touch $fresh [expr {[file size $copied] == [string length $text]}] \
+        [expr {[file mtime $copied] == [file mtime $shipped]}] $question $status \
+        [string match {*tclsh bin/isotau discover sky130_fd_sc_hd__dfxtp_1*} $output] \
+        [string match {*tclsh bin/isotau discover sky130_fd_sc_hd__dlxtn_1*} $output] \
+        [expr {"$sum  $copied" in [split [make_test::read_text [file join $make_test::tree build arcs models.txt]] \n]}] \
+        [file exists $make_test::started]
+} -result {0 0 1 1 1 0 1 1 1 0}
+
 file delete -force $make_test::work
 cleanupTests

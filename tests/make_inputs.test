@@ -174,6 +174,31 @@ test make_inputs-1.3 {make lib with no cells prints the usage and exits 2} -body
         [string match {*invalid command*} $output]
 } -result {2 1 0}
 
+test make_inputs-1.4 {a command with missing arguments prints the usage and exits 2} -body {
+    lassign [make_inputs_test::isotau characterise] status output
+    list $status [string match {usage: isotau *} $output] [string match {*no corner*} $output]
+} -result {2 1 0}
+
+test make_inputs-1.5 {an empty argument is named, and the usage printed with exit status 2} -body {
+    lassign [make_inputs_test::isotau characterise dfxtp_1 "" leakage] status output
+    list $status [lindex [split $output \n] 0] [string match {usage: isotau *} [make_inputs_test::last_line $output]]
+} -result {2 {isotau: characterise: CORNER is empty} 1}
+
+test make_inputs-1.6 {make lib with an empty CORNER names it and stops before any rule} -setup {
+    set before [list [make_inputs_test::snapshot $make_inputs_test::library] [make_inputs_test::snapshot $make_inputs_test::cell_set]]
+} -body {
+    lassign [make_inputs_test::run {} lib CORNER=] status output
+    list [expr {$status != 0}] [string match {*CORNER is empty*} $output] [string match {*no corner*} $output] \
+        [string match {*tclsh bin/isotau*} $output] \
+        [expr {[list [make_inputs_test::snapshot $make_inputs_test::library] [make_inputs_test::snapshot $make_inputs_test::cell_set]] eq $before}]
+} -result {1 1 0 0 1}
+
+test make_inputs-1.7 {make lib with two corners in CORNER names them and stops before any rule} -body {
+    lassign [make_inputs_test::run {} lib {CORNER=tt_025C_1v80 tt_025C_1v80}] status output
+    list [expr {$status != 0}] [string match {*CORNER names more than one corner (tt_025C_1v80 tt_025C_1v80)*} $output] \
+        [string match {*tclsh bin/isotau*} $output]
+} -result {1 1 0}
+
 # CELL NAMES
 test make_inputs-2.0 {a cell name in another case stops make naming it and the kit's spelling} -setup {
     set before [list [make_inputs_test::snapshot $make_inputs_test::library] [make_inputs_test::snapshot $make_inputs_test::cell_set]]
@@ -250,11 +275,17 @@ test make_inputs-4.1 {a cut netlist copy that make keeps ends make with isotau's
         [string match {*No rule to make target*} $output]
 } -result {1 1 0}
 
-# A netlist that the check passes and discovery refuses fails in the rule
-# that makes the arc file, not in a later missing-rule message.
+# A netlist that the reader passes and discovery refuses (an inverter, whose
+# CLK reaches no device) fails in the rule that makes the arc file, not in a
+# later missing-rule message.
 test make_inputs-4.2 {a failed discovery ends make with its own rule, not with a missing rule} -setup {
     set copy [file join $make_inputs_test::tree build netlists sky130_fd_sc_hd__dfxtp_1.spice]
-    make_inputs_test::write_text $copy ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n"
+    make_inputs_test::write_text $copy [join {
+        {.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q}
+        {X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u}
+        {X1 Q D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u}
+        .ends {}
+    } \n]
 } -body {
     lassign [make_inputs_test::run {} lib CELLS=dfxtp_1] status output
     list [expr {$status != 0}] [string match "*\nisotau: $copy:1: *" $output] \
@@ -263,6 +294,49 @@ test make_inputs-4.2 {a failed discovery ends make with its own rule, not with a
 } -cleanup {
     file delete $copy
 } -result {1 1 1 0}
+
+# A copy cut on its last device line, with the .ends kept: the reader or
+# discovery's refusal of the device stops make before any rule.
+proc make_inputs_test::cut_device {copy cut} {
+    set lines [split [string trimright [read_text $copy] \n] \n]
+    set last [expr {[llength $lines] - 2}]
+    set line [lindex $lines $last]
+    if {![regexp {^X\S+ } $line]} {
+        error "line [expr {$last + 1}] of $copy is no device line: $line"
+    }
+    write_text $copy [join [lreplace $lines $last $last [string range $line 0 end-$cut]] \n]\n
+    expr {$last + 1}
+}
+
+test make_inputs-4.3 {a copy cut inside a device's model name ends make with isotau's error naming the device} -setup {
+    set copy [file join $make_inputs_test::tree build netlists sky130_fd_sc_hd__dfxtp_1.spice]
+    lassign [make_inputs_test::isotau netlist dfxtp_1] made
+    set text [make_inputs_test::read_text $copy]
+    # X23 ... sky130_fd_pr__nfet_01v8 w=650000u l=150000u, cut to sky130_fd_pr__nf
+    set line [make_inputs_test::cut_device $copy [string length {et_01v8 w=650000u l=150000u}]]
+} -body {
+    lassign [make_inputs_test::run {} lib CELLS=dfxtp_1] status output
+    list $made [expr {$status != 0}] \
+        [string match "*isotau: build/netlists/sky130_fd_sc_hd__dfxtp_1.spice:$line: X23: model sky130_fd_pr__nf resolves to no primitive*" \
+            [make_inputs_test::last_line $output]] \
+        [string match {*tclsh bin/isotau discover*} $output] [string match {*No rule to make target*} $output]
+} -cleanup {
+    make_inputs_test::write_text $copy $text
+} -result {0 1 1 0 0}
+
+test make_inputs-4.4 {a copy cut inside a device's parameter ends make with isotau's error naming the device} -setup {
+    set copy [file join $make_inputs_test::tree build netlists sky130_fd_sc_hd__dfxtp_1.spice]
+    set text [make_inputs_test::read_text $copy]
+    set line [make_inputs_test::cut_device $copy [string length {150000u}]]
+} -body {
+    lassign [make_inputs_test::run {} lib CELLS=dfxtp_1] status output
+    list [expr {$status != 0}] \
+        [string match "*isotau: build/netlists/sky130_fd_sc_hd__dfxtp_1.spice:$line: X23 parameter l: '' is not a SPICE number*" \
+            [make_inputs_test::last_line $output]] \
+        [string match {*tclsh bin/isotau discover*} $output]
+} -cleanup {
+    make_inputs_test::write_text $copy $text
+} -result {1 1 0}
 
 test make_inputs-5.0 {no make run started ngspice or signoff} -body {
     if {[file exists $make_inputs_test::started]} {

@@ -232,6 +232,25 @@ test stale-4 {a lock of a live process on this host is held, not stale} -body {
         [file exists [file join $folder lock]]
 } -result {{ISOTAU LOCK HELD} 1 1 1}
 
+test stale-5 {a lock of a zombie, ended but not yet reaped, is stale} -body {
+    set folder [runlock_test::folder]
+    set zombie [exec sh -c {exit 0} &]
+    set state ""
+    for {set try 0} {$try < 200 && $state ne "Z"} {incr try} {
+        after 10
+        regexp {.*\)\s+(\S)} [runlock_test::contents /proc/$zombie/stat] -> state
+    }
+    runlock_test::write [file join $folder lock] [runlock_test::lock_text $zombie]
+    set printed [runlock_test::capture {isotau::runlock::take $folder}]
+    isotau::runlock::release $folder
+    list $state [file exists /proc/$zombie] [string match "*pid $zombie *" $printed]
+} -result {Z 1 1}
+
+test stale-6 {running: this process runs, a missing pid does not} -body {
+    set dead [expr {[string trim [runlock_test::contents /proc/sys/kernel/pid_max]] + 1}]
+    list [isotau::runlock::running [pid]] [isotau::runlock::running $dead]
+} -result {1 0}
+
 # GARBLED LOCKS
 foreach {name text} {
     empty {}

@@ -19,7 +19,7 @@ The flow is a chain of make targets:
 | `check` | build/signoff/hd/, the clock-to-Q gate, `check-meta`, `mtbf`, `arcset`, `map` and `paths` | `signoff`, lib/report.tcl |
 | `bench` | reports/bench.md: ngspice core-seconds and transients per analysis of dfxtp_1 at tt from an empty cache, for HEAD and for the commit BENCH_BEFORE names, and the time our reader and OpenSTA take to parse the kit's tt Liberty (`tclsh bin/bench -parse` runs that part alone; not run in CI) | bin/bench, lib/costs.tcl, OpenSTA |
 
-Each analysis is one ngspice process that loops over its points in a `.control` block. Runs are cached under build/cache by the SHA-256 of the deck, the ngspice version and every file that ngspice reads. An entry is the run's log with its checksum, and an entry that fails the checksum is reported, deleted and run again. Each run folder is locked while it runs, so a second make on the same checkout stops at a held folder and names the holder, and ngspice dies with the isotau process that started it. Make checks the corner, PDK_ROOT, the cells and their netlists before any rule runs, and the merged library is only ever replaced by a complete one (doc/method.md, Run cache and run folders).
+Each analysis is one ngspice process that loops over its points in a `.control` block. Runs are cached under build/cache by the SHA-256 of the deck, the ngspice version and every file that ngspice reads. An entry is the run's log with its checksum, and an entry that fails the checksum is reported, deleted and run again. Each run folder is locked while it runs, so a second make on the same checkout stops at a held folder and names the holder. ngspice dies with the isotau process that started it, and every command that a recipe runs through a shell (the steps of `make check`, their sub-makes and `signoff run`) dies with that shell, so a stopped make leaves no isotau process or ngspice run behind. Make checks the corner, PDK_ROOT and the cells, and reads each cell's netlist with discovery's reader, before any rule runs. The kit netlist and the files of the tt model section are followed by their checksums, since every kit file is dated 1970. The merged library is only ever replaced by a complete one (doc/method.md, Run cache and run folders).
 
 ## Set-up
 
@@ -39,7 +39,7 @@ A test case that fails today stays in the suite and is listed on signoff/pending
 | `signoff` | the project's sign-off: it extracts the cells and judges the written Liberty |
 | OpenSTA (`sta`), Yosys | readers of the written Liberty; Yosys maps the synchronizers, OpenSTA times the paths |
 | gnuplot (Debian's gnuplot-nox) | the metastability picture |
-| setpriv (Debian's util-linux) | ties each ngspice run to the isotau process that started it |
+| setpriv (Debian's util-linux) | ties each ngspice run to the isotau process that started it, and each command of a shell recipe to its shell |
 
 `signoff run signoff/hd.toml` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, which CI prints and which lists every part of the specification not built yet.
 
