@@ -177,8 +177,81 @@ The third round read the plan after four changes: device types from model cards,
    * - DR24
      - The second history ran at two corners only, so a lead that flips inside the grid was not seen.
      - —
-     - Every constraint table runs the close-and-reopen history on the whole grid and the DC start at both opposite corners and the centre, and the DC start runs in full where it leads at any of them, the larger value written at each point (doc/method.md, Stimulus histories). tests/sides.test history-1 to history-9 (the larger of two unequal histories in both orders, a lead at the centre alone, a lead that changes sign, ties, garbled and short screens) and tests/constraint.test deck-history-1 to -8 (the DC-start deck, the slave codes of both old states, a missing code, an unknown history). tests/sim/history.test reruns the middle of each written dlxtn_1 table from both histories, and ``isotau check-constraints`` does so for every table in CI. The dlxtn_1 D-rise hold of the review now holds from the DC start.
+     - Every constraint table runs the close-and-reopen history on the whole grid, and every other history (the DC start, and for a latch a close on the other state) at both opposite corners and the centre. A history that is the largest at any of them runs in full, and the largest value is written at each point (doc/method.md, Stimulus histories). tests/sides.test history-1 to history-13 (the larger of unequal histories in both orders, a lead at the centre alone, a lead that changes sign, ties, three histories in both orders, garbled and short screens) and tests/constraint.test deck-history-1 to -10 (the DC-start and other-state decks, the slave codes of both old states, a missing code, a flip-flop refused the other state, an unknown history). tests/sim/history.test reruns the middle of each written dlxtn_1 table under every history, and ``isotau check-constraints`` does so for every table in CI. The dlxtn_1 D-rise hold of the review now holds from the DC start and after a close on either state.
    * - DR25
      - Arcs carry no corner, so a changed model file would not rebuild them.
      - —
-     - Types come from the tt section alone, and its 119 files are prerequisites of the arcs target (``tclsh lib/spice.tcl model-files``). tests/make.test make-8.0: a changed tt model file remakes the arcs, and a file of the ss section alone does not.
+     - Types come from the tt section alone. ``isotau inputs`` keeps build/arcs/models.txt with the path and SHA-256 of each of its 119 files, and every arc file depends on it. tests/make.test make-8.0: a changed tt model file remakes the arcs, and a file of the ss section alone does not; make-8.1: a model file changed at the same size and date remakes them too; tests/inputs.test inputs-7.0 to -7.2.
+
+Probes of commit e76414e
+------------------------
+
+Probes of main at e76414e, tried as a new user would on clean clones and built checkouts, found ten cases. Each was fixed at its cause and is kept as a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 58
+
+   * - case
+     - failing case
+     - test
+   * - 1
+     - From a DC start with the latch open, dlxtn_1 took the new value 2 ps outside its written D-rise hold (-134.3 ps at the middle point).
+     - DR24 above. tests/sim/history.test sim-history-1 to -4 and ``isotau check-constraints`` run the middle of every written table under every history. With the DC start the screen wrote -129.7 ps there. A review probe then found that a latch closed on the other state took the new value 1 to 5 ps outside that value, so latches gained a third history, and the table now holds -122.8 ps.
+   * - 2
+     - tests/sim/liberty_readers.test readers-kit-1 asserted a parse time of under 10 s and failed on a loaded machine.
+     - readers-kit-1 now counts the 428 cells only. The parse time is a figure of ``make bench`` beside OpenSTA's read (``tclsh bin/bench -parse``, reports/bench.md, Liberty parse), tested by tests/costs.test costs-parse-1 to -8, costs-median-1 to -3 and costs-parse-section-1 to -5.
+   * - 3
+     - ``tclsh bin/isotau`` with no arguments and ``make lib CELLS=`` evaluated the usage string.
+     - tests/make_inputs.test make_inputs-1.0 to -1.7: the usage text and exit 2, also for a subcommand with missing arguments, and an empty CORNER named as such.
+   * - 4
+     - ``make lib CELLS=DFXTP_1`` passed the input check without case and deleted the merged library before failing.
+     - tests/inputs.test inputs-2.4 to -2.7 and tests/make_inputs.test make_inputs-2.0, -3.2 and -5.0: the name must match exactly, the kit's spelling is named, nothing is written, and the library of the last good run stays.
+   * - 5
+     - A device on a model that is neither nfet nor pfet passed or got an unrelated message.
+     - DR18, DR19 and DR25 above; tests/discover.test models-1 puts ``nokit_mystery`` on a device of dfxtp_1.
+   * - 6
+     - Liberty variables (IQ IQN) against discovered (IQ IQ_N) made a difference row.
+     - DR20 above; tests/arcset.test arcset-roles-1.
+   * - 7
+     - Two makes with different cell sets, steps interleaved, left a two-cell library beside a one-cell cells.txt.
+     - The merge writes the library and cells.txt together under a lock on build/lib/CORNER, and make asks for its own set through request.txt. tests/inputs.test inputs-3.4 to -3.10 and -6.0 to -6.6, tests/make_inputs.test make_inputs-3.0 and -3.1 (both orders of interleaving), tests/make.test make-5.2.
+   * - 8
+     - After SIGTERM or Ctrl-C, ngspice ran on as an orphan and a rerun took over a lock still in use.
+     - ngspice runs under ``setpriv --pdeathsig KILL`` with a guard for the moment before the signal is armed, and each command of a shell recipe (``make check``) under ``setpriv --pdeathsig TERM``. A lock held by a zombie is stale. tests/interrupt.test interrupt-2.0 to -5.3 start a real ``make lib`` or ``make check`` (with a stand-in ngspice), send SIGTERM, SIGINT to the process group or SIGKILL, and require no process of the run left and a rerun without cleanup; tests/runlock.test stale-5 and -6.
+   * - 9
+     - ``HOME= make test`` crashed gnuplot in mtbf.test picture-1.
+     - gnuplot runs with a HOME of its own beside the picture, and a failure names its signal and that HOME. tests/mtbf.test picture-7 to -11.
+   * - 10
+     - A truncated netlist ended make with "No rule to make target".
+     - The generated makefiles are included with ``include``, whose failure stops make, and the input check reads each cell's netlist first. tests/inputs.test inputs-5.0 to -5.10 and tests/make_inputs.test make_inputs-4.0 to -4.4: make's last line is isotau's error with its file and line, also for a cut that leaves a device line unreadable. A netlist that the reader accepts and discovery refuses still stops in the arcs rule, where make prints its own last line.
+
+Review of the history change
+----------------------------
+
+The third history (a latch closed on the other state) changed the plan, so one reviewer who had no part in it was given the specification, the plan and the built change, and hunted faults with probes at tt on dfxtp_1, dlxtn_1, dfrtp_4, edfxtp_1 and sdfbbp_1. Four findings; each was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - what stands
+   * - R1
+     - The change dropped the procedure that screens side states, so every arc with more than one side state (the DE arcs of edfxtp_1, every constraint arc of sdfbbp_1) stopped with "invalid command name". CI did not see it, because dfxtp_1 and dlxtn_1 have one side state an arc.
+     - high
+     - The side-state and history runs moved from bin/isotau into lib/measure/sides.tcl behind a table runner that a test can replace. tests/sides.test arc-runs-1 to -3: two side states under three histories write the larger state with its leading history merged, every run goes to its own folder and is counted, and a flip-flop's setup runs no other-state history.
+   * - R2
+     - A reset flip-flop's removal missed the history in which the asserted reset clears the other state. On dfrtp_4 (CLK to RESET_B rise) it gave 285.5, 555.3 and 915.1 ps at the corners and centre, 9.4 to 15.6 ps over the larger of the other two, and a check at the two-history value failed under it.
+     - high
+     - Recovery and removal take the other history as a latch does, because the asserted pin forces the old state again before the trial (``histories_of``). tests/constraint.test deck-history-11 and -12. dfrtp_4 is not built in CI (isotau:cell:sky130_fd_sc_hd__dfrtp_4).
+   * - R3
+     - The check ran only at the centre, a screened point, and its history pulse followed the point's own clock slew (0.833 ns ramps), not the table's (16.7 ps); the simulation test shared the check's decks.
+     - medium
+     - ``isotau check-constraints`` and tests/sim/history.test take the pulse, bracket and windows of the table's own grid (``constraint_check`` with the grid). tests/sim/history.test sim-history-5 to -8 also check the first clock slew with the last data slew, an unscreened point, under every history, in folders of their own.
+   * - R4
+     - A screen costs 48 transients a history, near a seeded full table (66 to 91), and a DC start that led the close and reopen but not the other history still ran in full; leads under the 1 ps stop width are search noise.
+     - medium
+     - A history runs in full only where it is the largest of all at a screened point (tests/sides.test history-12 and -13). The reviewer's proposal to drop the screen and run every history in full was not taken, because the screen keeps the cost of the larger cells down; a lead of any size still runs the history in full, so noise costs runs and never a value.

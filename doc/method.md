@@ -38,34 +38,36 @@ Where two states run in full, the written table is the larger value of both at e
 
 ## Stimulus histories
 
-A node of a storage loop that floats while the loop is open keeps the charge its history left there. In dlxtn_1 the node a_644_413 between the keeper pfets floats while the latch is open. It sits at 1.80 V after a DC start with the latch open and at 1.01 V after a close and reopen, and the D-rise hold boundary moves by more than 2 ps between the two. Every constraint table is therefore measured under two histories:
+A node of a storage loop that floats while the loop is open keeps the charge its history left there. In dlxtn_1 the node a_644_413 between the keeper pfets floats while the latch is open. It sits at 1.80 V after a DC start with the latch open and at 1.01 V after a close and reopen, and the D-rise hold boundary moves by more than 2 ps between the two. Every constraint table is therefore measured under several histories:
 
-| history | before the trial | how the old state is held |
-|---|---|---|
-| close and reopen | the clock pulses once (T_INIT to T_RETURN), then every input steps to its trial level | written by the pulse |
-| DC start | the clock stays idle from the operating point, so the loop that the trial edge closes is open from the start, and every input starts at its trial level | a latch takes it through its open gate; a flip-flop's slave, closed at the operating point, gets the old state's code by `.nodeset` on its two loop nodes |
+| history | before the trial | how the old state is held | cells |
+|---|---|---|---|
+| reopen | the clock pulses once (T_INIT to T_RETURN) with the inputs at the old state's levels, then every input steps to its trial level | written by the pulse | all |
+| other | the same pulse with the inputs at the other state's levels, so the loop closes on the other state; then every input steps to its trial level | a latch takes it through its open gate; a flip-flop's asserted clear or preset forces it | latches, and the recovery and removal of flip-flops |
+| dc | the clock stays idle from the operating point, so the loop that the trial edge closes is open from the start, and every input starts at its trial level | a latch takes it through its open gate; a flip-flop's slave, closed at the operating point, gets the old state's code by `.nodeset` on its two loop nodes | all |
 
-The codes come from discovery (`state_codes` in the storage entry of a flip-flop's arc file), and ngspice agrees with them on dfxtp_1 at tt: an operating point with CLK low and a_891_413 set high gives Q at 1.80 V for D at either level. Every trial of both histories checks that the output sits at its old level just before the edge, so a DC start that holds the wrong state stops the run.
+A flip-flop's setup and hold have no `other` history, because the pulse also writes the slave, which must hold the old state when the trial starts. Its recovery and removal have one, because the asserted pin clears or presets the slave again before the trial; on dfrtp_4 at tt that history gave the largest removal, 9.4 to 15.6 ps above the other two at the corners and centre (review of the history change, doc/design_review.rst). The slave codes come from discovery (`state_codes` in the storage entry of a flip-flop's arc file), and ngspice agrees with them on dfxtp_1 at tt: an operating point with CLK low and a_891_413 set high gives Q at 1.80 V for D at either level. Every trial of every history checks that the output sits at its old level just before the edge, so a history that holds the wrong state stops the run.
 
-The close-and-reopen table runs on the whole grid first (lib/measure/sides.tcl `history_table`, `constraint_histories` in bin/isotau). The DC start then runs at the two opposite corners and the centre, in one deck in which each point is searched alone on its full bracket with its own reference. If the DC start gives the larger value at any of the three points, it also runs on the whole grid and the written table takes the larger value at each point. This covers a lead that changes sign or place between the screened points. A lead of the DC start that shows at none of the three points is not seen. result.tcl keeps the screen under the key `histories`, and the run prints it.
+The reopen table runs on the whole grid first (lib/measure/sides.tcl `history_table`, `constraint_histories` in bin/isotau). Each other history then runs at the two opposite corners and the centre, in one deck in which each point is searched alone on its full bracket with its own reference. A history whose value is the largest at any of the three points, and above the reopen value there, also runs on the whole grid, and the written table takes the largest value at each point. This covers a lead that changes sign or place between the screened points. A lead that shows at none of the three points is not seen. result.tcl keeps the screen under the key `histories`, and the run prints it.
 
-`isotau check-constraints` runs the written value plus the stop width and the value 30% inside it under both histories, at the middle of every written table. tests/sim/history.test does the same for the four dlxtn_1 tables in `make test-sim`. The D-rise hold was the failing case: the close-and-reopen table alone held -134.3 ps at the middle point, and from the DC start Q took the new value at that value plus 1 ps.
+The `other` history was added after a probe of the two-history tables: at the written D-rise hold of dlxtn_1 (-129.7 ps at 0.5 ns slews and 0.5 fF), a latch that had closed on 1 and reopened before D fell took the new value at the written value plus 1 to 5 ps.
 
-In the run of the tree of commit e76414e with this change applied (`make -j6 check` on a copy of its CI build), the screen gave:
+`isotau check-constraints` runs the written value plus the stop width and the value 30% inside it under every history of the arc, at the middle of every written table, with the history pulse, bracket and windows of the table's own grid. tests/sim/history.test does the same for the four dlxtn_1 tables in `make test-sim`, and also at the first clock slew with the last data slew, a point that no screen runs.
 
-| table | close and reopen minus DC start, corners and centre (ps) | run in full | transients | written table moved |
-|---|---|---|---|---|
-| dfxtp_1 setup, D rise | 0.0, +1.2, +1.0 | close and reopen | 132 | no |
-| dfxtp_1 setup, D fall | +6.2, +7.4, +6.1 | close and reopen | 134 | no |
-| dfxtp_1 hold, D rise | +0.6, +1.1, +0.7 | close and reopen | 117 | no |
-| dfxtp_1 hold, D fall | +3.1, +9.8, +5.4 | close and reopen | 133 | no |
-| dlxtn_1 setup, D rise | +6.9, +4.7, +6.0 | close and reopen | 122 | no |
-| dlxtn_1 setup, D fall | 0.0, +0.1, +0.1 | close and reopen | 139 | no |
-| dlxtn_1 hold, D rise | -5.6, -4.5, -4.4 | both | 180 | +4.6 to +5.6 ps at all 9 points |
-| dlxtn_1 hold, D fall | -1.2, -0.7, -0.3 | both | 190 | +0.2 to +1.2 ps at all 9 points |
+In the run of the CI build of commit fd82ad3 with this change applied (`make -j6 check` on a copy), the screen gave, as the reopen value minus each other history's:
 
-The screen costs 48 transients a table and a full DC-start table 66 to 71, so the eight tables took 1147 transients against 626 for the close-and-reopen tables alone. The 16 checks at the middle points all pass, and every run 30% inside ends in the wrong state or pushes out past 10%.
+| table | other, corners and centre (ps) | dc, corners and centre (ps) | run in full | transients | written table moved |
+|---|---|---|---|---|---|
+| dfxtp_1 setup, D rise | | 0.0, +1.2, +1.0 | reopen | 132 | no |
+| dfxtp_1 setup, D fall | | +6.2, +7.4, +6.1 | reopen | 134 | no |
+| dfxtp_1 hold, D rise | | +0.6, +1.1, +0.7 | reopen | 117 | no |
+| dfxtp_1 hold, D fall | | +3.1, +9.8, +5.4 | reopen | 133 | no |
+| dlxtn_1 setup, D rise | +15.6, +13.5, +14.1 | +6.9, +4.7, +6.0 | reopen | 170 | no |
+| dlxtn_1 setup, D fall | +1.2, +2.6, +2.0 | 0.0, +0.1, +0.1 | reopen | 187 | no |
+| dlxtn_1 hold, D rise | -12.5, -12.0, -11.2 | -5.6, -4.5, -4.4 | reopen, other | 228 | +11.5 to +13.5 ps at all 9 points |
+| dlxtn_1 hold, D fall | -2.5, -3.8, -2.8 | -1.2, -0.7, -0.3 | reopen, other | 238 | +2.5 to +3.5 ps at all 9 points |
 
+The moves are against the tables of commit e76414e, which ran the reopen history alone. The DC start leads the reopen history in both hold tables but never the other history, so it stays at its screen there. A screen costs 48 transients a history, so the eight tables took 1339 transients against 626 for the reopen tables alone. The 20 checks at the middle points all pass, and every run 30% inside ends in the wrong state or pushes out past 10%.
 ## Recovery and removal
 
 Recovery and removal time the release of an asynchronous clear or preset against the clock edge, with the release as the data edge. The state after each edge follows the group's clear and preset before its next state (clear_preset_var1 decides where both are asserted), so the pin is asserted with the side inputs, the output sits at the forced level, and only the release direction has a table. A recovery trial passes when the clock captures D within the 10% push-out, as a setup trial does. Its reference runs at every point, because clock to Q after a release depends on the release slew (499.66, 498.63 and 498.51 ps at release slews of 0.01, 0.5 and 1.5 ns on dfrtp_4), and one reference a row failed the written-value check at 10.16% push-out. A removal trial passes when the clock edge is still blocked: the output ends at the forced level and never leaves it by more than 10% of the supply, in a run that lasts until the release has ended and the point's window after it.
@@ -78,11 +80,11 @@ A run's cache key is the SHA-256 of the deck, the ngspice version and the conten
 
 An entry whose first line, size or checksum fails (a number edited by hand, a file cut short, an entry written by an older isotau) is reported on stderr by name, deleted and run again, so it can never reach a table. tests/ngspice.test holds both cases: one number edited in an entry, which returned the edited value before the checksum was added, and an entry cut in half.
 
-Before its deck is written, a run folder is locked with build/runs/CORNER/CELL/ANALYSIS/lock, which names the holding process, its host, its command and the time it took the lock. A second make that reaches a held folder stops at once with an error that names the holder. A lock whose process no longer runs on this host is reported and taken over. ngspice is started under `setpriv --pdeathsig KILL`, so the kernel kills it when the isotau process that started it ends. This matters because make passes SIGTERM to its running recipe alone, and a killed make would otherwise leave ngspice writing into a folder whose lock already looks stale. tests/interrupt.test stops a real make with SIGTERM and with SIGINT during an analysis and reruns it. Every file that isotau writes goes through a temporary name of its own (the process id and a microsecond count) and a rename, so two processes never share a temporary file.
+Before its deck is written, a run folder is locked with build/runs/CORNER/CELL/ANALYSIS/lock, which names the holding process, its host, its command and the time it took the lock. A second make that reaches a held folder stops at once with an error that names the holder. A lock whose process no longer runs on this host is reported and taken over. ngspice is started under `setpriv --pdeathsig KILL`, so the kernel kills it when the isotau process that started it ends. This matters because make passes SIGTERM to its running recipe alone, and a killed make would otherwise leave ngspice writing into a folder whose lock already looks stale. A recipe that runs several commands through its shell (`make check`) starts each under the same guard with `setpriv --pdeathsig TERM`, so each dies with the recipe's shell. A lock held by a zombie counts as stale, because an orphan can wait a second or more to be reaped. tests/interrupt.test stops a real `make lib` and `make check` with SIGTERM and with SIGINT during an analysis and reruns them. Every file that isotau writes goes through a temporary name of its own (the process id and a microsecond count) and a rename, so two processes never share a temporary file.
 
-Before any rule runs, make calls `isotau inputs`, which stops on a missing corner file, an empty or unset PDK_ROOT, or a cell without a subcircuit in the kit's SPICE, naming each. Cell names are matched exactly, and a name that differs from a kit cell only in case is refused with the kit's spelling. The check then finds each cell's subcircuit with the netlist reader, in the copy under build/netlists while make keeps it and in the kit's SPICE otherwise, so a cut netlist stops make with its file and line as make's last line. The generated makefiles are included with `include`, not `-include`, because GNU make drops a failure while it makes an `-include`d file and later reports "No rule to make target" for the arc file instead.
+Before any rule runs, make calls `isotau inputs`, which stops on a missing corner file, an empty or unset PDK_ROOT, or a cell without a subcircuit in the kit's SPICE, naming each. Cell names are matched exactly, and a name that differs from a kit cell only in case is refused with the kit's spelling. The check then reads each cell's subcircuit fully with discovery's own reader and device types, in the copy under build/netlists while make keeps it and in the kit's SPICE otherwise, and refuses what discovery would refuse, so a cut netlist stops make with its file and line as make's last line. The generated makefiles are included with `include`, not `-include`, because GNU make drops a failure while it makes an `-include`d file and later reports "No rule to make target" for the arc file instead.
 
-The check also keeps two stamps. build/netlists/kit.txt holds the kit SPICE file's path and SHA-256, and the netlist copies and extracted views depend on it, because every file of the installed kit carries the same 1970 time. build/lib/CORNER/request.txt holds the cell set that make was asked for and is a prerequisite of the merged library, so a new set merges again. build/lib/CORNER/cells.txt names the cells of the merged library. The merge writes the library beside its final name and then, under the lock of build/lib/CORNER, renames the library and cells.txt into place and drops a request for another set, so the make that asked for that set merges again. The check reads the request and compares the library's cells with cells.txt under the same lock, and a library that disagrees with its cells.txt is reported and merged again. The library of the last good run therefore stays in place until a complete one replaces it, and it always holds exactly the cells that cells.txt names. Make keeps no file as an intermediate (`.NOTINTERMEDIATE:`), so a deleted cell library or result is made again, from the cache where its key hits.
+The check also keeps three stamps. build/netlists/kit.txt holds the kit SPICE file's path and SHA-256, and the netlist copies and extracted views depend on it, because every file of the installed kit carries the same 1970 time. build/arcs/models.txt holds the path and SHA-256 of each file of the tt model section, and every arc file depends on it for the same reason. build/lib/CORNER/request.txt holds the cell set that make was asked for and is a prerequisite of the merged library, so a new set merges again. build/lib/CORNER/cells.txt names the cells of the merged library. The merge writes the library beside its final name and then, under the lock of build/lib/CORNER, renames the library and cells.txt into place and drops a request for another set, so the make that asked for that set merges again. The check reads the request and compares the library's cells with cells.txt under the same lock, and a library that disagrees with its cells.txt is reported and merged again. The library of the last good run therefore stays in place until a complete one replaces it, and it always holds exactly the cells that cells.txt names. Make keeps no file as an intermediate (`.NOTINTERMEDIATE:`), so a deleted cell library or result is made again, from the cache where its key hits.
 
 ## Time windows
 
@@ -158,9 +160,13 @@ The delay tables of dlxtn_1 sit above the shipped ones at the median: 9.2% (GATE
 
 `make arcset` compares the arcs of each arc file with those of the shipped tt Liberty before any deck runs (lib/arcset.tcl). An arc is the triple of pin, related pin and timing_type. Every timing group under every pin of the shipped cell counts, a group without timing_type as combinational, and a triple found twice on one side counts once. A triple on one side only is a missing or an extra row, and an arc between the same two pins with another type on the other side is one row naming both types. The ff or latch group is compared by function, with truth tables over the union of both sides' variables, and a statetable is a row of its own because it is not compared. Every cell with a row must stand on signoff/pending as `isotau:arcset:CELL`, and such a row whose cell has become equal fails as stale. dfxtp_1 (4 arcs) and dlxtn_1 (5 arcs) are equal to the shipped cells, groups included, so build/reports/arcset.txt has no rows.
 
-The comparison runs over the whole kit. Discovery runs on every subcircuit of sky130_fd_sc_hd.spice in which it finds a storage loop broken by a clocked element, and on every cell whose shipped tt Liberty has an ff, latch, statetable or clock_gating_integrated_cell group, so a cell found by one side only is a row of its own. A loop without a clocked element (the seven lpflow_lsbuf level shifters, whose cross-coupled pull-ups hold a loop) is counted and not compared, and so is a loop that never holds a value (the full adders and three-input xor and xnor cells gate a node through its own loop). A cell whose discovery stops is a row that names the cell and the cause. reports/arcset.md is the summary of the run named in its first line (`make arcset-report`). In the run at the commit it names, 69 cells were found: 48 equal to the shipped Liberty, none differing and 21 stopped, each on signoff/pending. The stopped cells are the six clock gates (not built yet), the ten latches with reset (asynchronous pins of latches are not built yet) and the five scan flip-flops with data enable (sedfxbp and sedfxtp, whose next state discovery cannot yet split into scan select and data enable). Nine cells hold only a loop that never holds a value and seven only a loop without a clocked element. The kit takes about 47 s in one process, 26 s of it reading the shipped Liberty.
+The comparison runs over the whole kit. Discovery runs on every subcircuit of sky130_fd_sc_hd.spice in which it finds a storage loop broken by a clocked element, and on every cell whose shipped tt Liberty has an ff, latch, statetable or clock_gating_integrated_cell group, so a cell found by one side only is a row of its own. A loop without a clocked element (the seven lpflow_lsbuf level shifters, whose cross-coupled pull-ups hold a loop) is counted and not compared, and so is a loop that never holds a value (the full adders and three-input xor and xnor cells gate a node through its own loop). A cell whose discovery stops is a row that names the cell and the cause. reports/arcset.md is the summary of the run named in its first line (`make arcset-report`). In the run at the commit it names, 69 cells were found: 48 equal to the shipped Liberty, none differing and 21 stopped, each on signoff/pending. The stopped cells are the six clock gates (not built yet), the ten latches with reset (asynchronous pins of latches are not built yet) and the five scan flip-flops with data enable (sedfxbp and sedfxtp, whose next state discovery cannot yet split into scan select and data enable). Nine cells hold only a loop that never holds a value and seven only a loop without a clocked element. In the run that reports/arcset.md names the kit took 58.3 s in one process, 30 s of it reading the shipped Liberty, while a 2-core CI run and other probes shared the machine (45.9 s alone at commit ae042b6).
 
 The switch-level evaluation settles the queued channel-connected components in topological order. Before, a falling clock could reach the master and slave through the first clock inverter while the second still held its old value. For that moment both phases were high, and a flip-flop with asynchronous set (dfstp_1) lost its slave bit to X, which discovery reported as a bit changed at both edges. tests/cases/ms_set.spice keeps that case, and dfstp, dfsbp, sdfstp, sdfsbp and six scan flip-flops with reset now discover and equal the shipped cells.
+
+## Device types
+
+The reader types every element of a cell from the model card that it reaches in the tt section of sky130A/libs.tech/combined/sky130.lib.spice (lib/spice.tcl). A kit device is an X instance of a wrapper subcircuit such as sky130_fd_pr__pfet_01v8_hvt, so the reader follows it to the wrapper's primitive element and then to that model's bin cards, which must all be nmos or all pmos. Includes are followed relative to the file that names them, and special_nfet_01v8 is reached only that way. The section is read once a process, and the checksums of its 119 files are a prerequisite of every arc file (build/arcs/models.txt, Run cache and run folders), so a changed model file remakes discovery. A resistor joins its two nodes, and a diode or capacitor does not switch; both are kept in the arc file's `passive` entry, which no cell of the first library has. An instance of another kit cell (macro_sparecell) is flattened first. An element whose model resolves to no primitive stops discovery with its file, line, name and model. A model that no library holds is typed by its name (nfet or pfet) for the synthetic netlists of the unit tests, and such a device never reaches an arc file. conb_1, diode_2 and macro_sparecell are counted by `make arcset` and none of them stops.
 
 ## Mapping
 
