@@ -194,6 +194,13 @@ test history-13 {two histories tied at the largest value of a point both run in 
     list [dict get $report full] [dict get $report_tied full]
 } -result {{reopen dc other} {reopen dc other}}
 
+test history-14 {a lead just past zero at one screened point runs the history in full} -body {
+    set nudged $history_test::larger
+    lset nudged 2 2 0.330001
+    lassign [history_test::run $history_test::larger [dict create dc $nudged]] table report
+    list [dict get $report full] [lindex [dict get $table values] 2 2]
+} -result {{reopen dc} 0.330001}
+
 # RUNS OF A CONSTRAINT ARC
 # A stub stands in for the constraint table runner. Each side state and
 # history has its own 3 x 3 table; a screened run returns the listed points
