@@ -169,11 +169,11 @@ The third round read the plan after four changes: device types from model cards,
    * - DR22
      - The tail tau is biased upward and had no convergence rule.
      - serious
-     - Not built yet, with the MTBF tail figure (isotau:release:hd_release).
+     - Not built yet, with the MTBF tail figure (isotau:mtbf:tail_figure).
    * - DR23
      - A tail master tau put into e^(S/tau) ignores the piecewise model.
      - serious
-     - Not built yet, with the MTBF tail figure (isotau:release:hd_release).
+     - Not built yet, with the MTBF tail figure (isotau:mtbf:tail_figure).
    * - DR24
      - The second history ran at two corners only, so a lead that flips inside the grid was not seen.
      - —
