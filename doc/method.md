@@ -54,7 +54,7 @@ The `other` history was added after a probe of the two-history tables: at the wr
 
 `isotau check-constraints` runs the written value plus the stop width and the value 30% inside it under every history of the arc, at the middle of every written table, with the history pulse, bracket and windows of the table's own grid. tests/sim/history.test does the same for the four dlxtn_1 tables in `make test-sim`, and also at the first clock slew with the last data slew, a point that no screen runs.
 
-In the run of the CI build of commit fd82ad3 with this change applied (`make -j6 check` on a copy), the screen gave, as the reopen value minus each other history's:
+In the CI run of commit ff51a5e on 8 cores, the screen gave, as the reopen value minus each other history's:
 
 | table | other, corners and centre (ps) | dc, corners and centre (ps) | run in full | transients | written table moved |
 |---|---|---|---|---|---|
