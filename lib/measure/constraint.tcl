@@ -951,20 +951,12 @@ proc ::isotau::measure::settle_room {latch offset clock_ramp window} {
     expr {$clock_ramp + $window}
 }
 
-# TABLE OF ONE ARC AND DATA DIRECTION
-# index_1 is the clock slew, index_2 the data slew, both in library units.
-# One deck searches every point, in rows of one clock slew. Values and
-# references come back in library units, a row for each clock slew, with the
-# transients of each point.
-proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 folder {only ""}} {
+# Slews of every point of a grid in seconds, in rows of one clock slew, and
+# the timeline of the whole grid, with the history pulse ramp of its fastest
+# clock: {ctx clock_slews data_slews times}.
+proc ::isotau::measure::grid_run {ctx index_1 index_2} {
     set time [dict get $ctx time]
-    set span [dict get $ctx span]
-    dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
-    set levels [constraint_levels $ctx $arc $direction]
-    set latch [latch_rule $levels]
-    set expected [dict get $levels expected]
-    set ncol [llength $index_2]
-
+    dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / [dict get $ctx span]}]
     set clock_slews {}
     set data_slews {}
     foreach clock $index_1 {
@@ -973,7 +965,22 @@ proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 fold
             lappend data_slews [expr {$data * $time}]
         }
     }
-    set times [constraint_timeline $ctx $clock_slews $data_slews]
+    list $ctx $clock_slews $data_slews [constraint_timeline $ctx $clock_slews $data_slews]
+}
+
+# TABLE OF ONE ARC AND DATA DIRECTION
+# index_1 is the clock slew, index_2 the data slew, both in library units.
+# One deck searches every point, in rows of one clock slew. Values and
+# references come back in library units, a row for each clock slew, with the
+# transients of each point.
+proc ::isotau::measure::constraint_table {ctx arc direction index_1 index_2 folder {only ""}} {
+    set time [dict get $ctx time]
+    set span [dict get $ctx span]
+    lassign [grid_run $ctx $index_1 $index_2] ctx clock_slews data_slews times
+    set levels [constraint_levels $ctx $arc $direction]
+    set latch [latch_rule $levels]
+    set expected [dict get $levels expected]
+    set ncol [llength $index_2]
 
     # SCREENED POINTS
     # A point {i j}, or a list of them, runs with the timeline of the whole
@@ -1088,16 +1095,7 @@ proc ::isotau::measure::constraint_check {ctx arc direction clock_slew data_slew
         if {$i < 0 || $j < 0} {
             error "point ($clock_slew, $data_slew) is not on the $index_1 by $index_2 grid"
         }
-        dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
-        set all_clock {}
-        set all_data {}
-        foreach clock $index_1 {
-            foreach data $index_2 {
-                lappend all_clock [expr {$clock * $time}]
-                lappend all_data [expr {$data * $time}]
-            }
-        }
-        set times [constraint_timeline $ctx $all_clock $all_data]
+        lassign [grid_run $ctx $index_1 $index_2] ctx - - times
         set k [expr {$i * [llength $index_2] + $j}]
         foreach key {gaps windows} {
             dict set times $key [list [lindex [dict get $times $key] $k]]
