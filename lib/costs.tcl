@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require isotau::report
 package provide isotau::costs 1.0
 
 namespace eval ::isotau::costs {
@@ -12,7 +13,7 @@ namespace eval ::isotau::costs {
     variable parse_heading "## Liberty parse"
     variable folder [file dirname [file normalize [info script]]]
     namespace export kind read_cpu transients measure totals verdicts report wrapper \
-        parse_bench parse_line parse_section replace_section median
+        parse_bench parse_line parse_section replace_section
 }
 
 # KINDS
@@ -577,18 +578,6 @@ proc ::isotau::costs::load_average {} {
     return $load
 }
 
-proc ::isotau::costs::median {values} {
-    set count [llength $values]
-    if {$count == 0} {
-        error "median of no values"
-    }
-    set sorted [lsort -real $values]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
-}
 
 # FILE is read REPEATS times by each reader. WORK is a folder for the reading
 # scripts. Both readers must find the same number of cells, and more than none.
@@ -642,8 +631,8 @@ proc ::isotau::costs::parse_bench {file work {repeats ""}} {
 }
 
 proc ::isotau::costs::parse_ratio {figure key} {
-    set ours [median [dict get $figure readers isotau $key]]
-    set theirs [median [dict get $figure readers opensta $key]]
+    set ours [::isotau::report::median [dict get $figure readers isotau $key]]
+    set theirs [::isotau::report::median [dict get $figure readers opensta $key]]
     if {$theirs == 0} {
         return "none (OpenSTA 0 s)"
     }
@@ -655,7 +644,7 @@ proc ::isotau::costs::parse_line {figure} {
     set words {}
     foreach reader {isotau opensta} name {isotau OpenSTA} {
         lappend words [format "%s %.2f CPU-s, %.2f s wall" $name \
-            [median [dict get $figure readers $reader cpu]] [median [dict get $figure readers $reader wall]]]
+            [::isotau::report::median [dict get $figure readers $reader cpu]] [::isotau::report::median [dict get $figure readers $reader wall]]]
     }
     format "Liberty parse of %s (%d cells, medians of %d): %s; isotau / OpenSTA %s in CPU time" \
         [file tail [dict get $figure file]] [dict get $figure cells] [dict get $figure repeats] \
@@ -684,8 +673,8 @@ proc ::isotau::costs::parse_section {figure} {
     append text "| reader | cells | CPU seconds | wall seconds | CPU seconds of each read |\n|---|---|---|---|---|\n"
     foreach reader {isotau opensta} name {"isotau::liberty::parse" "OpenSTA read_liberty"} {
         set read [dict get $figure readers $reader]
-        append text [row $name [dict get $figure cells] [format %.2f [median [dict get $read cpu]]] \
-            [format %.2f [median [dict get $read wall]]] \
+        append text [row $name [dict get $figure cells] [format %.2f [::isotau::report::median [dict get $read cpu]]] \
+            [format %.2f [::isotau::report::median [dict get $read wall]]] \
             [join [lmap value [dict get $read cpu] {format %.2f $value}] ", "]]
     }
     append text [row "isotau / OpenSTA" "" [parse_ratio $figure cpu] [parse_ratio $figure wall] ""]

@@ -389,15 +389,15 @@ test costs-parse-8 {no repeat is not a count} -body {
     costs_test::failure {::isotau::costs::parse_bench $costs_test::liberty [file join $costs_test::work parse] 0}
 } -result {'0' reads of each reader is not a count}
 
-test costs-median-1 {the middle value in either order} -body {
-    list [::isotau::costs::median {3 1 2}] [::isotau::costs::median {1 2 3}] [::isotau::costs::median {2 3 1}]
+test costs-median-1 {report median: the middle value in either order} -body {
+    list [::isotau::report::median {3 1 2}] [::isotau::report::median {1 2 3}] [::isotau::report::median {2 3 1}]
 } -result {2 2 2}
-test costs-median-2 {an even count gives the mean of the middle two in either order} -body {
-    list [::isotau::costs::median {4 1}] [::isotau::costs::median {1 4}]
+test costs-median-2 {report median: an even count gives the mean of the middle two in either order} -body {
+    list [::isotau::report::median {4 1}] [::isotau::report::median {1 4}]
 } -result {2.5 2.5}
-test costs-median-3 {no value fails} -body {
-    costs_test::failure {::isotau::costs::median {}}
-} -result {median of no values}
+test costs-median-3 {report median: no value fails} -body {
+    costs_test::failure {::isotau::report::median {}}
+} -result {report: median of no values}
 
 test costs-parse-section-1 {the section gives medians, their ratio, tree and load} -body {
     set text [::isotau::costs::parse_section [costs_test::figure]]
