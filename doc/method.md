@@ -21,7 +21,7 @@ A flip-flop trial's judgement is templates/constraint_ff.inc and a latch trial's
 
 ## Side states
 
-Where a constraint arc has several sensitising states of its other inputs (edfxtp_1: DE with D at 0 and with D at 1), every state runs at the two opposite corners of the grid as a one-point table with the whole grid's timeline and the full bracket (lib/measure/sides.tcl, `constraint_sides` in bin/isotau). The state whose values are larger at both corners runs on the whole grid. The smaller margin of the two corners is its lead, and the others run at the middle point to confirm it. A state that beats it there, or whose corners disagree with it, runs in full as well, and the written table takes the larger value at each point. result.tcl keeps the screen, the chosen state, the leads and the confirmation (key `sides`), and the run prints them.
+Where a constraint arc has several sensitising states of its other inputs (edfxtp_1: DE with D at 0 and with D at 1), every state runs at the two opposite corners of the grid as a one-point table with the whole grid's timeline and the full bracket (lib/measure/sides.tcl, `side_table` and `constraint_sides`). The state whose values are larger at both corners runs on the whole grid. The smaller margin of the two corners is its lead, and the others run at the middle point to confirm it. A state that beats it there, or whose corners disagree with it, runs in full as well, and the written table takes the larger value at each point. A state that runs in full does so under every stimulus history of the arc (Stimulus histories), while the corners and the third point use the reopen history alone. result.tcl keeps the screen, the chosen state, the leads and the confirmation (key `sides`), and the run prints them.
 
 A data enable that goes inactive before the clock, or comes back active in hold, keeps the old state in a passing trial, and the level it must not take would load D. Such a trial is judged by the kept level, as removal is: the output ends at the old state and never leaves it by more than 10% of the supply.
 
@@ -48,7 +48,7 @@ A node of a storage loop that floats while the loop is open keeps the charge its
 
 A flip-flop's setup and hold have no `other` history, because the pulse also writes the slave, which must hold the old state when the trial starts. Its recovery and removal have one, because the asserted pin clears or presets the slave again before the trial; on dfrtp_4 at tt that history gave the largest removal, 9.4 to 15.6 ps above the other two at the corners and centre (review of the history change, doc/design_review.rst). The slave codes come from discovery (`state_codes` in the storage entry of a flip-flop's arc file), and ngspice agrees with them on dfxtp_1 at tt: an operating point with CLK low and a_891_413 set high gives Q at 1.80 V for D at either level. Every trial of every history checks that the output sits at its old level just before the edge, so a history that holds the wrong state stops the run.
 
-The reopen table runs on the whole grid first (lib/measure/sides.tcl `history_table`, `constraint_histories` in bin/isotau). Each other history then runs at the two opposite corners and the centre, in one deck in which each point is searched alone on its full bracket with its own reference. A history whose value is the largest at any of the three points, and above the reopen value there, also runs on the whole grid, and the written table takes the largest value at each point. This covers a lead that changes sign or place between the screened points. A lead that shows at none of the three points is not seen. result.tcl keeps the screen under the key `histories`, and the run prints it.
+The reopen table runs on the whole grid first (lib/measure/sides.tcl, `history_table` and `constraint_histories`). Each other history then runs at the two opposite corners and the centre, in one deck in which each point is searched alone on its full bracket with its own reference. A history whose value is the largest at any of the three points, and above the reopen value there, also runs on the whole grid, and the written table takes the largest value at each point. This covers a lead that changes sign or place between the screened points. A lead that shows at none of the three points is not seen. result.tcl keeps the screen under the key `histories`, and the run prints it.
 
 The `other` history was added after a probe of the two-history tables: at the written D-rise hold of dlxtn_1 (-129.7 ps at 0.5 ns slews and 0.5 fF), a latch that had closed on 1 and reopened before D fell took the new value at the written value plus 1 to 5 ps.
 
@@ -130,7 +130,7 @@ The operating point is taken at gmin = 1e-15 S. At the default 1e-12 S the curre
 
 ## Written constraints
 
-signoff compares setup, hold and pulse width only at one point and roughly, so `make check` runs `isotau check-constraints` on every written setup and hold at the middle of its grid, under both stimulus histories. The written value plus the 1 ps stop width must end in the right state within the 10% push-out, and the value 30% inside must end in the wrong state or push out by more than 10%. The report is build/reports/constraints_CELL.txt.
+signoff compares setup, hold and pulse width only at one point and roughly, so `make check` runs `isotau check-constraints` on every written setup and hold at the middle of its grid, under every stimulus history of the arc. The written value plus the 1 ps stop width must end in the right state within the 10% push-out, and the value 30% inside must end in the wrong state or push out by more than 10%. The report is build/reports/constraints_CELL.txt.
 
 ## Latches
 
