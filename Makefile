@@ -28,7 +28,7 @@ PACKAGES := $(filter-out lib/fit.tcl lib/mtbf.tcl lib/report.tcl lib/synth.tcl l
     $(wildcard templates/*.sp templates/*.inc)
 
 .PHONY: netlist extract discover sensitise sensitise-all lib merge meta check-meta mtbf mtbf-report arcset arcset-report map paths \
-    check test test-sim gate sample summary bench clean
+    check cells test test-sim gate sample summary bench clean
 .DELETE_ON_ERROR:
 # A deleted intermediate file is made again, and none is deleted after a build.
 .NOTINTERMEDIATE:
@@ -190,6 +190,30 @@ check: lib test-sim sensitise-all
 	$(GUARD) $(MAKE) paths || status=1; \
 	$(GUARD) signoff run $(CONFIG) || status=1; \
 	$(GUARD) $(ISOTAU) gate $(REFERENCE) 10 $(FULL) || status=1; \
+	exit $$status
+
+# CELLS BEYOND THE CI SAMPLE
+# Every cell characterised at tt goes into one library, which
+# signoff/hd_cells.toml judges. make check merges the sample alone into the
+# same file, so the two are not run at once in one tree. The verdict, the
+# clock-to-Q medians, the side states and the times go to reports/cells_tt.md.
+CELLS_BEYOND := dfrtp_4 edfxtp_1
+CHARACTERISED := dfxtp_1 dlxtn_1 $(CELLS_BEYOND)
+CELLS_CONFIG := signoff/hd_cells.toml
+CELLS_REFERENCE := $(B)/signoff/hd_cells/models/reference.tt_025C_1v80.csv
+cells:
+	start=$$(date +%s); status=0; \
+	$(GUARD) $(MAKE) lib sensitise-all CORNER=tt_025C_1v80 CELLS="$(CHARACTERISED)" || status=1; \
+	for cell in $(CELLS_BEYOND); do \
+	    $(GUARD) $(ISOTAU) check-constraints $$cell tt_025C_1v80 || status=1; \
+	done; \
+	$(GUARD) $(MAKE) check-meta mtbf CORNER=tt_025C_1v80 CELLS="$(CHARACTERISED)" || status=1; \
+	$(GUARD) signoff run $(CELLS_CONFIG) || status=1; \
+	$(GUARD) $(ISOTAU) gate $(CELLS_REFERENCE) 10 $(CHARACTERISED) || status=1; \
+	set -- $$(times | tail -1); \
+	$(GUARD) $(ISOTAU) summary $(B)/signoff/hd_cells/report.json $(CELLS_REFERENCE) \
+	    "$(RUN), make cells on $$(nproc) cores, wall time $$(( $$(date +%s) - start )) s, core time $$1 user $$2 system" \
+	    reports/cells_tt.md tt_025C_1v80 $(CHARACTERISED) || status=1; \
 	exit $$status
 
 # Summary of the last signoff run, for reports/; names the commit it ran on.

@@ -28,7 +28,7 @@ namespace eval ::isotau::liberty {
     variable group_strings {clocked_on clocked_on_also next_state data_in enable clear preset
         clear_preset_var1 clear_preset_var2}
     variable table_order {cell_rise rise_transition cell_fall fall_transition rise_constraint fall_constraint}
-    variable timing_keys {pin related_pin timing_type timing_sense when sdf_cond related_output_pin tables attributes}
+    variable timing_keys {pin related_pin timing_type timing_sense when sdf_cond related_output_pin tables attributes comments}
 }
 
 # READING
@@ -703,6 +703,11 @@ proc ::isotau::liberty::TimingLines {timing templates_name defines_name time_sca
     foreach key {timing_sense when sdf_cond related_output_pin} {
         if {[dict exists $timing $key]} {
             lappend lines "    $key : [Quote [dict get $timing $key] $key];"
+        }
+    }
+    if {[dict exists $timing comments]} {
+        foreach comment [dict get $timing comments] {
+            lappend lines "    /* [CheckComment $comment] */"
         }
     }
     if {[dict exists $timing attributes]} {

@@ -19,26 +19,11 @@ set numdgt=16
 * ONE POINT A PASS
 * An initialising edge stores the old state, the clock goes idle, then the
 * measured edge. Edge times stay vectors so that no time passes through text.
-let npoint = length(slews)
+let npoint = @NPOINT@
 let k = 0
 while k < npoint
   let ramp = slews[k] / @SLEW_SPAN@
-  let clock = vector(14)
-  let clock[0] = 0
-  let clock[1] = @CLOCK_IDLE@
-  let clock[2] = @T_INIT@
-  let clock[3] = @CLOCK_IDLE@
-  let clock[4] = @T_INIT@ + @INIT_RAMP@
-  let clock[5] = @CLOCK_ACTIVE@
-  let clock[6] = returns[k]
-  let clock[7] = @CLOCK_ACTIVE@
-  let clock[8] = returns[k] + @INIT_RAMP@
-  let clock[9] = @CLOCK_IDLE@
-  let clock[10] = edges[k]
-  let clock[11] = @CLOCK_IDLE@
-  let clock[12] = edges[k] + ramp
-  let clock[13] = @CLOCK_ACTIVE@
-  alter @@RELATED_SOURCE@[pwl] = clock
+@WAVES@
 @STIMULUS@
   let load = loads[k]
   alter cload = load

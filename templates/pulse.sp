@@ -56,11 +56,10 @@ while k < npoint
   while stage < 5
 @SEARCH_OFFSET@
 
-    * CLOCK PULSE
+    * @PULSE_TITLE@
     let lead_start = leads[k] - @LEAD_FRACTION@ * ramp
     let trail_start = leads[k] + x - @TRAIL_FRACTION@ * ramp
-@CLOCK@
-    alter @@CLOCK_SOURCE@[pwl] = clock
+@PULSE@
     let stop = leads[k] + x + ramp + @WINDOW@
     tran @STEP@ $&stop 0 @STEP@
 
@@ -73,8 +72,8 @@ while k < npoint
     let pass = 0
     meas tran before find v(@OUTPUT@) at=lead_start
     if right > 0
-      meas tran delay trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=lead_start targ v(@OUTPUT@) val=target cross=last td=lead_start
-      meas tran settle trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=lead_start targ v(@OUTPUT@) val=level cross=last td=lead_start
+      meas tran delay trig v(@TRIGGER_NODE@) val=@V_TRIGGER@ @TRIGGER_DIR@=1 td=lead_start targ v(@OUTPUT@) val=target cross=last td=lead_start
+      meas tran settle trig v(@TRIGGER_NODE@) val=@V_TRIGGER@ @TRIGGER_DIR@=1 td=lead_start targ v(@OUTPUT@) val=level cross=last td=lead_start
       if is_reference > 0
         let reference = delay
       end

@@ -318,6 +318,29 @@ test liberty-write-12 {a recovery group with its release table alone reads back}
     return $found
 } -result {RESET_B CLK rise_constraint {{-0.183 -0.051 0.361} {-0.317 -0.207 0.159} {-0.416 -0.318 0.024}}}
 
+test liberty-write-13 {a timing group carries its side-state comments and still reads back} -body {
+    set changed $results
+    set timing [dict get $changed timing]
+    set entry [lindex $timing 0]
+    dict set entry comments {{rise_constraint: side state D=1 written} {fall_constraint: side state D=0 written}}
+    lset timing 0 $entry
+    dict set changed timing $timing
+    set path [isotau::liberty::write_cell $changed $header [file join $scratch comments.lib]]
+    set text [read_text $path]
+    list [regexp {\n +/\* rise_constraint: side state D=1 written \*/\n +/\* fall_constraint: side state D=0 written \*/\n} $text] \
+        [llength [isotau::liberty::tables $path sky130_fd_sc_hd__dfxtp_1]]
+} -result [list 1 [llength [dict get $results timing]]]
+
+test liberty-write-14 {a comment that would end the comment fails} -body {
+    set changed $results
+    set timing [dict get $changed timing]
+    set entry [lindex $timing 0]
+    dict set entry comments {{state */ D=1}}
+    lset timing 0 $entry
+    dict set changed timing $timing
+    isotau::liberty::write_cell $changed $header [file join $scratch bad_comment.lib]
+} -returnCodes error -result {liberty: 'state */ D=1' cannot go into a comment}
+
 proc broken_timing {index table key value} {
     set changed $::results
     set timing [dict get $changed timing]

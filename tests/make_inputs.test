@@ -155,7 +155,7 @@ test make_inputs-0.0 {the scratch tree has a merged library of the sample cells}
 test make_inputs-1.0 {isotau with no arguments prints the usage and exits 2} -body {
     lassign [make_inputs_test::isotau] status output
     list $status [string match {usage: isotau inputs BUILD CORNER CELL... | netlist CELL | *} $output] \
-        [string match {*| arcset RUN \[CELL...\] | map CORNER | paths CORNER | summary JSON CSV RUN OUT} $output]
+        [string match {*| arcset RUN \[CELL...\] | map CORNER | paths CORNER | summary JSON CSV RUN OUT \[CORNER\] \[CELL...\]} $output]
 } -result {2 1 1}
 
 test make_inputs-1.1 {an unknown subcommand prints the usage and exits 2} -body {

@@ -231,4 +231,42 @@ test report-summary-4 {a missing report fails} -body {
     isotau::report::summary [file join $scratch none.json] $fixture "a test run"
 } -returnCodes error -match glob -result {report: cannot read *}
 
+test report-summary-5 {the report names the JSON file that it read} -body {
+    set text [isotau::report::summary [file join $root tests cases signoff_report.json] $fixture "a test run"]
+    string match "*from [file join $root tests cases signoff_report.json] of a test run.*" $text
+} -result 1
+
+# SIDE STATES
+
+proc side_entry {report} {
+    dict create cell cell_x analysis delay_R_Q_fall unit 1000.0 report $report
+}
+
+test report-sides-1 {the written state, its leads, the third point and the states run in full} -body {
+    set report {screen {{C 0 D 1} {0.20 0.90} {C 1 D 1} {0.18 0.85}} chosen {C 0 D 1}
+        leads {{C 1 D 1} 0.02} confirm {{C 1 D 1} 0.41} full {{C 0 D 1}}}
+    lrange [isotau::report::side_lines [list [side_entry $report]]] 2 end
+} -result [list "| cell | table | written state | lead over (ps) | third point (ps) | run in full |" "|---|---|---|---|---|---|" \
+    "| cell_x | delay_R_Q_fall | C=0 D=1 | C=1 D=1 20.0 | C=1 D=1 410.0 | C=0 D=1 |"]
+
+test report-sides-2 {every state in full leaves no third point} -body {
+    set report {screen {} chosen {C 0} leads {{C 1} -0.003} confirm {} full {{C 0} {C 1}}}
+    lindex [isotau::report::side_lines [list [side_entry $report]]] end
+} -result "| cell_x | delay_R_Q_fall | C=0 | C=1 -3.0 | none (every state ran in full) | C=0, C=1 |"
+
+test report-sides-3 {a side report without its choice fails} -body {
+    isotau::report::side_lines [list [side_entry {leads {} confirm {} full {}}]]
+} -returnCodes error -result "report: side report of cell_x delay_R_Q_fall has no chosen"
+
+test report-sides-4 {an entry without its unit fails} -body {
+    isotau::report::side_lines [list [dict create cell cell_x analysis a report {}]]
+} -returnCodes error -result "report: side-state entry has no unit"
+
+test report-sides-5 {the summary carries the side states} -body {
+    set report {screen {} chosen {C 0} leads {{C 1} 0.001} confirm {{C 1} 0.2} full {{C 0}}}
+    set text [isotau::report::summary [file join $root tests cases signoff_report.json] $fixture "a test run" \
+        [list [side_entry $report]]]
+    string match "*| cell_x | delay_R_Q_fall | C=0 | C=1 1.0 | C=1 200.0 | C=0 |*" $text
+} -result 1
+
 cleanupTests

@@ -274,4 +274,88 @@ test arc-runs-3 {a flip-flop's setup runs no other-state history} -body {
     set arc_test::log
 } -result {{setup reopen 0} {history_dc_screen dc 3}}
 
+# STATES THAT HOLD A WRITTEN VALUE
+# The check of a written constraint runs every state run in full, and only a
+# state whose own table gives the written value there must fail inside it.
+namespace eval written_test {
+    variable arc {pin DE related_pin CLK timing_type setup_rising sides {{D 0} {D 1}}}
+    variable low {{0.10 0.20 0.30} {0.11 0.21 0.31} {0.12 0.22 0.33}}
+    variable high {{0.12 0.20 0.31} {0.13 0.25 0.32} {0.14 0.23 0.35}}
+
+    proc result {tables} {
+        dict create sides [dict create chosen {D 1} full [dict keys $tables] tables $tables]
+    }
+}
+
+test written-states-1 {the state that sets the written value binds, the other is judged at it only} -body {
+    set result [written_test::result [dict create {D 1} $written_test::high {D 0} $written_test::low]]
+    ::isotau::measure::written_states $result $written_test::arc 1 1 0.25
+} -result {{D 1} 1 {D 0} 0}
+
+test written-states-2 {the same in the other order of the states} -body {
+    set result [written_test::result [dict create {D 0} $written_test::low {D 1} $written_test::high]]
+    ::isotau::measure::written_states $result $written_test::arc 1 1 0.25
+} -result {{D 0} 0 {D 1} 1}
+
+test written-states-3 {equal states both bind} -body {
+    set result [written_test::result [dict create {D 0} $written_test::low {D 1} $written_test::low]]
+    ::isotau::measure::written_states $result $written_test::arc 2 2 0.33
+} -result {{D 0} 1 {D 1} 1}
+
+test written-states-4 {a written value as the library prints it (10 digits) still binds} -body {
+    set result [written_test::result [dict create {D 1} {{0.123456789123}}]]
+    ::isotau::measure::written_states $result $written_test::arc 0 0 [format %.10g 0.123456789123]
+} -result {{D 1} 1}
+
+test written-states-5 {a written value that no state gives fails} -body {
+    set result [written_test::result [dict create {D 1} $written_test::high {D 0} $written_test::low]]
+    ::isotau::measure::written_states $result $written_test::arc 1 1 0.26
+} -returnCodes error -result "no side state of CLK->DE setup_rising gives the written 0.26 at point 1 1"
+
+test written-states-6 {a state above the written value fails} -body {
+    set result [written_test::result [dict create {D 1} $written_test::high {D 0} $written_test::low]]
+    ::isotau::measure::written_states $result $written_test::arc 1 1 0.22
+} -returnCodes error -result "state {D 1} gives 0.25 at point 1 1, above the written 0.22"
+
+test written-states-7 {a single-state arc without a side report binds its one state} -body {
+    ::isotau::measure::written_states {values {}} {pin D related_pin CLK timing_type setup_rising sides {{DE 1}}} 1 1 0.2
+} -result {{DE 1} 1}
+
+test written-states-8 {a multi-state arc without a side report fails} -body {
+    ::isotau::measure::written_states {values {}} $written_test::arc 1 1 0.2
+} -returnCodes error -result "arc CLK->DE setup_rising has 2 side states, but its result has no side report"
+
+test written-states-9 {a side report of an older run without its tables fails} -body {
+    ::isotau::measure::written_states {sides {chosen {D 1} full {{D 1}}}} $written_test::arc 1 1 0.2
+} -returnCodes error -result "the side report of CLK->DE setup_rising holds no table of its states; characterise it again"
+
+test written-states-10 {a garbled table value fails} -body {
+    set result [written_test::result [dict create {D 1} {{0.1 x} {0.2 0.3}}]]
+    ::isotau::measure::written_states $result $written_test::arc 0 1 0.2
+} -returnCodes error -result "the table of state {D 1} has no value at point 0 1"
+
+test written-states-11 {the side table keeps the own table of every state run in full} -body {
+    lassign [sides_test::run [dict create A $sides_test::larger B $sides_test::crossed] {A B}] table report
+    list [dict get $report full] [dict get $report tables A] [dict get $report tables B]
+} -result [list {A B} $sides_test::larger $sides_test::crossed]
+
+# COMMENTS OF THE WRITTEN STATE
+
+test side-comments-1 {the written state and its lead over each other state, in ps} -body {
+    set result {sides {chosen {CLK 0 D 0} leads {{CLK 1 D 0} 0.0031 {CLK 1 D 1} -0.0005} full {{CLK 0 D 0} {CLK 1 D 1}}}}
+    ::isotau::measure::side_comments cell_fall $result 1e-9
+} -result {{cell_fall: side state CLK=0 D=0 written, leading CLK=1 D=0 by 3.1 ps, CLK=1 D=1 by -0.5 ps at the screened corners; 2 states ran in full and the larger value is written at each point}}
+
+test side-comments-2 {a table of a single-state arc has no comment} -body {
+    ::isotau::measure::side_comments rise_constraint {values {}} 1e-9
+} -result {}
+
+test side-comments-3 {a side report without its leads fails} -body {
+    ::isotau::measure::side_comments fall_constraint {sides {chosen {D 1} full {{D 1}}}} 1e-9
+} -returnCodes error -result {the side report of fall_constraint has no leads}
+
+test side-comments-4 {the library time unit scales the lead} -body {
+    ::isotau::measure::side_comments fall_constraint {sides {chosen {D 1} leads {{D 0} 33.1} full {{D 1}}}} 1e-12
+} -result {{fall_constraint: side state D=1 written, leading D=0 by 33.1 ps at the screened corners}}
+
 cleanupTests

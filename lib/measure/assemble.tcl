@@ -99,6 +99,33 @@ proc ::isotau::measure::meta_attributes {meta pin related type} {
     return $attributes
 }
 
+# Which side state a table was written from and how far it led, as comment
+# lines for its timing group. A table whose arc has one state gives none.
+# TIME is the library time unit in seconds.
+proc ::isotau::measure::side_comments {table result time} {
+    if {![dict exists $result sides]} {
+        return {}
+    }
+    set report [dict get $result sides]
+    foreach key {chosen leads full} {
+        if {![dict exists $report $key]} {
+            error "the side report of $table has no $key"
+        }
+    }
+    set state [join [lmap {pin level} [dict get $report chosen] {string cat $pin=$level}] " "]
+    set leads [lmap {side lead} [dict get $report leads] {
+        format "%s by %.1f ps" [join [lmap {pin level} $side {string cat $pin=$level}] " "] [expr {$lead * $time / 1e-12}]
+    }]
+    set text "$table: side state $state written"
+    if {[llength $leads] > 0} {
+        append text ", leading [join $leads {, }] at the screened corners"
+    }
+    if {[llength [dict get $report full]] > 1} {
+        append text "; [llength [dict get $report full]] states ran in full and the larger value is written at each point"
+    }
+    list $text
+}
+
 # Commit of the checkout that ran, marked when its tree has changes.
 proc ::isotau::measure::commit {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
@@ -115,6 +142,8 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
     set models "sky130A/[join $::isotau::deck::model_library /] section [dict get $corner_data section]"
     set results [dict create cell $cell area [lef_area $cell] corner $corner_data \
         run "make lib CORNER=$corner at [commit $root] on build/extracted/$cell.spice (signoff extract), models $models, [simulator]"]
+
+    set time [::isotau::liberty::unit_scale [dict get [::isotau::corner::header $corner_data] units time_unit] time]
 
     # POWER PINS
     set pg {}
@@ -153,13 +182,16 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
         set type [dict get $arc timing_type]
         set group [dict create pin $pin related_pin $related timing_type $type]
         set tables {}
+        set comments {}
         switch -glob -- $type {
-            rising_edge - falling_edge - combinational {
+            rising_edge - falling_edge - combinational - clear - preset {
                 dict set group timing_sense [dict get $arc timing_sense]
                 foreach edge [dict keys [dict get $arc edges]] {
-                    lassign [edge_tables [result_of $root $corner $cell delay_${related}_${pin}_$edge]] delay transition
+                    set result [result_of $root $corner $cell delay_${related}_${pin}_$edge]
+                    lassign [edge_tables $result] delay transition
                     dict set tables cell_$edge $delay
                     dict set tables ${edge}_transition $transition
+                    lappend comments {*}[side_comments cell_$edge $result $time]
                 }
             }
             setup_* - hold_* - recovery_* - removal_* {
@@ -168,6 +200,7 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
                     set result [result_of $root $corner $cell ${kind}_${related}_${pin}_$direction]
                     dict set tables ${direction}_constraint [dict create index_1 [dict get $result index_1] \
                         index_2 [dict get $result index_2] values [dict get $result values]]
+                    lappend comments {*}[side_comments ${direction}_constraint $result $time]
                 }
                 if {$kind eq "setup" && $pin eq [meta_pin $arcs]} {
                     set attributes [meta_attributes [read_result [file join $root build meta $corner $cell.meta]] $pin $related $type]
@@ -183,6 +216,7 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
                     set result [result_of $root $corner $cell pulse_${pin}_$level]
                     dict set tables $table [dict create index_1 [dict get $result index_1] \
                         values [dict get $result values]]
+                    lappend comments {*}[side_comments $table $result $time]
                 }
             }
             default {
@@ -190,6 +224,9 @@ proc ::isotau::measure::assemble {root cell corner arcs} {
             }
         }
         dict set group tables $tables
+        if {[llength $comments] > 0} {
+            dict set group comments $comments
+        }
         lappend timing $group
     }
     dict set results timing $timing

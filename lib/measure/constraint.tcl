@@ -663,8 +663,11 @@ proc ::isotau::measure::histories_of {ctx arc} {
 
 # Node sets of a DC-start trial. A latch is open at the operating point and
 # takes its first data level. A flip-flop's slave is closed there, so its
-# loop nodes are set to the code of the old state; the master stays open and
-# is left to the operating point.
+# loop nodes are held at the code of the old state by .ic while the operating
+# point is solved; the master stays open and is left to the operating point.
+# A .nodeset is only a first guess, and it is lost when the operating point
+# needs gmin stepping (edfxtp_1), after which the slave may settle in the
+# other state.
 proc ::isotau::measure::history_nodesets {ctx levels history} {
     switch -- $history {
         reopen {
@@ -688,7 +691,7 @@ proc ::isotau::measure::history_nodesets {ctx levels history} {
             dict for {node bit} $code {
                 lappend sets "v(xdut.$node)=[::isotau::deck::number [expr {$bit ? [dict get $ctx vdd] : 0.0}]]"
             }
-            return ".nodeset [join $sets]"
+            return ".ic [join $sets]"
         }
         default {
             error "[dict get $ctx cell]: no DC start for storage of kind [dict get $storage kind]"

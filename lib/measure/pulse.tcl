@@ -96,7 +96,6 @@ proc ::isotau::measure::pulse_worst {widths} {
 }
 
 proc ::isotau::measure::pulse_deck {ctx arc shape slews states plans times} {
-    variable seed_doublings
     set number ::isotau::deck::number
     set clock [dict get $arc pin]
 
@@ -135,21 +134,37 @@ proc ::isotau::measure::pulse_deck {ctx arc shape slews states plans times} {
         lappend inputs "  * none"
     }
 
-    # OUTPUT LEVELS
     lassign [stored_output $ctx] output inverted
+    set expected [lmap new $states {expr {$new ^ $inverted}}]
+    set active [dict get $shape active]
+    set values [pulse_values $ctx $output $expected $slews $plans $times $vectors]
+    dict set values ARC "[arc_label $arc] [expr {[dict get $shape lead_edge] eq "rise" ? "high" : "low"}]"
+    dict set values INPUTS [join $inputs \n]
+    dict set values PULSE_TITLE "CLOCK PULSE"
+    dict set values PULSE "[pulse_clock $ctx $shape $times]\n    alter @[source_name $clock]\[pwl\] = clock"
+    dict set values TRIGGER_NODE [node $clock]
+    dict set values TRIGGER_DIR $active
+    dict set values V_TRIGGER [$number [dict get $ctx v_in_$active]]
+    ::isotau::deck::fill [search_fragments [::isotau::deck::load pulse]] $values
+}
+
+# Deck values that every pulse deck shares. EXPECTED holds the output level
+# that each point must end at, and VECTORS the deck's own input vectors.
+proc ::isotau::measure::pulse_values {ctx output expected slews plans times vectors} {
+    variable seed_doublings
+    set number ::isotau::deck::number
+
+    # OUTPUT LEVELS
     set signs {}
     set levels {}
     set targets {}
-    foreach new $states {
-        set expected [expr {$new ^ $inverted}]
-        lappend signs [expr {$expected ? 1 : -1}]
-        lappend levels [final_level $ctx $expected]
-        lappend targets [dict get $ctx v_out_[expr {$expected ? "rise" : "fall"}]]
+    foreach level $expected {
+        lappend signs [expr {$level ? 1 : -1}]
+        lappend levels [final_level $ctx $level]
+        lappend targets [dict get $ctx v_out_[expr {$level ? "rise" : "fall"}]]
     }
 
-    set active [dict get $shape active]
     set values [deck_values $ctx]
-    dict set values ARC "[arc_label $arc] [expr {[dict get $shape lead_edge] eq "rise" ? "high" : "low"}]"
     dict set values LOADS [output_loads $ctx]
     dict set values RELTOL [dict get $ctx reltol]
     dict set values STEP [$number [dict get $ctx step]]
@@ -160,22 +175,16 @@ proc ::isotau::measure::pulse_deck {ctx arc shape slews states plans times} {
         [indexed_vector final_signs $signs] \
         [indexed_vector final_levels $levels] \
         [indexed_vector targets $targets]] $vectors] \n]
-    dict set values INPUTS [join $inputs \n]
     dict set values NPOINT [llength $slews]
     dict set values MAX_DOUBLINGS $seed_doublings
     dict set values STOP_WIDTH [$number [stop_limit]]
     dict set values SLEW_SPAN [$number [dict get $ctx span]]
     dict set values LEAD_FRACTION [$number [dict get $times lead_fraction]]
     dict set values TRAIL_FRACTION [$number [dict get $times trail_fraction]]
-    dict set values CLOCK [pulse_clock $ctx $shape $times]
-    dict set values CLOCK_SOURCE [source_name $clock]
-    dict set values CLOCK_NODE [node $clock]
-    dict set values CLOCK_DIR $active
-    dict set values V_CLOCK [$number [dict get $ctx v_in_$active]]
     dict set values WINDOW [$number [dict get $times window]]
     dict set values OUTPUT [node $output]
     dict set values DEGRADE [$number [degrade_factor]]
-    ::isotau::deck::fill [search_fragments [::isotau::deck::load pulse]] $values
+    return $values
 }
 
 # TABLE OF ONE PULSE LEVEL
@@ -252,4 +261,295 @@ proc ::isotau::measure::pulse_table {ctx arc level index_1 folder} {
     }
     dict create index_1 $index_1 values $values stored $chosen widths $widths reference $references \
         transients [tcl::mathop::+ {*}$counts] point_transients $counts fallbacks $fallbacks
+}
+
+# ASYNCHRONOUS PIN
+namespace eval ::isotau::measure {
+    variable pulse_runner ::isotau::measure::async_pulse_table  ;# runs the widths of one side state, or screened slews
+    variable pulse_transients 0
+}
+
+# {LEVEL TABLE}: the level at which the arc's pin asserts the clear or preset
+# of the group, and the min_pulse_width table of a pulse at that level.
+proc ::isotau::measure::async_pulse_level {arcs arc} {
+    set level [dict get {rise low fall high} [release_direction $arcs $arc]]
+    list $level [expr {$level eq "high" ? "rise_constraint" : "fall_constraint"}]
+}
+
+# Levels of a trial under the arc's side state: the state the clock writes
+# (old) and the one the asserted pin forces (new), the pin's idle and
+# asserted levels, and the levels the other inputs start at (store) and
+# move to (before).
+proc ::isotau::measure::async_pulse_levels {ctx arc} {
+    set pin [dict get $arc pin]
+    set clock [dict get $ctx arcs clock pin]
+    set group [dict get $ctx arcs group]
+    set side [arc_side $arc]
+    lassign [async_pulse_level [dict get $ctx arcs] $arc] level
+    set asserted [expr {$level eq "high" ? 1 : 0}]
+    set edge [expr {$asserted ? "rise" : "fall"}]
+
+    set found {}
+    foreach case [arc_cases $arc] {
+        if {[lsort -stride 2 [dict get $case side]] eq [lsort -stride 2 $side]} {
+            set found $case
+        }
+    }
+    if {$found eq "" || ![dict exists $found edges $edge]} {
+        error "arc [arc_label $arc]: no $edge edge under side state [list $side]"
+    }
+    set old [dict get $found edges $edge state]
+    set before [dict get $found edges $edge before]
+    if {![dict exists $ctx arcs store $old]} {
+        error "arc [arc_label $arc]: no store assignment of state $old"
+    }
+    set store [dict get $ctx arcs store $old]
+    foreach input [inputs $ctx] {
+        if {$input eq $clock} {
+            continue
+        }
+        if {![dict exists $store $input]} {
+            error "arc [arc_label $arc]: the store assignment of state $old sets no level for $input"
+        }
+        if {$input ne $pin && ![dict exists $before $input]} {
+            error "arc [arc_label $arc]: side state [list $side] sets no level for $input"
+        }
+    }
+    if {[dict get $store $pin] != 1 - $asserted} {
+        error "arc [arc_label $arc]: the store assignment of state $old asserts $pin"
+    }
+
+    # The pulse must overturn the old state.
+    lassign [dict get $group names] state_name inverse_name
+    set forcing [dict merge $before [dict create $pin $asserted $state_name $old $inverse_name [expr {1 - $old}]]]
+    set new [state_after $group $forcing]
+    if {$new == $old} {
+        error "arc [arc_label $arc]: $pin at $level leaves the old state $old under side state [list $side]"
+    }
+    dict create level $level edge $edge asserted $asserted idle [expr {1 - $asserted}] \
+        old $old new $new store $store before $before
+}
+
+# The clock writes the old state and goes idle, then moves to its side
+# level, the other inputs follow, and the pin pulses a window after that.
+proc ::isotau::measure::async_pulse_timeline {ctx shape slews} {
+    set times [dict remove [pulse_timeline $ctx $shape $slews] phase]
+    set pause [expr {[dict get $ctx init_ramp] + [dict get $times window]}]
+    set start [dict get $ctx init_ramp]
+    set return [expr {$start + $pause}]
+    set clock_move [expr {$return + $pause}]
+    set input_move [expr {$clock_move + $pause}]
+    set base [expr {$input_move + $pause}]
+    set fraction [dict get $times lead_fraction]
+    set span [dict get $ctx span]
+    dict merge $times [dict create start $start return $return clock_move $clock_move input_move $input_move \
+        leads [lmap slew $slews {expr {$base + $fraction * $slew / $span}}]]
+}
+
+# Plans of one side state's widths, a point a slew. Each point runs its
+# reference and then its narrowest pulse; a later one is predicted from the
+# slew before.
+proc ::isotau::measure::async_pulse_plans {fars nears} {
+    variable seed_half_edge
+    set plans {}
+    set k 0
+    foreach far $fars near $nears {
+        set plan [plan $far $near near_first 1 near_ok 1]
+        if {$k == 0} {
+            dict set plan full 1
+        } else {
+            set plan [dict merge $plan [dict create left [expr {$k - 1}] half $seed_half_edge]]
+        }
+        lappend plans $plan
+        incr k
+    }
+    return $plans
+}
+
+proc ::isotau::measure::async_pulse_deck {ctx arc slews plans times} {
+    set number ::isotau::deck::number
+    set pin [dict get $arc pin]
+    set clock [dict get $ctx arcs clock pin]
+    set levels [async_pulse_levels $ctx $arc]
+    set init_ramp [dict get $ctx init_ramp]
+    set idle [expr {[opening_edge $ctx] eq "rise" ? 0 : 1}]
+
+    # CLOCK AND SIDE INPUTS
+    set vectors {}
+    set inputs {}
+    set count 0
+    foreach input [inputs $ctx] {
+        if {$input eq $pin} {
+            continue
+        }
+        if {$input eq $clock} {
+            set wave [writing_clock $ctx [dict get $times start] [dict get $times return] $idle]
+            if {[dict exists $levels before $clock]} {
+                set move [dict get $times clock_move]
+                lappend wave $move [level $ctx $idle] [expr {$move + $init_ramp}] \
+                    [level $ctx [dict get $levels before $clock]]
+            }
+        } else {
+            set move [dict get $times input_move]
+            set first [level $ctx [dict get $levels store $input]]
+            set wave [list 0 $first $move $first [expr {$move + $init_ramp}] \
+                [level $ctx [dict get $levels before $input]]]
+        }
+        lappend vectors [::isotau::deck::vector input$count $wave]
+        lappend inputs "  alter @[source_name $input]\[pwl\] = input$count"
+        incr count
+    }
+    if {$count == 0} {
+        lappend inputs "  * none"
+    }
+
+    # PIN PULSE
+    set rest [$number [level $ctx [dict get $levels idle]]]
+    set held [$number [level $ctx [dict get $levels asserted]]]
+    set points [list 0 $rest lead_start $rest "lead_start + ramp" $held trail_start $held "trail_start + ramp" $rest]
+    set lines [list "    let pulse = vector([llength $points])"]
+    set index 0
+    foreach value $points {
+        lappend lines "    let pulse\[$index\] = $value"
+        incr index
+    }
+    lappend lines "    alter @[source_name $pin]\[pwl\] = pulse"
+
+    lassign [stored_output $ctx] output inverted
+    set expected [lrepeat [llength $slews] [expr {[dict get $levels new] ^ $inverted}]]
+    set edge [dict get $levels edge]
+    set values [pulse_values $ctx $output $expected $slews $plans $times $vectors]
+    dict set values ARC "[arc_label $arc] [dict get $levels level] with side [arc_side $arc]"
+    dict set values INPUTS [join $inputs \n]
+    dict set values PULSE_TITLE "ASYNCHRONOUS PIN PULSE"
+    dict set values PULSE [join $lines \n]
+    dict set values TRIGGER_NODE [node $pin]
+    dict set values TRIGGER_DIR $edge
+    dict set values V_TRIGGER [$number [dict get $ctx v_in_$edge]]
+    ::isotau::deck::fill [search_fragments [::isotau::deck::load pulse]] $values
+}
+
+# TABLE OF ONE SIDE STATE
+# index_1 is the pin's slew in library units. ONLY, a list of slew indices,
+# runs those slews alone on the full bracket with the timeline of the whole
+# axis, as a side screen does; the values come back in the order given.
+proc ::isotau::measure::async_pulse_table {ctx arc level index_1 folder {only ""}} {
+    if {[dict get $arc timing_type] ne "min_pulse_width"} {
+        error "arc [arc_label $arc] is not a min_pulse_width arc"
+    }
+    lassign [async_pulse_level [dict get $ctx arcs] $arc] asserted
+    if {$level ne $asserted} {
+        error "arc [arc_label $arc]: [dict get $arc pin] asserts at its $asserted level, so it has no $level pulse width"
+    }
+    set time [dict get $ctx time]
+    set span [dict get $ctx span]
+    dict set ctx init_ramp [expr {[tcl::mathfunc::min {*}$index_1] * $time / $span}]
+    set edge [expr {$level eq "high" ? "rise" : "fall"}]
+    set shape [dict create active $edge leads 1 lead_edge $edge trail_edge [opposite $edge]]
+    set slews [lmap slew $index_1 {expr {$slew * $time}}]
+    set times [async_pulse_timeline $ctx $shape $slews]
+
+    # SCREENED SLEWS
+    if {$only eq ""} {
+        set plans [async_pulse_plans [dict get $times fars] [dict get $times nears]]
+    } else {
+        foreach k $only {
+            if {![string is integer -strict $k] || $k < 0 || $k >= [llength $index_1]} {
+                error "slew index '$k' is not on the axis $index_1"
+            }
+        }
+        foreach key {leads nears} {
+            dict set times $key [lmap k $only {lindex [dict get $times $key] $k}]
+        }
+        dict set times fars [lmap k $only {dict get $times far}]
+        set slews [lmap k $only {lindex $slews $k}]
+        set index_1 [lmap k $only {lindex $index_1 $k}]
+        set plans [lmap far [dict get $times fars] near [dict get $times nears] {
+            plan $far $near full 1 near_first 1 near_ok 1
+        }]
+    }
+    foreach near [dict get $times nears] far [dict get $times fars] {
+        if {!($near < $far)} {
+            error "pulse bracket from $near s to $far s is empty"
+        }
+    }
+
+    set text [async_pulse_deck $ctx $arc $slews $plans $times]
+    set keys {}
+    for {set k 0} {$k < [llength $slews]} {incr k} {
+        lappend keys "point $k trial 0"
+    }
+    set results [::isotau::ngspice::run $folder $text -expect $keys]
+    set points [point_trials $results [llength $slews] $folder {width final delay settle before pass}]
+
+    # REPLAY
+    lassign [stored_output $ctx] output inverted
+    set expected [expr {[dict get [async_pulse_levels $ctx $arc] new] ^ $inverted}]
+    set values {}
+    set references {}
+    set counts {}
+    set fallbacks {}
+    set found {}
+    set k 0
+    foreach slew $index_1 plan $plans trials $points {
+        set where [format "%s point %d (slew %.6g ns)" $folder $k $slew]
+        set passed [verdicts $ctx $trials $expected $where]
+        set point [search_replay $plan $found $trials $passed $where width]
+        check_settle [lindex $trials 0] [expr {[lindex $slews $k] / $span + [dict get $times window]}] $where
+        if {[dict get $point fallback]} {
+            puts "$where: the predicted bracket did not straddle after [dict get $point doublings] doublings, so the full bracket was bisected"
+            lappend fallbacks $k
+        }
+        lappend found [dict get $point value]
+        lappend values [expr {[dict get $point value] / $time}]
+        lappend references [expr {[dict get [lindex $trials 0] delay] / $time}]
+        lappend counts [dict get $point transients]
+        incr k
+    }
+    dict create index_1 $index_1 values $values reference $references \
+        transients [tcl::mathop::+ {*}$counts] point_transients $counts fallbacks $fallbacks
+}
+
+# SIDE STATES
+# Every side state runs alone at the first and last slew, the widest runs
+# on every slew and is confirmed at the middle one (side_table, with the
+# slews as a column).
+proc ::isotau::measure::async_pulse_point {ctx arc level index_1 folder side name position} {
+    variable pulse_runner
+    variable pulse_transients
+    dict set arc side $side
+    set table [{*}$pulse_runner $ctx $arc $level $index_1 [side_folder $folder $side $name] \
+        [list [lindex $position 0]]]
+    incr pulse_transients [dict get $table transients]
+    lindex [dict get $table values] 0
+}
+
+proc ::isotau::measure::async_pulse_full {ctx arc level index_1 folder side} {
+    variable pulse_runner
+    variable pulse_transients
+    dict set arc side $side
+    set table [{*}$pulse_runner $ctx $arc $level $index_1 [side_folder $folder $side full]]
+    incr pulse_transients [dict get $table transients]
+    dict set table values [lmap value [dict get $table values] {list $value}]
+    return $table
+}
+
+proc ::isotau::measure::async_pulse_sides {ctx arc level index_1 folder} {
+    variable pulse_runner
+    variable pulse_transients
+    if {[dict exists $arc side] || [llength [dict get $arc sides]] == 1} {
+        return [{*}$pulse_runner $ctx $arc $level $index_1 $folder]
+    }
+    set pulse_transients 0
+    set last [expr {[llength $index_1] - 1}]
+    lassign [side_table [dict get $arc sides] \
+        [list ::isotau::measure::async_pulse_point $ctx $arc $level $index_1 $folder] \
+        [list ::isotau::measure::async_pulse_full $ctx $arc $level $index_1 $folder] \
+        {0 0} [list $last 0] [list [expr {[llength $index_1] / 2}] 0]] table report
+    puts "[arc_label $arc] $level: side state [list [dict get $report chosen]] written,\
+        leads [dict get $report leads], middle slew [dict get $report confirm], run in full [dict get $report full]"
+    dict set table values [lmap row [dict get $table values] {lindex $row 0}]
+    dict set table sides $report
+    dict set table transients $pulse_transients
+    return $table
 }

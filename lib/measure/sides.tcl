@@ -88,7 +88,48 @@ proc ::isotau::measure::side_table {sides run_point run_full low high third} {
         }]
     }
     dict set table values $values
-    list $table [dict create screen $screen chosen $chosen leads $leads confirm $confirm full $full]
+    set own {}
+    foreach side $full {
+        dict set own $side [dict get $tables $side values]
+    }
+    list $table [dict create screen $screen chosen $chosen leads $leads confirm $confirm full $full tables $own]
+}
+
+# Side states of a written constraint table at point I J: {side binding ...}
+# for every state run in full, binding 1 where the state's own table gives the
+# written value there. A single-state arc gives its one state, binding.
+proc ::isotau::measure::written_states {result arc i j written} {
+    if {![dict exists $result sides]} {
+        if {[llength [dict get $arc sides]] != 1} {
+            error "arc [arc_label $arc] has [llength [dict get $arc sides]] side states, but its result has no side report"
+        }
+        return [list [lindex [dict get $arc sides] 0] 1]
+    }
+    set report [dict get $result sides]
+    if {![dict exists $report tables]} {
+        error "the side report of [arc_label $arc] holds no table of its states; characterise it again"
+    }
+    set states {}
+    set bound 0
+    foreach side [dict get $report full] {
+        if {![dict exists $report tables $side]} {
+            error "the side report of [arc_label $arc] has no table of state [list $side]"
+        }
+        set value [lindex [dict get $report tables $side] $i $j]
+        if {![string is double -strict $value]} {
+            error "the table of state [list $side] has no value at point $i $j"
+        }
+        set binding [expr {abs($value - $written) <= 1e-9 * max(1.0, abs($written))}]
+        if {$value > $written + 1e-9 * max(1.0, abs($written))} {
+            error "state [list $side] gives $value at point $i $j, above the written $written"
+        }
+        dict set states $side $binding
+        incr bound $binding
+    }
+    if {$bound == 0} {
+        error "no side state of [arc_label $arc] gives the written $written at point $i $j"
+    }
+    return $states
 }
 
 # STIMULUS HISTORIES
