@@ -173,7 +173,7 @@ test:
 # test reads the sensitise deck of dfxtp_1 at tt, and the history test the
 # written dlxtn_1 tables.
 test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)dlxtn_1.spice $(B)/arcs/$(PREFIX)dlxtn_1.arcs \
-    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sensitise/report.txt $(LIBRARY)
+    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sensitise/report.txt $(LIBRARY) $(B)/extracted/$(PREFIX)dfrtp_4.spice
 	tclsh tests/all.tcl tests/sim
 
 gate:
@@ -197,6 +197,7 @@ check: lib test-sim sensitise-all
 # signoff/hd_cells.toml judges. make check merges the sample alone into the
 # same file, so the two are not run at once in one tree. The verdict, the
 # clock-to-Q medians, the side states and the times go to reports/cells_tt.md.
+# The core time is the shell's children, read from times in the shell itself.
 CELLS_BEYOND := dfrtp_4 edfxtp_1
 CHARACTERISED := dfxtp_1 dlxtn_1 $(CELLS_BEYOND)
 CELLS_CONFIG := signoff/hd_cells.toml
@@ -210,7 +211,7 @@ cells:
 	$(GUARD) $(MAKE) check-meta mtbf CORNER=tt_025C_1v80 CELLS="$(CHARACTERISED)" || status=1; \
 	$(GUARD) signoff run $(CELLS_CONFIG) || status=1; \
 	$(GUARD) $(ISOTAU) gate $(CELLS_REFERENCE) 10 $(CHARACTERISED) || status=1; \
-	set -- $$(times | tail -1); \
+	mkdir -p $(B)/tmp; times > $(B)/tmp/cells_times.txt; set -- $$(tail -1 $(B)/tmp/cells_times.txt); \
 	$(GUARD) $(ISOTAU) summary $(B)/signoff/hd_cells/report.json $(CELLS_REFERENCE) \
 	    "$(RUN), make cells on $$(nproc) cores, wall time $$(( $$(date +%s) - start )) s, core time $$1 user $$2 system" \
 	    reports/cells_tt.md tt_025C_1v80 $(CHARACTERISED) || status=1; \

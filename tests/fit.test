@@ -446,6 +446,16 @@ test slave-4 {knee not positive} -body {
     ::isotau::fit::slave $knee 70e-12 0.35e-9 0
 } -returnCodes error -result {fit: slave t_knee 0 is not positive}
 
+test slave-saturating-1 {a back-edge curve that flattens is no log tail} -body {
+    # edfxtp_1 at tt, D rise, clock high 0.5 ns (make cells at commit 1f74d1c):
+    # after the back edge t_cq climbs 24, 21, 17, 14, 11, 8, 6, 4, 2 ps a quarter
+    # decade and stops at 715 ps, so the back edge decides the state. A line
+    # through the points past 623 ps has no meaning as a slave tau.
+    set sweep [sweep_ps $quarter_decades {480.0 513.0 546.0 578.0 606.0 630.0 651.0 668.0 682.0 693.0 701.0 707.0 711.0 713.0 715.0}]
+    set fit [::isotau::fit::slave $sweep 61.5766e-12 0.7644e-9 0.5e-9]
+    expr {[dict get $fit refused] ne ""}
+} -result 1
+
 # MEASURED SWEEPS
 # Master: tau0 = (1054.03 - 972.88) / ln(10^0.5) = 70.49 ps, threshold 434.98 ps,
 # so k 12.5 to 16 (from 492.97 ps) are fitted and give 69.64 ps and 0.3676 ns.

@@ -4,7 +4,7 @@ These notes give what the decks do, for dfxtp_1 and dlxtn_1 at tt_025C_1v80 and 
 
 ## Decks
 
-Every deck is filled from a template in templates/ and run once by `ngspice::run` in its own folder under build/runs/CORNER/CELL/. It includes the model files of the corner's section of sky130A/libs.tech/combined/sky130.lib.spice (section tt at tt_025C_1v80), written out one file at a time, and the cell's C-extracted view from `signoff extract`. The models under sky130A/libs.tech/ngspice are not used. The header comment of each written library names the model library and its section beside the netlist view, the commit and the ngspice version. The stored state is written by a clock edge in the same transient and never by `.ic`. The one exception is the DC start of a constraint trial, where `.nodeset` gives a flip-flop's slave the old state as a starting guess that the operating point then solves (Stimulus histories). Every input edge is a straight ramp of slew / 0.6 (20% to 80% thresholds, derate 1.0). Edge times reach the sources as control vectors, so no time passes through six-digit text.
+Every deck is filled from a template in templates/ and run once by `ngspice::run` in its own folder under build/runs/CORNER/CELL/. It includes the model files of the corner's section of sky130A/libs.tech/combined/sky130.lib.spice (section tt at tt_025C_1v80), written out one file at a time, and the cell's C-extracted view from `signoff extract`. The models under sky130A/libs.tech/ngspice are not used. The header comment of each written library names the model library and its section beside the netlist view, the commit and the ngspice version. The stored state is written by a clock edge in the same transient. The one exception is the DC start of a constraint trial, where `.ic` holds a flip-flop's slave at the old state while the operating point is solved (Stimulus histories). Every input edge is a straight ramp of slew / 0.6 (20% to 80% thresholds, derate 1.0). Edge times reach the sources as control vectors, so no time passes through six-digit text.
 
 | analysis | deck | points | judged by |
 |---|---|---|---|
@@ -34,7 +34,18 @@ The four DE tables of edfxtp_1 at tt (`isotau characterise` at commit 856deab, w
 | hold, DE rising | D 1 and D 0 (corners disagree) | 201 | -353.6 to -60.6 | -33.1 to +97.3 |
 | hold, DE falling | D 0 and D 1 (D 1 beat D 0 at the middle point) | 231 | -563.5 to -42.0 | -85.6 to +23.4 |
 
-Where two states run in full, the written table is the larger value of both at each point, so it lies above a table of either state alone. The shipped tables are read for this comparison only. The other arcs of edfxtp_1 are not run yet, and side states of delay and pulse-width arcs are not built.
+Where two states run in full, the written table is the larger value of both at each point, so it lies above a table of either state alone. The shipped tables are read for this comparison only.
+
+Delay and pulse-width arcs are screened the same way (`delay_sides` in lib/measure/delay.tcl, `async_pulse_sides` in lib/measure/pulse.tcl). A delay arc runs every state at the first and last points of its shipped grid and confirms at the middle point. The slowest state runs the whole table with its own probe and grid decision, and a state that runs in full later takes the first table's decks. Where states cross, the larger delay bends where neither state does, so the merged table can ask for points that no state measured. Those points (edge midpoints, then added rows and columns, at most two rounds) are measured in every state run in full, and the larger delay and the larger transition are written at each point. A pulse-width arc runs the states at the first and last slew and confirms at the middle slew. The written timing group carries a comment that names the state written and its lead, and `make cells` lists every screen in reports/cells_tt.md.
+
+The dfrtp_4 clear arc (RESET_B to Q) and the RESET_B pulse width have four states each, the levels of CLK and D while RESET_B falls. The clock writes Q = 1 with RESET_B released, returns to idle, moves to its side level, D follows, and then RESET_B makes the measured edge. In the first run at tt (`isotau characterise` at commit 6575c2d with the change in the tree):
+
+| table | screen at the first and last points | written | run in full | transients |
+|---|---|---|---|---|
+| RESET_B to Q, cell_fall | CLK=0: 275.9 and 1482.4 ps, CLK=1: 276.3 and 1434.7 ps (D moves either by 1 fs) | CLK=0 D=0 leads at the last point, CLK=1 at the first | all four: the corners disagree for CLK=1, and CLK=0 D=1 beat the written value by 0.8 fs at the middle point | 673 |
+| RESET_B low pulse width | CLK=0: 345.1 and 2500.0 ps, CLK=1: 310.5 and 2500.0 ps | CLK=0 D=0, equal to CLK=0 D=1 | CLK=0 D=0 | 88 |
+
+Where the states cross, CLK=1 writes 124 of the 164 points of the clear arc and CLK=0 the other 40, and the largest spread between states at one point is 50.2 ps. The written clear arc lies 0.94% (cell_fall) and 6.90% (fall_transition) from the shipped table at the median of the 49 shipped points. A deck written apart from lib/measure gave 380.13 ps at 0.122 ns and 16.6 fF for CLK=0 D=0, against 380.12 ps in that state's table. The pulse width is 23.7 ps above the shipped table at 0.01 ns. At 0.5 and 1.5 ns it equals the full ramp, the narrowest pulse that still reaches the rail, as the shipped table does. A short pulse with CLK at 0 lets Q return to 1.80 V. With CLK at 1, Q clears but late: 30% inside the written 833.3 ps at 0.5 ns, Q clears 59.3% after its reference.
 
 ## Stimulus histories
 
@@ -44,9 +55,9 @@ A node of a storage loop that floats while the loop is open keeps the charge its
 |---|---|---|---|
 | reopen | the clock pulses once (T_INIT to T_RETURN) with the inputs at the old state's levels, then every input steps to its trial level | written by the pulse | all |
 | other | the same pulse with the inputs at the other state's levels, so the loop closes on the other state; then every input steps to its trial level | a latch takes it through its open gate; a flip-flop's asserted clear or preset forces it | latches, and the recovery and removal of flip-flops |
-| dc | the clock stays idle from the operating point, so the loop that the trial edge closes is open from the start, and every input starts at its trial level | a latch takes it through its open gate; a flip-flop's slave, closed at the operating point, gets the old state's code by `.nodeset` on its two loop nodes | all |
+| dc | the clock stays idle from the operating point, so the loop that the trial edge closes is open from the start, and every input starts at its trial level | a latch takes it through its open gate; a flip-flop's slave, closed at the operating point, is held at the old state's code by `.ic` on its two loop nodes while the operating point is solved, and released when the transient starts | all |
 
-A flip-flop's setup and hold have no `other` history, because the pulse also writes the slave, which must hold the old state when the trial starts. Its recovery and removal have one, because the asserted pin clears or presets the slave again before the trial; on dfrtp_4 at tt that history gave the largest removal, 9.4 to 15.6 ps above the other two at the corners and centre (review of the history change, doc/design_review.rst). The slave codes come from discovery (`state_codes` in the storage entry of a flip-flop's arc file), and ngspice agrees with them on dfxtp_1 at tt: an operating point with CLK low and a_891_413 set high gives Q at 1.80 V for D at either level. Every trial of every history checks that the output sits at its old level just before the edge, so a history that holds the wrong state stops the run.
+A flip-flop's setup and hold have no `other` history, because the pulse also writes the slave, which must hold the old state when the trial starts. Its recovery and removal have one, because the asserted pin clears or presets the slave again before the trial; on dfrtp_4 at tt that history gave the largest removal, 9.4 to 15.6 ps above the other two at the corners and centre (review of the history change, doc/design_review.rst). The slave codes come from discovery (`state_codes` in the storage entry of a flip-flop's arc file), and ngspice agrees with them on dfxtp_1 at tt: an operating point with CLK low and a_891_413 set high gives Q at 1.80 V for D at either level. Every trial of every history checks that the output sits at its old level just before the edge, so a history that holds the wrong state stops the run. That check stopped edfxtp_1 while the code was given by `.nodeset`: its operating point needs gmin stepping, the node set is dropped there, and the slave settled in the other state (Q at 1.80 V where 0 was set). With `.ic` the slave holds the code in every DC-start deck of dfxtp_1, dfrtp_4 and edfxtp_1.
 
 The reopen table runs on the whole grid first (lib/measure/sides.tcl, `history_table` and `constraint_histories`). Each other history then runs at the two opposite corners and the centre, in one deck in which each point is searched alone on its full bracket with its own reference. A history whose value is the largest at any of the three points, and above the reopen value there, also runs on the whole grid, and the written table takes the largest value at each point. This covers a lead that changes sign or place between the screened points. A lead that shows at none of the three points is not seen. result.tcl keeps the screen under the key `histories`, and the run prints it.
 
