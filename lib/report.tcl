@@ -355,6 +355,20 @@ proc ::isotau::report::meta_check {library cell meta sweeps pending} {
 }
 
 # Whether FILE has a row of exactly KEY
+# A refused back-edge fit (REFUSALS, {direction reason ...}) leaves the cell
+# without an MTBF figure, which is allowed only while PENDING lists
+# isotau:mtbf:CELL. Returns the sentence for the report.
+proc ::isotau::report::mtbf_refused {pending cell corner refusals} {
+    if {[dict size $refusals] == 0} {
+        error "report: no refused back-edge fit of $cell to report"
+    }
+    set reasons [lmap {direction reason} $refusals {string cat "$direction: $reason"}]
+    if {![pending_listed $pending isotau:mtbf:$cell]} {
+        error "$cell at $corner: the back-edge fit is refused ([join $reasons {; }]), and signoff/pending does not list isotau:mtbf:$cell"
+    }
+    return "the back-edge fit is refused ([join $reasons {; }]), so no MTBF is reported; signoff/pending lists isotau:mtbf:$cell"
+}
+
 proc ::isotau::report::pending_listed {file key} {
     if {![file readable $file]} {
         error "cannot read the pending list $file"

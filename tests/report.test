@@ -269,4 +269,38 @@ test report-sides-5 {the summary carries the side states} -body {
     string match "*| cell_x | delay_R_Q_fall | C=0 | C=1 1.0 | C=1 200.0 | C=0 |*" $text
 } -result 1
 
+# REFUSED BACK-EDGE FITS
+
+proc pending_file {text} {
+    file mkdir $::scratch
+    set file [file join $::scratch pending]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+test report-refused-1 {a refusal that the pending list names gives the sentence} -body {
+    set pending [pending_file "isotau:mtbf:cell_x    the back edge decides the state\n"]
+    isotau::report::mtbf_refused $pending cell_x tt {fall {0 points at or above the threshold}}
+} -result {the back-edge fit is refused (fall: 0 points at or above the threshold), so no MTBF is reported; signoff/pending lists isotau:mtbf:cell_x}
+
+test report-refused-2 {a refusal that the pending list does not name fails} -body {
+    set pending [pending_file "isotau:mtbf:cell_y    another cell\n"]
+    isotau::report::mtbf_refused $pending cell_x tt {rise {no log tail} fall {too few points}}
+} -returnCodes error -result {cell_x at tt: the back-edge fit is refused (rise: no log tail; fall: too few points), and signoff/pending does not list isotau:mtbf:cell_x}
+
+test report-refused-3 {a row whose key only begins with the cell's key does not count} -body {
+    set pending [pending_file "isotau:mtbf:cell_x_2    another cell\n"]
+    isotau::report::mtbf_refused $pending cell_x tt {fall {too few points}}
+} -returnCodes error -match glob -result {*does not list isotau:mtbf:cell_x}
+
+test report-refused-4 {a missing pending list fails} -body {
+    isotau::report::mtbf_refused [file join $scratch no_pending] cell_x tt {fall {too few points}}
+} -returnCodes error -match glob -result {cannot read the pending list *}
+
+test report-refused-5 {no refusal to report fails} -body {
+    isotau::report::mtbf_refused [pending_file ""] cell_x tt {}
+} -returnCodes error -result {report: no refused back-edge fit of cell_x to report}
+
 cleanupTests
