@@ -41,7 +41,7 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - sdfbbp_1's non_seq arcs between SET_B and RESET_B are missing, and typing arcs by the input's role mistypes RESET_B to Q_N.
      - high
      - Asynchronous pins enumerated together, clear_preset_var1 and _var2, arcs typed by the value forced on each output, non_seq by bisection on the release offset.
-     - Not built yet (isotau:cell:sky130_fd_sc_hd__sdfbbp_1).
+     - The typing rule is built for every asynchronous pin: discovery types each arc by the value that the asserted pin forces on the output. On dfrtp_4, RESET_B to Q is clear and positive_unate (tests/discover.test dfrtp-1 and dfrtp-2), sensitise checks it in CI on measured levels, and ``make cells`` writes it as a clear group that ``signoff`` re-simulates (reports/cells_tt.md). For sdfbbp_1 the Q_N arcs are typed and clear_preset_var1 and _var2 are found by the same enumeration (tests/discover.test), while its tables and non_seq arcs are not built yet (isotau:cell:sky130_fd_sc_hd__sdfbbp_1).
    * - DR7
      - The planted netlist fault keeps the file's size, so a cache key of names and sizes serves stale results.
      - high
@@ -101,11 +101,11 @@ The second round read the plan's changes after dfxtp_1 was built. Its findings s
    * - DR16
      - Six cells at tt do not fit CI on 2 cores.
      - high
-     - CI characterises dfxtp_1 and dlxtn_1 with their metastability; ``make cells`` does not exist yet (isotau:cell rows on signoff/pending). The CI wall times are in reports/ci_times.md. The constraint search is seeded by measured neighbours, with the rule chosen from counts on the eight full-bisection tables of dfxtp_1 and dlxtn_1 (tests/search.test, doc/method.md, Seeded search). reports/bench.md is the run behind the search budget: from an empty cache, dfxtp_1 at tt took 16.00 transients a constraint point at commit 7ea2529 and 9.00 at commit e303a17 (largest 16, at the first point of each table), and 20.08 and 9.80 core-minutes without metastability.
+     - CI characterises dfxtp_1 and dlxtn_1 with their metastability, discovers the kit and sensitises the six (``make sensitise-all``, which also catches the clock_edge_inverted and reset_held faults on measured levels). ``make cells`` builds dfrtp_4 and edfxtp_1 beside the sample at tt and runs ``signoff run signoff/hd_cells.toml``, the clock-to-Q gate, ``check-constraints``, ``check-meta`` and ``mtbf``; reports/cells_tt.md holds its run, verdict, medians, side states, wall time and core time. tests/make_inputs.test holds the usage of ``isotau summary`` that writes it, and tests/report.test its side-state table. The CI wall times are in reports/ci_times.md. The constraint search is seeded by measured neighbours, with the rule chosen from counts on the eight full-bisection tables of dfxtp_1 and dlxtn_1 (tests/search.test, doc/method.md, Seeded search). reports/bench.md is the run behind the search budget: from an empty cache, dfxtp_1 at tt took 16.00 transients a constraint point at commit 7ea2529 and 9.00 at commit e303a17 (largest 16, at the first point of each table), and 20.08 and 9.80 core-minutes without metastability.
    * - DR17
      - The kit-wide comparison chose its cells with the code under test.
      - medium
-     - ``make arcset`` (in CI) compares the union of cells in which discovery finds a clocked loop and cells whose shipped Liberty has a storage group, with rows for cells found by one side only. Level shifters with a loop but no clocked element are counted and not compared. tests/arcset.test holds a fake kit with each class, both one-sided rows, a stopped cell and missing and stale pending rows. A loop that never holds a value (full adders, three-input xor and xnor) is counted apart and not compared; tests/arcset.test runs the kit's xor3_1, and a Liberty that calls it sequential gives a miss naming the loop. reports/arcset.md counts the run on the kit: 69 cells, 48 equal, 21 stopped (each on signoff/pending), no one-sided rows, 7 loops without a clocked element and 9 loops that never hold a value.
+     - ``make arcset`` (in CI) compares the union of cells in which discovery finds a clocked loop and cells whose shipped Liberty has a storage group, with rows for cells found by one side only. Level shifters with a loop but no clocked element are counted and not compared. tests/arcset.test holds a fake kit with each class, both one-sided rows, a stopped cell and missing and stale pending rows. A loop that never holds a value (full adders, three-input xor and xnor) is counted apart and not compared; tests/arcset.test runs the kit's xor3_1, and a Liberty that calls it sequential gives a miss naming the loop. reports/arcset.md counts the run on the kit, both one-sided classes included: 69 cells, 48 equal, 21 stopped (each on signoff/pending), none found by one side only, 7 loops without a clocked element and 9 loops that never hold a value.
 
 Second review of the plan
 -------------------------

@@ -25,14 +25,14 @@ Where a constraint arc has several sensitising states of its other inputs (edfxt
 
 A data enable that goes inactive before the clock, or comes back active in hold, keeps the old state in a passing trial, and the level it must not take would load D. Such a trial is judged by the kept level, as removal is: the output ends at the old state and never leaves it by more than 10% of the supply.
 
-The four DE tables of edfxtp_1 at tt (`isotau characterise` at commit 856deab, which adds the kept-level judgement), ours against the shipped values:
+The four DE tables of edfxtp_1 at tt (`make cells` at commit 2826e66), ours against the shipped values:
 
 | table | states run in full | transients | ours (ps) | ours minus shipped (ps) |
 |---|---|---|---|---|
-| setup, DE rising | D 0 and D 1 (corners disagree) | 206 | 159.2 to 449.2 | +43.4 to +114.1 |
-| setup, DE falling | D 1 (lead 33.1 ps, D 0 at the middle point 304.2 ps) | 156 | 49.6 to 714.6 | -8.6 to +25.4 |
-| hold, DE rising | D 1 and D 0 (corners disagree) | 201 | -353.6 to -60.6 | -33.1 to +97.3 |
-| hold, DE falling | D 0 and D 1 (D 1 beat D 0 at the middle point) | 231 | -563.5 to -42.0 | -85.6 to +23.4 |
+| setup, DE rising | D 0 and D 1 (corners disagree) | 302 | 159.2 to 449.2 | +43.3 to +114.1 |
+| setup, DE falling | D 1 (lead 33.1 ps, D 0 at the middle point 304.2 ps), under reopen and dc | 277 | 57.1 to 724.1 | +0.9 to +32.9 |
+| hold, DE rising | D 1 and D 0 (corners disagree) | 367 | -353.6 to -60.6 | -33.1 to +102.3 |
+| hold, DE falling | D 0 and D 1 (D 1 beat D 0 at the middle point) | 327 | -563.5 to -42.0 | -85.6 to +23.3 |
 
 Where two states run in full, the written table is the larger value of both at each point, so it lies above a table of either state alone. The shipped tables are read for this comparison only.
 
@@ -83,7 +83,20 @@ The moves are against the tables of commit e76414e, which ran the reopen history
 
 Recovery and removal time the release of an asynchronous clear or preset against the clock edge, with the release as the data edge. The state after each edge follows the group's clear and preset before its next state (clear_preset_var1 decides where both are asserted), so the pin is asserted with the side inputs, the output sits at the forced level, and only the release direction has a table. A recovery trial passes when the clock captures D within the 10% push-out, as a setup trial does. Its reference runs at every point, because clock to Q after a release depends on the release slew (499.66, 498.63 and 498.51 ps at release slews of 0.01, 0.5 and 1.5 ns on dfrtp_4), and one reference a row failed the written-value check at 10.16% push-out. A removal trial passes when the clock edge is still blocked: the output ends at the forced level and never leaves it by more than 10% of the supply, in a run that lasts until the release has ended and the point's window after it.
 
-The first run on dfrtp_4 at tt (RESET_B to CLK, a copy of the tree of commit cb304af, 104 and 86 transients) gave, ours minus shipped, a recovery from -4.6 to +78.6 ps and a removal from -143.2 to -75.1 ps. At the middle point the second simulation passes both: recovery at the written -0.20703 ns plus 1 ps pushes out by 9.86% and 30% inside by 17.84%, and removal at the written 0.48288 ns plus 1 ps moves Q by 0.5 mV while 30% inside Q is captured at 1.80 V. The cause of the removal gap is not found yet, and dfrtp_4 is not written to a library (signoff/pending).
+The first run on dfrtp_4 at tt, under the close-and-reopen history alone, put the removal 75.1 to 143.2 ps below the shipped table. The cause is the history. After a close on the other state the asserted reset clears Q again before the trial, and removal is then 65.6 to 121.3 ps larger at the screened points, so that history runs in full and is written. In `make cells` at commit 2826e66 the tables are, ours minus shipped, a recovery from -4.6 to +78.6 ps (200 transients) and a removal from -46.3 to +10.6 ps (268 transients).
+
+tests/sim/recovery.test checks the middle point of both tables in the committed dfrtp_4 sample with a deck of its own, written apart from lib/measure and the templates. The reference with RESET_B released 4 ns early gives 498.80 ps. At the written recovery of -207.0 ps plus 1 ps, Q pushes out by 9.46%, and 30% inside it pushes out by 17.56%. At the written removal of 555.5 ps plus 1 ps, Q moves by 0.5 mV, and 30% inside it the clock captures D (1.80 V). The earlier removal of 482.9 ps fails this test, because Q is captured at 483.9 ps.
+
+## Cells beyond the CI sample
+
+`make cells` builds dfrtp_4 and edfxtp_1 beside the CI sample into one library at tt, and `signoff run signoff/hd_cells.toml` judges all four. reports/cells_tt.md holds the run with its verdict, medians, side states and times. The figures below are from `make cells` at commit 2826e66, against the shipped tt tables.
+
+| cell | clock to Q median, rise and fall | tau rise and fall (ps) | Tw rise and fall (ns) | worst unseen point | MTBF |
+|---|---|---|---|---|---|
+| dfrtp_4 | 2.04% and 5.12% | 74.23 and 73.09 | 1.388 and 10.04 | +0.92% (k 13.25, rise) | not designed with (window count misses) |
+| edfxtp_1 | 8.59% and 3.64% | 61.58 and 58.16 | 0.764 and 57.96 | -0.30% (k 11.25, fall) | not reported (back-edge fit refused) |
+
+The MTBF model needs a slave tail after the clock's back edge. With the clock high for 0.5 ns, edfxtp_1 D fall stops at 556 ps for every delta t from 1e-13 s down, and D rise flattens towards 715 ps (2 ps a quarter decade at k 16). The back edge decides the state, and the D-fall fit has no point past the knee at 616 ps. dfrtp_4 D rise flattens the same way from k 14.75, and its window count at the short high time misses the factor of 1.5 (2.65). Both stand on signoff/pending (`isotau:mtbf:CELL`), and `isotau mtbf` writes no figure to design with for them. The D-rise fit of edfxtp_1 still takes its flattening curve as a tail (a listed miss in tests/fit.test).
 
 ## Run cache and run folders
 
