@@ -10,7 +10,7 @@
 xdut @PORTS@ @CELL@
 @SOURCES@
 @LOADS@
-@NODESETS@
+@HISTORY_START@
 
 .option klu method=gear reltol=@RELTOL@
 .control

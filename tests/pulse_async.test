@@ -94,7 +94,7 @@ proc async_deck {ctx arc side} {
     set shape {active fall leads 1 lead_edge fall trail_edge rise}
     set slews {1e-11 5e-10 1.5e-9}
     set times [::isotau::measure::async_pulse_timeline $ctx $shape $slews]
-    set plans [::isotau::measure::async_pulse_plans [dict get $times fars] [dict get $times nears]]
+    set plans [::isotau::measure::pulse_plans [dict get $times fars] [dict get $times nears] 1]
     ::isotau::measure::async_pulse_deck $ctx $arc $slews $plans $times
 }
 test async-deck-1 {the clock writes, goes idle, moves to its side level, D follows, then RESET_B pulses} -body {

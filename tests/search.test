@@ -139,6 +139,11 @@ test search-3.4 {pulse plans: the second point from the first, later ones from t
     lmap plan $plans {list [dict get $plan full] [dict get $plan left] [dict get $plan near_ok]}
 } -result {{1 -1 1} {0 0 1} {0 0 1} {0 1 1}}
 
+test search-3.4.1 {pulse plans of one point a slew: each point from the slew before} -body {
+    set plans [::isotau::measure::pulse_plans {3e-9 1e-9 1e-9 1e-9} {2e-11 2e-11 8e-10 8e-10} 1]
+    lmap plan $plans {list [dict get $plan full] [dict get $plan left] [dict get $plan near_ok]}
+} -result {{1 -1 1} {0 0 1} {0 1 1} {0 2 1}}
+
 test search-3.5 {pulse: a narrowest pulse that passes is the answer} -body {
     set plan [lindex [::isotau::measure::pulse_plans {3e-9 1e-9} {2e-11 8e-10}] 1]
     search_test::pick [search_test::run 5e-10 $plan {2e-10}] {value transients near_passed}

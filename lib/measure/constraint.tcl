@@ -583,7 +583,7 @@ proc ::isotau::measure::constraint_deck {ctx arc direction clock_slews data_slew
     }
     set values [dict merge [deck_values $ctx] [edge_values $ctx $levels [dict get $times phase]]]
     dict set values HISTORY_LEVEL [$number [expr {$history eq "dc" ? $idle : $active}]]
-    dict set values NODESETS [history_nodesets $ctx $levels $history]
+    dict set values HISTORY_START [history_start $ctx $levels $history]
     set template [::isotau::deck::load constraint]
     set stop constraint_stop
     if {[dict get $levels kind] eq "removal" || [dict exists $levels keep]} {
@@ -661,14 +661,14 @@ proc ::isotau::measure::histories_of {ctx arc} {
     lsearch -all -inline -not -exact $histories other
 }
 
-# Node sets of a DC-start trial. A latch is open at the operating point and
-# takes its first data level. A flip-flop's slave is closed there, so its
-# loop nodes are held at the code of the old state by .ic while the operating
-# point is solved; the master stays open and is left to the operating point.
-# A .nodeset is only a first guess, and it is lost when the operating point
-# needs gmin stepping (edfxtp_1), after which the slave may settle in the
-# other state.
-proc ::isotau::measure::history_nodesets {ctx levels history} {
+# Deck lines that start a trial's history. In a DC start a latch is open at
+# the operating point and takes its first data level. A flip-flop's slave is
+# closed there, so its loop nodes are held at the code of the old state by
+# .ic while the operating point is solved; the master stays open and is left
+# to the operating point. A .nodeset is only a first guess, and it is lost
+# when the operating point needs gmin stepping (edfxtp_1), after which the
+# slave may settle in the other state.
+proc ::isotau::measure::history_start {ctx levels history} {
     switch -- $history {
         reopen {
             return "* close and reopen before each trial"

@@ -346,26 +346,6 @@ proc ::isotau::measure::async_pulse_timeline {ctx shape slews} {
         leads [lmap slew $slews {expr {$base + $fraction * $slew / $span}}]]
 }
 
-# Plans of one side state's widths, a point a slew. Each point runs its
-# reference and then its narrowest pulse; a later one is predicted from the
-# slew before.
-proc ::isotau::measure::async_pulse_plans {fars nears} {
-    variable seed_half_edge
-    set plans {}
-    set k 0
-    foreach far $fars near $nears {
-        set plan [plan $far $near near_first 1 near_ok 1]
-        if {$k == 0} {
-            dict set plan full 1
-        } else {
-            set plan [dict merge $plan [dict create left [expr {$k - 1}] half $seed_half_edge]]
-        }
-        lappend plans $plan
-        incr k
-    }
-    return $plans
-}
-
 proc ::isotau::measure::async_pulse_deck {ctx arc slews plans times} {
     set number ::isotau::deck::number
     set pin [dict get $arc pin]
@@ -451,7 +431,7 @@ proc ::isotau::measure::async_pulse_table {ctx arc level index_1 folder {only ""
 
     # SCREENED SLEWS
     if {$only eq ""} {
-        set plans [async_pulse_plans [dict get $times fars] [dict get $times nears]]
+        set plans [pulse_plans [dict get $times fars] [dict get $times nears] 1]
     } else {
         foreach k $only {
             if {![string is integer -strict $k] || $k < 0 || $k >= [llength $index_1]} {

@@ -58,11 +58,12 @@ proc ::isotau::measure::screen_plans {fars} {
     }
 }
 
-# Plans of a pulse table, points in pairs (storing 1, storing 0) a slew. Every
-# point runs its reference and then its narrowest pulse, which is the answer
-# when it passes. The second point is predicted from the first, and a later
-# one from the same stored value at the slew before.
-proc ::isotau::measure::pulse_plans {fars nears} {
+# Plans of a pulse table, STRIDE points a slew: a clock pulse has two
+# (storing 1, storing 0), an asynchronous pin's pulse one. Every point runs
+# its reference and then its narrowest pulse, which is the answer when it
+# passes. A later point is predicted from the same stored value at the slew
+# before, and the second point of the first slew from the first.
+proc ::isotau::measure::pulse_plans {fars nears {stride 2}} {
     variable seed_half_edge
     set plans {}
     set k 0
@@ -71,7 +72,7 @@ proc ::isotau::measure::pulse_plans {fars nears} {
         if {$k == 0} {
             dict set plan full 1
         } else {
-            set plan [dict merge $plan [dict create left [expr {$k == 1 ? 0 : $k - 2}] half $seed_half_edge]]
+            set plan [dict merge $plan [dict create left [expr {max(0, $k - $stride)}] half $seed_half_edge]]
         }
         lappend plans $plan
         incr k
