@@ -89,7 +89,7 @@ tests/sim/recovery.test checks the middle point of both tables in the committed 
 
 ## Cells beyond the CI sample
 
-`make cells` builds dfrtp_4 and edfxtp_1 beside the CI sample into one library at tt, and `signoff run signoff/hd_cells.toml` judges all four. reports/cells_tt.md holds the run with its verdict, medians, side states and times. The figures below are from `make cells` at commit 2826e66, against the shipped tt tables.
+`make cells` builds dfrtp_4 and edfxtp_1 beside the CI sample into one library at tt, and `signoff run signoff/hd_cells.toml` judges all four. reports/cells_tt.md holds the run with its verdict, medians, side states and times. The figures below are from `make cells` on a clean clone of commit 7719003 (2087 s on 6 cores, 185 core-minutes), against the shipped tt tables. Its tables equal those of the run at commit 2826e66 that the notes above quote.
 
 | cell | clock to Q median, rise and fall | tau rise and fall (ps) | Tw rise and fall (ns) | worst unseen point | MTBF |
 |---|---|---|---|---|---|
