@@ -369,6 +369,20 @@ proc ::isotau::report::mtbf_refused {pending cell corner refusals} {
     return "the back-edge fit is refused ([join $reasons {; }]), so no MTBF is reported; signoff/pending lists isotau:mtbf:$cell"
 }
 
+# Verdict of the MTBF window checks of CELL, FAILED the lines of those that
+# miss: pass, or listed while PENDING names isotau:mtbf:CELL. A miss that is
+# not listed fails, and so does a listed row under which every check passes.
+proc ::isotau::report::mtbf_window_verdict {pending cell failed} {
+    set listed [pending_listed $pending isotau:mtbf:$cell]
+    if {[llength $failed] > 0 && !$listed} {
+        error "[llength $failed] window checks fail:\n[join $failed \n]"
+    }
+    if {[llength $failed] == 0 && $listed} {
+        error "signoff/pending lists isotau:mtbf:$cell, but every window check of $cell passes; drop the row"
+    }
+    expr {$listed ? "listed" : "pass"}
+}
+
 proc ::isotau::report::pending_listed {file key} {
     if {![file readable $file]} {
         error "cannot read the pending list $file"

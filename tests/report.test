@@ -303,4 +303,24 @@ test report-refused-5 {no refusal to report fails} -body {
     isotau::report::mtbf_refused [pending_file ""] cell_x tt {}
 } -returnCodes error -result {report: no refused back-edge fit of cell_x to report}
 
+test report-window-1 {checks that pass on a cell that is not listed pass} -body {
+    isotau::report::mtbf_window_verdict [pending_file "isotau:mtbf:cell_y    another cell\n"] cell_x {}
+} -result pass
+
+test report-window-2 {a miss on a listed cell is reported as listed} -body {
+    isotau::report::mtbf_window_verdict [pending_file "isotau:mtbf:cell_x    the back edge decides\n"] cell_x {{window of cell_x: factor 2.650}}
+} -result listed
+
+test report-window-3 {a miss on a cell that is not listed fails} -body {
+    isotau::report::mtbf_window_verdict [pending_file ""] cell_x {{window of cell_x: factor 2.650}}
+} -returnCodes error -result "1 window checks fail:\nwindow of cell_x: factor 2.650"
+
+test report-window-4 {a listed row under which every check passes fails} -body {
+    isotau::report::mtbf_window_verdict [pending_file "isotau:mtbf:cell_x    the back edge decides\n"] cell_x {}
+} -returnCodes error -result {signoff/pending lists isotau:mtbf:cell_x, but every window check of cell_x passes; drop the row}
+
+test report-window-5 {a missing pending list fails} -body {
+    isotau::report::mtbf_window_verdict [file join $scratch no_pending] cell_x {}
+} -returnCodes error -match glob -result {cannot read the pending list *}
+
 cleanupTests
