@@ -16,12 +16,12 @@ The plan was reviewed once before any design work, by three reviewers who hunted
      - A computed edge time reaches ``alter @vd[pwl] = [ ... ]`` as ``$&var`` text with 6 digits, so edges sit on a 10 fs grid and the metastability fit is refused.
      - high
      - Edges are control vectors (``deck::vector`` and ``alter @v[pwl] = vector``), results are printed with ``print`` after ``set numdgt=16`` and parsed by ``ngspice::run``, which rejects a value printed with fewer digits.
-     - tests/sim/dr1.test: an edge moved by 3e-17 s through this path moves the mid-ramp voltage by 5.4e-7 V within 10%; the ``$&`` text path loses it. The metastability decks (templates/meta.sp, window.sp) add every offset to the balance point inside the process from a vector of 10^-k with 17 digits; tests/meta.test checks those vectors. On dfxtp_1 at tt the sweep measures clock to Q down to 1e-16 s (the D-rise tail has a local tau of 68.6 to 70.5 ps), and tau moves 0.02% or less with the step halved and with reltol ten times tighter (``make check-meta``, reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
+     - tests/sim/dr1.test: an edge moved by 3e-17 s through this path moves the mid-ramp voltage by 5.4e-7 V within 10%; the ``$&`` text path loses it. The metastability decks (templates/meta.sp, window.sp) add every offset to the balance point inside the process from a vector of 10^-k with 17 digits; tests/meta.test checks those vectors. On dfxtp_1 at tt the sweep measures clock to Q down to 1e-16 s (the D-rise tail has a local tau of 68.7 to 70.5 ps), and tau moves 0.02% or less with the step halved and with reltol ten times tighter (``make check-meta``, reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
    * - DR2
      - Unseen metastability points across the whole sweep include points at the nominal delay, so every correct fit fails.
      - high
      - Fit range first, at least 5 unseen points strictly between fitted points, fits of fewer than 4 points refused.
-     - tests/fit.test: a curve with a flat head and a log tail leaves its head out of the range and does not judge unseen points there; ranges of 0 to 3 points are refused; fewer than 5 inside points stop the check. On dfxtp_1 at tt ``make check-meta`` judges 7 (D rise) and 8 (D fall) unseen points, the worst 0.78% off, and reports the rest as the range of validity. The log10 and Tw faults fail it (signoff/hd.toml).
+     - tests/fit.test: a curve with a flat head and a log tail leaves its head out of the range and does not judge unseen points there; ranges of 0 to 3 points are refused; fewer than 5 inside points stop the check. On dfxtp_1 at tt ``make check-meta`` judges the unseen points inside the fit range and the eight past it to k 18 (doc/method.md, Fit), and leaves those before the range unjudged. The log10 and Tw faults fail it (signoff/hd.toml).
    * - DR3
      - Plain netlists give clock-to-Q medians of 28% and 38%, while the pooled median of 24.5% passes.
      - high
@@ -255,3 +255,15 @@ The third history (a latch closed on the other state) changed the plan, so one r
      - A screen costs 48 transients a history, near a seeded full table (66 to 91), and a DC start that led the close and reopen but not the other history still ran in full; leads under the 1 ps stop width are search noise.
      - medium
      - A history runs in full only where it is the largest of all at a screened point (tests/sides.test history-12 and -13). The reviewer's proposal to drop the screen and run every history in full was not taken, because the screen keeps the cost of the larger cells down; a lead of any size still runs the history in full, so noise costs runs and never a value.
+
+Metastability reading
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - #
+     - failing case and fix
+   * - M1
+     - Metastability t_cq read at Q's 50% crossing, below Q's balance level, flattened dlxtn_1 D rise (+20% at k 18) and the dfxtp_1 slave piece. t_cq now ends at Q's resolved level; a synchronizer check and deep unseen points guard it.

@@ -268,8 +268,10 @@ proc ::isotau::fit::master {sweep nominal} {
 }
 
 # UNSEEN POINTS
-# Only points strictly between the first and last fitted k are judged. The
-# others lie where the log law need not hold, so their pass stays empty.
+# Points strictly between the first and last fitted k, and every point past
+# the last, are judged, because MTBF extrapolates the log law deeper still.
+# Points before the first fitted k lie where the nominal delay still counts,
+# so their pass stays empty.
 proc ::isotau::fit::unseen {fit points tau Tw} {
     variable unseen_pct
     variable unseen_floor
@@ -297,6 +299,7 @@ proc ::isotau::fit::unseen {fit points tau Tw} {
     set worst_ratio -1.0
     set failed 0
     set inside 0
+    set past 0
     set index 0
     foreach point $points {
         set where [run_point $point "unseen run $index"]
@@ -312,11 +315,15 @@ proc ::isotau::fit::unseen {fit points tau Tw} {
         set predicted [predict $tau $Tw $dt]
         set error [expr {$predicted - $tcq}]
         set limit [expr {max($unseen_pct / 100.0 * $tcq, $unseen_floor)}]
+        set place [expr {$k <= $first ? "before" : $k < $last ? "inside" : "past"}]
         set row [dict create k $k dt $dt tcq $tcq predicted $predicted error $error \
-            error_pct [expr {100.0 * $error / $tcq}] limit $limit \
-            inside [expr {$first < $k && $k < $last}] pass {}]
-        if {[dict get $row inside]} {
+            error_pct [expr {100.0 * $error / $tcq}] limit $limit place $place pass {}]
+        if {$place eq "inside"} {
             incr inside
+        } elseif {$place eq "past"} {
+            incr past
+        }
+        if {$place ne "before"} {
             dict set row pass [expr {abs($error) <= $limit}]
             if {![dict get $row pass]} {
                 incr failed
@@ -333,7 +340,7 @@ proc ::isotau::fit::unseen {fit points tau Tw} {
     if {$inside < $least_unseen} {
         error "fit: $inside unseen runs lie strictly inside k $first to $last, fewer than $least_unseen"
     }
-    dict create rows $rows worst $worst failed $failed inside $inside
+    dict create rows $rows worst $worst failed $failed inside $inside past $past
 }
 
 # ROOM FOR THE UNSEEN POINTS
@@ -388,14 +395,17 @@ proc ::isotau::fit::moves {base others} {
 }
 
 # SLAVE
+# A master that decides at the back edge shows on Q a nominal clock to Q
+# later, so the slave's range starts 2 tau past the knee plus the nominal.
 # The threshold is fixed by the master's tau, so the range needs no rounds.
-proc ::isotau::fit::slave {sweep tau_master Tw t_knee} {
+proc ::isotau::fit::slave {sweep tau_master Tw t_knee nominal} {
     set points [sweep_points $sweep slave]
     positive $tau_master "slave tau_master"
     positive $Tw "slave Tw"
     positive $t_knee "slave t_knee"
-    set threshold [expr {$t_knee + 2.0 * $tau_master}]
-    set result [dict create refused {} tau_slave {} t_stall {} t_knee $t_knee threshold $threshold \
+    positive $nominal "slave nominal"
+    set threshold [expr {$t_knee + $nominal + 2.0 * $tau_master}]
+    set result [dict create refused {} tau_slave {} t_stall {} t_knee $t_knee nominal $nominal threshold $threshold \
         fitted {} first {} last {} count {} worst_residual {}]
 
     lassign [tail $points $threshold] range stray

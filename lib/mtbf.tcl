@@ -2,10 +2,12 @@ package require Tcl 8.6
 package provide isotau::mtbf 1.0
 
 namespace eval ::isotau::mtbf {
-    namespace export mtbf combine resolution exponent table window_count window_check picture
+    namespace export mtbf combine resolution exponent table window_count window_check sync_check picture
     variable settle_fraction 0.1     ;# q_final must end this close to a rail, fraction of vdd
     variable spacing_tolerance 1e-6  ;# relative, on every step of the window grid
     variable picture_size {900 600}  ;# pixels
+    variable sync_limit_pct 5.0      ;# model against synchronizer, period per e of window
+    variable sync_floor 1e-19        ;# least synchronizer window judged, s
 }
 
 # NUMBERS
@@ -165,16 +167,22 @@ proc ::isotau::mtbf::table {models Tw setup tcq fcs ratio} {
 }
 
 # WINDOW COUNT
-# An offset is unresolved when Q at S sits on the other side of vdd/2 from
-# where it settles. Q exactly at vdd/2 is counted as unresolved.
-proc ::isotau::mtbf::window_count {grid vdd} {
+# An offset is unresolved when Q at S stands FRACTION of vdd or more from
+# the rail where it settles, which is the level at which the metastability
+# runs read t_cq.
+proc ::isotau::mtbf::window_count {grid vdd fraction} {
     variable settle_fraction
     variable spacing_tolerance
     positive $vdd vdd
+    positive $fraction fraction
+    if {$fraction >= 0.5} {
+        error "mtbf: resolution fraction $fraction is not below one half"
+    }
     set count [llength $grid]
     if {$count < 3} {
         error "mtbf: window grid has $count points, fewer than 3"
     }
+    set band [expr {$fraction * $vdd}]
     set half [expr {$vdd / 2.0}]
     set margin [expr {$settle_fraction * $vdd}]
 
@@ -194,7 +202,8 @@ proc ::isotau::mtbf::window_count {grid vdd} {
             error "mtbf: Q did not settle at offset $offset s (q_final $q_final V)"
         }
         lappend offsets $offset
-        if {$q_final > $half ? $q_at_s <= $half : $q_at_s >= $half} {
+        set rail [expr {$q_final > $half ? $vdd : 0.0}]
+        if {abs($q_at_s - $rail) >= $band} {
             lappend unresolved $index
         }
         incr index
@@ -221,48 +230,24 @@ proc ::isotau::mtbf::window_count {grid vdd} {
         }
     }
 
+    # SIDES
+    # A positive offset lies on the capture side, the side that the model's
+    # sweep was run on.
     set found [llength $unresolved]
+    set capture 0
     set first ""
     set last ""
     if {$found > 0} {
         set first [lindex $offsets [lindex $unresolved 0]]
         set last [lindex $offsets [lindex $unresolved end]]
     }
-    dict create count $found spacing $spacing window [expr {$found * $spacing}] first $first last $last
-}
-
-# STRICTER COUNT
-# Offsets whose Q at S is farther than FRACTION of vdd from where it settles,
-# reported beside the midpoint count and never judged. When an end of the
-# grid counts, the window reaches past the grid and the count is only a
-# lower bound.
-proc ::isotau::mtbf::level_count {grid vdd fraction} {
-    positive $vdd vdd
-    positive $fraction fraction
-    if {$fraction >= 0.5} {
-        error "mtbf: level fraction $fraction is not below one half"
-    }
-    set count [llength $grid]
-    if {$count < 3} {
-        error "mtbf: window grid has $count points, fewer than 3"
-    }
-    set found 0
-    set index 0
-    set ends 0
-    foreach point $grid {
-        entry $point {offset q_at_s q_final} "window grid point $index"
-        foreach key {offset q_at_s q_final} {
-            number [dict get $point $key] "window grid point $index $key"
+    foreach index $unresolved {
+        if {[lindex $offsets $index] > 0} {
+            incr capture
         }
-        if {abs([dict get $point q_at_s] - [dict get $point q_final]) > $fraction * $vdd} {
-            incr found
-            if {$index == 0 || $index == $count - 1} {
-                set ends 1
-            }
-        }
-        incr index
     }
-    dict create count $found lower_bound $ends
+    dict create count $found spacing $spacing window [expr {$found * $spacing}] first $first last $last \
+        capture $capture keep [expr {$found - $capture}]
 }
 
 # WINDOW CHECK
@@ -279,6 +264,69 @@ proc ::isotau::mtbf::window_check {counted predicted limit} {
     set factor [expr {double($counted) / $predicted}]
     set pass [expr {$factor >= 1.0 / $limit && $factor <= $limit}]
     dict create factor $factor pass $pass
+}
+
+# SYNCHRONIZER CHECK
+# Windows of a simulated two-flop synchronizer at two periods ROWS
+# ({period T window W}), against one MODEL at 50% duty: the period over which
+# the window shrinks by e, measured and predicted. A model with a slave piece
+# takes its knee at T/2, one without is S / tau_master throughout. pass
+# holds within LIMIT_PCT either way; safe holds where the model's period is
+# at most LIMIT_PCT short of the measured one, so that it errs toward a lower
+# MTBF. Windows under FLOOR, or on both sides of the balance point, are too
+# close to the bisection's noise to judge. SETUP sets S = T - setup.
+proc ::isotau::mtbf::sync_check {rows model Tw setup limit_pct floor} {
+    package require isotau::fit
+    if {[llength $rows] != 2} {
+        error "mtbf: synchronizer check needs two periods, not [llength $rows]"
+    }
+    positive $Tw Tw
+    number $setup setup
+    positive $limit_pct limit
+    positive $floor floor
+    entry $model {tau_master} model
+    set slave [expr {[dict exists $model tau_slave] && [dict get $model tau_slave] ne ""}]
+    set found {}
+    set signs {}
+    set index 0
+    foreach row $rows {
+        entry $row {period window} "synchronizer period $index"
+        positive [dict get $row period] "synchronizer period $index"
+        number [dict get $row window] "synchronizer window $index"
+        set period [dict get $row period]
+        set window [expr {abs([dict get $row window])}]
+        positive $window "synchronizer window $index magnitude"
+        if {$window < $floor} {
+            error "mtbf: synchronizer window $index, $window s, lies under the floor of $floor s"
+        }
+        lappend signs [expr {[dict get $row window] > 0}]
+        set S [resolution [expr {1.0 / $period}] $setup]
+        set full [dict merge $model [dict create t_knee [expr {$slave ? $period / 2.0 : ""}]]]
+        set exponent [::isotau::fit::exponent $full $S]
+        lappend found [dict create period $period window $window S $S exponent $exponent \
+            predicted [expr {$Tw * exp(-$exponent)}]]
+        incr index
+    }
+    if {[lindex $signs 0] != [lindex $signs 1]} {
+        error "mtbf: the synchronizer windows lie on both sides of the balance point"
+    }
+    lassign $found short long
+    if {!([dict get $long period] > [dict get $short period])} {
+        error "mtbf: synchronizer periods [dict get $short period] and [dict get $long period] s do not rise"
+    }
+    if {!([dict get $long window] < [dict get $short window])} {
+        error "mtbf: the synchronizer window grows from [dict get $short window] to [dict get $long window] s with the period"
+    }
+    set span [expr {[dict get $long period] - [dict get $short period]}]
+    set measured [expr {$span / log([dict get $short window] / [dict get $long window])}]
+    set gain [expr {[dict get $long exponent] - [dict get $short exponent]}]
+    if {!($gain > 0)} {
+        error "mtbf: the model's exponent does not grow from [dict get $short period] to [dict get $long period] s"
+    }
+    set predicted [expr {$span / $gain}]
+    set error_pct [expr {100.0 * ($predicted - $measured) / $measured}]
+    dict create rows $found measured $measured predicted $predicted error_pct $error_pct \
+        pass [expr {abs($error_pct) <= $limit_pct}] safe [expr {$error_pct >= -$limit_pct}]
 }
 
 # PICTURE

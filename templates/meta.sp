@@ -131,7 +131,7 @@ while i < @NPOINT@
   let final = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
   meas tran before find v(@OUTPUT@) at=clock_start
   if @FINAL_SIGN@ * (final - @V_MID@) > 0
-    meas tran tcq trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=clock_start targ v(@OUTPUT@) val=@V_OUT@ cross=last td=clock_start
+    meas tran tcq trig v(@CLOCK_NODE@) val=@V_CLOCK@ @CLOCK_DIR@=1 td=clock_start targ v(@OUTPUT@) val=@V_RESOLVED@ cross=last td=clock_start
   else
     let tcq = -1
   end

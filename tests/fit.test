@@ -146,18 +146,18 @@ test master-soft-2 {tau within 1% of the curve} -body {
 test master-soft-3 {Tw within 5% of the curve} -body {
     close_to [dict get [::isotau::fit::master $soft 300e-12] Tw] 0.35e-9 0.05
 } -result ok
-test master-soft-4 {unseen points outside the range are not judged} -body {
+test master-soft-4 {unseen points before the range are not judged} -body {
     set fit [::isotau::fit::master $soft 300e-12]
     set points [soft_sweep 300e-12 70e-12 0.35e-9 [steps 10.25 15.75 0.5]]
     set judged [::isotau::fit::unseen $fit $points [dict get $fit tau] [dict get $fit Tw]]
-    set outside {}
+    set before {}
     foreach row [dict get $judged rows] {
-        if {![dict get $row inside]} {
-            lappend outside [dict get $row k] [dict get $row pass]
+        if {[dict get $row place] eq "before"} {
+            lappend before [dict get $row k] [dict get $row pass]
         }
     }
-    list $outside [dict get $judged failed] [dict get $judged inside]
-} -result {{10.25 {} 10.75 {} 11.25 {} 11.75 {} 12.25 {}} 0 7}
+    list $before [dict get $judged failed] [dict get $judged inside] [dict get $judged past]
+} -result {{10.25 {} 10.75 {} 11.25 {} 11.75 {} 12.25 {}} 0 7 0}
 
 # MASTER RANGE SIZES
 # Each half decade adds 70 ps * ln(10) / 2 = 80.59 ps on the law. With the
@@ -264,7 +264,7 @@ test sweep-7 {nominal not positive} -body {
 test sweep-8 {slave sweep with a missing tcq} -body {
     set sweep $measured_slave
     lset sweep 0 [dict remove [lindex $sweep 0] tcq]
-    ::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9
+    ::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9 294e-12
 } -returnCodes error -result {fit: slave sweep point 0 has no tcq}
 
 # UNSEEN POINTS
@@ -341,11 +341,12 @@ test unseen-8 {worst of 3% and 4%, the larger second} -body {
     set judged [judge [unseen_points 70e-12 0.35e-9 $five {12.75 1.03 13.75 1.04}]]
     list [dict get $judged worst k] [dict get $judged failed]
 } -result {13.75 0}
-test unseen-9 {point past the last fitted k is not judged} -body {
+test unseen-9 {point past the last fitted k is judged} -body {
     set judged [judge [unseen_points 70e-12 0.35e-9 [concat $five 16.25] {16.25 1.5}]]
     set row [lindex [dict get $judged rows] end]
-    list [dict get $row inside] [dict get $row pass] [dict get $judged failed] [dict get $judged inside]
-} -result {0 {} 0 5}
+    list [dict get $row place] [dict get $row pass] [dict get $judged failed] [dict get $judged inside] \
+        [dict get $judged past]
+} -result {past 0 1 5 1}
 test unseen-10 {four inside points fail} -body {
     judge [unseen_points 70e-12 0.35e-9 {12.25 12.75 13.25 13.75 16.25} {}]
 } -returnCodes error -result {fit: 4 unseen runs lie strictly inside k 12.0 to 16.0, fewer than 5}
@@ -361,6 +362,63 @@ test unseen-13 {refused fit} -body {
 test unseen-14 {garbled point} -body {
     judge [concat [unseen_points 70e-12 0.35e-9 $five {}] {{k 14.75 dt 1.778e-15 tcq -}}]
 } -returnCodes error -result {fit: unseen run 5 tcq '-' is not a number}
+
+# PAST THE FIT RANGE
+test unseen-15 {past point 4.9% under the prediction passes} -body {
+    set judged [judge [unseen_points 70e-12 0.35e-9 [concat $five 16.75] {16.75 1.049}]]
+    set row [lindex [dict get $judged rows] end]
+    list [dict get $row place] [close_to [dict get $row error_pct] 4.9 1e-9] [dict get $row pass] \
+        [dict get $judged failed]
+} -result {past ok 1 0}
+test unseen-16 {past point 5.1% under the prediction fails} -body {
+    set judged [judge [unseen_points 70e-12 0.35e-9 [concat $five 16.75] {16.75 1.051}]]
+    set row [lindex [dict get $judged rows] end]
+    list [close_to [dict get $row error_pct] 5.1 1e-9] [dict get $row pass] [dict get $judged failed] \
+        [dict get $judged worst k]
+} -result {ok 0 1 16.75}
+
+# tau 2 ps and Tw = 10^-16.25 * e^15.95 s put the law at 31.9 ps at k 16.25,
+# past the fit range, and at 13.48 ps at k 12.25.
+set past_Tw [expr {pow(10.0, -16.25) * exp(15.95)}]
+proc past_small {offset} {
+    lmap k [concat $::five 16.25] {
+        set tcq [law 2e-12 $::past_Tw $k]
+        if {$k == 16.25} {
+            set tcq [expr {$tcq - $offset}]
+        }
+        point $k $tcq
+    }
+}
+test unseen-17 {past point 1.9 ps off 30 ps passes} -body {
+    set judged [::isotau::fit::unseen $unseen_fit [past_small 1.9e-12] 2e-12 $past_Tw]
+    set row [lindex [dict get $judged rows] end]
+    list [dict get $row place] [close_to [dict get $row tcq] 30e-12 1e-9] \
+        [close_to [dict get $row limit] 2e-12 1e-12] [dict get $row pass]
+} -result {past ok ok 1}
+test unseen-18 {past point 2.1 ps off 29.8 ps fails} -body {
+    set judged [::isotau::fit::unseen $unseen_fit [past_small 2.1e-12] 2e-12 $past_Tw]
+    set row [lindex [dict get $judged rows] end]
+    list [close_to [dict get $row tcq] 29.8e-12 1e-9] [dict get $row pass] [dict get $judged failed]
+} -result {ok 0 1}
+test unseen-19 {point at the first fitted k is not judged} -body {
+    set points [unseen_points 70e-12 0.35e-9 {12.25 12.75 13.25 13.75 14.25 14.75} {12.25 1.5}]
+    set judged [::isotau::fit::unseen {first 12.25 last 16.0} $points 70e-12 0.35e-9]
+    set row [lindex [dict get $judged rows] 0]
+    list [dict get $row place] [dict get $row pass] [dict get $judged failed] [dict get $judged inside]
+} -result {before {} 0 5}
+test unseen-20 {past miss of 8% is the worst over an inside miss of 6%} -body {
+    set judged [judge [unseen_points 70e-12 0.35e-9 [concat $five 16.25] {13.25 1.06 16.25 1.08}]]
+    list [dict get $judged worst k] [dict get $judged failed]
+} -result {16.25 2}
+test unseen-21 {inside miss of 8% is the worst over a past miss of 6%} -body {
+    set judged [judge [unseen_points 70e-12 0.35e-9 [concat $five 16.25] {13.25 1.08 16.25 1.06}]]
+    list [dict get $judged worst k] [dict get $judged failed]
+} -result {13.25 2}
+test unseen-22 {places and the count of past points} -body {
+    set judged [judge [unseen_points 70e-12 0.35e-9 [concat 11.75 $five 16.25 16.5 16.75] {}]]
+    list [lmap row [dict get $judged rows] {dict get $row place}] [dict get $judged inside] \
+        [dict get $judged past] [dict get $judged failed]
+} -result {{before inside inside inside inside inside past past past} 5 3 0}
 
 # CONVERGENCE
 # 70 ps moved by 0.99% is 70.693 ps, by 1.01% 70.707 ps.
@@ -414,63 +472,107 @@ test moves-12 {negative base} -body {
 } -returnCodes error -result {fit: moves base tau -70e-12 is not positive}
 
 # SLAVE
-# tau_master 70 ps, Tw 0.35 ns, knee 500 ps, tau_slave 60 ps, stall 125 ps.
-# The slave line is 196.43 ps + 60 ps * x (625 - 60 * 500 / 70 = 196.43), and
-# the threshold 500 + 2 * 70 = 640 ps is first reached at k 12.75 (651.5 ps).
+# tau_master 70 ps, Tw 0.35 ns, knee 500 ps, tau_slave 60 ps, stall 125 ps,
+# and the nominal of 300 ps that the master suite gives this law. The slave
+# line is 196.43 ps + 60 ps * x (625 - 60 * 500 / 70 = 196.43), and the
+# threshold 500 + 300 + 2 * 70 = 940 ps is first reached at k 15 (962.37 ps).
 set knee [knee_sweep 70e-12 0.35e-9 0.5e-9 60e-12 125e-12 $quarter_decades]
 test slave-1 {two-piece data recovered} -body {
-    set fit [::isotau::fit::slave $knee 70e-12 0.35e-9 0.5e-9]
+    set fit [::isotau::fit::slave $knee 70e-12 0.35e-9 0.5e-9 300e-12]
     list [dict get $fit refused] [close_to [dict get $fit tau_slave] 60e-12 1e-9] \
-        [close_to [dict get $fit t_stall] 125e-12 1e-9] [close_to [dict get $fit threshold] 640e-12 1e-9] \
+        [close_to [dict get $fit t_stall] 125e-12 1e-9] [close_to [dict get $fit threshold] 940e-12 1e-9] \
         [dict get $fit first] [dict get $fit last] [dict get $fit count] [dict get $fit t_knee] \
-        [expr {[dict get $fit worst_residual] < 1e-20}]
-} -result {{} ok ok ok 12.75 16.0 14 0.5e-9 1}
+        [dict get $fit nominal] [expr {[dict get $fit worst_residual] < 1e-20}]
+} -result {{} ok ok ok 15.0 16.0 5 0.5e-9 300e-12 1}
 test slave-2 {three points at or above the threshold are refused} -body {
-    set sweep [sweep_ps $quarter_decades {600 600 600 600 600 600 600 600 600 600 600 600 700 760 820}]
-    set fit [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9]
+    set sweep [sweep_ps $quarter_decades {900 900 900 900 900 900 900 900 900 900 900 900 1000 1060 1120}]
+    set fit [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9 300e-12]
     list [dict get $fit refused] [dict get $fit tau_slave] [dict get $fit t_stall]
-} -result {{3 points at or above the threshold 640 ps, fewer than 4} {} {}}
+} -result {{3 points at or above the threshold 940 ps, fewer than 4} {} {}}
 test slave-3 {point below the threshold after one above} -body {
-    set sweep [sweep_ps $quarter_decades {600 600 650 600 600 600 600 600 700 720 740 760 780 800 820}]
-    dict get [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9] refused
-} -result {point at k 13.25 falls below the threshold 640 ps after a point at or above it}
+    set sweep [sweep_ps $quarter_decades {900 900 950 900 900 900 900 900 1000 1020 1040 1060 1080 1100 1120}]
+    dict get [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9 300e-12] refused
+} -result {point at k 13.25 falls below the threshold 940 ps after a point at or above it}
 test slave-5 {worst residual and slope by hand} -body {
-    # 700, 760, 820, 880 ps rise 60 ps a quarter decade: tau_slave = 60 / (0.25 ln 10)
+    # 1000, 1060, 1120, 1180 ps rise 60 ps a quarter decade: tau_slave = 60 / (0.25 ln 10)
     # = 104.23 ps. Offsets of +2, -2, -2, +2 ps leave that line, with residuals of 2 ps.
-    set sweep [sweep_ps $quarter_decades {600 600 600 600 600 600 600 600 600 600 600 702 758 818 882}]
-    set fit [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9]
+    set sweep [sweep_ps $quarter_decades {900 900 900 900 900 900 900 900 900 900 900 1002 1058 1118 1182}]
+    set fit [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9 300e-12]
     list [dict get $fit refused] [close_to [dict get $fit tau_slave] 104.2307e-12 1e-6] \
         [close_to [dict get $fit worst_residual] 2e-12 1e-6]
 } -result {{} ok ok}
 test slave-4 {knee not positive} -body {
-    ::isotau::fit::slave $knee 70e-12 0.35e-9 0
+    ::isotau::fit::slave $knee 70e-12 0.35e-9 0 300e-12
 } -returnCodes error -result {fit: slave t_knee 0 is not positive}
+
+# THRESHOLD EDGES
+# A fourth point at 939.9 ps stays under 500 + 300 + 2 * 70 = 940 ps, one at
+# 940.1 ps is fitted.
+test slave-6 {point just below knee plus nominal plus 2 tau is left out} -body {
+    set sweep [sweep_ps $quarter_decades {900 900 900 900 900 900 900 900 900 900 900 939.9 1000 1060 1120}]
+    dict get [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9 300e-12] refused
+} -result {3 points at or above the threshold 940 ps, fewer than 4}
+test slave-7 {point just above knee plus nominal plus 2 tau is fitted} -body {
+    set sweep [sweep_ps $quarter_decades {900 900 900 900 900 900 900 900 900 900 900 940.1 1000 1060 1120}]
+    set fit [::isotau::fit::slave $sweep 70e-12 0.35e-9 0.5e-9 300e-12]
+    list [dict get $fit refused] [dict get $fit first] [dict get $fit count]
+} -result {{} 15.25 4}
+
+# NOMINAL
+test slave-8 {missing nominal fails} -body {
+    ::isotau::fit::slave $knee 70e-12 0.35e-9 0.5e-9
+} -returnCodes error -match glob -result {wrong # args*}
+test slave-9 {empty nominal fails} -body {
+    ::isotau::fit::slave $knee 70e-12 0.35e-9 0.5e-9 {}
+} -returnCodes error -result {fit: slave nominal '' is not a number}
+test slave-10 {zero nominal fails} -body {
+    ::isotau::fit::slave $knee 70e-12 0.35e-9 0.5e-9 0
+} -returnCodes error -result {fit: slave nominal 0 is not positive}
+test slave-11 {negative nominal fails} -body {
+    ::isotau::fit::slave $knee 70e-12 0.35e-9 0.5e-9 -300e-12
+} -returnCodes error -result {fit: slave nominal -300e-12 is not positive}
 
 test slave-saturating-1 {a back-edge curve that flattens is no log tail} -body {
     # edfxtp_1 at tt, D rise, clock high 0.5 ns (make cells at commit 1f74d1c):
     # after the back edge t_cq climbs 24, 21, 17, 14, 11, 8, 6, 4, 2 ps a quarter
     # decade and stops at 715 ps, so the back edge decides the state. A line
-    # through the points past 623 ps has no meaning as a slave tau.
+    # through the points past 623 ps has no meaning as a slave tau. The
+    # nominal, 325.8 ps, is Q rise of the edfxtp_1 sample library at the
+    # sweep's 30 ps slew and the 1.953 fF D pin load.
     set sweep [sweep_ps $quarter_decades {480.0 513.0 546.0 578.0 606.0 630.0 651.0 668.0 682.0 693.0 701.0 707.0 711.0 713.0 715.0}]
-    set fit [::isotau::fit::slave $sweep 61.5766e-12 0.7644e-9 0.5e-9]
+    set fit [::isotau::fit::slave $sweep 61.5766e-12 0.7644e-9 0.5e-9 325.8e-12]
+    expr {[dict get $fit refused] ne ""}
+} -result 1
+
+test slave-saturating-2 {a back-edge curve that flattens above the threshold is no log tail} -body {
+    # Knee 0.5 ns, nominal 300 ps and tau 65 ps put the threshold at 930 ps.
+    # The curve climbs 37.4 ps a quarter decade, a 65 ps log law, from 940 ps
+    # and then flattens to 1136 ps, as a sweep does once the back edge
+    # decides the state. Every point lies above the threshold.
+    set ks [steps 14.0 18.0 0.25]
+    set sweep [sweep_ps $ks {940.0 977.4 1014.8 1052.2 1082.0 1104.0 1119.0 1128.0 1133.0 1135.0
+        1136.0 1136.0 1136.0 1136.0 1136.0 1136.0 1136.0}]
+    set fit [::isotau::fit::slave $sweep 65e-12 0.5e-9 0.5e-9 300e-12]
     expr {[dict get $fit refused] ne ""}
 } -result 1
 
 # MEASURED SWEEPS
 # Master: tau0 = (1054.03 - 972.88) / ln(10^0.5) = 70.49 ps, threshold 434.98 ps,
 # so k 12.5 to 16 (from 492.97 ps) are fitted and give 69.64 ps and 0.3676 ns.
-# Slave: threshold 500 + 2 * 69.64 = 639.28 ps, which 638.27 ps at k 13.75
-# misses and 668.62 ps at k 14 reaches.
+# Slave: the threshold 500 + 294 + 2 * 69.64 = 933.28 ps lies above every
+# point of the back-edge sweep, which was measured to k 16 (927.18 ps) at
+# the supply midpoint.
 test measured-1 {master fits the measured sweep} -body {
     set fit [::isotau::fit::master $measured_master 294e-12]
     list [dict get $fit refused] [close_to [dict get $fit tau] 69.64e-12 1e-4] \
         [close_to [dict get $fit Tw] 0.3676e-9 2e-4] [dict get $fit first] [dict get $fit count]
 } -result {{} ok ok 12.5 8}
-test measured-2 {slave fits the measured back-edge sweep} -body {
+test measured-2 {measured back-edge sweep to k 16 stays under the threshold} -body {
     set master [::isotau::fit::master $measured_master 294e-12]
-    set fit [::isotau::fit::slave $measured_slave [dict get $master tau] [dict get $master Tw] 0.5e-9]
-    list [dict get $fit refused] [dict get $fit first] [dict get $fit last] [dict get $fit count]
-} -result {{} 14.0 16.0 9}
+    set fit [::isotau::fit::slave $measured_slave [dict get $master tau] [dict get $master Tw] 0.5e-9 \
+        [dict get $master nominal]]
+    list [dict get $fit refused] [dict get $fit first] [dict get $fit count]
+} -result {{0 points at or above the threshold 933.277 ps, fewer than 4} {} {}}
 
 # EXPONENT
 # tau_master 70 ps, knee 500 ps, tau_slave 60 ps, stall 125 ps:

@@ -79,7 +79,7 @@ proc deck_value {text name} {
 }
 
 set sweep_decades [::isotau::measure::decades 10.0 16.0 0.5]
-set all_decades [concat $sweep_decades [::isotau::measure::unseen_decades $sweep_decades]]
+set all_decades [concat $sweep_decades [::isotau::measure::unseen_decades $sweep_decades 18.0]]
 set nominal 300e-12
 set meta_times [::isotau::measure::meta_timeline $dff $nominal {}]
 
@@ -87,9 +87,9 @@ set meta_times [::isotau::measure::meta_timeline $dff $nominal {}]
 test meta-decades-1 {sweep from 10 to 16 by 0.5} -body {
     ::isotau::measure::decades 10.0 16.0 0.5
 } -result {10.0 10.5 11.0 11.5 12.0 12.5 13.0 13.5 14.0 14.5 15.0 15.5 16.0}
-test meta-decades-2 {unseen points at the 12 midpoints} -body {
-    ::isotau::measure::unseen_decades [::isotau::measure::decades 10.0 16.0 0.5]
-} -result {10.25 10.75 11.25 11.75 12.25 12.75 13.25 13.75 14.25 14.75 15.25 15.75}
+test meta-decades-2 {unseen points at the 12 midpoints, then quarter decades to k 18} -body {
+    ::isotau::measure::unseen_decades [::isotau::measure::decades 10.0 16.0 0.5] 18.0
+} -result {10.25 10.75 11.25 11.75 12.25 12.75 13.25 13.75 14.25 14.75 15.25 15.75 16.25 16.5 16.75 17.0 17.25 17.5 17.75 18.0}
 test meta-decades-3 {quarter decades of the back-edge sweep} -body {
     set found [::isotau::measure::decades 10.0 16.0 0.25]
     list [llength $found] [lindex $found 1] [lindex $found end]
@@ -103,6 +103,31 @@ test meta-decades-5 {zero step fails} -body {
 test meta-decades-6 {range off the step fails} -body {
     ::isotau::measure::decades 10.0 16.1 0.5
 } -returnCodes error -result {decades from 10.0 to 16.1 do not fall on steps of 0.5}
+test meta-decades-7 {deepest unseen point just short of a quarter decade past the sweep fails} -body {
+    ::isotau::measure::unseen_decades $sweep_decades 16.2
+} -returnCodes error -result {deepest unseen point k 16.2 lies less than a quarter decade past the sweep's last k 16.0}
+test meta-decades-8 {deepest unseen point a quarter decade past the sweep} -body {
+    lrange [::isotau::measure::unseen_decades $sweep_decades 16.25] end-1 end
+} -result {15.75 16.25}
+test meta-decades-9 {sweep ending at k 15 with the deepest unseen point at k 16} -body {
+    ::isotau::measure::unseen_decades [::isotau::measure::decades 10.0 15.0 0.5] 16.0
+} -result {10.25 10.75 11.25 11.75 12.25 12.75 13.25 13.75 14.25 14.75 15.25 15.5 15.75 16.0}
+test meta-decades-10 {deepest unseen point off the quarter decades fails} -body {
+    ::isotau::measure::unseen_decades $sweep_decades 17.1
+} -returnCodes error -result {decades from 16.25 to 17.1 do not fall on steps of 0.25}
+test meta-decades-11 {garbled deepest unseen point fails} -body {
+    ::isotau::measure::unseen_decades $sweep_decades 18.O
+} -returnCodes error -result {deepest unseen point k '18.O' is not a number}
+
+# RESOLVED LEVEL
+# 10% of a 1.8 V supply from the new rail
+test meta-resolved-1 {rising output resolves at 1.62 V, falling at 0.18 V} -body {
+    list [agrees [::isotau::measure::resolved_level $dff 1] 1.62 1e-12] \
+        [agrees [::isotau::measure::resolved_level $dff 0] 0.18 1e-12]
+} -result {ok ok}
+test meta-resolved-2 {supply missing from the context fails} -body {
+    ::isotau::measure::resolved_level [dict remove $dff vdd] 1
+} -returnCodes error -match glob -result {*vdd*}
 
 # TIMELINE
 # Slew 30 ps over the 0.6 span is a 50 ps ramp. Nominal clock to Q 300 ps:
@@ -187,7 +212,7 @@ test meta-deck-2 {decades hold every k in run order} -body {
         }
     }
     return $found
-} -result {vector(25)}
+} -result {vector(33)}
 # 10^-11 reads 9.9999999999999994e-12 at 17 digits and 10^-10.5 3.1622776601683794e-11
 test meta-deck-3 {deltas hold 10^-k with 17 digits} -body {
     set text [sweep_deck]
@@ -201,14 +226,14 @@ test meta-deck-3 {deltas hold 10^-k with 17 digits} -body {
         incr index
     }
     return $found
-} -result {vector(25) 3.1622776601683794e-11 9.9999999999999994e-12}
+} -result {vector(33) 3.1622776601683794e-11 9.9999999999999994e-12}
 test meta-deck-4 {bracket, stop and point count from the timeline} -body {
     set text [sweep_deck]
     list [expr {[deck_value $text high] == [dict get $meta_times far]}] \
         [expr {[deck_value $text low] == [dict get $meta_times near]}] \
         [expr {[deck_value $text stop] == [dict get $meta_times stop]}] \
         [expr {[deck_value $text cross] == [dict get $meta_times cross]}] \
-        [regexp -line {^while i < 25$} $text] [regexp -line {^while n < 60$} $text] \
+        [regexp -line {^while i < 33$} $text] [regexp -line {^while n < 60$} $text] \
         [regexp -line {^  if width < 1e-22$} $text]
 } -result {1 1 1 1 1 1 1}
 test meta-deck-5 {load on every output} -body {
@@ -229,6 +254,21 @@ test meta-deck-7 {falling data keeps the offsets whose output ends low} -body {
 test meta-deck-8 {hold arc is refused} -body {
     ::isotau::measure::meta_deck $dff $hold rise $meta_times 1.7e-15 $all_decades
 } -returnCodes error -result {arc CLK->D hold_rising is not the setup arc that metastability is written to}
+
+# Levels at which the far end and the sweep points read clock to Q
+proc tcq_levels {text} {
+    set far [regexp -all -inline -line {^meas tran tcq trig v\(clk\) val=\S+ rise=1 td=clock_start targ v\(q\) val=(\S+) cross=last td=clock_start$} $text]
+    set swept [regexp -all -inline -line {^\s+meas tran tcq trig v\(clk\) val=\S+ rise=1 td=clock_start targ v\(q\) val=(\S+) cross=last td=clock_start$} $text]
+    list [regexp -all -line {meas tran tcq} $text] [lmap {line level} $far {set level}] [lmap {line level} $swept {set level}]
+}
+test meta-deck-9 {rising output reads clock to Q at 1.62 V in the sweep and at the far end} -body {
+    lassign [tcq_levels [sweep_deck]] count far swept
+    list $count [llength $far] [agrees $far 1.62 1e-12] [llength $swept] [agrees $swept 1.62 1e-12]
+} -result {2 1 ok 1 ok}
+test meta-deck-10 {falling output reads clock to Q at 0.18 V in the sweep and at the far end} -body {
+    lassign [tcq_levels [sweep_deck $dff fall]] count far swept
+    list $count [llength $far] [agrees $far 0.18 1e-12] [llength $swept] [agrees $swept 0.18 1e-12]
+} -result {2 1 ok 1 ok}
 
 # RESULT RECORDS
 # A sweep run as ngspice prints it: bracket ends at +-409 ps, a balance
@@ -320,12 +360,12 @@ test meta-latch-1b {a latch whose D to Q just exceeds the balance offset passes}
     set found [::isotau::measure::meta_replay $latch $levels $meta_times $records $all_decades 13 base]
     agrees [dict get $found nominal] 1e-15 1e-6
 } -result ok
-test meta-latch-2 {latch far end measures from the data edge, a flip-flop's from the clock edge} -body {
+test meta-latch-2 {latch far end measures from the data edge, a flip-flop's from the clock edge, both to 0.18 V} -body {
     set latch_levels [::isotau::measure::constraint_levels $latch $setup fall]
     set flop_levels [::isotau::measure::constraint_levels $dff $setup fall]
-    list [regexp {^meas tran before find v\(q\) at=data_start\nmeas tran tcq trig v\(d\) val=0.9\d* fall=1 td=data_start targ v\(q\) val=0.9\d* cross=last td=data_start$} \
+    list [regexp {^meas tran before find v\(q\) at=data_start\nmeas tran tcq trig v\(d\) val=0.9\d* fall=1 td=data_start targ v\(q\) val=0.17999\d* cross=last td=data_start$} \
             [::isotau::measure::meta_far $latch $latch_levels]] \
-        [regexp {^meas tran before find v\(q\) at=clock_start\nmeas tran tcq trig v\(clk\) val=0.9\d* rise=1 td=clock_start targ v\(q\) val=0.9\d* cross=last td=clock_start$} \
+        [regexp {^meas tran before find v\(q\) at=clock_start\nmeas tran tcq trig v\(clk\) val=0.9\d* rise=1 td=clock_start targ v\(q\) val=0.17999\d* cross=last td=clock_start$} \
             [::isotau::measure::meta_far $dff $flop_levels]]
 } -result {1 1}
 test meta-latch-3 {a latch has no back-edge sweep} -body {
@@ -343,7 +383,7 @@ test meta-replay-2 {sweep and unseen points split after the 13th} -body {
     set unseen [dict get $found unseen]
     list [llength $sweep] [dict get [lindex $sweep 0] k] [dict get [lindex $sweep end] k] \
         [llength $unseen] [dict get [lindex $unseen 0] k] [dict get [lindex $unseen end] k]
-} -result {13 10.0 16.0 12 10.25 15.75}
+} -result {13 10.0 16.0 20 10.25 18.0}
 test meta-replay-3 {points keep dt and clock to Q} -body {
     set last [lindex [dict get [replay $rise_records] sweep] end]
     list [agrees [dict get $last dt] 1e-16 1e-12] [agrees [dict get $last tcq] 1054.78e-12 1e-5]
@@ -352,7 +392,7 @@ test meta-replay-4 {falling output} -body {
     set found [replay $fall_records fall]
     list [agrees [dict get $found nominal] 300e-12 1e-12] [llength [dict get $found sweep]] \
         [llength [dict get $found unseen]]
-} -result {ok 13 12}
+} -result {ok 13 20}
 test meta-replay-5 {rising records replayed as a falling output fail} -body {
     replay $rise_records fall
 } -returnCodes error -result {base: at the far end the output is at 1.000000000000000e-03 V before the edge, not at its old level}
@@ -419,8 +459,8 @@ test meta-point-6 {unseen points run in the sweep order fail} -body {
 
 # MISSING AND GARBLED RECORDS
 test meta-records-1 {run cut short before the last point fails} -body {
-    replay [without $rise_records {point 24}]
-} -returnCodes error -result {base: 0 results 'point 24', not one}
+    replay [without $rise_records {point 32}]
+} -returnCodes error -result {base: 0 results 'point 32', not one}
 test meta-records-2 {run without a balance fails} -body {
     replay [without $rise_records balance]
 } -returnCodes error -result {base: 0 results 'balance', not one}
@@ -513,7 +553,7 @@ proc stand_in {records script} {
 }
 
 # ONE SWEEP
-# Base run: 25 points, both bracket ends and 60 halvings make 87 transients.
+# Base run: 33 points, both bracket ends and 60 halvings make 95 transients.
 test meta-sweep-1 {base sweep through the stand-in} -body {
     set found [stand_in $rise_records {
         ::isotau::measure::meta_sweep $dff $setup rise base 300e-12 1.7e-15 base
@@ -521,7 +561,7 @@ test meta-sweep-1 {base sweep through the stand-in} -body {
     list [dict get $found transients] [llength [dict get $found sweep]] [llength [dict get $found unseen]] \
         [dict get $found side] [dict get $found high] [in_ps [dict get $found decision]] \
         [dict get $found pin] [dict get $found related_pin] [dict get $found timing_type] [dict get $found slew]
-} -result {87 13 12 early {} 3000.00000 D CLK setup_rising 30e-12}
+} -result {95 13 20 early {} 3000.00000 D CLK setup_rising 30e-12}
 test meta-sweep-2 {step rerun halves the step and runs no unseen points} -body {
     set found [stand_in [run_records 1 $sweep_decades] {
         ::isotau::measure::meta_sweep $dff $setup rise step 300e-12 1.7e-15 step
@@ -537,13 +577,13 @@ test meta-sweep-3 {reltol rerun tightens reltol ten times} -body {
     regexp -line {^\.option klu method=gear reltol=(\S+)$} $stand_in_deck -> reltol
     list [agrees [dict get $found reltol] 1e-5 1e-12] [agrees $reltol 1e-5 1e-12]
 } -result {ok ok}
-test meta-sweep-4 {back-edge sweep on quarter decades} -body {
-    set found [stand_in [run_records 1 [::isotau::measure::decades 10.0 16.0 0.25]] {
+test meta-sweep-4 {back-edge sweep on quarter decades to k 18} -body {
+    set found [stand_in [run_records 1 [::isotau::measure::decades 10.0 18.0 0.25]] {
         ::isotau::measure::meta_sweep $dff $setup rise high 300e-12 1.7e-15 high
     }]
     list [dict get $found high] [llength [dict get $found sweep]] [dict get $found unseen] \
         [deck_value $stand_in_deck clock] [deck_value $stand_in_deck decades]
-} -result {0.5e-9 25 {} vector(18) vector(25)}
+} -result {0.5e-9 33 {} vector(18) vector(33)}
 test meta-sweep-5 {unknown variant fails} -body {
     ::isotau::measure::meta_sweep $dff $setup rise half 300e-12 1.7e-15 half
 } -returnCodes error -result {metastability variant 'half' is not one of base step reltol high}

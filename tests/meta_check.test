@@ -42,7 +42,8 @@ set key "isotau:metastability:$cell/tt_025C_1v80"
 # 65 ps and 0.3 ns.
 set laws {rise {70e-12 0.35e-9} fall {65e-12 0.3e-9}}
 set half_decades {10.0 10.5 11.0 11.5 12.0 12.5 13.0 13.5 14.0 14.5 15.0 15.5 16.0}
-set unseen_decades {10.25 10.75 11.25 11.75 12.25 12.75 13.25 13.75 14.25 14.75 15.25 15.75}
+set unseen_decades {10.25 10.75 11.25 11.75 12.25 12.75 13.25 13.75 14.25 14.75 15.25 15.75
+    16.25 16.5 16.75 17.0 17.25 17.5 17.75 18.0}
 
 proc on_law {tau Tw k} {
     expr {$tau * log($Tw * pow(10.0, $k))}
@@ -173,8 +174,8 @@ proc check {library sweeps {meta {}} {pending {}}} {
 
 # THE FIT OF THE SUITE
 # threshold 300 + 2 * 70 = 440 ps: the law gives 410.06 ps at k 12 and 490.65
-# ps at k 12.5, so both directions fit k 12.5 to 16 and seven unseen points lie
-# inside (12.75 to 15.75).
+# ps at k 12.5, so both directions fit k 12.5 to 16, seven unseen points lie
+# inside (12.75 to 15.75) and eight past it (16.25 to 18).
 test meta-check-fit-1 {the synthetic sweeps fit k 12.5 to 16} -body {
     lmap direction {rise fall} {
         set fit [dict get $good_meta directions $direction fit]
@@ -195,9 +196,17 @@ test meta-check-law-2 {tau and Tw read back in the library's unit} -body {
 test meta-check-law-3 {the worst point is reported last} -body {
     lindex [dict get [check $good_library $good_sweeps] lines] end
 } -match regexp -result "^worst .* of $head: k \[0-9.\]+ (rise|fall), error \[-+\]0\\.000%, 0\\.00 of its limit\$"
-test meta-check-law-4 {points outside the fit range are listed and not judged} -body {
-    lsearch -all -inline -glob [dict get [check $good_library $good_sweeps] lines] "  range of validity*"
-} -result [lrepeat 2 "  range of validity k 12.5 to 16.0; not judged, outside it: k 10.25, 10.75, 11.25, 11.75, 12.25"]
+test meta-check-law-4 {points before the fit range are listed and not judged} -body {
+    lsearch -all -inline -glob [dict get [check $good_library $good_sweeps] lines] "  judged:*"
+} -result [lrepeat 2 "  judged: every point past the first fitted k 12.5, beyond the last fitted k 16.0 too; not judged: k 10.25, 10.75, 11.25, 11.75, 12.25"]
+test meta-check-law-5 {points past the fit range are listed with their verdict} -body {
+    set lines [dict get [check $good_library $good_sweeps] lines]
+    list [llength [lsearch -all -glob $lines "  1\[678\].* pass"]] [llength [lsearch -all -glob $lines "  12.25 *"]]
+} -result {16 0}
+test meta-check-law-6 {a point before the fit range 50% off is no miss} -body {
+    set found [check $good_library [changed $good_sweeps rise 11.25 {divided 1.5}]]
+    list [dict get $found misses] [lsearch -all -inline -glob [dict get $found lines] "  11.25 *"]
+} -result {{} {}}
 
 # ONE POINT OFF THE LAW
 # At k 13.25 the rise law gives 70 ps * ln(0.35e-9 * 10^13.25) = 70 ps * 8.736165
@@ -228,6 +237,31 @@ test meta-check-off-5 {6% slow misses as well} -body {
     list [llength [dict get $found misses]] [format %.3f [dict get $found worst error_pct]]
 } -result {1 -6.000}
 
+# ONE POINT PAST THE FIT RANGE
+# At k 17 the rise law gives 70 ps * ln(0.35e-9 * 10^17) = 1215.96 ps, and a
+# direct run 6% faster is 1147.13 ps.
+test meta-check-past-1 {6% off past the fit range misses and names its k} -body {
+    set found [check $good_library [changed $good_sweeps rise 17.0 {divided 1.06}]]
+    list [dict get $found misses] [dict get $found worst k] [dict get $found worst place]
+} -result [list [list "unseen point k 17.0 of $head rise: direct 1147.13 ps, model 1215.96 ps, error +6.000% (limit 5% or 2 ps)"] 17.0 past]
+test meta-check-past-2 {the past point's row carries the miss} -body {
+    set found [check $good_library [changed $good_sweeps rise 17.0 {divided 1.06}]]
+    lsearch -all -inline -glob [dict get $found lines] "*MISS"
+} -match glob -result {{  17.0 *1147.13 *1215.96 *+6.000% *MISS}}
+test meta-check-past-3 {4.9% off past the fit range passes} -body {
+    set found [check $good_library [changed $good_sweeps rise 17.0 {divided 1.049}]]
+    list [dict get $found misses] [dict get $found worst k] [format %.3f [dict get $found worst error_pct]]
+} -result {{} 17.0 4.900}
+
+test meta-check-past-4 {unseen runs that stop at the last fitted k fail} -body {
+    set sweeps $good_sweeps
+    dict set sweeps fall unseen [lmap point [dict get $sweeps fall unseen] {
+        if {[dict get $point k] > 16.0} continue
+        set point
+    }]
+    check $good_library $sweeps
+} -returnCodes error -match glob -result {* fall: no unseen run lies past the last fitted k 16.0, so the deep end is not judged}
+
 # THE 2 PS FLOOR
 # tau 10 ps and Tw = 10^-13.25 * e^3.19 s put the rise law at 31.9 ps at
 # k 13.25. With a nominal of 5 ps the threshold is 25 ps, so the fit takes
@@ -236,7 +270,7 @@ set small_laws [list rise [list 10e-12 [expr {pow(10.0, -13.25) * exp(3.19)}]] f
 set small_library [library small [written $small_laws]]
 set small_meta [meta_of $small_laws 5e-12]
 dict set small_meta directions fall [dict get $good_meta directions fall]
-set small_sweeps [sweeps_of $small_laws {12.25 12.75 13.25 13.75 14.25 14.75 15.25 15.75}]
+set small_sweeps [sweeps_of $small_laws {12.25 12.75 13.25 13.75 14.25 14.75 15.25 15.75 16.25 16.5 16.75 17.0 17.25 17.5 17.75 18.0}]
 dict set small_sweeps fall [dict get $good_sweeps fall]
 test meta-check-floor-1 {1.9 ps off a 30 ps point passes} -body {
     set found [check $small_library [changed $small_sweeps rise 13.25 {less 1.9e-12}] $small_meta]
@@ -276,18 +310,18 @@ test meta-check-worst-3 {larger of two errors in one direction} -body {
 # A window written 1000 times too large adds 70 ps * ln 1000 = 483.54 ps to
 # every prediction: at k 13.25, 611.53 + 483.54 = 1095.07 ps, 483.54 / 611.53 =
 # +79.071%.
-test meta-check-fault-1 {Tw 1000 times too large misses at every inside point} -body {
+test meta-check-fault-1 {Tw 1000 times too large misses at every judged point} -body {
     set found [check [library tw_ps [written $laws 1.0 1000.0]] $good_sweeps]
     list [llength [dict get $found misses]] [lsearch -inline -glob [dict get $found misses] "* 13.25 of * rise:*"]
-} -result [list 14 "unseen point k 13.25 of $head rise: direct 611.53 ps, model 1095.07 ps, error +79.071% (limit 5% or 2 ps)"]
+} -result [list 30 "unseen point k 13.25 of $head rise: direct 611.53 ps, model 1095.07 ps, error +79.071% (limit 5% or 2 ps)"]
 test meta-check-fault-2 {Tw written 1000 times too large reads back as 350 ns} -body {
     set found [check [library tw_ps [written $laws 1.0 1000.0]] $good_sweeps]
     lsearch -inline -glob [dict get $found lines] "$head rise: tau*"
 } -result "$head rise: tau 70.0000 ps and Tw 350 ns read from tw_ps.lib, fit range k 12.5 to 16.0"
-test meta-check-fault-3 {tau 2.3 times too large misses at every inside point} -body {
+test meta-check-fault-3 {tau 2.3 times too large misses at every judged point} -body {
     set found [check [library tau_log10 [written $laws 2.3]] $good_sweeps]
     list [llength [dict get $found misses]] [format %.3f [dict get $found worst error_pct]]
-} -result {14 130.000}
+} -result {30 130.000}
 
 # REFUSED FIT
 set refused_laws {rise {70e-12 0.35e-9} fall {70e-12 1e-16}}

@@ -201,6 +201,8 @@ test table-9 {zero window fails} -body {
 
 # WINDOW COUNT
 # Offsets step 1 ps from START ps, each pair {q_at_s q_final} at vdd 1.8 V.
+# An offset is unresolved when Q at S stands 10% of the supply (0.18 V) or
+# more from its final level.
 proc window_grid {pairs {start -5}} {
     set grid {}
     set index $start
@@ -211,56 +213,98 @@ proc window_grid {pairs {start -5}} {
     }
     return $grid
 }
-# Unresolved at -1, 0 and 1 ps. Q at S on its own side by a little at 2 ps,
-# and a final level 0.17 V inside the rail at 3 ps.
+# Unresolved at -1, 0 and 1 ps. Q at S 0.17 V from its final level at -2
+# and 2 ps, and a final level 0.17 V inside the rail at 3 ps.
 set known [window_grid {
-    {0.0 0.0} {0.0 0.0} {0.1 0.0} {0.2 0.0} {1.0 0.0}
-    {0.7 1.8} {0.85 1.8} {0.95 1.8} {1.8 1.63} {1.8 1.8} {1.8 1.8}
+    {0.0 0.0} {0.0 0.0} {0.1 0.0} {0.17 0.0} {1.0 0.0}
+    {0.7 1.8} {0.85 1.8} {1.63 1.8} {1.8 1.63} {1.8 1.8} {1.8 1.8}
 }]
+proc count_of {grid} {
+    ::isotau::mtbf::window_count $grid 1.8 0.1
+}
 
 test window-count-1 {known unresolved run} -body {
     # 3 unresolved points at 1 ps spacing: window 3 ps from -1 ps to 1 ps
-    ::isotau::mtbf::window_count $known 1.8
-} -match close -result {count 3 spacing 1e-12 window 3e-12 first -1e-12 last 1e-12}
+    count_of $known
+} -match close -result {count 3 spacing 1e-12 window 3e-12 first -1e-12 last 1e-12 capture 1 keep 2}
 test window-count-2 {every point resolved} -body {
-    ::isotau::mtbf::window_count [window_grid {{0.0 0.0} {0.0 0.0} {1.8 1.8} {1.8 1.8}}] 1.8
-} -match close -result {count 0 spacing 1e-12 window 0.0 first {} last {}}
+    count_of [window_grid {{0.0 0.0} {0.0 0.0} {1.8 1.8} {1.8 1.8}}]
+} -match close -result {count 0 spacing 1e-12 window 0.0 first {} last {} capture 0 keep 0}
 test window-count-3 {unresolved first point fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known 0 0 {offset -5e-12 q_at_s 1.2 q_final 0.0}] 1.8
+    count_of [lreplace $known 0 0 {offset -5e-12 q_at_s 1.2 q_final 0.0}]
 } -returnCodes error -match glob -result {*offset -5e-12 s at the end of the window grid is unresolved*}
 test window-count-4 {unresolved last point fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known end end {offset 5e-12 q_at_s 0.3 q_final 1.8}] 1.8
+    count_of [lreplace $known end end {offset 5e-12 q_at_s 0.3 q_final 1.8}]
 } -returnCodes error -match glob -result {*offset 5e-12 s at the end of the window grid is unresolved*}
 test window-count-5 {final level just past 10% of a rail fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known 8 8 {offset 3e-12 q_at_s 1.8 q_final 1.61}] 1.8
+    count_of [lreplace $known 8 8 {offset 3e-12 q_at_s 1.8 q_final 1.61}]
 } -returnCodes error -match glob -result {*Q did not settle at offset 3e-12 s*}
 test window-count-6 {final level just past 10% of ground fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known 1 1 {offset -4e-12 q_at_s 0.0 q_final 0.19}] 1.8
+    count_of [lreplace $known 1 1 {offset -4e-12 q_at_s 0.0 q_final 0.19}]
 } -returnCodes error -match glob -result {*Q did not settle at offset -4e-12 s*}
 test window-count-7 {step just past 1e-6 of the spacing fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known 2 2 {offset -3.000002e-12 q_at_s 0.1 q_final 0.0}] 1.8
+    count_of [lreplace $known 2 2 {offset -3.000002e-12 q_at_s 0.1 q_final 0.0}]
 } -returnCodes error -match glob -result {*is not the spacing*}
 test window-count-8 {step just inside 1e-6 of the spacing} -body {
-    dict get [::isotau::mtbf::window_count [lreplace $known 2 2 {offset -3.0000005e-12 q_at_s 0.1 q_final 0.0}] 1.8] count
+    dict get [count_of [lreplace $known 2 2 {offset -3.0000005e-12 q_at_s 0.1 q_final 0.0}]] count
 } -result 3
 test window-count-9 {falling offsets fail} -body {
-    ::isotau::mtbf::window_count [lreverse $known] 1.8
+    count_of [lreverse $known]
 } -returnCodes error -match glob -result {*offsets do not rise*}
 test window-count-10 {two points fail} -body {
-    ::isotau::mtbf::window_count [lrange $known 0 1] 1.8
+    count_of [lrange $known 0 1]
 } -returnCodes error -match glob -result {*2 points, fewer than 3*}
 test window-count-11 {odd entry fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known 3 3 {offset -2e-12 q_at_s}] 1.8
+    count_of [lreplace $known 3 3 {offset -2e-12 q_at_s}]
 } -returnCodes error -match glob -result {*window grid point 3 * is not a dict*}
 test window-count-12 {garbled voltage fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known 3 3 {offset -2e-12 q_at_s 0.2V q_final 0.0}] 1.8
+    count_of [lreplace $known 3 3 {offset -2e-12 q_at_s 0.2V q_final 0.0}]
 } -returnCodes error -match glob -result {*window grid point 3 q_at_s '0.2V' is not a number*}
 test window-count-13 {missing final level fails} -body {
-    ::isotau::mtbf::window_count [lreplace $known 3 3 {offset -2e-12 q_at_s 0.2}] 1.8
+    count_of [lreplace $known 3 3 {offset -2e-12 q_at_s 0.2}]
 } -returnCodes error -match glob -result {*window grid point 3 has no q_final*}
 test window-count-14 {zero supply fails} -body {
-    ::isotau::mtbf::window_count $known 0
+    ::isotau::mtbf::window_count $known 0 0.1
 } -returnCodes error -match glob -result {*vdd '0' is not a positive number*}
+
+# BAND EDGES
+# 0.179 V from the final level is resolved and 0.181 V is not, at 2 ps on the
+# high rail and at -2 ps on the low one.
+test window-count-15 {high rail: Q at S just inside the band is resolved} -body {
+    count_of [lreplace $known 7 7 {offset 2e-12 q_at_s 1.621 q_final 1.8}]
+} -match close -result {count 3 spacing 1e-12 window 3e-12 first -1e-12 last 1e-12 capture 1 keep 2}
+test window-count-16 {high rail: Q at S just past the band is unresolved} -body {
+    count_of [lreplace $known 7 7 {offset 2e-12 q_at_s 1.619 q_final 1.8}]
+} -match close -result {count 4 spacing 1e-12 window 4e-12 first -1e-12 last 2e-12 capture 2 keep 2}
+# A final level 0.05 V inside its rail moves no band edge: 1.619 V is
+# unresolved though it lies 0.131 V from 1.75 V, and 0.179 V resolved though
+# it lies 0.129 V from 0.05 V.
+test window-count-23 {the band is counted from the rail, not the final level} -body {
+    count_of [lreplace $known 7 7 {offset 2e-12 q_at_s 1.619 q_final 1.75}]
+} -match close -result {count 4 spacing 1e-12 window 4e-12 first -1e-12 last 2e-12 capture 2 keep 2}
+test window-count-24 {low rail counted from the rail} -body {
+    count_of [lreplace $known 3 3 {offset -2e-12 q_at_s 0.179 q_final 0.05}]
+} -match close -result {count 3 spacing 1e-12 window 3e-12 first -1e-12 last 1e-12 capture 1 keep 2}
+test window-count-17 {low rail: Q at S just inside the band is resolved} -body {
+    count_of [lreplace $known 3 3 {offset -2e-12 q_at_s 0.179 q_final 0.0}]
+} -match close -result {count 3 spacing 1e-12 window 3e-12 first -1e-12 last 1e-12 capture 1 keep 2}
+test window-count-18 {low rail: Q at S just past the band is unresolved} -body {
+    count_of [lreplace $known 3 3 {offset -2e-12 q_at_s 0.181 q_final 0.0}]
+} -match close -result {count 4 spacing 1e-12 window 4e-12 first -2e-12 last 1e-12 capture 1 keep 3}
+
+# FRACTION
+test window-count-19 {fraction of one half fails} -body {
+    ::isotau::mtbf::window_count $known 1.8 0.5
+} -returnCodes error -result {mtbf: resolution fraction 0.5 is not below one half}
+test window-count-20 {zero fraction fails} -body {
+    ::isotau::mtbf::window_count $known 1.8 0
+} -returnCodes error -result {mtbf: fraction '0' is not a positive number}
+test window-count-21 {garbled fraction fails} -body {
+    ::isotau::mtbf::window_count $known 1.8 10%
+} -returnCodes error -result {mtbf: fraction '10%' is not a positive number}
+test window-count-22 {missing fraction fails} -body {
+    ::isotau::mtbf::window_count $known 1.8
+} -returnCodes error -match glob -result {wrong # args*}
 
 # WINDOW CHECK
 test window-check-1 {1.49 passes} -body {
@@ -294,6 +338,84 @@ test window-check-9 {limit below 1 fails} -body {
 test window-check-10 {garbled count fails} -body {
     ::isotau::mtbf::window_check {} 3e-12 1.5
 } -returnCodes error -match glob -result {*counted window '' is not a number*}
+
+# SYNCHRONIZER CHECK
+# The model of dfxtp_1 at tt before the resolved level (tau 62.756 ps, slave
+# 57.905 ps, stall -3.6 ps, Tw 1.3344 ns) against a synchronizer of D fall at
+# 1.2 and 1.35 ns, windows 2.507e-17 and 2.692e-18 s. By hand: measured
+# 150 / ln(9.31278) = 67.223 ps; the exponent grows by 75 / 62.756 + 75 / 57.905
+# = 2.49033, so the model says 150 / 2.49033 = 60.233 ps, -10.40%.
+set old_model {tau_master 62.756e-12 tau_slave 57.905e-12 t_stall -3.6e-12}
+set old_rows {{period 1.2e-9 window 2.507e-17} {period 1.35e-9 window 2.692e-18}}
+proc sync_of {rows {model {tau_master 60e-12 tau_slave 60e-12 t_stall 0}} {Tw 1e-9}} {
+    set check [::isotau::mtbf::sync_check $rows $model $Tw 116.4e-12 5.0 1e-19]
+    list [format %.3f [expr {[dict get $check measured] * 1e12}]] \
+        [format %.3f [expr {[dict get $check predicted] * 1e12}]] \
+        [format %+.2f [dict get $check error_pct]] [dict get $check pass] [dict get $check safe]
+}
+# A 60 ps model against windows whose ratio gives MEASURED ps a 150 ps step.
+proc sync_rows {measured} {
+    list {period 1.2e-9 window 1e-17} \
+        [list period 1.35e-9 window [expr {1e-17 * exp(-150.0 / $measured)}]]
+}
+test sync-check-1 {the model before the resolved level misses by hand} -body {
+    sync_of $old_rows $old_model 1.3344e-9
+} -result {67.223 60.233 -10.40 0 0}
+test sync-check-2 {predicted windows by hand} -body {
+    set rows [dict get [::isotau::mtbf::sync_check $old_rows $old_model 1.3344e-9 116.4e-12 5.0 1e-19] rows]
+    lmap row $rows {format %.4g [dict get $row predicted]}
+} -result {2.085e-17 1.728e-18}
+test sync-check-3 {model just inside 5% above} -body {
+    sync_of [sync_rows [expr {60.0 / 1.0499}]]
+} -result {57.148 60.000 +4.99 1 1}
+test sync-check-4 {model just past 5% above} -body {
+    sync_of [sync_rows [expr {60.0 / 1.0501}]]
+} -result {57.137 60.000 +5.01 0 1}
+test sync-check-5 {model just inside 5% below} -body {
+    sync_of [sync_rows [expr {60.0 / 0.9501}]]
+} -result {63.151 60.000 -4.99 1 1}
+test sync-check-6 {model just past 5% below} -body {
+    sync_of [sync_rows [expr {60.0 / 0.9499}]]
+} -result {63.165 60.000 -5.01 0 0}
+test sync-check-7 {periods in the other order fail} -body {
+    sync_of [lreverse $old_rows] $old_model
+} -returnCodes error -match glob -result {*synchronizer periods 1.35e-9 and 1.2e-9 s do not rise}
+test sync-check-8 {a window that grows with the period fails} -body {
+    sync_of {{period 1.2e-9 window 2.692e-18} {period 1.35e-9 window 2.507e-17}} $old_model
+} -returnCodes error -match glob -result {*window grows from 2.692e-18 to 2.507e-17 s*}
+test sync-check-9 {one period fails} -body {
+    sync_of [lrange $old_rows 0 0] $old_model
+} -returnCodes error -result {mtbf: synchronizer check needs two periods, not 1}
+test sync-check-10 {garbled window fails} -body {
+    sync_of {{period 1.2e-9 window 2.5e-17s} {period 1.35e-9 window 2.692e-18}} $old_model
+} -returnCodes error -match glob -result {*synchronizer window 0 '2.5e-17s' is not a number}
+test sync-check-11 {zero window fails} -body {
+    sync_of {{period 1.2e-9 window 0} {period 1.35e-9 window 2.692e-18}} $old_model
+} -returnCodes error -match glob -result {*synchronizer window 0 magnitude '0' is not a positive number}
+test sync-check-12 {missing window fails} -body {
+    sync_of {{period 1.2e-9} {period 1.35e-9 window 2.692e-18}} $old_model
+} -returnCodes error -match glob -result {*synchronizer period 0 has no window}
+test sync-check-13 {windows on the keep side count by their size} -body {
+    sync_of {{period 1.2e-9 window -2.507e-17} {period 1.35e-9 window -2.692e-18}} $old_model 1.3344e-9
+} -result {67.223 60.233 -10.40 0 0}
+test sync-check-14 {windows on both sides of the balance point fail} -body {
+    sync_of {{period 1.2e-9 window -2.507e-17} {period 1.35e-9 window 2.692e-18}} $old_model
+} -returnCodes error -result {mtbf: the synchronizer windows lie on both sides of the balance point}
+test sync-check-15 {a window just under the floor fails} -body {
+    sync_of {{period 1.2e-9 window 2.507e-17} {period 1.35e-9 window 0.99e-19}} $old_model
+} -returnCodes error -result {mtbf: synchronizer window 1, 9.9e-20 s, lies under the floor of 1e-19 s}
+test sync-check-16 {a window at the floor is judged} -body {
+    lindex [sync_of {{period 1.2e-9 window 2.507e-17} {period 1.35e-9 window 1e-19}} $old_model] 0
+} -result 27.153
+# The formula: one tau over all of S. 150 / 69.69 ps against the measured
+# 67.223 ps is +3.67%, within 5% and on the safe side; against 73.5 ps it is
+# -5.18%, short of it and not safe.
+test sync-check-17 {the formula's one tau is its period per e} -body {
+    sync_of $old_rows {tau_master 69.69e-12 tau_slave {} t_stall {}} 2.206e-9
+} -result {67.223 69.690 +3.67 1 1}
+test sync-check-18 {a formula whose tau is short of the synchronizer's is not safe} -body {
+    sync_of [sync_rows 73.5] {tau_master 69.69e-12}
+} -result {73.500 69.690 -5.18 0 0}
 
 # PICTURE
 set picture_series [list [dict create name {dfxtp_1 rise} tau 70e-12 Tw 0.37e-9 \
@@ -424,38 +546,6 @@ test picture-11 {gnuplot killed by a signal fails naming the signal and HOME} -s
 } -cleanup {
     set env(PATH) $saved
 } -returnCodes error -match glob -result "*gnuplot failed*killed by SIGSEGV, HOME [file join $scratch segv.home]*"
-
-# STRICTER COUNT
-# Q at S on a five point grid against a 1.8 V supply and 30% (0.54 V): the
-# distances from the final level are 0.1, 0.6, 1.0, 0.55 and 0.2 V, so three
-# count; the same grid with its first point 0.6 V off counts four and says
-# that the count is a lower bound.
-proc level_grid {first} {
-    list [dict create offset -2e-15 q_at_s $first q_final 0.0] \
-        [dict create offset -1e-15 q_at_s 0.6 q_final 0.0] \
-        [dict create offset 0.0 q_at_s 0.8 q_final 1.8] \
-        [dict create offset 1e-15 q_at_s 1.25 q_final 1.8] \
-        [dict create offset 2e-15 q_at_s 1.6 q_final 1.8]
-}
-test level-count-1 {three points past 30% of the supply} -body {
-    ::isotau::mtbf::level_count [level_grid 0.1] 1.8 0.3
-} -result {count 3 lower_bound 0}
-test level-count-2 {an end that counts makes the count a lower bound} -body {
-    ::isotau::mtbf::level_count [level_grid 0.6] 1.8 0.3
-} -result {count 4 lower_bound 1}
-test level-count-3 {0.55 V just past 0.54 V counts, 0.53 V does not} -body {
-    set grid [level_grid 0.1]
-    lset grid 3 [dict create offset 1e-15 q_at_s 1.27 q_final 1.8]
-    dict get [::isotau::mtbf::level_count $grid 1.8 0.3] count
-} -result 2
-test level-count-4 {a garbled point fails} -body {
-    set grid [level_grid 0.1]
-    lset grid 2 [dict create offset 0.0 q_at_s high q_final 1.8]
-    ::isotau::mtbf::level_count $grid 1.8 0.3
-} -returnCodes error -match glob -result {*q_at_s*not a number*}
-test level-count-5 {a fraction of one half or more fails} -body {
-    ::isotau::mtbf::level_count [level_grid 0.1] 1.8 0.5
-} -returnCodes error -result {mtbf: level fraction 0.5 is not below one half}
 
 # CLEAN UP
 file delete -force $scratch

@@ -313,14 +313,63 @@ test report-window-2 {a miss on a listed cell is reported as listed} -body {
 
 test report-window-3 {a miss on a cell that is not listed fails} -body {
     isotau::report::mtbf_window_verdict [pending_file ""] cell_x {{window of cell_x: factor 2.650}}
-} -returnCodes error -result "1 window checks fail:\nwindow of cell_x: factor 2.650"
+} -returnCodes error -result "1 window or synchronizer checks fail:\nwindow of cell_x: factor 2.650"
 
 test report-window-4 {a listed row under which every check passes fails} -body {
     isotau::report::mtbf_window_verdict [pending_file "isotau:mtbf:cell_x    the back edge decides\n"] cell_x {}
-} -returnCodes error -result {signoff/pending lists isotau:mtbf:cell_x, but every window check of cell_x passes; drop the row}
+} -returnCodes error -result {signoff/pending lists isotau:mtbf:cell_x, but every window and synchronizer check of cell_x passes; drop the row}
 
 test report-window-5 {a missing pending list fails} -body {
     isotau::report::mtbf_window_verdict [file join $scratch no_pending] cell_x {}
 } -returnCodes error -match glob -result {cannot read the pending list *}
+
+# MTBF REPORT
+# The figure to design with is the two-piece model's when every check passed
+# and the formula's otherwise. The two differ in every row, so a swapped
+# column shows.
+proc mtbf_figures {design} {
+    set slave {t_knee 0.5e-9 tau_slave 64e-12 t_stall 4e-12 first 15.5 last 18.0 count 11}
+    set fit {first 12.5 last 16.0 count 8 worst_residual 1.4e-12}
+    set moves {step {move_pct 0.02} reltol {move_pct -0.01}}
+    set entry [dict create fit $fit slave $slave nominal 320e-12 moves $moves]
+    dict create cell cell_x corner tt run "a test" picture meta.png slew 30e-12 load 1.8e-15 \
+        meta [dict create pin D directions [dict create rise $entry fall $entry]] \
+        local {rise {60e-12 70e-12} fall {60e-12 70e-12}} \
+        models {rise {tau_master 70e-12} fall {tau_master 63e-12}} windows {rise 0.6e-9 fall 1.6e-9} \
+        checks {} syncs {} Tw 2.2e-9 setup 116e-12 tcq 320e-12 design $design \
+        rows {{fc 100e6 fd 10e6 flops 2 S 9.88e-9 exponent 148.0 direction rise mtbf 7e57
+               master_exponent 141.0 master_mtbf 3e54}}
+}
+proc design_column {design} {
+    set text [isotau::report::mtbf_text [mtbf_figures $design]]
+    set row [lsearch -inline [split $text \n] "| 100 |*"]
+    list [lindex [split $row |] 10] [regexp {so the two-piece model's figure is the one to design with} $text] \
+        [regexp {so the figure to design with is the specification's formula} $text]
+}
+test report-design-1 {only the two-piece model holds: its figure} -body {
+    design_column model
+} -result {{ 7e+57 } 1 0}
+test report-design-2 {only the formula holds: its figure} -body {
+    design_column formula
+} -result {{ 3e+54 } 0 1}
+test report-design-3 {both hold: the smaller, here the formula's} -body {
+    design_column smaller
+} -result {{ 3e+54 } 0 0}
+test report-design-4 {both hold: the smaller, here the two-piece model's} -body {
+    set figures [mtbf_figures smaller]
+    dict set figures rows [list [dict merge [lindex [dict get $figures rows] 0] {mtbf 2e50}]]
+    set row [lsearch -inline [split [isotau::report::mtbf_text $figures] \n] "| 100 |*"]
+    lindex [split $row |] 10
+} -result { 2e+50 }
+test report-design-5 {neither holds: no figure} -body {
+    design_column none
+} -result {{ none } 0 0}
+test report-design-6 {an unknown choice fails} -body {
+    design_column both
+} -returnCodes error -match glob -result {report: figure to design with 'both' is none of *}
+test report-design-7 {the choice from the misses} -body {
+    list [isotau::report::mtbf_design {} {}] [isotau::report::mtbf_design {window} {}] \
+        [isotau::report::mtbf_design {} {formula}] [isotau::report::mtbf_design {window} {formula}]
+} -result {smaller formula model none}
 
 cleanupTests

@@ -8,7 +8,7 @@ package provide isotau::measure 1.0
 
 namespace eval ::isotau::measure {}
 
-foreach part {bench delay refine search sides constraint pulse capacitance leakage sensitise meta assemble} {
+foreach part {bench delay refine search sides constraint pulse capacitance leakage sensitise meta sync assemble} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

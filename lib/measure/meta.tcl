@@ -11,14 +11,18 @@ namespace eval ::isotau::measure {
     variable meta_grid_late 20        ;# of which on the late side
     variable meta_window_long 1e-14   ;# predicted window of the count with the clock held high, s
     variable meta_window_high 1e-15   ;# and with the short high time, s
+    variable meta_resolved_pct 10.0   ;# Q resolved this close to its new rail, % of supply
+    variable meta_sync_periods {4.0 4.5} ;# synchronizer clock periods, in nominal clocks to Q
 
     # Run settings of each kind of sweep: step factor, reltol factor, clock
-    # high time (empty: high to the end of the run), sweep decades, unseen.
+    # high time (empty: high to the end of the run), sweep decades, and the
+    # deepest unseen point (empty: none). Unseen points lie a quarter decade
+    # from the swept ones and then on quarter decades past the sweep.
     variable meta_variants {
-        base   {step 1.0 reltol 1.0 high {} from 10.0 to 16.0 by 0.5 unseen 1}
-        step   {step 0.5 reltol 1.0 high {} from 10.0 to 16.0 by 0.5 unseen 0}
-        reltol {step 1.0 reltol 0.1 high {} from 10.0 to 16.0 by 0.5 unseen 0}
-        high   {step 1.0 reltol 1.0 high meta_high from 10.0 to 16.0 by 0.25 unseen 0}
+        base   {step 1.0 reltol 1.0 high {} from 10.0 to 16.0 by 0.5 unseen 18.0}
+        step   {step 0.5 reltol 1.0 high {} from 10.0 to 16.0 by 0.5 unseen {}}
+        reltol {step 1.0 reltol 0.1 high {} from 10.0 to 16.0 by 0.5 unseen {}}
+        high   {step 1.0 reltol 1.0 high meta_high from 10.0 to 18.0 by 0.25 unseen {}}
     }
 }
 
@@ -39,10 +43,27 @@ proc ::isotau::measure::decades {from to by} {
     return $found
 }
 
-proc ::isotau::measure::unseen_decades {decades} {
-    lmap left [lrange $decades 0 end-1] right [lrange $decades 1 end] {
+# Midpoints of the swept decades, then quarter decades past the last one
+# down to DEEPEST.
+proc ::isotau::measure::unseen_decades {decades deepest} {
+    set found [lmap left [lrange $decades 0 end-1] right [lrange $decades 1 end] {
         expr {($left + $right) / 2.0}
+    }]
+    set last [lindex $decades end]
+    if {![string is double -strict $deepest]} {
+        error "deepest unseen point k '$deepest' is not a number"
     }
+    if {$deepest < $last + 0.25} {
+        error "deepest unseen point k $deepest lies less than a quarter decade past the sweep's last k $last"
+    }
+    concat $found [decades [expr {$last + 0.25}] $deepest 0.25]
+}
+
+# Level at which Q counts as resolved toward its new state
+proc ::isotau::measure::resolved_level {ctx expected} {
+    variable meta_resolved_pct
+    set vdd [dict get $ctx vdd]
+    expr {$expected ? $vdd * (1.0 - $meta_resolved_pct / 100.0) : $vdd * $meta_resolved_pct / 100.0}
 }
 
 # ARC AND SIDE
@@ -83,11 +104,10 @@ proc ::isotau::measure::meta_kinds {arcs} {
 # Far-end lines. A flip-flop's output switches after the clock edge, so its
 # clock to Q is measured there. A latch's output follows data that arrives
 # this early before the clock edge, so its data to Q is measured from the
-# data edge instead.
+# data edge instead. Both end at Q's resolved level, as the sweep does.
 proc ::isotau::measure::meta_far {ctx levels} {
     set number ::isotau::deck::number
     set output [node [dict get $levels output]]
-    set out_edge [expr {[dict get $levels expected] ? "rise" : "fall"}]
     if {[dict get $ctx arcs group type] eq "latch"} {
         set from data_start
         set data_edge [expr {[dict get $levels second] ? "rise" : "fall"}]
@@ -98,7 +118,7 @@ proc ::isotau::measure::meta_far {ctx levels} {
         set trigger "v([node [dict get $levels clock]]) val=[$number [dict get $ctx v_in_$edge]] $edge=1"
     }
     join [list "meas tran before find v($output) at=$from" \
-        "meas tran tcq trig $trigger td=$from targ v($output) val=[$number [dict get $ctx v_out_$out_edge]] cross=last td=$from"] \n
+        "meas tran tcq trig $trigger td=$from targ v($output) val=[$number [resolved_level $ctx [dict get $levels expected]]] cross=last td=$from"] \n
 }
 
 # TIMELINE
@@ -169,6 +189,8 @@ proc ::isotau::measure::meta_values {ctx arc direction times load} {
     dict set values CLOCK_START [$number [expr {[dict get $times cross] - [crossing_fraction $ctx $edge] * [dict get $times ramp]}]]
     dict set values STOP [$number [dict get $times stop]]
     dict set values SIDE [expr {[meta_side $ctx] eq "early" ? 1 : -1}]
+    dict set values V_RESOLVED [$number [resolved_level $ctx [dict get $levels expected]]]
+    dict unset values V_OUT
     return [list $values $levels [meta_clock $ctx $times $edge]]
 }
 
@@ -319,8 +341,8 @@ proc ::isotau::measure::meta_sweep {ctx arc direction variant nominal load folde
     set times [meta_timeline $ctx $nominal $high]
     set sweep [decades [dict get $settings from] [dict get $settings to] [dict get $settings by]]
     set all $sweep
-    if {[dict get $settings unseen]} {
-        lappend all {*}[unseen_decades $sweep]
+    if {[dict get $settings unseen] ne ""} {
+        lappend all {*}[unseen_decades $sweep [dict get $settings unseen]]
     }
     set text [meta_deck $ctx $arc $direction $times $load $all]
     set keys [list {end far} {end near} balance]
@@ -370,7 +392,7 @@ proc ::isotau::measure::meta_window {ctx arc direction sweep nominal load resolu
         lappend grid [expr {($index + 0.5) * $spacing}]
     }
     lassign [meta_values $ctx $arc $direction $times $load] values levels clock
-    set values [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK V_OUT FINAL_SIGN]
+    set values [dict remove $values CLOCK_NODE CLOCK_DIR V_CLOCK FINAL_SIGN V_RESOLVED]
     dict set values VECTORS [join [list [::isotau::deck::vector clock $clock] \
         [indexed_vector grid $grid]] \n]
     dict set values BALANCE [$number [dict get $sweep balance]]

@@ -29,7 +29,7 @@ Each analysis is one ngspice process that loops over its points in a `.control` 
 
 A test case that fails today stays in the suite and is listed on signoff/pending as `isotau:test:FILE/NAME`. `make test` prints it as a listed miss and does not count it; a listed case that passes fails the run until its row is dropped.
 
-`make lib CORNER=tt_025C_1v80 CELLS="dfxtp_1"` selects other cells and corners. `make check` runs the sample flow, the simulation tests, `signoff run signoff/hd.toml`, the clock-to-Q gate, the unseen metastability points (`make check-meta`), the MTBF report with its window counts (`make mtbf`), the arc-set comparison (`make arcset`), the Yosys mapping (`make map`) and the timed paths (`make paths`). The clock-to-Q gate, the unseen points and the timed paths are accuracy gates: a miss fails `make check` and never becomes a pending row. `make cells` builds the cells beyond the CI sample in the background. It merges every characterised cell into the same build/lib/CORNER library as `make check`, so the two are not run at once in one checkout. `make mtbf-report` copies the MTBF report and its picture into reports/, and `make sample` each cell's library into samples/.
+`make lib CORNER=tt_025C_1v80 CELLS="dfxtp_1"` selects other cells and corners. `make check` runs the sample flow, the simulation tests, `signoff run signoff/hd.toml`, the clock-to-Q gate, the unseen metastability points (`make check-meta`), the MTBF report with its window counts and synchronizer checks (`make mtbf`), the arc-set comparison (`make arcset`), the Yosys mapping (`make map`) and the timed paths (`make paths`). The clock-to-Q gate, the unseen points and the timed paths are accuracy gates: a miss fails `make check` and never becomes a pending row. `make cells` builds the cells beyond the CI sample in the background. It merges every characterised cell into the same build/lib/CORNER library as `make check`, so the two are not run at once in one checkout. `make mtbf-report` copies the MTBF report and its picture into reports/, and `make sample` each cell's library into samples/.
 
 ## Tools
 
