@@ -170,10 +170,12 @@ test:
 	tclsh tests/all.tcl
 
 # The simulation tests run on the extracted dfxtp_1 and dlxtn_1; the cache
-# test reads the sensitise deck of dfxtp_1 at tt, and the history test the
-# written dlxtn_1 tables.
+# test reads the sensitise deck of dfxtp_1 at tt, the history test the
+# written dlxtn_1 tables, and the synchronizer test the flow's D-fall
+# synchronizer of dfxtp_1.
 test-sim: $(B)/extracted/$(PREFIX)dfxtp_1.spice $(B)/extracted/$(PREFIX)dlxtn_1.spice $(B)/arcs/$(PREFIX)dlxtn_1.arcs \
-    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sensitise/report.txt $(LIBRARY) $(B)/extracted/$(PREFIX)dfrtp_4.spice
+    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sensitise/report.txt $(LIBRARY) $(B)/extracted/$(PREFIX)dfrtp_4.spice \
+    $(B)/runs/tt_025C_1v80/$(PREFIX)dfxtp_1/sync_CLK_D_fall/result.tcl
 	tclsh tests/all.tcl tests/sim
 
 gate:
