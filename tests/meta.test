@@ -135,12 +135,12 @@ test meta-resolved-2 {supply missing from the context fails} -body {
 #   window   = 2 * 300 + 50 = 650 ps
 #   start    = 50, return = 50 + 50 + 650 = 750, phase = 750 + 50 = 800 ps
 #   cross    = 800 + 2 * 50 + 409.38268 = 1309.38268 ps
-#   decision = 10 * 300 = 3000 ps, stop = 1309.38268 + 3000 = 4309.38268 ps
+#   decision = 16 * 300 = 4800 ps, stop = 1309.38268 + 4800 = 6109.38268 ps
 test meta-timeline-1 {every time against the hand values} -body {
     set times [::isotau::measure::meta_timeline $dff 300e-12 {}]
     list [in_ps [lmap key {ramp far near window start return phase cross decision stop} {dict get $times $key}]] \
         [dict get $times high]
-} -result {{50.00000 409.38268 -409.38268 650.00000 50.00000 750.00000 800.00000 1309.38268 3000.00000 4309.38268} {}}
+} -result {{50.00000 409.38268 -409.38268 650.00000 50.00000 750.00000 800.00000 1309.38268 4800.00000 6109.38268} {}}
 test meta-timeline-2 {zero nominal fails} -body {
     ::isotau::measure::meta_timeline $dff 0 {}
 } -returnCodes error -result {nominal clock to Q '0' is not a positive number}
@@ -152,10 +152,10 @@ test meta-timeline-3a {nominal that is not a number fails} -body {
 } -returnCodes error -result {nominal clock to Q 'abc' is not a positive number}
 test meta-timeline-4 {high time just shorter than the 50 ps ramp fails} -body {
     ::isotau::measure::meta_timeline $dff 300e-12 49e-12
-} -returnCodes error -result {clock high time 49e-12 s lies outside the ramp 5e-11 s and the decision time 3e-9 s}
-test meta-timeline-5 {high time just past the 3 ns decision time fails} -body {
-    ::isotau::measure::meta_timeline $dff 300e-12 3001e-12
-} -returnCodes error -match glob -result {clock high time 3001e-12 s lies outside*}
+} -returnCodes error -result {clock high time 49e-12 s lies outside the ramp 5e-11 s and the decision time 4.8e-9 s}
+test meta-timeline-5 {high time just past the 4.8 ns decision time fails} -body {
+    ::isotau::measure::meta_timeline $dff 300e-12 4801e-12
+} -returnCodes error -match glob -result {clock high time 4801e-12 s lies outside*}
 test meta-timeline-6 {high times just inside both limits} -body {
     list [dict get [::isotau::measure::meta_timeline $dff 300e-12 51e-12] high] \
         [dict get [::isotau::measure::meta_timeline $dff 300e-12 2999e-12] high]
@@ -510,21 +510,21 @@ test meta-bisect-5 {reversed bracket fails} -body {
 } -returnCodes error -match glob -result {base: balance bracket 3.0*e-12 to -1.0*e-12 s is empty}
 
 # DECISION TIME
-# The slowest point must resolve within half of 3 ns.
-test meta-decision-1 {slowest point just inside 1.5 ns passes} -body {
-    dict get [replay [altered $rise_records {point 12} tcq [printed 1.4999e-9]]] halvings
+# The slowest point must resolve within half of 4.8 ns.
+test meta-decision-1 {slowest point just inside 2.4 ns passes} -body {
+    dict get [replay [altered $rise_records {point 12} tcq [printed 2.3999e-9]]] halvings
 } -result 60
-test meta-decision-2 {slowest point just past 1.5 ns fails} -body {
-    replay [altered $rise_records {point 12} tcq [printed 1.5001e-9]]
-} -returnCodes error -match glob -result {base: the slowest swept point resolves 1.500100000000000e-09 s after the edge, past half the decision time 3e-9 s}
+test meta-decision-2 {slowest point just past 2.4 ns fails} -body {
+    replay [altered $rise_records {point 12} tcq [printed 2.4001e-9]]
+} -returnCodes error -match glob -result {base: the slowest swept point resolves 2.400100000000000e-09 s after the edge, past half the decision time 4.8e-9 s}
 test meta-decision-3 {slower of two late points named, the slower first} -body {
-    set records [altered $rise_records {point 3} tcq [printed 1.6e-9]]
-    replay [altered $records {point 20} tcq [printed 1.55e-9]]
-} -returnCodes error -match glob -result {base: the slowest swept point resolves 1.6*e-09 s after*}
+    set records [altered $rise_records {point 3} tcq [printed 2.6e-9]]
+    replay [altered $records {point 20} tcq [printed 2.55e-9]]
+} -returnCodes error -match glob -result {base: the slowest swept point resolves 2.6*e-09 s after*}
 test meta-decision-4 {slower of two late points named, the slower second} -body {
-    set records [altered $rise_records {point 3} tcq [printed 1.55e-9]]
-    replay [altered $records {point 20} tcq [printed 1.6e-9]]
-} -returnCodes error -match glob -result {base: the slowest swept point resolves 1.6*e-09 s after*}
+    set records [altered $rise_records {point 3} tcq [printed 2.55e-9]]
+    replay [altered $records {point 20} tcq [printed 2.6e-9]]
+} -returnCodes error -match glob -result {base: the slowest swept point resolves 2.6*e-09 s after*}
 
 # NGSPICE STAND-IN
 # meta_sweep and meta_window hand their deck to ::isotau::ngspice::run. The
@@ -561,7 +561,7 @@ test meta-sweep-1 {base sweep through the stand-in} -body {
     list [dict get $found transients] [llength [dict get $found sweep]] [llength [dict get $found unseen]] \
         [dict get $found side] [dict get $found high] [in_ps [dict get $found decision]] \
         [dict get $found pin] [dict get $found related_pin] [dict get $found timing_type] [dict get $found slew]
-} -result {95 13 20 early {} 3000.00000 D CLK setup_rising 30e-12}
+} -result {95 13 20 early {} 4800.00000 D CLK setup_rising 30e-12}
 test meta-sweep-2 {step rerun halves the step and runs no unseen points} -body {
     set found [stand_in [run_records 1 $sweep_decades] {
         ::isotau::measure::meta_sweep $dff $setup rise step 300e-12 1.7e-15 step

@@ -91,7 +91,7 @@ proc sync_printed {value} {
 
 # TIMELINE
 # As in tests/meta.test: 50 ps ramps, nominal 300 ps, far end 409.38268 ps,
-# cross at 1309.38268 ps and a 3 ns decision time.
+# cross at 1309.38268 ps and a 4.8 ns decision time.
 set sync_periods {1.2e-9 1.35e-9}
 set sync_times [::isotau::measure::meta_timeline $sync_dff 300e-12 {}]
 
@@ -184,8 +184,8 @@ test sync-deck-11 {hold arc is refused} -body {
 # Writing edge 50 to 100 ps, back 750 to 800 ps, measured edge crossing at
 # 1309.38268 ps. The back edge crosses at cross + T/2 (1909.38268 ps at
 # 1.2 ns, 1984.38268 ps at 1.35 ns) and the second edge at cross + T
-# (2509.38268 and 2659.38268 ps). A run ends the 3 ns decision time after
-# the second edge: 5509.38268 and 5659.38268 ps.
+# (2509.38268 and 2659.38268 ps). A run ends the 4.8 ns decision time after
+# the second edge: 7309.38268 and 7459.38268 ps.
 test sync-clock-1 {balance clock of 1.2 ns point by point} -body {
     set points [::isotau::measure::sync_clock $sync_dff $sync_times rise 1.2e-9 0]
     list [sync_ps [lmap {t v} $points {set t}]] [lmap {t v} $points {set v}]
@@ -211,7 +211,7 @@ test sync-clock-5 {periods and stop times} -body {
     set text [sync_deck]
     list [sync_value $text periods] [sync_value $text periods\[0\]] [sync_value $text periods\[1\]] \
         [sync_ps [sync_elements $text stops 0 1]]
-} -result {vector(2) 1.2e-09 1.3500000000000001e-09 {5509.38268 5659.38268}}
+} -result {vector(2) 1.2e-09 1.3500000000000001e-09 {7309.38268 7459.38268}}
 test sync-clock-6 {each period takes its own slice, and the second edge starts at clock[18]} -body {
     set text [sync_deck]
     list [regexp -line {^  let clock = balance_clocks\[18 \* p, 18 \* p \+ 17\]$} $text] \
@@ -430,7 +430,7 @@ test sync-run-3 {run settings and the transient count} -body {
     list [dict get $found direction] [dict get $found periods] [dict get $found load] [dict get $found step] \
         [dict get $found reltol] [sync_ps [dict get $found decision]] [dict get $found transients] \
         [lsort [dict keys $found]]
-} -result {rise {1.2e-9 1.35e-9} 1.7e-15 2e-12 1e-4 3000.00000 156 {decision direction load periods reltol rows step transients}}
+} -result {rise {1.2e-9 1.35e-9} 1.7e-15 2e-12 1e-4 4800.00000 156 {decision direction load periods reltol rows step transients}}
 test sync-run-4 {the deck handed to ngspice and the keys it must print} -body {
     sync_run $sync_rise
     list [regexp -all {@[A-Za-z_][A-Za-z0-9_]*@} $sync_stand_in_deck] \

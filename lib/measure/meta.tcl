@@ -5,7 +5,7 @@ namespace eval ::isotau::measure {
     variable meta_slew 30e-12         ;# clock and data slew of every run, s
     variable meta_halvings 60         ;# bisection limit on the balance point
     variable meta_floor 1e-22         ;# bisection stop width, s
-    variable meta_decision 10.0       ;# decision time, in nominal clocks to Q
+    variable meta_decision 16.0       ;# decision time, in nominal clocks to Q
     variable meta_high 0.5e-9         ;# clock high time of the back-edge runs, s
     variable meta_grid_points 80      ;# window count grid
     variable meta_grid_late 20        ;# of which on the late side

@@ -169,14 +169,14 @@ Discovery finds one latch loop in dlxtn_1, opened by GATE_N low. Its opening edg
 
 A latch setup trial passes when Q ends at the new level, D to Q (D 50% to Q 50%) is within 110% of the reference trial, in which D changes far before the closing edge, and Q never falls back by more than 10% of the supply once it has first reached 95% of its new rail. A hold trial's Q already shows the captured level before the data edge, so it makes no edge and has no push-out. It passes when Q ends at the captured level and never leaves it by more than 10% of the supply from the earlier of the two edges to the end of the run. At tt this glitch rule alone failed 12 of the 144 D-rise hold trials and 9 of the 144 D-fall hold trials, whose Q ended right after moving 0.19 to 0.48 V. Against the shipped tables the written setup of dlxtn_1 lies between 5.3 ps below and 87.5 ps above, and the hold between 94.0 ps below and 7.7 ps above; our hold is the smaller at 16 of the 18 points. `isotau check-constraints` runs the latch through the same written-value and 30%-inside trials as the flip-flop, and the four checks at the middle of the grid pass, each 30%-inside run ending in the wrong state.
 
-The metastability runs of a latch are the base, step and reltol sweeps. There is no back-edge sweep, because a latch reopens on the clock's back edge, and no MTBF report. A latch's Q follows data that arrives at the far end of the bracket before the clock edge, so the far end measures D to Q from the data edge, and the nominal delay that sets the fit range is that D to Q less the balance offset (156.6 ps for D rise and 122.3 ps for D fall at tt), which is where Q would cross with no regeneration at all.
+The metastability runs of a latch are the base, step and reltol sweeps. There is no back-edge sweep, because a latch reopens on the clock's back edge, and no MTBF report. A latch's Q follows data that arrives at the far end of the bracket before the clock edge, so the far end measures D to Q from the data edge, and the nominal delay that sets the fit range is that D to Q less the balance offset (191.7 ps for D rise and 139.5 ps for D fall at tt, read at Q's resolved level), which is where Q would resolve with no regeneration at all.
 
 | dlxtn_1 at tt | tau (ps) | Tw (ns) | fitted k | worst unseen | step, reltol moves |
 |---|---|---|---|---|---|
-| D rise | 48.27 | 0.786 | 11.5 to 16.0 | +2.28% | +0.19%, +0.01% |
-| D fall | 63.07 | 0.0369 | 12.5 to 16.0 | +0.27% | +0.04%, +0.01% |
+| D rise | 62.31 | 0.422 | 12.0 to 16.0 | -1.02% (k 18) | +0.03%, +0.00% |
+| D fall | 65.71 | 0.0626 | 12.0 to 16.0 | -0.55% (k 18) | +0.05%, +0.02% |
 
-The D-rise curve is not one straight log law. Its local slope between neighbouring points rises to 51.9 ps at k 12.5 and falls to 35.4 ps at k 16, so the fit carries a worst residual of 15 ps, while every unseen point inside the range stays within 2.3%.
+While the loop balances, Q stands near 0.6 of the supply, so the runs read t_cq where Q resolves (Metastability). The local slope of the D-rise curve between neighbouring points climbs from 60.6 ps at k 12.5 to 63.7 ps at k 16, and the fit carries a worst residual of 2.4 ps.
 
 The delay tables of dlxtn_1 sit above the shipped ones at the median: 9.2% (GATE_N to Q, fall) and 9.3% (rise), with D to Q at 5.8% and 5.9%. The clock-to-Q gate, which takes GATE_N to Q for a latch, passes at 10%, close to the bound.
 
@@ -231,6 +231,8 @@ Halving the ngspice step to 1 ps moved path 1 by 0.03 ps. tests/paths.test sums 
 
 The setup arc of the data pin carries tau and Tw for each data direction, written as the define()'d attributes metastability_tau_rise, _fall and metastability_window_rise, _fall in the library's time unit. rise and fall name the data edge. Every run drives the clock and the data pin with 30 ps slews (a 50 ps ramp) and loads Q with the data pin's capacitance from our own capacitance result (1.828 fF for dfxtp_1 at tt), which is the load of a flop driving a flop. The old state is written by a clock edge in the same transient, and the measured clock edge stays high to the end of the run unless the run is of the back-edge kind.
 
+t_cq runs from the clock's 50% point to Q's last crossing of its resolved level, 10% of the supply short of its new rail (1.62 V rising, 0.18 V falling at tt). Where the loop sits at its balance point, Q stands at its old rail in dfxtp_1 with the clock high, but near 0.6 of the supply in dlxtn_1 and in dfxtp_1's slave after the clock falls. A rising Q there crosses 50% before the loop decides, so a 50% reading would follow Q's own threshold and not the regeneration that MTBF extrapolates. The far end that gives the nominal is read at the same level. The figures of this section come from `make cells` on a clean clone of commit c73a16d, whose dfxtp_1 and dlxtn_1 runs are those of the CI sample (reports/cells_tt.md, reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
+
 ### One process a sweep
 
 templates/meta.sp runs, in one ngspice process:
@@ -239,19 +241,19 @@ templates/meta.sp runs, in one ngspice process:
 |---|---|---|
 | bracket ends | 2 | data far before the edge must capture (its clock to Q is the nominal), data far after must keep |
 | balance point | up to 60 | bisection on the data to clock offset until the bracket is under 1e-22 s; the decision is Q's side of the supply midpoint at the end of the run |
-| sweep | 13 | offsets balance + 10^-k s, k = 10.0 to 16.0 in steps of 0.5, on the early side, where Q switches; t_cq from clock 50% to Q 50%, which meas gives to about 1 fs |
-| unseen points | 12 | k + 0.25 between the swept points, never fitted |
+| sweep | 13 | offsets balance + 10^-k s, k = 10.0 to 16.0 in steps of 0.5, on the early side, where Q switches; t_cq from clock 50% to Q's resolved level, which meas gives to about 1 fs |
+| unseen points | 20 | k + 0.25 between the swept points and k 16.25 to 18.0 past them, never fitted |
 
-The bracket is both ramps plus the nominal clock to Q on either side of the edge, padded by the odd factor that keeps edges off round times. The nominal clock to Q is the larger of cell_rise and cell_fall of our delay tables at the run's slew and load, so the bracket and the decision time follow the corner. Each run ends ten nominal clocks to Q after the edge (3.02 ns at tt), and the replay refuses a sweep whose slowest point resolves past half of that. At tt the bisection stops after 43 halvings. Offsets enter the deck as a vector of 10^-k written with 17 digits and are added to the balance point inside the process, so no offset passes through text. A swept point whose output never makes its edge refuses the sweep, naming the side.
+The bracket is both ramps plus the nominal clock to Q on either side of the edge, padded by the odd factor that keeps edges off round times. The nominal clock to Q is the larger of cell_rise and cell_fall of our delay tables at the run's slew and load, so the bracket and the decision time follow the corner. Each run ends sixteen nominal clocks to Q after the edge (4.84 ns at tt), and the replay refuses a sweep whose slowest point resolves past half of that. The back-edge sweeps of the larger flip-flops set that length: at k 18 dfrtp_4 D fall resolves 2.47 ns after the edge and edfxtp_1 D fall 1.97 ns, about 5.1 and 5.6 nominal clocks to Q. At tt the bisection stops after 43 halvings. Offsets enter the deck as a vector of 10^-k written with 17 digits and are added to the balance point inside the process, so no offset passes through text. A swept point whose output never makes its edge refuses the sweep, naming the side.
 
 Four sweeps run for each data direction:
 
 | kind | maximum step | reltol | clock | k | unseen |
 |---|---|---|---|---|---|
-| base | 2 ps | 1e-4 | held high | 10.0 to 16.0 by 0.5 | 10.25 to 15.75 |
+| base | 2 ps | 1e-4 | held high | 10.0 to 16.0 by 0.5 | 10.25 to 15.75, 16.25 to 18.0 |
 | step | 1 ps | 1e-4 | held high | 10.0 to 16.0 by 0.5 | none |
 | reltol | 2 ps | 1e-5 | held high | 10.0 to 16.0 by 0.5 | none |
-| high | 2 ps | 1e-4 | falls 0.5 ns after the edge | 10.0 to 16.0 by 0.25 | none |
+| high | 2 ps | 1e-4 | falls 0.5 ns after the edge | 10.0 to 18.0 by 0.25 | none |
 
 The base settings are those of the tables.
 
@@ -259,22 +261,57 @@ The base settings are those of the tables.
 
 lib/fit.tcl chooses the fit range first: the tail of swept points whose clock to Q is at least the nominal plus 2 tau, starting from the slope of the last two points and refitted until the range stops changing. Fewer than 4 points refuse the fit. Least squares of t_cq against ln(delta t) gives tau as the negative slope and Tw = exp(intercept / tau). A fit whose range leaves fewer than 5 unseen points strictly inside it is refused as well, because the unseen-point check could not run. The step and reltol sweeps are fitted the same way, and tau must move under 1% in both, or the fit is refused and the attributes are left out. A refused fit passes `make check-meta` only where signoff/pending lists the cell and corner as `isotau:metastability:CELL/CORNER`.
 
-Where the curve still bends at the start of the range, the fit takes the bend in. D fall of dfxtp_1 at tt is fitted over k 12.0 to 16.0, where the local tau between neighbouring points climbs from 55.3 ps to 64.9 ps; the written tau is 62.8 ps and Tw 1.33 ns, while a fit from k 14.0 alone gives 64.6 ps and 0.89 ns. The unseen points stay within 0.8%, so the gate does not see it, and the report prints the local spread beside each fit.
+Where the curve still bends at the start of the range, the fit takes the bend in. D fall of dfxtp_1 at tt is fitted over k 12.0 to 16.0, where the local tau between neighbouring points climbs from 55.5 ps to 65.7 ps; the written tau is 63.3 ps and Tw 1.62 ns, while a fit from k 14.0 alone gives 65.5 ps and 1.02 ns. The unseen points to k 18 stay within 0.95%, so the gate does not see it, and the report prints the local spread beside each fit.
 
-`make check-meta` reads tau and Tw back from the merged library, converts them with its time unit, and predicts every unseen point strictly inside the fit range. Each must agree with its direct run to 5% or 2 ps, whichever is larger. A miss exits non-zero with the point and its error. Unseen points outside the range are reported as the range of validity and are not judged.
+`make check-meta` reads tau and Tw back from the merged library, converts them with its time unit, and predicts every unseen point strictly inside the fit range and every one past its last k, down to k 18, because MTBF extrapolates the log law deeper still. Each must agree with its direct run to 5% or 2 ps, whichever is larger. A miss exits non-zero with the point and its error, and a sweep with no unseen point past the range fails. Unseen points before the first fitted k lie where the nominal delay still counts and are not judged. At tt the worst of dfxtp_1 is -0.95% (D fall, k 18) and of dlxtn_1 -1.02% (D rise, k 18).
 
 ### Back edge
 
-With the clock falling 0.5 ns after the capturing edge, an offset that the master has not resolved by then passes to the slave, which resolves it on its own. The high sweep is fitted in two pieces, both counted from the clock edge. Up to the knee at the high time the master's line holds. Past it, over the points at least 2 tau past the knee, t_cq = c + tau_slave ln(Tw / delta t), and the stall is the offset between the two lines at the knee. The exponent at a resolution time S is S / tau before the knee and t_knee / tau + (S - t_knee - stall) / tau_slave after it.
+With the clock falling 0.5 ns after the capturing edge, an offset that the master has not resolved by then passes to the slave, which resolves it on its own. The high sweep is fitted in two pieces, both counted from the clock edge. Up to the knee at the high time the master's line holds. A master that decides at the back edge shows on Q a nominal clock to Q later, so the slave piece is fitted over the points at least the nominal plus 2 tau past the knee: t_cq = c + tau_slave ln(Tw / delta t), and the stall is the offset between the two lines at the knee. The exponent at a resolution time S is S / tau before the knee and t_knee / tau + (S - t_knee - stall) / tau_slave after it.
 
-At dfxtp_1 the two lines give a negative stall, so the slave resolves slightly faster than the master's line would. This offset is measured on Q. The probe of the second plan review saw a stall of about 125 ps on the latch nodes with the clock high for 1 ns, which is a different measure.
+| dfxtp_1 at tt | slave tau (ps) | stall (ps) | fitted k |
+|---|---|---|---|
+| D rise | 64.13 | +3.9 | 15.5 to 18.0 |
+| D fall | 66.96 | -44.5 | 15.5 to 18.0 |
+
+Between the knee and k 15.5 the hand-over swings the local slope of the D-rise curve from 48 to 96 ps, and the range leaves it out. The stall is measured on Q. The probe of the second plan review saw a stall of about 125 ps on the latch nodes with the clock high for 1 ns, which is a different measure.
 
 ### Window count
 
-templates/window.sp counts the window by direct simulation. Around the balance point of a sweep (passed with 17 digits, the run settings being the same), a grid of 80 offsets a twentieth of the predicted window apart, 60 on the early side and 20 on the late side, is run, and Q is read at the clock edge plus S and at the end of the run. An offset is unresolved when Q at S stands on the other side of the supply midpoint from where it settles. The midpoint is the threshold at which the fit measures t_cq, so the count tests the fitted map from offset to t_cq on a fine grid around the balance point, late side included; it does not show that Q has reached a valid level by S. S is chosen where the model predicts a window of 1e-14 s with the clock held high and 1e-15 s with the 0.5 ns high time. The counted window must lie within a factor of 1.5 of Tw e^-E(S). An unresolved point at either end of the grid is an error, because the count would be short.
+templates/window.sp counts the window by direct simulation. Around the balance point of a sweep (passed with 17 digits, the run settings being the same), a grid of 80 offsets a twentieth of the predicted window apart, 60 on the capture side and 20 on the keep side, is run, and Q is read at the clock edge plus S and at the end of the run. An offset is unresolved when Q at S stands 10% of the supply or more from the rail where it settles, which is the level at which the sweeps read t_cq. S is chosen where the model predicts a window of 1e-14 s with the clock held high and 1e-15 s with the 0.5 ns high time. The counted window must lie within a factor of 1.5 of Tw e^-E(S). An unresolved point at either end of the grid is an error, because the count would be short.
 
-On the late side Q may rise part way and fall back. With the clock held high it stays within 4 mV of its rail, and with the 0.5 ns high time it stood 0.59 V (D rise) and 0.18 V (D fall) from its final level at S. After the back edge Q also moves slowly, so that with the 0.5 ns high time 55 of the 80 D-rise offsets leave Q more than 30% of the supply from its final level at S, against 22 past the midpoint. The report prints that stricter count beside the midpoint count; only the midpoint count is judged.
+The sweeps that give the model run on the capture side. On the keep side Q may rise part way and fall back, and after the back edge it can stand between levels at S, so those offsets count against the model as well.
+
+| dfxtp_1 at tt | clock | S (ps) | unresolved offsets (capture side) | factor |
+|---|---|---|---|---|
+| D rise | held high | 764.6 | 20 (20) | 1.000 |
+| D rise | high 0.5 ns | 895.0 | 29 (21) | 1.450 |
+| D fall | held high | 759.8 | 19 (19) | 0.950 |
+| D fall | high 0.5 ns | 884.3 | 22 (21) | 1.100 |
+
+### Synchronizer check
+
+templates/sync.sp (lib/measure/sync.tcl) simulates two flops of the cell in series on one clock at 50% duty: the first flop's Q drives the second flop's D, and the second flop's Q carries the data pin's capacitance. Both slaves start in the old state by `.ic`, from the arc file's state codes, so that the second flop's history does not depend on the operating point. At each of two periods, 4 and 4.5 nominal clocks to Q (1.209 and 1.360 ns at tt), two bisections run to 1e-22 s in one process: the offset at which the first flop's own final state turns with no second clock edge, and the offset at which the second flop's sampled value turns with the second edge at the period. Their distance is the synchronizer's window. Every later bisection starts from 1e-12 s around the balance just found, and both ends of each bracket must decide as they stand for.
+
+The period over which the window shrinks by e, (T2 - T1) / ln(w1 / w2), is compared with each model's:
+
+| model | period per e | limit |
+|---|---|---|
+| two-piece, each data direction | (T2 - T1) / (E(S2) - E(S1)), S = T - setup, knee at T / 2 | within 5% |
+| the specification's formula | the larger written tau | at most 5% short |
+
+A formula whose tau exceeds the synchronizer's period per e predicts a lower MTBF, so only a short one fails. Windows under 1e-19 s, near the bisection's noise, and windows on both sides of the balance point are refused.
+
+| dfxtp_1 at tt | windows (s) | period per e (ps) | two-piece (ps) | formula (ps) |
+|---|---|---|---|---|
+| D rise | 5.20e-18, 4.87e-19 | 63.81 | 66.79 (+4.67%) | 69.69 (+9.21%) |
+| D fall | 2.18e-17, 2.30e-18 | 67.22 | 65.09 (-3.17%) | 69.69 (+3.67%) |
 
 ### MTBF
 
-MTBF = e^E / (Tw fc fd), with fd = fc / 10, Tw the sum of the rise and fall windows and E the smaller of the two directions' exponents at S. S is 1/fc minus the second flop's setup, counted from the clock edge; the setup is the larger of rise_constraint and fall_constraint of the written library at the run's clock slew and Q's transition into the data pin. At 50% duty the knee is at 1/(2 fc), so every reported frequency uses the two-piece model measured at the 0.5 ns high time. A third flop adds the exponent its own curve gains between the nominal clock to Q and S, 2 E(S) - t_cq / tau in all. The report is build/reports/mtbf_CELL_CORNER.md with the picture meta_CELL_CORNER.png beside it; `make mtbf-report` copies both into reports/.
+MTBF = e^E / (Tw fc fd), with fd = fc / 10 and Tw the sum of the rise and fall windows. S is 1/fc minus the second flop's setup, counted from the clock edge; the setup is the larger of rise_constraint and fall_constraint of the written library at the run's clock slew and Q's transition into the data pin. The report gives two figures at every frequency:
+
+- the two-piece model, with the knee at 1/(2 fc) and E the smaller of the two directions' exponents;
+- the specification's formula, E = S / tau with the larger written tau.
+
+The figure to design with is the smaller of the two where both pass their window counts and synchronizer checks, and the one that passes where only one does. A miss fails `make mtbf` unless signoff/pending lists the cell as `isotau:mtbf:CELL`. A third flop adds the exponent its own curve gains between the fits' nominal t_cq (read at the resolved level) and S. At tt the formula gives the smaller figure for dfxtp_1: 1.77e55, 1.15e17 and 9.92e3 s for two flops at 100, 250 and 500 MHz. The report is build/reports/mtbf_CELL_CORNER.md with the picture meta_CELL_CORNER.png beside it; `make mtbf-report` copies both into reports/.
