@@ -471,6 +471,11 @@ proc ::isotau::report::mtbf_text {figures} {
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     foreach check [dict get $figures checks] {
         set clock [expr {[dict get $check clock] eq "long" ? "held high" : [format "high %.3g ns" [expr {[dict get $check high] * 1e9}]]}]
+        if {[dict get $check reason] ne ""} {
+            lappend lines [format "| %s %s | %s | %.1f | %.4g | not counted: %s | | | | fail |" $pin [dict get $check direction] \
+                $clock [expr {[dict get $check S] * 1e12}] [dict get $check predicted] [dict get $check reason]]
+            continue
+        }
         lappend lines [format "| %s %s | %s | %.1f | %.4g | %.4g | %d | %d | %.3f | %s |" $pin [dict get $check direction] \
             $clock [expr {[dict get $check S] * 1e12}] [dict get $check predicted] [dict get $check counted] \
             [dict get $check count] [dict get $check capture] [dict get $check factor] \
@@ -485,6 +490,10 @@ proc ::isotau::report::mtbf_text {figures} {
     lappend lines "| data | periods (ns) | windows (s) | two-piece windows (s) | period per e of window (ps) | two-piece (ps) | error | verdict | formula (ps) | error | verdict |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach check [dict get $figures syncs] {
+        if {[dict get $check reason] ne ""} {
+            lappend lines "| $pin [dict get $check direction] | not judged: [dict get $check reason] | | | | | | fail | | | fail |"
+            continue
+        }
         set rows [dict get $check rows]
         set plain [dict get $check formula]
         lappend lines [format "| %s %s | %s | %s | %s | %.2f | %.2f | %+.2f%% | %s | %.2f | %+.2f%% | %s |" $pin [dict get $check direction] \

@@ -367,6 +367,17 @@ test report-design-5 {neither holds: no figure} -body {
 test report-design-6 {an unknown choice fails} -body {
     design_column both
 } -returnCodes error -match glob -result {report: figure to design with 'both' is none of *}
+test report-uncounted-1 {a window that could not be counted is a failed row with its reason} -body {
+    set figures [mtbf_figures formula]
+    dict set figures checks [list {direction rise clock high high 0.5e-9 S 895e-12 predicted 1e-15
+        reason {offset -9.75e-16 s at the end of the window grid is unresolved} pass 0}]
+    lsearch -inline [split [isotau::report::mtbf_text $figures] \n] "| D rise | high 0.5 ns |*"
+} -result {| D rise | high 0.5 ns | 895.0 | 1e-15 | not counted: offset -9.75e-16 s at the end of the window grid is unresolved | | | | fail |}
+test report-unjudged-1 {a synchronizer that could not be judged is a failed row with its reason} -body {
+    set figures [mtbf_figures formula]
+    dict set figures syncs [list {direction fall reason {mtbf: the synchronizer windows lie on both sides of the balance point}}]
+    lsearch -inline [split [isotau::report::mtbf_text $figures] \n] "| D fall | not judged*"
+} -result {| D fall | not judged: mtbf: the synchronizer windows lie on both sides of the balance point | | | | | | fail | | | fail |}
 test report-design-7 {the choice from the misses} -body {
     list [isotau::report::mtbf_design {} {}] [isotau::report::mtbf_design {window} {}] \
         [isotau::report::mtbf_design {} {formula}] [isotau::report::mtbf_design {window} {formula}]
