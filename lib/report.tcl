@@ -466,7 +466,7 @@ proc ::isotau::report::mtbf_text {figures} {
 
     # WINDOW CHECK
     lappend lines "## Window check" ""
-    lappend lines "A second simulation counts, on a grid of 80 offsets around the balance point (a twentieth of the predicted window apart), the offsets whose Q at the clock edge plus S still stands farther than 10% of the supply from the level where it settles, the level at which the runs read t_cq. The counted window must lie within a factor of 1.5 of Tw e^-E(S), with tau and Tw read back from the written library." ""
+    lappend lines "A second simulation counts, on a grid of 80 offsets around the balance point (a twentieth of the predicted window apart), the offsets whose Q at the clock edge plus S still stands 10% of the supply or more from the rail where it settles, the level at which the runs read t_cq. The counted window must lie within a factor of 1.5 of Tw e^-E(S), with tau and Tw read back from the written library." ""
     lappend lines "| data | clock | S (ps) | predicted (s) | counted (s) | unresolved offsets | of which on the capture side | factor | verdict |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     foreach check [dict get $figures checks] {
@@ -485,7 +485,7 @@ proc ::isotau::report::mtbf_text {figures} {
 
     # SYNCHRONIZER CHECK
     lappend lines "## Synchronizer check" ""
-    lappend lines [format "Two flops of the cell in series on one clock at 50%% duty, with the second flop's Q loaded by the %s pin capacitance, are simulated at two periods. At each period the window is the distance between the offset at which the first flop's own final state turns (no second clock edge) and the offset at which the second flop's sampled value turns, each bisected to 1e-22 s. The period over which the window shrinks by e must agree with the two-piece model's within %g%%, whose window is Tw e^-E(S) with S the period less the setup and the knee at half the period. The formula's period per e is its tau, which may exceed the synchronizer's by any amount, because that lowers its MTBF, and may fall short of it by no more than %g%%. Windows under %g s are not judged." \
+    lappend lines [format "Two flops of the cell in series on one clock at 50%% duty, with the second flop's Q loaded by the %s pin capacitance, are simulated at two periods. At each period the window is the distance between the offset at which the first flop's own final state turns (no second clock edge) and the offset at which the second flop's sampled value turns, each bisected to 1e-22 s. The period over which the window shrinks by e must agree with the two-piece model's within %g%%, whose window is Tw e^-E(S) with S the period less the setup and the knee at half the period. The formula's period per e is its tau, which may exceed the synchronizer's by any amount, because that lowers its MTBF, and may fall short of it by no more than %g%%. Windows under %g s, or on both sides of the balance point, cannot be judged and count as a miss." \
         $pin $::isotau::mtbf::sync_limit_pct $::isotau::mtbf::sync_limit_pct $::isotau::mtbf::sync_floor] ""
     lappend lines "| data | periods (ns) | windows (s) | two-piece windows (s) | period per e of window (ps) | two-piece (ps) | error | verdict | formula (ps) | error | verdict |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
