@@ -89,14 +89,14 @@ tests/sim/recovery.test checks the middle point of both tables in the committed 
 
 ## Cells beyond the CI sample
 
-`make cells` builds dfrtp_4 and edfxtp_1 beside the CI sample into one library at tt, and `signoff run signoff/hd_cells.toml` judges all four. reports/cells_tt.md holds the run with its verdict, medians, side states and times. The figures below are from `make cells` on a clean clone of commit 7719003 (2087 s on 6 cores, 185 core-minutes), against the shipped tt tables. Its tables equal those of the run at commit 2826e66 that the notes above quote.
+`make cells` builds dfrtp_4 and edfxtp_1 beside the CI sample into one library at tt, and `signoff run signoff/hd_cells.toml` judges all four. reports/cells_tt.md holds the run with its verdict, medians, side states and times. The figures below are from `make cells` on a clean clone of commit 0402ccc (1732 s on 6 cores, SIGNOFF PASS, stopped in `isotau mtbf` of edfxtp_1) and its reruns on that run's cache at 7b38054 and 2051cc3 (73 s, SIGNOFF PASS, exit 0), against the shipped tt tables. The delay and constraint tables are those of the run at commit 2826e66 that the notes above quote.
 
 | cell | clock to Q median, rise and fall | tau rise and fall (ps) | Tw rise and fall (ns) | worst unseen point | MTBF |
 |---|---|---|---|---|---|
-| dfrtp_4 | 2.04% and 5.12% | 74.23 and 73.09 | 1.388 and 10.04 | +0.92% (k 13.25, rise) | not designed with (window count misses) |
-| edfxtp_1 | 8.59% and 3.64% | 61.58 and 58.16 | 0.764 and 57.96 | -0.30% (k 11.25, fall) | not reported (back-edge fit refused) |
+| dfrtp_4 | 2.04% and 5.12% | 74.27 and 73.09 | 2.173 and 16.58 | -1.00% (k 18, rise) | not reported (D-rise back-edge fit refused) |
+| edfxtp_1 | 8.59% and 3.64% | 61.59 and 58.16 | 1.445 and 119.1 | -0.52% (k 18, fall) | not designed with (synchronizer and window counts miss) |
 
-The MTBF model needs a slave tail after the clock's back edge. With the clock high for 0.5 ns, edfxtp_1 D fall stops at 556 ps for every delta t from 1e-13 s down, and D rise flattens towards 715 ps (2 ps a quarter decade at k 16). The back edge decides the state, and the D-fall fit has no point past the knee at 616 ps. dfrtp_4 D rise flattens the same way from k 14.75, and its window count at the short high time misses the factor of 1.5 (2.65). Both stand on signoff/pending (`isotau:mtbf:CELL`), and `isotau mtbf` writes no figure to design with for them. The D-rise fit of edfxtp_1 still takes its flattening curve as a tail (a listed miss in tests/fit.test).
+The MTBF model needs a slave tail after the clock's back edge. With the clock high for 0.5 ns, dfrtp_4 D rise climbs to 994 ps at k 14.75 and then stays between 990 and 1035 ps to k 18, so the back edge decides the state and no point reaches the slave threshold of 1067 ps. edfxtp_1 has a slave tail in both directions, but a slow one: 109.3 ps (D rise) and 94.3 ps (D fall) against a master of 61.6 and 58.2 ps. A two-flop synchronizer of edfxtp_1 shrinks its window by e every 80.40 ps (D rise) and 80.19 ps (D fall) of period, so the formula with the written tau is 23% short of it and would overstate MTBF, and the two-piece model is 2.0% and 10.3% short. With the 0.5 ns high time the keep side's unresolved offsets of edfxtp_1 also reach past the window grid, so those two counts cannot be made. Both cells stand on signoff/pending (`isotau:mtbf:CELL`), and `isotau mtbf` gives no figure to design with for them.
 
 ## Run cache and run folders
 
@@ -231,7 +231,7 @@ Halving the ngspice step to 1 ps moved path 1 by 0.03 ps. tests/paths.test sums 
 
 The setup arc of the data pin carries tau and Tw for each data direction, written as the define()'d attributes metastability_tau_rise, _fall and metastability_window_rise, _fall in the library's time unit. rise and fall name the data edge. Every run drives the clock and the data pin with 30 ps slews (a 50 ps ramp) and loads Q with the data pin's capacitance from our own capacitance result (1.828 fF for dfxtp_1 at tt), which is the load of a flop driving a flop. The old state is written by a clock edge in the same transient, and the measured clock edge stays high to the end of the run unless the run is of the back-edge kind.
 
-t_cq runs from the clock's 50% point to Q's last crossing of its resolved level, 10% of the supply short of its new rail (1.62 V rising, 0.18 V falling at tt). Where the loop sits at its balance point, Q stands at its old rail in dfxtp_1 with the clock high, but near 0.6 of the supply in dlxtn_1 and in dfxtp_1's slave after the clock falls. A rising Q there crosses 50% before the loop decides, so a 50% reading would follow Q's own threshold and not the regeneration that MTBF extrapolates. The far end that gives the nominal is read at the same level. The figures of this section come from `make cells` on a clean clone of commit c73a16d, whose dfxtp_1 and dlxtn_1 runs are those of the CI sample (reports/cells_tt.md, reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
+t_cq runs from the clock's 50% point to Q's last crossing of its resolved level, 10% of the supply short of its new rail (1.62 V rising, 0.18 V falling at tt). Where the loop sits at its balance point, Q stands at its old rail in dfxtp_1 with the clock high, but near 0.6 of the supply in dlxtn_1 and in dfxtp_1's slave after the clock falls. A rising Q there crosses 50% before the loop decides, so a 50% reading would follow Q's own threshold and not the regeneration that MTBF extrapolates. The far end that gives the nominal is read at the same level. The figures of this section come from `make cells` on a clean clone of commit 0402ccc with its rerun at 2051cc3 (reports/cells_tt.md), whose dfxtp_1 and dlxtn_1 runs are those of the CI sample, and from the MTBF report that `make mtbf-report` wrote on that build at commit c8e985f (reports/mtbf_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md).
 
 ### One process a sweep
 
