@@ -23,6 +23,8 @@ Each figure is the last line of `.ci/run` in a fresh clone of main with shared/ 
 | 1f74d1c | 8, HOME empty, shared/ read-only, beside `make -j8 cells` | 1312 s | SIGNOFF PASS |
 | 7719003 | 2 (`taskset -c 0,1 bash .ci/run`), HOME empty, shared/ read-only | 1824 s | SIGNOFF PASS |
 | 9bd61d2 | 8, HOME empty, shared/ read-only | 788 s | SIGNOFF PASS |
+| 749630a | 6 (`taskset -c 2-7`), HOME empty, shared/ read-only | 1572 s | SIGNOFF PASS |
+| 749630a | 2 (`taskset -c 0,1 bash .ci/run`), HOME empty, shared/ read-only | 2831 s | SIGNOFF PASS |
 
 The limit is 60 minutes on 2 cores. The characterisation of dfxtp_1 at tt costs about 20 core-minutes, most of it in the two delay decks (171 transients each, about 3.5 minutes) and the four setup and hold decks (144 transients each, about 3.2 minutes). Sensitising sdfbbp_1 (72 cases) takes about 2.7 minutes.
 
@@ -37,3 +39,5 @@ From fd82ad3 on, every constraint table also runs the DC-start history (a screen
 From ff51a5e on, latches and the recovery and removal of flip-flops also run a close on the other state, a history runs in full only where it is the largest at a screened point, tests/sim/history.test also checks an unscreened point, and every make reads its cells with device types and hashes the tt model files before any rule runs. Its 8-core run went with nothing else beside it. The two runs of 7549515 went side by side, the 6-core one on cores 2 to 7, with nothing else running.
 
 From 1f74d1c on, the DC-start history holds a flip-flop's slave by `.ic`, so the dfxtp_1 DC-start decks run afresh. From f197d61 on, tests/sim/recovery.test reruns the dfrtp_4 recovery and removal with a deck of its own. The 8-core run of 1f74d1c shared the machine with a `make -j8 cells` of the same tree (up to eight ngspice processes), so its time is not the CI figure. The 2-core run of 7719003 went beside a `make -j6 cells` on cores 2 to 7 of a clean clone of the same commit. The 8-core run of 9bd61d2 went with nothing else beside it, and 9bd61d2 differs from 7719003 by the plan builder merge, a rename and reports.
+
+From c73a16d on, every metastability run reads t_cq at Q's resolved level, the base sweeps run eight unseen points past the sweep (k 16.25 to 18), the back-edge sweeps run to k 18, and each flip-flop runs two synchronizer decks (two flops, two periods, four bisections each, about 156 transients of two cells). tests/sim/sync.test reruns one synchronizer window (66 transients). From 0402ccc on, every metastability, window and synchronizer run lasts sixteen nominal clocks to Q after the edge (was ten), about 40% more simulated time a run. The two runs of 749630a went side by side with nothing else running, the 6-core one on cores 2 to 7; the 2-core run went on alone for its last 21 minutes.
